@@ -1,0 +1,41 @@
+# bobtau: what a designer runs.
+#   make setup    the virtual environment with bobtau and its Python dependencies (.venv)
+#   make views    every cell of designs/ drawn, with its views, into build/
+#   make signoff  signoff run signoff/ring.toml on build/
+#   make test     the tests, the views and the sign-off; prints signoff/pending
+#   make ring     the main job on the embedded default design: views, then bobtau signoff build
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGNS := $(wildcard designs/*.yaml)
+
+.PHONY: setup views signoff test ring clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+views: setup
+	$(BIN)/bobtau layout $(DESIGNS) -o build
+
+signoff: views
+	mkdir -p build
+	signoff run signoff/ring.toml | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN"; exit 1; }
+
+test: setup
+	$(BIN)/python -m pytest -q
+	$(MAKE) --no-print-directory signoff
+	@echo "---- signoff/pending: what is not yet built or met ----"
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+
+ring: views
+	$(BIN)/bobtau signoff build
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""bobtau's layout generator (klayout.db): rules, layers, primitives, cells and checks."""

@@ -1,0 +1,239 @@
+"""bobtau's own SKY130 primitives, drawn with klayout.db.
+
+Each primitive is a function of its drawn parameters that draws into a cell and returns its
+terminals: for every net, the met1 (or li) boxes where a wire may land or a label may sit. All
+coordinates are in database units of 1 nm; every spacing, width and enclosure comes from
+rules.py under its rule name. No kit PCell, Magic device-generator output or kit layout is used.
+"""
+
+import dataclasses
+
+import klayout.db as db
+
+from . import layers
+from .rules import MOS_MIN_L_UM, MOS_MIN_W_UM, nm, to_nm, um
+
+GRID_NM = 5
+
+
+@dataclasses.dataclass
+class Terminals:
+    """{net: [(layer, box)]}: where each net of a primitive can be reached on metal."""
+
+    shapes: dict = dataclasses.field(default_factory=dict)
+
+    def add(self, net, layer, box):
+        self.shapes.setdefault(net, []).append((layer, box))
+
+    def first(self, net, layer=layers.MET1):
+        return next(box for on, box in self.shapes[net] if on == layer)
+
+
+def rect(cell, layer, box):
+    cell.shapes(cell.layout().layer(*layer)).insert(box)
+    return box
+
+
+def snap_down(value_nm):
+    return value_nm // GRID_NM * GRID_NM
+
+
+def cut_positions(start_nm, stop_nm, cut_nm, space_nm):
+    """Lower edges of as many cuts as fit in [start, stop], centred on the grid; [] if none fits."""
+    room = stop_nm - start_nm
+    count = (room + space_nm) // (cut_nm + space_nm)
+    if count < 1:
+        return []
+    used = count * cut_nm + (count - 1) * space_nm
+    first = start_nm + snap_down((room - used) // 2)
+    return [first + k * (cut_nm + space_nm) for k in range(count)]
+
+
+def cuts(cell, layer, box, cut_nm, space_nm):
+    """A grid of square cuts inside box (the enclosures already taken off); returns the cut boxes."""
+    placed = []
+    for x in cut_positions(box.left, box.right, cut_nm, space_nm):
+        for y in cut_positions(box.bottom, box.top, cut_nm, space_nm):
+            placed.append(rect(cell, layer, db.Box(x, y, x + cut_nm, y + cut_nm)))
+    return placed
+
+
+def mcon_on_li(cell, li_box):
+    """mcons along an li box and the met1 that covers them (m1.4 all round, m1.5 on the long sides' ends).
+
+    Returns the met1 box.
+    """
+    placed = cuts(cell, layers.MCON, li_box, nm("ct.1"), nm("ct.2"))
+    if not placed:
+        raise ValueError(f"no mcon fits in the li box {li_box}")
+    around = placed[0]
+    for one in placed[1:]:
+        around += one
+    wide = around.width() >= around.height()
+    grow_x, grow_y = (nm("m1.5"), nm("m1.4")) if wide else (nm("m1.4"), nm("m1.5"))
+    return rect(cell, layers.MET1, around.enlarged(grow_x, grow_y))
+
+
+@dataclasses.dataclass(frozen=True)
+class NfetSize:
+    w_um: float  # total width of all fingers, as the kit's models and the schematic state it
+    l_um: float
+    nf: int
+
+    def check(self):
+        """Raise ValueError naming what is wrong with this size."""
+        if self.nf < 1 or int(self.nf) != self.nf:
+            raise ValueError(f"nf = {self.nf} must be a whole number of fingers, 1 or more")
+        finger = self.w_um / self.nf
+        if finger < MOS_MIN_W_UM - 1e-9:
+            raise ValueError(f"finger width w/nf = {finger:g} um is below the kit's {MOS_MIN_W_UM} um")
+        if self.l_um < MOS_MIN_L_UM - 1e-9:
+            raise ValueError(f"l = {self.l_um:g} um is below the kit's {MOS_MIN_L_UM} um")
+        to_nm(finger)
+        to_nm(self.l_um)
+
+
+def nfet(cell, size, origin=(0, 0)):
+    """An nfet_01v8 with size.nf vertical gate fingers, its diffusion's lower left corner at origin.
+
+    Source and drain columns alternate, a source first: an li strip over the contacts of each
+    column, the drains joined by an li bar above the diffusion and the sources by one below; the
+    gates are joined by a poly bar above the drain bar, contacted through npc. Each bar carries
+    mcons and met1, which are the terminals D, G and S.
+    """
+    size.check()
+    ox, oy = origin
+    finger, gate = to_nm(size.w_um / size.nf), to_nm(size.l_um)
+    contact, li_w = nm("licon.1"), nm("li.1")
+    sd = nm("licon.11") + contact + nm("licon.11")  # a source/drain column: gate, licon, gate
+    sd = max(sd, nm("poly.7"))
+    pitch = sd + gate
+    columns = size.nf + 1
+    diff = db.Box(ox, oy, ox + columns * sd + size.nf * gate, oy + finger)
+    rect(cell, layers.DIFF, diff)
+    rect(cell, layers.NSDM, diff.enlarged(nm("nsd.5a"), nm("nsd.5a")))
+
+    # contacts of each column, at licon.5c from the diffusion's top and bottom edges
+    ys = cut_positions(diff.bottom + nm("licon.5c"), diff.top - nm("licon.5c"), contact, nm("licon.2"))
+    if not ys:
+        raise ValueError(f"no diffusion contact fits a finger {size.w_um / size.nf:g} um wide")
+    strips = []
+    for k in range(columns):
+        x = diff.left + k * pitch + (sd - contact) // 2
+        for y in ys:
+            rect(cell, layers.LICON, db.Box(x, y, x + contact, y + contact))
+        strips.append(db.Box(x + (contact - li_w) // 2, ys[0] - nm("li.5"), x + (contact + li_w) // 2, ys[-1] + contact + nm("li.5")))
+    sources, drains = strips[0::2], strips[1::2]
+
+    # drain bar above, source bar below; li.3 from the other kind's strips
+    strip_top, strip_bottom = max(s.top for s in strips), min(s.bottom for s in strips)
+    d_bar = db.Box(min(s.left for s in drains), strip_top + nm("li.3"), max(s.right for s in drains), strip_top + nm("li.3") + li_w)
+    s_bar = db.Box(min(s.left for s in sources), strip_bottom - nm("li.3") - li_w, max(s.right for s in sources), strip_bottom - nm("li.3"))
+    for strip in drains:
+        rect(cell, layers.LI, db.Box(strip.left, strip.bottom, strip.right, d_bar.top))
+    for strip in sources:
+        rect(cell, layers.LI, db.Box(strip.left, s_bar.bottom, strip.right, strip.top))
+    rect(cell, layers.LI, d_bar)
+    rect(cell, layers.LI, s_bar)
+    terminals = Terminals()
+    d_m1 = _bar_contacts(cell, d_bar, [s.center().x for s in drains])
+    s_m1 = _bar_contacts(cell, s_bar, [s.center().x for s in sources])
+
+    # gate bar: its li must clear the drain bar's li (li.3) and its met1 the drain's met1 (m1.2)
+    g_li_bottom = d_bar.top + max(nm("li.3"), (d_m1.top - d_bar.top) + nm("m1.2") + nm("m1.4"))
+    gate_left = [diff.left + sd + k * pitch for k in range(size.nf)]
+    g_licons = [db.Box(x + snap_down((gate - contact) // 2), g_li_bottom, x + snap_down((gate - contact) // 2) + contact, g_li_bottom + contact)
+                for x in gate_left]
+    for one in g_licons:
+        rect(cell, layers.LICON, one)
+    g_row = db.Box(g_licons[0].left, g_licons[0].bottom, g_licons[-1].right, g_licons[-1].top)
+    poly_bar = g_row.enlarged(nm("licon.8"), nm("licon.8a"))
+    poly_bar = db.Box(min(poly_bar.left, gate_left[0]), poly_bar.bottom, max(poly_bar.right, gate_left[-1] + gate), poly_bar.top)
+    rect(cell, layers.POLY, poly_bar)
+    for x in gate_left:
+        rect(cell, layers.POLY, db.Box(x, diff.bottom - nm("poly.8"), x + gate, poly_bar.top))
+    rect(cell, layers.NPC, g_row.enlarged(nm("npc.enc"), nm("npc.enc")))  # at least 0.37 um: npc.1 holds
+    # li.5 on the row's ends; 10 nm more above and below keeps a one-finger gate's li over li.6
+    g_li = rect(cell, layers.LI, g_row.enlarged(nm("li.5"), 2 * GRID_NM))
+    g_m1 = _bar_contacts(cell, g_li, [one.center().x for one in g_licons])
+
+    terminals.add("D", layers.MET1, d_m1)
+    terminals.add("G", layers.MET1, g_m1)
+    terminals.add("S", layers.MET1, s_m1)
+    terminals.add("S", layers.LI, s_bar)
+    return terminals
+
+
+def _bar_contacts(cell, li_bar, xs):
+    """An mcon centred at each x on an li bar, and one met1 bar over them; returns the met1 box."""
+    mcon = nm("ct.1")
+    y = snap_down(li_bar.center().y - mcon // 2)
+    placed = [rect(cell, layers.MCON, db.Box(snap_down(x - mcon // 2), y, snap_down(x - mcon // 2) + mcon, y + mcon)) for x in xs]
+    row = db.Box(placed[0].left, placed[0].bottom, placed[-1].right, placed[-1].top)
+    met1 = row.enlarged(nm("m1.5"), nm("m1.4"))
+    if met1.area() < um("m1.6") * 1e6:
+        met1 = met1.enlarged(nm("m1.5"), 0)
+    return rect(cell, layers.MET1, met1)
+
+
+def ptap_ring(cell, inner):
+    """A closed p-tap guard ring whose tap's inner edge is the box inner.
+
+    The tap is one frame polygon, wide enough for a licon with licon.7 on both sides; licons run
+    along all four sides, and an li frame over them joins them. Returns the li frame's outer and
+    inner boxes (the ring's net on li).
+    """
+    contact = nm("licon.1")
+    width = contact + 2 * nm("licon.7")
+    outer = inner.enlarged(width, width)
+    frame = db.Region(outer) - db.Region(inner)
+    cell.shapes(cell.layout().layer(*layers.TAP)).insert(frame)
+    implant = db.Region(outer.enlarged(nm("psd.5a"), nm("psd.5a"))) - db.Region(inner.enlarged(-nm("psd.5a"), -nm("psd.5a")))
+    cell.shapes(cell.layout().layer(*layers.PSDM)).insert(implant)
+    # licons: a row in the middle of each side; the horizontal rows run the whole length
+    mid = nm("licon.7")
+    sides = [
+        db.Box(outer.left + mid, outer.bottom + mid, outer.right - mid, outer.bottom + mid + contact),
+        db.Box(outer.left + mid, outer.top - mid - contact, outer.right - mid, outer.top - mid),
+        db.Box(outer.left + mid, inner.bottom + nm("licon.2"), outer.left + mid + contact, inner.top - nm("licon.2")),
+        db.Box(outer.right - mid - contact, inner.bottom + nm("licon.2"), outer.right - mid, inner.top - nm("licon.2")),
+    ]
+    for side in sides:
+        cuts(cell, layers.LICON, side, contact, nm("licon.2"))
+    li_half = nm("li.1") // 2 + GRID_NM * 2  # a little wider than li.1, centred on the contacts
+    centre = mid + contact // 2
+    li_outer = outer.enlarged(-(centre - li_half), -(centre - li_half))
+    li_inner = outer.enlarged(-(centre + li_half), -(centre + li_half))
+    cell.shapes(cell.layout().layer(*layers.LI)).insert(db.Region(li_outer) - db.Region(li_inner))
+    return outer, li_outer, li_inner
+
+
+def label(cell, layer, box, text):
+    """A port: a pin shape and a label at its centre, on the metal that box lies on."""
+    rect(cell, layers.PIN_OF[layer], box)
+    cell.shapes(cell.layout().layer(*layers.LABEL_OF[layer])).insert(db.Text(text, db.Trans(box.center())))
+
+
+def bbox_of(cell, which):
+    """The bounding box of the shapes of cell on the given layers."""
+    found = db.Box()
+    for layer in which:
+        found += cell.bbox_per_layer(cell.layout().layer(*layer))
+    return found
+
+
+def nfet_in_guard_ring(cell, size):
+    """An nfet_01v8 inside a closed p-tap guard ring tied to its source by li. Ports D, G, S on met1."""
+    terminals = nfet(cell, size)
+    device = bbox_of(cell, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
+    clear = nm("difftap.3+")
+    inner = device.enlarged(clear, clear)
+    inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), -snap_down(-inner.right), -snap_down(-inner.top))
+    outer, li_outer, li_inner = ptap_ring(cell, inner)
+    # tie the source bar to the ring's bottom side on li
+    s_bar = terminals.first("S", layers.LI)
+    rect(cell, layers.LI, db.Box(s_bar.left, li_inner.bottom - nm("li.1"), s_bar.left + nm("li.1"), s_bar.bottom))
+    for net in ("D", "G", "S"):
+        label(cell, layers.MET1, terminals.first(net), net)
+    rect(cell, layers.PR_BOUNDARY, cell.bbox())
+    return terminals

@@ -1,0 +1,92 @@
+"""bobtau layout: writes the views of good design files, and refuses bad ones with one line,
+a non-zero exit and nothing written (architecture section 1)."""
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+REFUSED = yaml.safe_load((ROOT / "tests/cases/layout_refused.yaml").read_text())
+
+
+def bobtau(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "bobtau.cli", *map(str, args)], cwd=cwd, capture_output=True, text=True)
+
+
+def test_draws_the_default_cell(tmp_path):
+    run = bobtau("layout", "designs/nfet_gr.yaml", "-o", tmp_path / "out")
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "out/gds/bobtau_nfet_gr.gds").stat().st_size > 1000
+    netlist = (tmp_path / "out/cells/bobtau_nfet_gr.spice").read_text()
+    assert "XM1 D G S S sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2" in netlist
+    assert netlist.startswith("* bobtau_nfet_gr: schematic netlist written by `bobtau layout` from designs/nfet_gr.yaml")
+    assert sorted(p.name for p in (tmp_path / "out").rglob("*") if p.is_file()) == ["bobtau_nfet_gr.gds", "bobtau_nfet_gr.spice"]
+
+
+def test_same_design_same_bytes(tmp_path):
+    for folder in ("a", "b"):
+        assert bobtau("layout", "designs/nfet_gr.yaml", "-o", tmp_path / folder).returncode == 0
+    assert (tmp_path / "a/gds/bobtau_nfet_gr.gds").read_bytes() == (tmp_path / "b/gds/bobtau_nfet_gr.gds").read_bytes()
+
+
+def test_committed_netlist_is_the_written_one(tmp_path):
+    assert bobtau("layout", "designs/nfet_gr.yaml", "-o", tmp_path).returncode == 0
+    assert (tmp_path / "cells/bobtau_nfet_gr.spice").read_text() == (ROOT / "cells/bobtau_nfet_gr.spice").read_text()
+
+
+@pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])
+def test_refused_with_one_line(tmp_path, case):
+    design = tmp_path / "design.yaml"
+    if not case.get("missing"):
+        design.write_text(case["text"])
+    out = tmp_path / "out"
+    run = bobtau("layout", design, "-o", out)
+    assert run.returncode != 0
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and case["says"] in lines[0], run.stderr
+    assert "Traceback" not in run.stderr and run.stdout == ""
+    assert not out.exists(), "a refused design wrote into the build folder"
+
+
+def test_one_bad_file_among_good_ones_writes_nothing(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(REFUSED[1]["text"])
+    out = tmp_path / "out"
+    run = bobtau("layout", "designs/nfet_gr.yaml", bad, "-o", out)
+    assert run.returncode != 0 and len(run.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_an_existing_view_is_left_alone_when_refused(tmp_path):
+    assert bobtau("layout", "designs/nfet_gr.yaml", "-o", tmp_path).returncode == 0
+    before = (tmp_path / "cells/bobtau_nfet_gr.spice").read_bytes()
+    other = tmp_path / "other.yaml"
+    other.write_text((ROOT / "designs/nfet_gr.yaml").read_text().replace("w_um: 2.0", "w_um: 0.83"))
+    assert bobtau("layout", other, "-o", tmp_path).returncode != 0
+    assert (tmp_path / "cells/bobtau_nfet_gr.spice").read_bytes() == before
+    assert sorted(p.name for p in tmp_path.rglob("*") if p.is_file() and p.parent != tmp_path) == ["bobtau_nfet_gr.gds", "bobtau_nfet_gr.spice"]
+
+
+def test_two_files_drawing_one_cell_are_refused(tmp_path):
+    run = bobtau("layout", "designs/nfet_gr.yaml", "designs/nfet_gr.yaml", "-o", tmp_path / "out")
+    assert run.returncode != 0 and "is also drawn by" in run.stderr and not (tmp_path / "out").exists()
+
+
+def test_unknown_command_is_one_line():
+    run = bobtau("nokit")
+    assert run.returncode != 0 and len(run.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("folder, says", [
+    ("/tmp/anywhere", "not an absolute path"),
+    ("../outside", "must lie inside the project"),
+    (".", "must lie inside the project"),
+    ("no_such_build_folder", "no such build folder"),
+])
+def test_signoff_refuses_folders_outside_the_project(folder, says):
+    """Design review R7: fault copies and relative paths must not reach back into the user's folders."""
+    run = bobtau("signoff", folder)
+    assert run.returncode != 0 and says in run.stderr and len(run.stderr.strip().splitlines()) == 1

@@ -1,0 +1,37 @@
+# bobtau
+
+bobtau sizes, draws and proves wake-up clocks for duty-cycled sensor front ends on SKY130: a ring
+of resistor-loaded common-source stages, sized from the exact common-source transfer function
+(not the Miller shortcut), drawn by its own layout generator (klayout.db), and signed off after
+extraction over corners and mismatch. The plan is `../shared/architecture.md`; what is not yet
+built or met is listed, each with its reason, in `signoff/pending`.
+
+## Two commands
+
+    make ring    # sets up what is missing (.venv), draws every cell of designs/ into build/, then bobtau signoff build
+    make test    # the same set-up, then the tests, the views and signoff run signoff/ring.toml; prints signoff/pending
+
+`.ci/run` installs what CI needs (apt packages too) and calls `make test`.
+
+## Tools this project needs
+
+- `signoff`, the machine's sign-off command: it judges DRC (the kit's KLayout deck and Magic's
+  full rules), LVS (Magic and netgen), extraction and the specification. **Only a last line of
+  `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that failed is on the
+  pending list; it is not a sign-off.
+- Magic, netgen, KLayout and ngspice 45 on the PATH, and the SKY130 kit (sky130A) under
+  `$PDK_ROOT`.
+- Python 3.11 or newer; `make setup` puts bobtau and its Python dependencies (numpy, scipy,
+  sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, pytest) in `.venv`.
+
+## What is here now
+
+| Command | What it does |
+|---|---|
+| `bobtau layout designs/nfet_gr.yaml -o build/` | draws the cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing |
+| `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
+| `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
+
+Cells signed off so far: `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5 um, in a p-tap
+guard ring); its figures are in `docs/primitives.md`. The design review and what covers each of
+its findings: `docs/review.md`.
