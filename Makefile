@@ -25,7 +25,7 @@ views: setup
 
 signoff: views
 	mkdir -p build
-	signoff run signoff/ring.toml | tee build/signoff.txt
+	signoff run signoff/ring.toml -v | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN"; exit 1; }
 
 test: setup
