@@ -11,7 +11,7 @@ import dataclasses
 import klayout.db as db
 
 from . import layers
-from .rules import MOS_MIN_L_UM, MOS_MIN_W_UM, nm, to_nm, um
+from .rules import MOS_MIN_L_UM, MOS_MIN_W_UM, NPC_AROUND_POLY_LICON_UM, nm, to_nm, um
 
 GRID_NM = 5
 
@@ -56,22 +56,6 @@ def cuts(cell, layer, box, cut_nm, space_nm):
         for y in cut_positions(box.bottom, box.top, cut_nm, space_nm):
             placed.append(rect(cell, layer, db.Box(x, y, x + cut_nm, y + cut_nm)))
     return placed
-
-
-def mcon_on_li(cell, li_box):
-    """mcons along an li box and the met1 that covers them (m1.4 all round, m1.5 on the long sides' ends).
-
-    Returns the met1 box.
-    """
-    placed = cuts(cell, layers.MCON, li_box, nm("ct.1"), nm("ct.2"))
-    if not placed:
-        raise ValueError(f"no mcon fits in the li box {li_box}")
-    around = placed[0]
-    for one in placed[1:]:
-        around += one
-    wide = around.width() >= around.height()
-    grow_x, grow_y = (nm("m1.5"), nm("m1.4")) if wide else (nm("m1.4"), nm("m1.5"))
-    return rect(cell, layers.MET1, around.enlarged(grow_x, grow_y))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -139,9 +123,15 @@ def nfet(cell, size, origin=(0, 0)):
     d_m1 = _bar_contacts(cell, d_bar, [s.center().x for s in drains])
     s_m1 = _bar_contacts(cell, s_bar, [s.center().x for s in sources])
 
-    # gate bar: its li must clear the drain bar's li (li.3) and its met1 the drain's met1 (m1.2)
-    g_li_bottom = d_bar.top + max(nm("li.3"), (d_m1.top - d_bar.top) + nm("m1.2") + nm("m1.4"))
+    # gate bar: a row of licons over the gates, under npc, with an li bar over them that reaches
+    # li.5 past the row's ends and, where a short row needs it, a little above and below for li.6
     gate_left = [diff.left + sd + k * pitch for k in range(size.nf)]
+    row_width = (gate_left[-1] - gate_left[0]) + contact + 2 * nm("li.5")
+    g_li_grow = 0
+    while row_width * (contact + 2 * g_li_grow) <= um("li.6") * 1e6:  # strictly above the least area
+        g_li_grow += GRID_NM
+    # its li clears the drain bar's li (li.3), and its met1 the drain's met1 (m1.2)
+    g_li_bottom = d_bar.top + max(nm("li.3") + g_li_grow, (d_m1.top - d_bar.top) + nm("m1.2") + nm("m1.4"))
     g_licons = [db.Box(x + snap_down((gate - contact) // 2), g_li_bottom, x + snap_down((gate - contact) // 2) + contact, g_li_bottom + contact)
                 for x in gate_left]
     for one in g_licons:
@@ -152,9 +142,10 @@ def nfet(cell, size, origin=(0, 0)):
     rect(cell, layers.POLY, poly_bar)
     for x in gate_left:
         rect(cell, layers.POLY, db.Box(x, diff.bottom - nm("poly.8"), x + gate, poly_bar.top))
-    rect(cell, layers.NPC, g_row.enlarged(nm("npc.enc"), nm("npc.enc")))  # at least 0.37 um: npc.1 holds
-    # li.5 on the row's ends; 10 nm more above and below keeps a one-finger gate's li over li.6
-    g_li = rect(cell, layers.LI, g_row.enlarged(nm("li.5"), 2 * GRID_NM))
+    npc = g_row.enlarged(to_nm(NPC_AROUND_POLY_LICON_UM), to_nm(NPC_AROUND_POLY_LICON_UM))
+    assert min(npc.width(), npc.height()) >= nm("npc.1")  # a licon with 0.1 um on both sides is 0.37 um
+    rect(cell, layers.NPC, npc)
+    g_li = rect(cell, layers.LI, g_row.enlarged(nm("li.5"), g_li_grow))
     g_m1 = _bar_contacts(cell, g_li, [one.center().x for one in g_licons])
 
     terminals.add("D", layers.MET1, d_m1)
@@ -169,6 +160,7 @@ def _bar_contacts(cell, li_bar, xs):
     mcon = nm("ct.1")
     y = snap_down(li_bar.center().y - mcon // 2)
     placed = [rect(cell, layers.MCON, db.Box(snap_down(x - mcon // 2), y, snap_down(x - mcon // 2) + mcon, y + mcon)) for x in xs]
+    assert all(b.left - a.right >= nm("ct.2") for a, b in zip(placed, placed[1:]))  # columns lie 0.43 um apart or more
     row = db.Box(placed[0].left, placed[0].bottom, placed[-1].right, placed[-1].top)
     met1 = row.enlarged(nm("m1.5"), nm("m1.4"))
     if met1.area() < um("m1.6") * 1e6:
@@ -190,21 +182,25 @@ def ptap_ring(cell, inner):
     cell.shapes(cell.layout().layer(*layers.TAP)).insert(frame)
     implant = db.Region(outer.enlarged(nm("psd.5a"), nm("psd.5a"))) - db.Region(inner.enlarged(-nm("psd.5a"), -nm("psd.5a")))
     cell.shapes(cell.layout().layer(*layers.PSDM)).insert(implant)
-    # licons: a row in the middle of each side; the horizontal rows run the whole length
+    # an li frame centred on the licon rows, a little wider than li.1
     mid = nm("licon.7")
-    sides = [
-        db.Box(outer.left + mid, outer.bottom + mid, outer.right - mid, outer.bottom + mid + contact),
-        db.Box(outer.left + mid, outer.top - mid - contact, outer.right - mid, outer.top - mid),
-        db.Box(outer.left + mid, inner.bottom + nm("licon.2"), outer.left + mid + contact, inner.top - nm("licon.2")),
-        db.Box(outer.right - mid - contact, inner.bottom + nm("licon.2"), outer.right - mid, inner.top - nm("licon.2")),
-    ]
-    for side in sides:
-        cuts(cell, layers.LICON, side, contact, nm("licon.2"))
-    li_half = nm("li.1") // 2 + GRID_NM * 2  # a little wider than li.1, centred on the contacts
-    centre = mid + contact // 2
+    centre, li_half = mid + contact // 2, nm("li.1") // 2 + 2 * GRID_NM
     li_outer = outer.enlarged(-(centre - li_half), -(centre - li_half))
     li_inner = outer.enlarged(-(centre + li_half), -(centre + li_half))
     cell.shapes(cell.layout().layer(*layers.LI)).insert(db.Region(li_outer) - db.Region(li_inner))
+    # licons in the middle of each side. The horizontal rows stop li.5 short of the li frame's
+    # corners, so that every licon has li.5 of li on two opposite sides; the vertical rows keep
+    # licon.2 from the horizontal rows.
+    x0, x1 = li_outer.left + nm("li.5"), li_outer.right - nm("li.5")
+    y0, y1 = outer.bottom + mid + contact + nm("licon.2"), outer.top - mid - contact - nm("licon.2")
+    sides = [
+        db.Box(x0, outer.bottom + mid, x1, outer.bottom + mid + contact),
+        db.Box(x0, outer.top - mid - contact, x1, outer.top - mid),
+        db.Box(outer.left + mid, y0, outer.left + mid + contact, y1),
+        db.Box(outer.right - mid - contact, y0, outer.right - mid, y1),
+    ]
+    for side in sides:
+        cuts(cell, layers.LICON, side, contact, nm("licon.2"))
     return outer, li_outer, li_inner
 
 
@@ -226,7 +222,8 @@ def nfet_in_guard_ring(cell, size):
     """An nfet_01v8 inside a closed p-tap guard ring tied to its source by li. Ports D, G, S on met1."""
     terminals = nfet(cell, size)
     device = bbox_of(cell, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
-    clear = nm("difftap.3+")
+    # the ring's tap keeps difftap.3 from the diffusion, and its psdm stays off the device's nsdm
+    clear = max(nm("difftap.3"), nm("nsd.5a") + nm("psd.5a"))
     inner = device.enlarged(clear, clear)
     inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), -snap_down(-inner.right), -snap_down(-inner.top))
     outer, li_outer, li_inner = ptap_ring(cell, inner)

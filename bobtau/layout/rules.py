@@ -2,38 +2,32 @@
 
 Values are in um, as the SKY130 periphery rules state them (Magic's sky130A.tech and the kit's
 KLayout deck sky130A_mr.drc carry the same names). The generator reads every spacing, width and
-enclosure from this one table, never from a number written at the place of use.
+enclosure from this one table, never from a number written at the place of use; a rule that the
+drawing meets only by construction (poly.1a through the kit's least L, licon.14 and licon.4
+through the gate contact's place far above the diffusion) is not repeated here. The rules of
+later layers (via, met2 and up) come with the primitives that draw them.
 """
 
 GRID_UM = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
 
 RULES_UM = {
     # diffusion and tap
-    "difftap.1": 0.15,    # min. diff or tap width
     "difftap.3": 0.27,    # min. diff/tap spacing
     # poly
-    "poly.1a": 0.15,      # min. poly width (transistor L)
-    "poly.2": 0.21,       # min. poly spacing
-    "poly.4": 0.075,      # min. poly on field to diffusion
     "poly.7": 0.25,       # min. diffusion extension beyond a gate
     "poly.8": 0.13,       # min. poly extension beyond diffusion (end cap)
     # licon: contact from diff, tap or poly to li
     "licon.1": 0.17,      # licon is a 0.17 um square
     "licon.2": 0.17,      # min. licon spacing
-    "licon.5a": 0.04,     # min. diffusion enclosure of licon
     "licon.5c": 0.06,     # min. diffusion enclosure of licon in one direction
     "licon.7": 0.12,      # min. tap enclosure of licon in one direction
     "licon.8": 0.05,      # min. poly enclosure of licon
     "licon.8a": 0.08,     # min. poly enclosure of licon in one direction
     "licon.11": 0.055,    # min. diffusion licon to gate
-    "licon.14": 0.19,     # min. poly licon to diffusion
-    "licon.4": 0.09,      # min. diffusion licon to npc
     "npc.1": 0.27,        # min. npc width
-    "npc.enc": 0.10,      # npc enclosure of a poly licon (Magic derives the poly contact from it)
     # implants
     "nsd.5a": 0.125,      # nsdm enclosure of n+ diffusion
     "psd.5a": 0.125,      # psdm enclosure of p+ diffusion or tap
-    "nsd.1": 0.38,        # min. nsdm width
     # li1
     "li.1": 0.17,         # min. li width
     "li.3": 0.17,         # min. li spacing
@@ -43,25 +37,18 @@ RULES_UM = {
     "ct.1": 0.17,         # mcon is a 0.17 um square
     "ct.2": 0.19,         # min. mcon spacing
     # met1
-    "m1.1": 0.14,         # min. met1 width
     "m1.2": 0.14,         # min. met1 spacing
     "m1.4": 0.03,         # min. met1 enclosure of mcon
     "m1.5": 0.06,         # min. met1 enclosure of mcon in one direction
     "m1.6": 0.083,        # min. met1 area, um^2
-    # via: met1 to met2
-    "via.1a": 0.15,       # via is a 0.15 um square
-    "via.2": 0.17,        # min. via spacing
-    "via.4a": 0.055,      # min. met1 enclosure of via
-    "via.5a": 0.085,      # min. met1 enclosure of via in one direction
-    "m2.1": 0.14,         # min. met2 width
-    "m2.2": 0.14,         # min. met2 spacing
-    "m2.4": 0.055,        # min. met2 enclosure of via
-    "m2.5": 0.085,        # min. met2 enclosure of via in one direction
-    # latch-up: the distance the generator keeps between a guard ring and what it guards
-    "difftap.3+": 0.30,   # ring tap to any drawn shape of the device inside: difftap.3 rounded up
 }
 
-# The kit's smallest transistor that its nfet_01v8 and pfet_01v8 models bin (sky130_fd_pr).
+# Not a rule but the kit's own drawing: Magic's sky130A.tech writes NPC as each poly licon grown
+# by 0.1 um. Drawing the same keeps the GDS as Magic would write it.
+NPC_AROUND_POLY_LICON_UM = 0.10
+
+# The kit's smallest transistor that its nfet_01v8 and pfet_01v8 models bin (sky130_fd_pr);
+# 0.15 um is also poly.1a, the least poly width.
 MOS_MIN_W_UM = 0.42
 MOS_MIN_L_UM = 0.15
 
