@@ -32,6 +32,8 @@ built or met is listed, each with its reason, in `signoff/pending`.
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
-Cells signed off so far: `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5 um, in a p-tap
-guard ring); its figures are in `docs/primitives.md`. The design review and what covers each of
-its findings: `docs/review.md`.
+Nothing is signed off yet: the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
+Cells that pass drc, lvs and pex so far: `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5 um,
+in a p-tap guard ring); its figures are in `docs/primitives.md`. The design reviews and what
+covers each finding: `docs/review.md`. Studies, each with its decks and the run that made its
+figures: `docs/studies/`.
