@@ -78,6 +78,24 @@ def test_nfet_outside_the_ring_fails(tmp_path):
     assert findings == [f"nfet at ({gate_centre_um:.3f}, 0.500) um: no closed p-tap loop around it (the loops drawn lie elsewhere)"]
 
 
+@pytest.mark.parametrize("short_nm, passes", [(0, True), (5, False)])
+def test_diffusion_must_lie_wholly_in_the_loop(tmp_path, short_nm, passes):
+    """Just past the limit: a loop whose hole ends 5 nm inside the diffusion's right edge does not
+    guard it, though the gates lie inside; one whose hole ends at that edge does."""
+    layout, cell = drawn()
+    diff = region(cell, layers.DIFF).bbox()
+    hole = ring_hole(cell)
+    inner = db.Box(hole.left, hole.bottom, diff.right - short_nm, hole.top)
+    frame = db.Region(inner.enlarged(410, 410)) - db.Region(inner)
+    replace(cell, layers.TAP, frame)
+    replace(cell, layers.PSDM, frame.sized(125))
+    findings = checks.check(written(tmp_path, layout), "S")
+    if passes:
+        assert findings == []
+    else:
+        assert len(findings) == 2 and all("its diffusion reaches out of the loop" in line for line in findings)
+
+
 def test_ring_on_another_net_fails(tmp_path):
     layout, cell = drawn()
     assert checks.check(written(tmp_path, layout), "D") != []

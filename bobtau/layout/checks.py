@@ -92,9 +92,13 @@ def check(gds_path, source_label, cell_name=None):
         where = device.trans.disp
         at = f"nfet at ({where.x:.3f}, {where.y:.3f}) um"
         centre = db.Point(round(where.x / layout.dbu), round(where.y / layout.dbu))
-        around = [ring for polygon, ring in loops if any(hole.inside(centre) for hole in _holes(polygon))]
+        # the whole of the device's diffusion must lie in a loop's hole, not only its gate
+        diffusion = ndiff.merged().interacting(db.Region(db.Box(centre, centre).enlarged(1, 1)))
+        around = [ring for polygon, ring in loops if any((diffusion - db.Region(hole)).is_empty() for hole in _holes(polygon))]
         if not around:
-            why = "no p-tap" if ptap.is_empty() else "the p-tap has no hole: a gap opens it" if not loops else "the loops drawn lie elsewhere"
+            partly = any(hole.inside(centre) for polygon, _ in loops for hole in _holes(polygon))
+            why = ("no p-tap" if ptap.is_empty() else "the p-tap has no hole: a gap opens it" if not loops
+                   else "its diffusion reaches out of the loop" if partly else "the loops drawn lie elsewhere")
             findings.append(f"{at}: no closed p-tap loop around it ({why})")
             continue
         kind = device.device_class()
