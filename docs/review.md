@@ -19,8 +19,8 @@ everything else is open and has its row in `signoff/pending`.
 | R7 | fault copies reach back into the original | `bobtau signoff` refuses an absolute folder, one outside the project and the project's root: `tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project`; the Cgd fault's `python -m pytest` and its `bobtau.__file__` assertion come with step 2 | partly covered: the refusal is tested; the Cgd part is open (`bobtau:fault:cgd_sense`) |
 | R8 | start-up margin judged at the easiest corner | tests of `bobtau ring`: N = 4 refused, too little gain at the hot corner reported (step 6). The decaying-ring study adds that the critical gain per stage is about 1.97 rather than 2 for this stage (`lin.sp`, 2026-12-25): the margin is to be taken against the ring model's own root, not against 2 | open: not built (`bobtau:ring`) |
 | R9 | SPICE prefixes read 20MHz as 20 mHz; zeros crash | tests of `quantities.py` and `bobtau cs` (step 2) | open: not built (`bobtau:cs`) |
-| R10 | issues larger than three hours | the issues themselves | step 1a (issue 2) is this repository's first step; its length is in its closing note |
-| R11 | CI time had no sum and no margin | `.ci/run` prints its own length on its last line; the ring-circuit step measures one transient | in place: CI prints its length (2026-12-25: see the closing note of issue 2); the transient budget is open (step 7) |
+| R10 | issues larger than three hours | the issues themselves | step 1a (issue 2), with the study of issue 7's first case, fitted in one session of under an hour on 2026-12-25 |
+| R11 | CI time had no sum and no margin | `.ci/run` prints its own length on its last line; the ring-circuit step measures one transient | in place: `bash .ci/run` on a fresh clone at commit 01fbddb, held to 2 cores with taskset, took 38 s on 2026-12-25 (budget at this step: 15 min); the transient budget is open (step 7) |
 | R12 | each ngspice launch pays about 5 s | pytest's launch count printed by the test run; `bobtau op` one launch a call (step 3) | open: no test launches ngspice yet (`bobtau:op`) |
 | R13 | datasheet and Verilog-A never met the current run | the Verilog-A bench and `[[goal]]` in `ring.toml`; CI's datasheet comparison (step 10) | open: not built (`bobtau:veriloga`, `bobtau:datasheet`) |
 
