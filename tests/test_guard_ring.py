@@ -98,7 +98,8 @@ def test_diffusion_must_lie_wholly_in_the_loop(tmp_path, short_nm, passes):
 
 def test_ring_on_another_net_fails(tmp_path):
     layout, cell = drawn()
-    assert checks.check(written(tmp_path, layout), "D") != []
+    findings = checks.check(written(tmp_path, layout), "D")
+    assert findings == [f"nfet at ({x:.3f}, 0.500) um: its guard ring is on S, not on D" for x in (0.530, 1.310)]
 
 
 def cut_source_tie(cell):

@@ -11,17 +11,17 @@ VDD vdd 0 {vdd}
 XA1 a3 a1 vdd 0 case1_stage l_n=1.71
 XA2 a1 a2 vdd 0 case1_stage l_n=1.71
 XA3 a2 a3 vdd 0 case1_stage l_n=1.71
-XBA a3 outa vdd 0 case1_buf_mid
+XBA a3 outa vdd 0 case1_buf
 CLA outa 0 {cload}
 XB1 b3 b1 vdd 0 case1_stage l_n=1.34
 XB2 b1 b2 vdd 0 case1_stage l_n=1.34
 XB3 b2 b3 vdd 0 case1_stage l_n=1.34
-XBB b3 outb vdd 0 case1_buf_mid
+XBB b3 outb vdd 0 case1_buf
 CLB outb 0 {cload}
 XC1 c3 c1 vdd 0 case1_stage l_n=1.75
 XC2 c1 c2 vdd 0 case1_stage l_n=1.75
 XC3 c2 c3 vdd 0 case1_stage l_n=1.75
-XBC c3 outc vdd 0 case1_buf_mid
+XBC c3 outc vdd 0 case1_buf
 CLC outc 0 {cload}
 * n1 held 10 mV above V* during the initial op, released at t = 0
 .ic v(a1)=1.0435 v(b1)=1.0045 v(c1)=1.0474

@@ -13,24 +13,24 @@ VDD vdd 0 {vdd}
 XA1 a3 a1 vdd 0 case1_stage l_n=1.71
 XA2 a1 a2 vdd 0 case1_stage l_n=1.71
 XA3 a2 a3 vdd 0 case1_stage l_n=1.71
-XBA a3 outa vdd 0 case1_buf_mid
+XBA a3 outa vdd 0 case1_buf
 CLA outa 0 {cload}
 * design B: gain 2.3 (control, sustains)
 XB1 b3 b1 vdd 0 case1_stage l_n=1.34
 XB2 b1 b2 vdd 0 case1_stage l_n=1.34
 XB3 b2 b3 vdd 0 case1_stage l_n=1.34
-XBB b3 outb vdd 0 case1_buf_mid
+XBB b3 outb vdd 0 case1_buf
 CLB outb 0 {cload}
 * design C: gain 1.92, sized so that its measured small-signal decay is the case's 9 % per cycle
 XC1 c3 c1 vdd 0 case1_stage l_n=1.75
 XC2 c1 c2 vdd 0 case1_stage l_n=1.75
 XC3 c2 c3 vdd 0 case1_stage l_n=1.75
-XBC c3 outc vdd 0 case1_buf_mid
+XBC c3 outc vdd 0 case1_buf
 CLC outc 0 {cload}
 * the two buffers on their own, for their thresholds
 VIN in 0 0.9
-XTM in tm vdd 0 case1_buf_mid
-XTL in tl vdd 0 case1_buf_low
+XTM in tm vdd 0 case1_buf wp=1.26 lp=0.15
+XTL in tl vdd 0 case1_buf wp=0.84 lp=0.25
 .control
 set num_threads=1
 op

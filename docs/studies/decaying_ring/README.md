@@ -6,7 +6,7 @@ still gives its third full-swing OUT edge and some periods, then stops before th
 time; a bench that takes frequency, duty and current only over the periods that occur passes it.
 
 **Run**: `./run.sh` in this folder (ngspice-45, SKY130 sky130A under `$PDK_ROOT`, one thread a
-run, about 17 s), 2026-12-25. Every figure below comes from that run; the deck that made it is
+run, about 16 s; it stops on any error that ngspice logs), 2026-12-25. Every figure below comes from that run; the deck that made it is
 named beside it, and `analysis.md` (written by `analyse.py` from the run's waves) holds every
 table in full. The decks are study decks of the plan's circuit, not the project's ring, which
 is not built yet.
@@ -22,8 +22,8 @@ is not built yet.
   deck draws it 8.36 µm long instead of 10.5 µm: `op_res.sp` reads 65.615 kΩ for 10.5 µm at 25 °C,
   flat at 125 °C, and the kit's tc1 = -1.47e-3 - 5e-7·1700, tc2 = 2.7e-6 give a factor 0.795;
   8.36 µm reads 52.169 kΩ at 125 °C against 52.164 kΩ wanted.
-- Output buffer: two inverters from n3, first-inverter threshold 0.948 V (`case1_buf_mid`) or
-  0.795 V (`case1_buf_low`), from `op_gain.sp`.
+- Output buffer (`case1_buf` in `cells.sp`): two inverters from n3; its first pfet sets the
+  threshold, 0.948 V ("mid", 1.26 / 0.15 µm) or 0.795 V ("low", 0.84 / 0.25 µm), from `op_gain.sp`.
 - Start: `.ic` holds n1 = 0, n2 = VDD, n3 = 0 through the initial operating point and releases
   them at t = 0; `tran 0.1n 1300n`.
 
@@ -41,7 +41,7 @@ need a gain of about 1.97, not 2. The difference is not isolated in this study (
 of architecture 4.3, estimate 2, includes the Cgd coupling that a chain of one-pole stages leaves
 out). Design C decays by 0.912 per cycle (`lin.sp`), the rate the case assumed; B grows.
 
-## Transients (`tran_*.sp`, figures as the plan's bench would take them, by `analyse.py`)
+## Transients (`tran.sp`: one launch, one run a ring and buffer, `runs/tran_RUN/`; figures as the plan's bench would take them, by `analyse.py`)
 
 | run | OUT full-swing edges | last edge (ns) | start_ns | freq_mhz | idd_ua |
 |---|---|---|---|---|---|
