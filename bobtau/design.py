@@ -1,10 +1,4 @@
-"""Design files (designs/*.yaml): reading, the schema, and the cell's SPICE subcircuit.
-
-A design file describes one cell: its name, its kind (which primitive or block draws it), its
-ports in the order of the symbol and the LEF, and every device size in um. `bobtau layout`
-draws the layout from it and writes the schematic netlist from it, never from the drawing, so
-that LVS compares two views made apart.
-"""
+"""Design files (designs/*.yaml): one cell each, read and checked, and its schematic netlist."""
 
 import dataclasses
 import math
@@ -12,7 +6,7 @@ import pathlib
 
 import yaml
 
-from .layout.devices import NfetSize
+from .layout.devices import MimSize, NfetSize, ResSize
 
 
 class DesignError(ValueError):
@@ -20,11 +14,16 @@ class DesignError(ValueError):
 
 
 KINDS = {
-    # kind: (ports in order, the device section and its keys)
-    "nfet_gr": (("D", "G", "S"), "nfet", {"w_um", "l_um", "nf"}),
+    # kind: ports in order, the device section, its keys and its size
+    "nfet_gr": (("D", "G", "S"), "nfet", {"w_um", "l_um", "nf"}, NfetSize),
+    "res_xhp": (("A", "B", "SUB"), "res", {"w_um", "l_um"}, ResSize),
+    "mim": (("TOP", "BOT"), "mim", {"w_um", "l_um"}, MimSize),
 }
+WHOLE = {"nf"}
 
 NFET_MODEL = "sky130_fd_pr__nfet_01v8"
+RES_MODEL = "sky130_fd_pr__res_xhigh_po"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,7 +63,7 @@ def load(path):
         raise DesignError(f"{source}: not valid YAML{line}") from None
     if not isinstance(data, dict):
         raise DesignError(f"{source}: a design file is a YAML mapping with cell, kind, ports and the device sizes")
-    unknown = set(data) - {"cell", "kind", "ports"} - {section for _, section, _ in KINDS.values()}
+    unknown = set(data) - {"cell", "kind", "ports"} - {entry[1] for entry in KINDS.values()}
     if unknown:
         raise DesignError(f"{source}: unknown key {sorted(unknown)[0]!r}")
     for key in ("cell", "kind", "ports"):
@@ -75,7 +74,7 @@ def load(path):
         raise DesignError(f"{source}: cell = {cell!r} is not a cell name")
     if kind not in KINDS:
         raise DesignError(f"{source}: unknown device kind {kind!r} (known: {', '.join(sorted(KINDS))})")
-    ports, section, keys = KINDS[kind]
+    ports, section, keys, sized = KINDS[kind]
     if data["ports"] != list(ports):
         raise DesignError(f"{source}: ports of a {kind} cell are {' '.join(ports)}, in that order")
     sizes = data.get(section)
@@ -84,8 +83,8 @@ def load(path):
     if set(sizes) != keys:
         odd = sorted(set(sizes) ^ keys)[0]
         raise DesignError(f"{source}: {section}.{odd} is " + ("missing" if odd in keys else "not a key of it"))
-    size = NfetSize(_number(source, f"{section}.w_um", sizes["w_um"]), _number(source, f"{section}.l_um", sizes["l_um"]),
-                    _number(source, f"{section}.nf", sizes["nf"], whole=True))
+    fields = [field.name for field in dataclasses.fields(sized)]
+    size = sized(*(_number(source, f"{section}.{key}", sizes[key], whole=key in WHOLE) for key in fields))
     try:
         size.check()
     except ValueError as error:
@@ -96,11 +95,20 @@ def load(path):
 def subcircuit(design):
     """The cell's schematic netlist as SPICE text, written from the design file."""
     size = design.size
+    ports = " ".join(design.ports)
+    device = {
+        "nfet_gr": ("One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
+                    f"XM1 D G S S {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={getattr(size, 'nf', 1)}"),
+        "res_xhp": ("One res_xhigh_po inside a p-tap guard ring; the ring is SUB, the resistor's substrate terminal.",
+                    f"XR1 A B SUB {RES_MODEL} w={size.w_um:g} l={size.l_um:g}"),
+        "mim": ("One cap_mim_m3_1; TOP is the met4 plate, BOT the met3 plate.",
+                f"XC1 TOP BOT {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}"),
+    }[design.kind]
     lines = [
         f"* {design.cell}: schematic netlist written by `bobtau layout` from {design.path.as_posix()}; do not edit, regenerate.",
-        "* One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
-        f".subckt {design.cell} {' '.join(design.ports)}",
-        f"XM1 D G S S {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={size.nf}",
+        f"* {device[0]}",
+        f".subckt {design.cell} {ports}",
+        device[1],
         ".ends",
         "",
     ]

@@ -32,9 +32,26 @@ def test_same_design_same_bytes(tmp_path):
     assert (tmp_path / "a/gds/bobtau_nfet_gr.gds").read_bytes() == (tmp_path / "b/gds/bobtau_nfet_gr.gds").read_bytes()
 
 
-def test_committed_netlist_is_the_written_one(tmp_path):
-    assert bobtau("layout", "designs/nfet_gr.yaml", "-o", tmp_path).returncode == 0
-    assert (tmp_path / "cells/bobtau_nfet_gr.spice").read_text() == (ROOT / "cells/bobtau_nfet_gr.spice").read_text()
+def test_committed_netlists_are_the_written_ones(tmp_path):
+    designs = sorted(p.relative_to(ROOT) for p in (ROOT / "designs").glob("*.yaml"))
+    assert bobtau("layout", *designs, "-o", tmp_path).returncode == 0
+    written = sorted(p.name for p in (tmp_path / "cells").iterdir())
+    assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs)
+    for name in written:
+        assert (tmp_path / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
+
+
+@pytest.mark.parametrize("design, card", [
+    ("res_xhp", "XR1 A B SUB sky130_fd_pr__res_xhigh_po w=0.35 l=10.5"),
+    ("mim", "XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11"),
+])
+def test_passive_cells_are_written(tmp_path, design, card):
+    run = bobtau("layout", f"designs/{design}.yaml", "-o", tmp_path)
+    assert run.returncode == 0, run.stderr
+    cell = f"bobtau_{design}"
+    assert (tmp_path / f"gds/{cell}.gds").stat().st_size > 1000
+    netlist = (tmp_path / f"cells/{cell}.spice").read_text()
+    assert card in netlist.splitlines() and f".subckt {cell} " in netlist
 
 
 @pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])

@@ -12,8 +12,6 @@ def draw(design):
     layout = db.Layout()
     layout.dbu = DBU_UM
     cell = layout.create_cell(design.cell)
-    if design.kind == "nfet_gr":
-        devices.nfet_in_guard_ring(cell, design.size)
-    else:  # design.load refuses unknown kinds; reaching here is a bug in bobtau
-        raise AssertionError(f"no drawing for kind {design.kind}")
+    drawings = {"nfet_gr": devices.nfet_in_guard_ring, "res_xhp": devices.res_in_guard_ring, "mim": devices.mim_cell}
+    drawings[design.kind](cell, design.size)
     return layout

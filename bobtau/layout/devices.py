@@ -1,17 +1,12 @@
-"""bobtau's own SKY130 primitives, drawn with klayout.db.
-
-Each primitive is a function of its drawn parameters that draws into a cell and returns its
-terminals: for every net, the met1 (or li) boxes where a wire may land or a label may sit. All
-coordinates are in database units of 1 nm; every spacing, width and enclosure comes from
-rules.py under its rule name. No kit PCell, Magic device-generator output or kit layout is used.
-"""
+"""bobtau's own SKY130 primitives, drawn with klayout.db in database units of 1 nm."""
 
 import dataclasses
 
 import klayout.db as db
 
 from . import layers
-from .rules import MOS_MIN_L_UM, MOS_MIN_W_UM, NPC_AROUND_POLY_LICON_UM, nm, to_nm, um
+from .rules import (CAPM_MAX_ASPECT, MOS_MIN_L_UM, MOS_MIN_W_UM, NPC_AROUND_POLY_LICON_UM, RES_XHIGH_PO_LICONS,
+                    RES_XHIGH_PO_MIN_L_UM, RES_XHIGH_PO_WIDTHS_UM, nm, to_nm, um)
 
 GRID_NM = 5
 
@@ -232,5 +227,144 @@ def nfet_in_guard_ring(cell, size):
     rect(cell, layers.LI, db.Box(s_bar.left, li_inner.bottom - nm("li.1"), s_bar.left + nm("li.1"), s_bar.bottom))
     for net in ("D", "G", "S"):
         label(cell, layers.MET1, terminals.first(net), net)
+    rect(cell, layers.PR_BOUNDARY, cell.bbox())
+    return terminals
+
+
+@dataclasses.dataclass(frozen=True)
+class ResSize:
+    w_um: float  # one of the kit's fixed widths
+    l_um: float  # the body between the heads, as the poly.rs marker draws it
+
+    def check(self):
+        """Raise ValueError naming what is wrong with this size."""
+        if not any(abs(self.w_um - width) < 1e-9 for width in RES_XHIGH_PO_WIDTHS_UM):
+            offered = ", ".join(f"{width:g}" for width in RES_XHIGH_PO_WIDTHS_UM)
+            raise ValueError(f"w = {self.w_um:g} um is not a width the kit offers for res_xhigh_po ({offered} um)")
+        if self.l_um < RES_XHIGH_PO_MIN_L_UM - 1e-9:
+            raise ValueError(f"l = {self.l_um:g} um is below the kit's {RES_XHIGH_PO_MIN_L_UM} um for res_xhigh_po")
+        to_nm(self.l_um)
+
+
+def res_xhigh_po(cell, size, origin=(0, 0)):
+    """A res_xhigh_po running along y, its lower head's lower left corner at origin.
+
+    Each head is a poly end under urpm but off the poly.rs marker, holding its row of slotted
+    licons under one li plate, mcons and a met1 plate; the terminals are A (lower head) and B.
+    """
+    size.check()
+    ox, oy = origin
+    nominal = min(RES_XHIGH_PO_WIDTHS_UM, key=lambda offered: abs(offered - size.w_um))
+    width, length = to_nm(nominal), to_nm(size.l_um)
+    slot_w, slot_l = nm("licon.1b"), nm("licon.1c")
+    head = nm("licon.8a") + slot_l + nm("licon.8a")
+    poly = db.Box(ox, oy, ox + width, oy + 2 * head + length)
+    rect(cell, layers.POLY, poly)
+    rect(cell, layers.POLY_RES, db.Box(ox, oy + head, ox + width, oy + head + length))
+    rect(cell, layers.NPC, poly.enlarged(nm("rpm.5"), nm("rpm.5")))
+    rect(cell, layers.PSDM, poly.enlarged(nm("rpm.4"), nm("rpm.4")))
+    urpm = poly.enlarged(nm("rpm.3"), nm("rpm.3"))
+    short = nm("urpm.1a") - urpm.width()
+    if short > 0:
+        grow = -snap_down(-(short + 1) // 2)
+        urpm = urpm.enlarged(grow, 0)
+    rect(cell, layers.URPM, urpm)
+
+    terminals = Terminals()
+    for net, bottom in (("A", poly.bottom), ("B", poly.top - head)):
+        xs = cut_positions(poly.left + nm("licon.8a"), poly.right - nm("licon.8a"), slot_w, nm("licon.2c"))
+        assert len(xs) == RES_XHIGH_PO_LICONS[nominal]
+        y = bottom + nm("licon.8a")
+        slots = [rect(cell, layers.LICON, db.Box(x, y, x + slot_w, y + slot_l)) for x in xs]
+        plate = db.Box(slots[0].left, y, slots[-1].right, y + slot_l).enlarged(nm("li.5"), nm("li.5"))
+        rect(cell, layers.LI, plate)
+        mcons = cuts(cell, layers.MCON, plate, nm("ct.1"), nm("ct.2"))
+        row = db.Box()
+        for one in mcons:
+            row += one
+        terminals.add(net, layers.MET1, rect(cell, layers.MET1, row.enlarged(nm("m1.4"), nm("m1.5"))))
+        terminals.add(net, layers.LI, plate)
+    return terminals
+
+
+def res_in_guard_ring(cell, size):
+    """A res_xhigh_po inside a closed p-tap ring on SUB. Ports A, B and SUB on met1."""
+    terminals = res_xhigh_po(cell, size)
+    poly = bbox_of(cell, [layers.POLY])
+    urpm = bbox_of(cell, [layers.URPM])
+    clear = nm("poly.9")
+    inner = poly.enlarged(clear, clear) + urpm
+    inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), -snap_down(-inner.right), -snap_down(-inner.top))
+    outer, li_outer, li_inner = ptap_ring(cell, inner)
+    # one psdm over ring and resistor: separate pieces would sit closer than psd.2
+    rect(cell, layers.PSDM, outer.enlarged(nm("psd.5a"), nm("psd.5a")))
+    side = db.Box(li_outer.left, li_outer.bottom, li_outer.right, li_inner.bottom)
+    pitch = nm("ct.1") + nm("ct.2")
+    xs = [side.center().x + k * pitch for k in (-1, 0, 1)]
+    terminals.add("SUB", layers.MET1, _bar_contacts(cell, side, xs))
+    for net in ("A", "B", "SUB"):
+        label(cell, layers.MET1, terminals.first(net), net)
+    rect(cell, layers.PR_BOUNDARY, cell.bbox())
+    return terminals
+
+
+@dataclasses.dataclass(frozen=True)
+class MimSize:
+    w_um: float  # capm side along x
+    l_um: float  # capm side along y
+
+    def check(self):
+        """Raise ValueError naming what is wrong with this size."""
+        for name, side in (("w", self.w_um), ("l", self.l_um)):
+            if side < um("capm.1") - 1e-9:
+                raise ValueError(f"{name} = {side:g} um is below capm.1, the least MiM side of {um('capm.1'):g} um")
+            to_nm(side)
+        if max(self.w_um, self.l_um) > CAPM_MAX_ASPECT * min(self.w_um, self.l_um) + 1e-9:
+            raise ValueError(f"w = {self.w_um:g} um by l = {self.l_um:g} um is longer than capm.6 allows "
+                             f"({CAPM_MAX_ASPECT} times the shorter side)")
+
+
+def via_row(cell, cut, box, size_nm, space_nm):
+    """Cuts of one via layer inside box; returns the cuts' bounding box."""
+    placed = cuts(cell, cut, box, size_nm, space_nm)
+    if not placed:
+        raise ValueError(f"no {cut} cut fits in {box}")
+    row = db.Box()
+    for one in placed:
+        row += one
+    return row
+
+
+def mim(cell, size, origin=(0, 0)):
+    """A cap_mim_m3_1 with capm's lower left corner at origin; terminals TOP (met4) and BOT (met3 and met2).
+
+    The top plate is reached through a via3 array over capm; the bottom plate runs out below capm
+    to a row of via2 at capm.8 from it, down to a met2 strip.
+    """
+    size.check()
+    ox, oy = origin
+    capm = rect(cell, layers.CAPM, db.Box(ox, oy, ox + to_nm(size.w_um), oy + to_nm(size.l_um)))
+    vias = via_row(cell, layers.VIA3, capm.enlarged(-nm("capm.4"), -nm("capm.4")), nm("via3.1"), nm("via3.2"))
+    top = rect(cell, layers.MET4, vias.enlarged(nm("m4.3"), nm("m4.3")))
+
+    enclosure = max(nm("via2.5"), nm("m3.4"))
+    lane_top = capm.bottom - nm("capm.8")
+    lane = db.Box(capm.left - nm("capm.3") + enclosure, lane_top - nm("via2.1a"), capm.right + nm("capm.3") - enclosure, lane_top)
+    row = via_row(cell, layers.VIA2, lane, nm("via2.1a"), nm("via2.2"))
+    bottom = rect(cell, layers.MET3, db.Box(capm.left - nm("capm.3"), row.bottom - enclosure, capm.right + nm("capm.3"), capm.top + nm("capm.3")))
+    strip = rect(cell, layers.MET2, row.enlarged(nm("via2.5"), nm("via2.5")))
+
+    terminals = Terminals()
+    terminals.add("TOP", layers.MET4, top)
+    terminals.add("BOT", layers.MET2, strip)
+    terminals.add("BOT", layers.MET3, bottom)
+    return terminals
+
+
+def mim_cell(cell, size):
+    """A cap_mim_m3_1 on its own. Ports TOP on met4 and BOT on met2."""
+    terminals = mim(cell, size)
+    label(cell, layers.MET4, terminals.first("TOP", layers.MET4), "TOP")
+    label(cell, layers.MET2, terminals.first("BOT", layers.MET2), "BOT")
     rect(cell, layers.PR_BOUNDARY, cell.bbox())
     return terminals

@@ -1,12 +1,7 @@
-"""SKY130 design-rule values that the layout generator uses, each under its rule name.
+"""SKY130 periphery rule values in um, under the names that Magic's sky130A.tech and sky130A_mr.drc use."""
 
-Values are in um, as the SKY130 periphery rules state them (Magic's sky130A.tech and the kit's
-KLayout deck sky130A_mr.drc carry the same names). The generator reads every spacing, width and
-enclosure from this one table, never from a number written at the place of use; a rule that the
-drawing meets only by construction (poly.1a through the kit's least L, licon.14 and licon.4
-through the gate contact's place far above the diffusion) is not repeated here. The rules of
-later layers (via, met2 and up) come with the primitives that draw them.
-"""
+# A rule that the drawing meets by construction (poly.1a through the kit's least L, licon.14
+# and licon.4 through the gate contact's place far above the diffusion) is not repeated here.
 
 GRID_UM = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
 
@@ -41,7 +36,46 @@ RULES_UM = {
     "m1.4": 0.03,         # min. met1 enclosure of mcon
     "m1.5": 0.06,         # min. met1 enclosure of mcon in one direction
     "m1.6": 0.083,        # min. met1 area, um^2
+    # precision poly resistor (res_xhigh_po: poly under urpm and the poly.rs marker)
+    "poly.9": 0.48,       # min. poly resistor spacing to diff or tap
+    "P+ poly.1a": 0.35,   # min. width of a p+ poly resistor body
+    "licon.1b": 0.19,     # width of a slotted licon on a poly resistor head
+    "licon.1c": 2.0,      # length of a slotted licon
+    "licon.2c": 0.51,     # min. spacing of slotted licons side by side
+    "urpm.1a": 1.27,      # min. urpm width
+    "rpm.3": 0.20,        # min. urpm enclosure of the resistor
+    "rpm.4": 0.11,        # min. psdm enclosure of the resistor
+    "rpm.5": 0.095,       # min. npc enclosure of the resistor
+    # via2: met2 to met3
+    "via2.1a": 0.20,      # via2 is a 0.2 um square
+    "via2.2": 0.20,       # min. via2 spacing
+    "via2.4": 0.04,       # min. met2 enclosure of via2
+    "via2.5": 0.085,      # min. enclosure of via2 on two adjacent sides
+    "m3.4": 0.065,        # min. met3 enclosure of via2
+    # via3: met3 (or the MiM top plate) to met4
+    "via3.1": 0.20,       # via3 is a 0.2 um square
+    "via3.2": 0.20,       # min. via3 spacing
+    "m4.3": 0.065,        # min. met4 enclosure of via3
+    # MiM capacitor cap_mim_m3_1: met3 bottom plate, capm, via3 and a met4 top plate
+    "capm.1": 1.0,        # min. capm width
+    "capm.3": 0.14,       # min. met3 enclosure of capm
+    "capm.4": 0.14,       # min. capm enclosure of via3
+    "capm.8": 0.14,       # min. spacing of via2 to capm
 }
+
+# capm.6, the greatest length over width of a MiM capacitor (the SKY130 rules' MiM_AR
+# criterion); the kit's KLayout deck does not check it.
+CAPM_MAX_ASPECT = 20
+
+# rpm.1b to rpm.1f: the only widths of res_xhigh_po, one fixed-width model each in the kit's
+# rescap/sky130_fd_pr__model__res.model.spice. Each terminal
+# holds exactly 1, 1, 2, 4 or 8 slotted licons (rpm.1g to rpm.1k).
+RES_XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_XHIGH_PO_LICONS = dict(zip(RES_XHIGH_PO_WIDTHS_UM, (1, 1, 2, 4, 8)))
+
+# Magic reads the last 0.08 um (licon.8a) at each end of the body as head, so a body shorter
+# than 0.51 um is under P+ poly.1a along the resistor as well.
+RES_XHIGH_PO_MIN_L_UM = round(RULES_UM["P+ poly.1a"] + 2 * RULES_UM["licon.8a"], 3)
 
 # Not a rule but the kit's own drawing: Magic's sky130A.tech writes NPC as each poly licon grown
 # by 0.1 um. Drawing the same keeps the GDS as Magic would write it.

@@ -47,3 +47,32 @@
 - name: off_grid
   text: "cell: bobtau_x\nkind: nfet_gr\nports: [D, G, S]\nnfet: {w_um: 1.001, l_um: 0.5, nf: 1}\n"
   says: "is not on the 5 nm grid"
+# res_xhigh_po: a width between the kit's fixed ones, and a body 5 nm shorter than 0.51 um
+- name: resistor_width_not_offered
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [A, B, SUB]\nres: {w_um: 0.5, l_um: 10.5}\n"
+  says: "w = 0.5 um is not a width the kit offers for res_xhigh_po (0.35, 0.69, 1.41, 2.85, 5.73 um)"
+- name: resistor_width_just_off
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [A, B, SUB]\nres: {w_um: 0.355, l_um: 10.5}\n"
+  says: "w = 0.355 um is not a width the kit offers"
+- name: resistor_just_too_short
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [A, B, SUB]\nres: {w_um: 0.35, l_um: 0.505}\n"
+  says: "l = 0.505 um is below the kit's 0.51 um for res_xhigh_po"
+- name: resistor_ports_out_of_order
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [SUB, A, B]\nres: {w_um: 0.35, l_um: 10.5}\n"
+  says: "ports of a res_xhp cell are A B SUB"
+- name: resistor_with_nfet_keys
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [A, B, SUB]\nres: {w_um: 0.35, l_um: 10.5, nf: 1}\n"
+  says: "res.nf is not a key of it"
+# cap_mim_m3_1: a side 5 nm under capm.1, and a plate 5 nm longer than capm.6 allows
+- name: mim_side_just_too_small
+  text: "cell: bobtau_x\nkind: mim\nports: [TOP, BOT]\nmim: {w_um: 0.995, l_um: 11}\n"
+  says: "w = 0.995 um is below capm.1, the least MiM side of 1 um"
+- name: mim_just_too_long
+  text: "cell: bobtau_x\nkind: mim\nports: [TOP, BOT]\nmim: {w_um: 1, l_um: 20.005}\n"
+  says: "is longer than capm.6 allows (20 times the shorter side)"
+- name: mim_side_missing
+  text: "cell: bobtau_x\nkind: mim\nports: [TOP, BOT]\nmim: {w_um: 11}\n"
+  says: "mim.l_um is missing"
+- name: mim_side_negative
+  text: "cell: bobtau_x\nkind: mim\nports: [TOP, BOT]\nmim: {w_um: -11, l_um: 11}\n"
+  says: "mim.w_um = -11 must be above zero"

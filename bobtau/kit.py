@@ -1,0 +1,114 @@
+"""Resistance of res_xhigh_po and capacitance of cap_mim_m3_1 from the kit's own equations and parameters."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+from .layout.rules import RES_XHIGH_PO_WIDTHS_UM
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_FILES = {"typ": "nom", "low": "low", "high": "high"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# subckt sky130_fd_pr__res_xhigh_po, continuous/models_resistors.spice
+LENGTH_LOSS_UM = 0.0592
+WIDTH_LOSS_UM = 0.056
+CROWDING_PER_UM = 0.0672
+CROWDING_BELOW_UM = 0.69
+HEAD_OHM_UM = 188.2
+HEAD_WIDTH_UM = 1.41
+BODY_TC1, BODY_TC1_PER_OHM, BODY_TC2 = -1.47e-3, -5e-7, 2.7e-6
+HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
+TNOM_C = 25.0
+
+
+class KitError(ValueError):
+    """A size, corner or kit file that can't be used; the message is one line."""
+
+
+def parameter_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's parameter files can't be found")
+    return Path(root, "sky130A/libs.tech/combined/continuous")
+
+
+def parameter(kind, corner, name, folder=None):
+    """One .param of parameters_{kind}_{corner}.spice at corner_factor 1, without its Monte Carlo term."""
+    if kind == "fet":
+        if corner not in PROCESSES:
+            raise KitError(f"process corner {corner!r} is not one of {' '.join(PROCESSES)}")
+        stem = corner
+    elif kind in ("res", "cap"):
+        if corner not in PASSIVE_FILES:
+            raise KitError(f"{kind} corner {corner!r} is not one of {' '.join(PASSIVE_FILES)}")
+        stem = PASSIVE_FILES[corner]
+    else:
+        raise KitError(f"no parameter file of kind {kind!r}")
+
+    path = Path(folder or parameter_folder(), f"parameters_{kind}_{stem}.spice")
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise KitError(f"{path}: can't read it for {name} ({error.strerror})") from None
+    places = [n for n, line in enumerate(lines) if re.match(rf"\.param\s+{re.escape(name)}\s*=", line.strip(), re.I)]
+    if len(places) != 1:
+        raise KitError(f"{path}: {len(places)} lines set {name}, not one")
+    card = lines[places[0]].strip()
+    following = next((line.strip() for line in lines[places[0] + 1:] if line.strip()), "")
+    if following.startswith("+"):
+        raise KitError(f"{path}: the card of {name} goes on past its line")
+
+    # MC_PR_SWITCH is 0 in every corner section, so only the braced nominal-plus-corner term counts.
+    form = (rf"\.param\s+{re.escape(name)}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}"
+            rf"\s*\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*A?GAUSS\(\s*[^()]*\)")
+    found = re.fullmatch(form, card, re.I)
+    if not found:
+        raise KitError(f"{path}: the line of {name} is not of the form {{A+corner_factor*B}} + its MC term")
+    return float(found[1]) + float(found[2])
+
+
+def finite_positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"{what} = {value!r} is not a finite positive number")
+    return float(value)
+
+
+def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None):
+    """Ohms between r0 and r1 at zero bias, with the model card's temperature coefficients.
+
+    ngspice 45 applies only the heads' coefficients, not the body's, so away from 25 C it reads otherwise.
+    """
+    w = finite_positive(w_um, "res_xhigh_po w_um")
+    l = finite_positive(l_um, "res_xhigh_po l_um")
+    if not any(math.isclose(w, listed, rel_tol=0, abs_tol=1e-6) for listed in RES_XHIGH_PO_WIDTHS_UM):
+        raise KitError(f"res_xhigh_po w_um = {w:g} is not a width the kit offers: {RES_XHIGH_PO_WIDTHS_UM}")
+    if l <= LENGTH_LOSS_UM:
+        raise KitError(f"res_xhigh_po l_um = {l:g} leaves no body: it must exceed {LENGTH_LOSS_UM}")
+    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
+        raise KitError(f"temp_c = {temp_c!r} is not a finite number")
+
+    rs = parameter("res", res, "sw_sky130_fd_pr__res_xhigh_po_rs", folder)
+    head_factor = parameter("res", res, "sw_poly_head_res", folder)
+    polycd = parameter("fet", process, "sw_polycd", folder)
+
+    # The card adds sw_polycd, a length in metres, to widths in um, so the process corner barely moves R.
+    leff = l - LENGTH_LOSS_UM
+    weff = w - WIDTH_LOSS_UM + 2 * polycd
+    wbody = weff - CROWDING_PER_UM * max(CROWDING_BELOW_UM - w, 0.0)
+    head = HEAD_OHM_UM / (wbody + HEAD_WIDTH_UM) * head_factor
+    body = rs * leff / wbody
+
+    dt = temp_c - TNOM_C
+    body_tc1 = BODY_TC1 + BODY_TC1_PER_OHM * rs
+    return body * (1 + body_tc1 * dt + BODY_TC2 * dt**2) + 2 * head * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt**2)
+
+
+def cap_mim_m3_1(w_um, l_um, cap="typ", folder=None):
+    """Farads of the MiM capacitor drawn w by l."""
+    w = finite_positive(w_um, "cap_mim_m3_1 w_um")
+    l = finite_positive(l_um, "cap_mim_m3_1 l_um")
+    ca = parameter("cap", cap, "sw_cap_mim_ca", folder)
+    dw_um = parameter("cap", cap, "sw_cap_mim_dw", folder) * 1e6
+    return ca * (w + dw_um) * (l + dw_um)
