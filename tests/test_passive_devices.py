@@ -44,6 +44,15 @@ def test_resistor_body_and_heads_are_drawn_as_asked(size):
     assert set(terminals.shapes) == {"A", "B", "SUB"}
 
 
+@pytest.mark.parametrize("w_um, urpm_nm", [(0.35, 1270), (0.69, 1270), (1.41, 1810), (2.85, 3250), (5.73, 6130)])
+def test_urpm_is_as_narrow_as_the_rules_allow(w_um, urpm_nm):
+    """rpm.3 around the poly, widened to urpm.1a where that is more, and no wider."""
+    cell, _ = drawn(devices.res_in_guard_ring, devices.ResSize(w_um, 10.5))
+    urpm, poly = region(cell, layers.URPM).bbox(), region(cell, layers.POLY).bbox()
+    assert urpm.width() == urpm_nm and urpm.height() == poly.height() + 400
+    assert urpm.center().x == poly.center().x
+
+
 def test_resistor_terminals_lie_on_either_end():
     cell, terminals = drawn(devices.res_in_guard_ring, devices.ResSize(0.35, 10.5))
     body = region(cell, layers.POLY_RES).bbox()

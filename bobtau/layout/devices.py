@@ -266,8 +266,8 @@ def res_xhigh_po(cell, size, origin=(0, 0)):
     urpm = poly.enlarged(nm("rpm.3"), nm("rpm.3"))
     short = nm("urpm.1a") - urpm.width()
     if short > 0:
-        grow = -snap_down(-(short + 1) // 2)
-        urpm = urpm.enlarged(grow, 0)
+        half = -(-short // 2)
+        urpm = urpm.enlarged(-snap_down(-half), 0)
     rect(cell, layers.URPM, urpm)
 
     terminals = Terminals()
