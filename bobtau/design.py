@@ -92,23 +92,27 @@ def load(path):
     return Design(path, cell, kind, ports, size)
 
 
+def _device(design):
+    """The cell's one device card, with a line saying what the cell holds."""
+    size = design.size
+    if design.kind == "nfet_gr":
+        return ("One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
+                f"XM1 D G S S {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={size.nf}")
+    if design.kind == "res_xhp":
+        return ("One res_xhigh_po inside a p-tap guard ring; the ring is SUB, the resistor's substrate terminal.",
+                f"XR1 A B SUB {RES_MODEL} w={size.w_um:g} l={size.l_um:g}")
+    return ("One cap_mim_m3_1; TOP is the met4 plate, BOT the met3 plate.",
+            f"XC1 TOP BOT {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}")
+
+
 def subcircuit(design):
     """The cell's schematic netlist as SPICE text, written from the design file."""
-    size = design.size
-    ports = " ".join(design.ports)
-    device = {
-        "nfet_gr": ("One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
-                    f"XM1 D G S S {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={getattr(size, 'nf', 1)}"),
-        "res_xhp": ("One res_xhigh_po inside a p-tap guard ring; the ring is SUB, the resistor's substrate terminal.",
-                    f"XR1 A B SUB {RES_MODEL} w={size.w_um:g} l={size.l_um:g}"),
-        "mim": ("One cap_mim_m3_1; TOP is the met4 plate, BOT the met3 plate.",
-                f"XC1 TOP BOT {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}"),
-    }[design.kind]
+    about, card = _device(design)
     lines = [
         f"* {design.cell}: schematic netlist written by `bobtau layout` from {design.path.as_posix()}; do not edit, regenerate.",
-        f"* {device[0]}",
-        f".subckt {design.cell} {ports}",
-        device[1],
+        f"* {about}",
+        f".subckt {design.cell} {' '.join(design.ports)}",
+        card,
         ".ends",
         "",
     ]

@@ -205,6 +205,14 @@ def label(cell, layer, box, text):
     cell.shapes(cell.layout().layer(*layers.LABEL_OF[layer])).insert(db.Text(text, db.Trans(box.center())))
 
 
+def ports(cell, terminals, placed):
+    """Label each (net, layer) of placed on its terminal, and draw the cell's boundary."""
+    for net, layer in placed:
+        label(cell, layer, terminals.first(net, layer), net)
+    rect(cell, layers.PR_BOUNDARY, cell.bbox())
+    return terminals
+
+
 def bbox_of(cell, which):
     """The bounding box of the shapes of cell on the given layers."""
     found = db.Box()
@@ -225,10 +233,7 @@ def nfet_in_guard_ring(cell, size):
     # tie the source bar to the ring's bottom side on li
     s_bar = terminals.first("S", layers.LI)
     rect(cell, layers.LI, db.Box(s_bar.left, li_inner.bottom - nm("li.1"), s_bar.left + nm("li.1"), s_bar.bottom))
-    for net in ("D", "G", "S"):
-        label(cell, layers.MET1, terminals.first(net), net)
-    rect(cell, layers.PR_BOUNDARY, cell.bbox())
-    return terminals
+    return ports(cell, terminals, [(net, layers.MET1) for net in ("D", "G", "S")])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -302,10 +307,7 @@ def res_in_guard_ring(cell, size):
     pitch = nm("ct.1") + nm("ct.2")
     xs = [side.center().x + k * pitch for k in (-1, 0, 1)]
     terminals.add("SUB", layers.MET1, _bar_contacts(cell, side, xs))
-    for net in ("A", "B", "SUB"):
-        label(cell, layers.MET1, terminals.first(net), net)
-    rect(cell, layers.PR_BOUNDARY, cell.bbox())
-    return terminals
+    return ports(cell, terminals, [(net, layers.MET1) for net in ("A", "B", "SUB")])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -363,8 +365,4 @@ def mim(cell, size, origin=(0, 0)):
 
 def mim_cell(cell, size):
     """A cap_mim_m3_1 on its own. Ports TOP on met4 and BOT on met2."""
-    terminals = mim(cell, size)
-    label(cell, layers.MET4, terminals.first("TOP", layers.MET4), "TOP")
-    label(cell, layers.MET2, terminals.first("BOT", layers.MET2), "BOT")
-    rect(cell, layers.PR_BOUNDARY, cell.bbox())
-    return terminals
+    return ports(cell, mim(cell, size), [("TOP", layers.MET4), ("BOT", layers.MET2)])

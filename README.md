@@ -28,12 +28,17 @@ built or met is listed, each with its reason, in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `bobtau layout designs/nfet_gr.yaml -o build/` | draws the cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing |
+| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
+`bobtau/kit.py` gives the kit's own values of res_xhigh_po, R(w, l, process, res, T) with the
+model card's temperature coefficients, and of cap_mim_m3_1, C(w, l, cap). Its tests hold it to
+ngspice at every resistor width and passive corner.
+
 Nothing is signed off yet: the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
-Cells that pass drc, lvs and pex so far: `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5 um,
-in a p-tap guard ring); its figures are in `docs/primitives.md`. The design reviews and what
-covers each finding: `docs/review.md`. Studies, each with its decks and the run that made its
-figures: `docs/studies/`.
+Cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5
+um, in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 um in a p-tap guard
+ring) and `bobtau_mim` (an 11 × 11 um cap_mim_m3_1). Their figures are in `docs/primitives.md`.
+The design reviews and what covers each finding are in `docs/review.md`. Studies, each with its
+decks and the run that made its figures, are in `docs/studies/`.

@@ -10,18 +10,18 @@ everything else is open and has its row in `signoff/pending`.
 
 | # | Finding | Test or run that covers it | Status |
 |---|---|---|---|
-| R1 | res_xhigh_po valued as sheet resistance × squares (77.2 kΩ, not 60 kΩ); MiM by Ca·(w + dw)(l + dw) | `kit.py` tests against ngspice `.op` within 1 % at the five widths and every corner (step 1b, issue 3) | open: not built (`bobtau:kit`) |
-| R2 | ngspice drops the res_xhigh_po temperature coefficient | a test recording the flat reading (step 1b); tests of the tran bench's correction (step 7) | open: not built (`bobtau:kit`, `*:spec:freq_corners`); the decaying-ring study (`docs/studies/decaying_ring`) applies the kit's coefficient by length and records the flat reading at ss, resistor low: 65.615 kΩ at 25 °C, 65.581 kΩ at 125 °C (`op_res.sp`, run 2026-12-25) |
+| R1 | res_xhigh_po valued as sheet resistance × squares (77.2 kΩ, not 60 kΩ); MiM by Ca·(w + dw)(l + dw) | `bobtau/kit.py` computes R(w, l, process, res, T) and C(w, l, cap) from the kit's equations with the corner parameters read from its parameter files; `tests/test_kit.py::test_kit_reads_as_ngspice_at_every_width_and_passive_corner` holds it to ngspice `.op` within 1 % at the five widths (two lengths each) and three MiM sizes, at tt typical, ss low and ff high, one launch a corner | covered: CI (`bash .ci/run` on a fresh clone at commit e788c81, 2026-12-25); kit.py and ngspice agree within 0.0001 %, 0.35 × 10.5 µm at 77.23 kΩ and 11 × 11 µm at 248.65 fF typical (`docs/primitives.md`, run D). Sizing from it is open (`bobtau:ring`) |
+| R2 | ngspice drops the res_xhigh_po temperature coefficient | `tests/test_kit.py::test_ngspice_reads_res_xhigh_po_flat_over_temperature` records the flat reading and fails if ngspice starts applying the body's coefficient; kit.py's R(T) applies the card's tc1 and tc2; tests of the benches' correction (steps 4b and 7) | partly covered: the record passes in CI at commit e788c81. ngspice reads 0.35 × 10.5 µm at 77.23, 77.23 and 77.20 kΩ at -40, 27 and 125 °C, where the card states 90.47 and 60.25 kΩ at the two ends; a plain resistor given the body's coefficients in the same launch moves as stated. The small movement left is the heads', whose coefficients ngspice does apply. The benches' correction is open (`*:spec:freq_corners`, `bobtau:stretch:stage_p1`). The decaying-ring study (`docs/studies/decaying_ring`) applies the kit's coefficient by length and records the flat reading at ss, resistor low: 65.615 kΩ at 25 °C, 65.581 kΩ at 125 °C (`op_res.sp`, run 2026-12-25) |
 | R3 | `op` read capacitances from the BSIM4 instance | test holding `op` to an AC run within 2 %, nfet and pfet (step 3) | open: not built (`bobtau:op`) |
 | R4 | views of one design, layout of another | `bobtau layout` is the only writer of views and writes the GDS and the schematic netlist of each cell from one yaml into the build folder; `signoff/ring.cells.toml` takes both from `$build`, shared by `ring.toml` and `design.toml`. The test that sizes a second ring and signs it off through `design.toml` comes with step 9 | partly built: the structure is in place and `tests/test_layout_cli.py` holds the written views; the step-9 test is open (`bobtau:ring`) |
-| R5 | CI built only the ring | `make views` draws every `designs/*.yaml`; `make test` calls it before `signoff run signoff/ring.toml`, whose drc, lvs and pex pass for every listed cell | covered for the cells built so far: CI (`bash .ci/run` on a fresh clone at commit 01fbddb, 2026-12-25) shows drc, lvs and pex passed for `bobtau_nfet_gr` |
+| R5 | CI built only the ring | `make views` draws every `designs/*.yaml`; `make test` calls it before `signoff run signoff/ring.toml`, whose drc, lvs and pex pass for every listed cell | covered for the cells built so far: CI (`bash .ci/run` on a fresh clone at commit e788c81, 2026-12-25) shows drc, lvs and pex passed for `bobtau_nfet_gr`, `bobtau_res_xhp` and `bobtau_mim` |
 | R6 | the MiM ×4 fault voids its runs | tran on the faulted schematic at tt printing a frequency under 16 MHz (step 7); the faults check (step 9) | open: not built (`bobtau:fault:mim_x4_*`) |
 | R7 | fault copies reach back into the original | `bobtau signoff` refuses an absolute folder, one outside the project and the project's root: `tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project`; the Cgd fault's `python -m pytest` and its `bobtau.__file__` assertion come with step 2 | partly covered: the refusal is tested; the Cgd part is open (`bobtau:fault:cgd_sense`) |
 | R8 | start-up margin judged at the easiest corner | tests of `bobtau ring`: N = 4 refused, too little gain at the hot corner reported (step 6). The decaying-ring study adds that the critical gain per stage is about 1.97 rather than 2 for this stage (`lin.sp`, 2026-12-25): the margin is to be taken against the ring model's own root, not against 2 | open: not built (`bobtau:ring`) |
 | R9 | SPICE prefixes read 20MHz as 20 mHz; zeros crash | tests of `quantities.py` and `bobtau cs` (step 2) | open: not built (`bobtau:cs`) |
 | R10 | issues larger than three hours | the issues themselves | step 1a (issue 2), with the study of issue 7's first case, fitted in one session of under an hour on 2026-12-25 |
 | R11 | CI time had no sum and no margin | `.ci/run` prints its own length on its last line; the ring-circuit step measures one transient | in place: `bash .ci/run` on a fresh clone at commit 01fbddb, held to 2 cores with taskset, took 38 s on 2026-12-25 (budget at this step: 15 min); the transient budget is open (step 7) |
-| R12 | each ngspice launch pays about 5 s | pytest's launch count printed by the test run; `bobtau op` one launch a call (step 3) | open: no test launches ngspice yet (`bobtau:op`) |
+| R12 | each ngspice launch pays about 5 s | `tests/conftest.py` prints pytest's ngspice launch count and fails the session above 40; `bobtau op` one launch a call (step 3) | partly covered: CI at commit e788c81 printed 6 launches. With `set ng_nomodcheck` in the run folder's `.spiceinit`, as the sign-off uses it, four launches that load the kit took 0.78 s in all here (run D of `docs/primitives.md`), not 5 s each. `bobtau op` is open (`bobtau:op`) |
 | R13 | datasheet and Verilog-A never met the current run | the Verilog-A bench and `[[goal]]` in `ring.toml`; CI's datasheet comparison (step 10) | open: not built (`bobtau:veriloga`, `bobtau:datasheet`) |
 
 ## Second review (issue 7)
