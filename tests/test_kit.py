@@ -268,21 +268,17 @@ def test_the_kit_is_not_found_without_pdk_root(monkeypatch):
 
 # the ngspice runner
 
-def test_a_deck_with_a_syntax_error_fails_with_its_reason(tmp_path):
+@pytest.mark.parametrize("deck, says", [
+    ("* syntax error\nv1 a 0 1\nr1 a 0\n.control\nop\nprint i(v1)\n.endc\n.end\n",
+     "'r1 a 0' is not a valid resistor instance line"),
+    ("* missing model\nvd d 0 1\nm1 d d 0 0 nokit w=1 l=1\n.control\nop\nprint i(vd)\n.endc\n.end\n",
+     "can't find model 'nokit'"),
+], ids=["syntax_error", "model_nokit"])
+def test_a_failing_deck_fails_with_its_reason(tmp_path, deck, says):
     before = spice.launches
-    deck = "* syntax error\nv1 a 0 1\nr1 a 0\n.control\nop\nprint i(v1)\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError) as error:
         spice.run(deck, tmp_path)
-    assert "'r1 a 0' is not a valid resistor instance line" in one_line(error)
-    assert spice.launches == before + 1
-
-
-def test_a_device_model_named_nokit_fails(tmp_path):
-    before = spice.launches
-    deck = "* missing model\nvd d 0 1\nm1 d d 0 0 nokit w=1 l=1\n.control\nop\nprint i(vd)\n.endc\n.end\n"
-    with pytest.raises(spice.SpiceError) as error:
-        spice.run(deck, tmp_path)
-    assert "can't find model 'nokit'" in one_line(error)
+    assert says in one_line(error)
     assert spice.launches == before + 1
 
 
