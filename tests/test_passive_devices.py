@@ -72,7 +72,8 @@ def test_resistor_sizes_the_kit_does_not_offer_are_refused(size, says):
 
 
 def test_shortest_resistor_is_drawn():
-    devices.ResSize(0.35, 0.51).check()
+    cell, _ = drawn(devices.res_in_guard_ring, devices.ResSize(0.35, 0.51))
+    assert region(cell, layers.POLY_RES).bbox().height() == 510
 
 
 @pytest.mark.parametrize("size", MIM_SIZES, ids=[f"w{w}_l{l}" for w, l in MIM_SIZES])
@@ -117,4 +118,7 @@ def test_mim_sizes_outside_the_rules_are_refused(size, says):
 
 @pytest.mark.parametrize("size", [(1.0, 1.0), (1.0, 20.0), (20.0, 1.0)])
 def test_mim_at_the_limits_is_drawn(size):
-    devices.MimSize(*size).check()
+    cell, _ = drawn(devices.mim_cell, devices.MimSize(*size))
+    capm = region(cell, layers.CAPM).bbox()
+    assert (capm.width(), capm.height()) == (round(size[0] * 1000), round(size[1] * 1000))
+    assert region(cell, layers.VIA3).count() > 0 and region(cell, layers.VIA2).count() > 0

@@ -283,10 +283,7 @@ def res_xhigh_po(cell, size, origin=(0, 0)):
         slots = [rect(cell, layers.LICON, db.Box(x, y, x + slot_w, y + slot_l)) for x in xs]
         plate = db.Box(slots[0].left, y, slots[-1].right, y + slot_l).enlarged(nm("li.5"), nm("li.5"))
         rect(cell, layers.LI, plate)
-        mcons = cuts(cell, layers.MCON, plate, nm("ct.1"), nm("ct.2"))
-        row = db.Box()
-        for one in mcons:
-            row += one
+        row = via_row(cell, layers.MCON, plate, nm("ct.1"), nm("ct.2"))
         terminals.add(net, layers.MET1, rect(cell, layers.MET1, row.enlarged(nm("m1.4"), nm("m1.5"))))
         terminals.add(net, layers.LI, plate)
     return terminals
@@ -330,7 +327,7 @@ def via_row(cell, cut, box, size_nm, space_nm):
     """Cuts of one via layer inside box; returns the cuts' bounding box."""
     placed = cuts(cell, cut, box, size_nm, space_nm)
     if not placed:
-        raise ValueError(f"no {cut} cut fits in {box}")
+        raise ValueError(f"no cut of layer {cut[0]}/{cut[1]} fits in {box}")
     row = db.Box()
     for one in placed:
         row += one

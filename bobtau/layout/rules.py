@@ -68,8 +68,8 @@ RULES_UM = {
 CAPM_MAX_ASPECT = 20
 
 # rpm.1b to rpm.1f: the only widths of res_xhigh_po, one fixed-width model each in the kit's
-# rescap/sky130_fd_pr__model__res.model.spice. Each terminal
-# holds exactly 1, 1, 2, 4 or 8 slotted licons (rpm.1g to rpm.1k).
+# rescap/sky130_fd_pr__model__res.model.spice. Each terminal holds exactly 1, 1, 2, 4 or 8
+# slotted licons (rpm.1g to rpm.1k).
 RES_XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 RES_XHIGH_PO_LICONS = dict(zip(RES_XHIGH_PO_WIDTHS_UM, (1, 1, 2, 4, 8)))
 

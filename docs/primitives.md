@@ -126,7 +126,7 @@ The 10.66 fF between TOP and BOT is Magic's met4-over-met3 overlap term counted 
 capacitor itself, where capm lies between the two metals. With the tech file's coefficients, 84.03 aF/µm²
 over the 115.13 µm² of met4 gives 9.67 fF, and its 70.52 aF/µm fringe along the 42.92 µm of met4
 edge adds up to 3.03 fF. That is 4.3 % of the kit's 248.65 fF, in parallel with the device, and it
-scales with the plate (76.6 fF beside 1818 fF at 30 × 30 µm, run E). capm carries TOP's potential
+scales with the plate (76.6 fF at 30 × 30 µm in run E, beside the 1818 fF that kit.py gives for that plate). capm carries TOP's potential
 and lies between met4 and the bottom plate, so the field from met4 ends on capm, and the
 capacitance from capm to the bottom plate is the device's own Ca. The term is therefore counted
 twice. A ring simulated on the
