@@ -1,12 +1,9 @@
-"""bobtau's command line: `bobtau layout` and `bobtau signoff` (the other commands are not built yet)."""
-
 import argparse
+import json
+import math
 import os
 import pathlib
 import sys
-
-from . import views
-from .design import DesignError
 
 
 class Refused(Exception):
@@ -14,13 +11,32 @@ class Refused(Exception):
 
 
 class _Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, allow_abbrev=False, **kwargs)
+
     def error(self, message):  # one line, not argparse's usage block
         raise Refused(message)
+
+
+class _Once(argparse.Action):
+    def __call__(self, parser, namespace, values, option_string=None):
+        if option_string in getattr(namespace, "_given", set()):
+            raise Refused(f"{option_string} is given twice")
+        namespace._given = getattr(namespace, "_given", set()) | {option_string}
+        setattr(namespace, self.dest, values)
 
 
 def _parser():
     parser = _Parser(prog="bobtau", description="Sizes, draws and proves resistor-loaded common-source ring oscillators on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    stage = commands.add_parser("cs", help="the exact common-source transfer function: A, B, the zero, the poles and the Miller estimates")
+    for option, unit, meaning in (("--gm", "S", "transconductance"), ("--rd", "Ohm", "drain load resistance"),
+                                  ("--rs", "Ohm", "source resistance driving the gate"), ("--cgs", "F", "gate-source capacitance"),
+                                  ("--cgd", "F", "gate-drain capacitance"), ("--cl", "F", "load capacitance at the drain")):
+        stage.add_argument(option, required=True, metavar=unit, help=meaning, action=_Once)
+    stage.add_argument("--cdb", default="0", metavar="F", help="drain-bulk capacitance, added to CL (0)", action=_Once)
+    stage.add_argument("--gds", default="0", metavar="S", help="output conductance, 1/gds beside RD (0)", action=_Once)
+    stage.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     layout = commands.add_parser("layout", help="draw every cell of the design files and write its views")
     layout.add_argument("designs", nargs="+", help="design files (designs/*.yaml)")
     layout.add_argument("-o", "--out", required=True, help="build folder: gds/CELL.gds and cells/CELL.spice are written there")
@@ -30,7 +46,13 @@ def _parser():
 
 
 def layout(args):
-    written = views.write_views(args.designs, pathlib.Path(args.out))
+    from . import views
+    from .design import DesignError
+
+    try:
+        written = views.write_views(args.designs, pathlib.Path(args.out))
+    except (DesignError, views.ViewError) as error:
+        raise Refused(str(error)) from None
     for path in written:
         print(f"wrote {path}")
     return 0
@@ -56,11 +78,131 @@ def signoff(args):
         raise Refused(f"cannot start signoff: {error.strerror}") from None
 
 
+def cs(args):
+    from . import cs as model
+    from .quantities import QuantityError, value
+
+    try:
+        figures = {
+            "gm": value(args.gm, "S", "--gm"),
+            "rd": value(args.rd, "Ohm", "--rd"),
+            "rs": value(args.rs, "Ohm", "--rs"),
+            "cgs": value(args.cgs, "F", "--cgs", least="nonnegative"),
+            "cgd": value(args.cgd, "F", "--cgd", least="nonnegative"),
+            "cl": value(args.cl, "F", "--cl", least="nonnegative"),
+            "cdb": value(args.cdb, "F", "--cdb", least="nonnegative"),
+            "gds": value(args.gds, "S", "--gds", least="nonnegative"),
+        }
+        stage = model.Stage.of(**figures)
+        report = stage_report(model, stage)
+    except (QuantityError, model.StageError) as error:
+        raise Refused(str(error)) from None
+    except ArithmeticError:
+        raise Refused("these figures take the stage out of floating-point range") from None
+    if not all(math.isfinite(number) for number in _numbers(report)):
+        raise Refused("these figures take the stage out of floating-point range")
+
+    if args.json:
+        inputs = {f"{name}_{UNIT_KEYS[name]}": number for name, number in figures.items()}
+        print(json.dumps({"inputs": inputs, "rd_seen_ohm": stage.rd, "cl_seen_f": stage.cl, **report}, indent=2))
+    else:
+        print(stage_table(figures, stage, report))
+    return 0
+
+
+UNIT_KEYS = {"gm": "s", "rd": "ohm", "rs": "ohm", "cgs": "f", "cgd": "f", "cl": "f", "cdb": "f", "gds": "s"}
+
+
+def _numbers(report):
+    for item in report.values():
+        if isinstance(item, dict):
+            yield from (number for number in item.values() if isinstance(number, float))
+        elif isinstance(item, float):
+            yield item
+
+
+def _point(s, model):
+    if s is None:
+        return None
+    s = complex(s)
+    return {"re_rad_s": s.real + 0.0, "im_rad_s": s.imag + 0.0, "hz": abs(s) / (2 * math.pi), "half_plane": model.half_plane(s)}
+
+
+def stage_report(model, stage):
+    a, b, h0, zero = stage.coefficients()
+    poles = stage.poles() + [None] * (2 - len(stage.poles()))
+    miller_in, miller_out = stage.miller_poles()
+    return {
+        "h0": float(h0),
+        "a_s": float(a),
+        "b_s2": float(b),
+        "zero": _point(zero, model),
+        "p1_exact": _point(poles[0], model),
+        "p2_exact": _point(poles[1], model),
+        "p1_estimate": _point(stage.dominant_estimate(), model),
+        "miller_input": _point(miller_in, model),
+        "miller_output": _point(miller_out, model),
+    }
+
+
+def stage_table(figures, stage, report):
+    from quantiphy import Quantity
+
+    def quantity(number, unit):
+        return Quantity(number, unit).render(prec=4)
+
+    def location(point):
+        real = ("+" if point["re_rad_s"] > 0 else "") + quantity(point["re_rad_s"], "rad/s")
+        if point["im_rad_s"] == 0:
+            return real
+        return f"{real} ± j{quantity(abs(point['im_rad_s']), 'rad/s')}"
+
+    rows = [("H(0) = -gm RD'", f"{report['h0']:.4g} V/V", "", ""),
+            ("A", quantity(report["a_s"], "s"), "", ""),
+            ("B", f"{report['b_s2']:.4g} s^2", "", "")]
+    names = (("zero", "zero gm/Cgd"), ("p1_exact", "p1 exact"), ("p2_exact", "p2 exact"),
+             ("p1_estimate", "p1 estimate -1/A"), ("miller_input", "Miller input pole"),
+             ("miller_output", "Miller output pole"))
+    for key, name in names:
+        point = report[key]
+        if point is None:
+            rows.append((name, "none", "none", ""))
+            continue
+        note = f"{point['half_plane']} half-plane" if key == "zero" else ("complex pair, |s|/2pi" if point["im_rad_s"] else "")
+        rows.append((name, location(point), quantity(point["hz"], "Hz"), note))
+
+    given = ", ".join(f"{name} {quantity(figures[name], unit)}" for name, unit in
+                      (("gm", "S"), ("rd", "Ohm"), ("rs", "Ohm"), ("cgs", "F"), ("cgd", "F"), ("cl", "F"), ("cdb", "F"), ("gds", "S")))
+    lines = [f"stage: {given}",
+             f"seen by the node equations: RD' = RD || 1/gds = {quantity(stage.rd, 'Ohm')}, CL' = CL + Cdb = {quantity(stage.cl, 'F')}",
+             ""]
+    header = ("figure", "s (rad/s)", "f (Hz)", "")
+    widths = [max(len(row[i]) for row in [header, *rows]) for i in range(4)]
+    for row in [header, *rows]:
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    return "\n".join(lines)
+
+
+VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds")
+
+
+def _joined(argv):
+    # argparse takes a value such as -1m for an option, so it is joined to its own
+    argv = list(sys.argv[1:] if argv is None else argv)
+    joined = []
+    while argv:
+        word = argv.pop(0)
+        if word in VALUE_OPTIONS and argv and argv[0][:1] == "-" and argv[0][:2] != "--":
+            word = f"{word}={argv.pop(0)}"
+        joined.append(word)
+    return joined
+
+
 def main(argv=None):
     try:
-        args = _parser().parse_args(argv)
-        return {"layout": layout, "signoff": signoff}[args.command](args)
-    except (Refused, DesignError, views.ViewError) as error:
+        args = _parser().parse_args(_joined(argv))
+        return {"cs": cs, "layout": layout, "signoff": signoff}[args.command](args)
+    except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2
 
