@@ -57,7 +57,7 @@ def test_two_stage_example():
     tool = estimates.time_constant_bandwidth_hz(taus)
     exact = estimates.real_poles_bandwidth_hz(poles)
     print(f"\ntwo-stage example: time-constant bandwidth {tool / 1e3:.1f} kHz from {sum(taus) * 1e9:.0f} ns "
-          f"(the reference prints about {case['reference_bandwidth_hz'] / 1e3:.0f} kHz with an underived 50 ns rest); "
+          f"(the reference gives about {case['reference_bandwidth_hz'] / 1e3:.0f} kHz with an underived 50 ns rest); "
           f"-3 dB of the two real poles {exact / 1e3:.1f} kHz")
     assert tool == pytest.approx(1 / (2 * math.pi * 265e-9), rel=1e-12)
     # two real poles: the -3 dB point lies below the lower pole, and the time-constant sum is pessimistic

@@ -16,9 +16,9 @@ everything else is open and has its row in `signoff/pending`.
 | R4 | views of one design, layout of another | `bobtau layout` is the only writer of views and writes the GDS and the schematic netlist of each cell from one yaml into the build folder; `signoff/ring.cells.toml` takes both from `$build`, shared by `ring.toml` and `design.toml`. The test that sizes a second ring and signs it off through `design.toml` comes with step 9 | partly built: the structure is in place and `tests/test_layout_cli.py` holds the written views; the step-9 test is open (`bobtau:ring`) |
 | R5 | CI built only the ring | `make views` draws every `designs/*.yaml`; `make test` calls it before `signoff run signoff/ring.toml`, whose drc, lvs and pex pass for every listed cell | covered for the cells built so far: CI (`bash .ci/run` on a fresh clone at commit e788c81, 2026-12-25) shows drc, lvs and pex passed for `bobtau_nfet_gr`, `bobtau_res_xhp` and `bobtau_mim` |
 | R6 | the MiM ×4 fault voids its runs | tran on the faulted schematic at tt printing a frequency under 16 MHz (step 7); the faults check (step 9) | open: not built (`bobtau:fault:mim_x4_*`) |
-| R7 | fault copies reach back into the original | `bobtau signoff` refuses an absolute folder, one outside the project and the project's root: `tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project`; the Cgd fault's `python -m pytest` and its `bobtau.__file__` assertion come with step 2 | partly covered: the refusal is tested; the Cgd part is open (`bobtau:fault:cgd_sense`) |
+| R7 | fault copies reach back into the original | `bobtau signoff` refuses an absolute folder, one outside the project and the project's root: `tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project`. The Cgd fault (`[[fault]]` `cgd_sense` in `signoff/ring.toml`) runs `.venv/bin/python -m pytest` from the copy's root, and `tests/test_cs_zero.py` first asserts that `bobtau.__file__` lies below the working folder | covered for the Cgd fault: signoff's faults check at commit 2850786 (`signoff run signoff/ring.toml --only faults`, 2026-12-25) printed "pass cgd_sense: the command exited with 1 and printed 'the zero gm/Cgd lies in the left half-plane'"; CI runs it in every `make test`. The fault builds of the VDD bridge come with the stage (`bobtau:fault:stage_vdd_short`) |
 | R8 | start-up margin judged at the easiest corner | tests of `bobtau ring`: N = 4 refused, too little gain at the hot corner reported (step 6). The decaying-ring study adds that the critical gain per stage is about 1.97 rather than 2 for this stage (`lin.sp`, 2026-12-25): the margin is to be taken against the ring model's own root, not against 2 | open: not built (`bobtau:ring`) |
-| R9 | SPICE prefixes read 20MHz as 20 mHz; zeros crash | tests of `quantities.py` and `bobtau cs` (step 2) | open: not built (`bobtau:cs`) |
+| R9 | SPICE prefixes read 20MHz as 20 mHz; zeros crash | `bobtau/quantities.py` reads case-sensitive SI prefixes (`meg` as M) and refuses a wrong unit, a garbled, non-finite or wrongly signed value: `tests/test_quantities.py` on the cases of `tests/cases/quantities.yaml`. `bobtau cs` refuses a non-positive gm, RD or RS with one line, prints `none` for the zero at `--cgd 0` and for the second pole at `--cgs 0 --cl 0`, and refuses figures out of floating-point range: `tests/test_cs.py` on `tests/cases/cs_refused.yaml` | covered: the tests pass at commit 2850786 (`pytest`, 2026-12-25). Two more misreadings were found and are refused or handled: quantiphy reads the k of `2.5e3k` as a unit (2500 instead of 2.5e6), and a value under the smallest double (`1e-400`) would have read as zero |
 | R10 | issues larger than three hours | the issues themselves | step 1a (issue 2), with the study of issue 7's first case, fitted in one session of under an hour on 2026-12-25 |
 | R11 | CI time had no sum and no margin | `.ci/run` prints its own length on its last line; the ring-circuit step measures one transient | in place: `bash .ci/run` on a fresh clone at commit 01fbddb, held to 2 cores with taskset, took 38 s on 2026-12-25 (budget at this step: 15 min); the transient budget is open (step 7) |
 | R12 | each ngspice launch pays about 5 s | `tests/conftest.py` prints pytest's ngspice launch count and fails the session above 40; `bobtau op` one launch a call (step 3) | partly covered: CI at commit e788c81 printed 6 launches. With `set ng_nomodcheck` in the run folder's `.spiceinit`, as the sign-off uses it, four launches that load the kit took 0.78 s in all here (run D of `docs/primitives.md`), not 5 s each. `bobtau op` is open (`bobtau:op`) |
