@@ -1,5 +1,5 @@
-# Common-source stages for bobtau/cs.py, in SI units. Each expected figure is worked out by hand
-# from the closed form of the *Razavi Exercise 6.8(a)* document, §3.2 and §3.3, beside the case.
+# Common-source stages for bobtau/cs.py, in SI units. Each expected figure follows
+# from the closed form of the *Razavi Exercise 6.8(a)* document, §3.2 and §3.3, with its arithmetic beside it.
 example:
   # the command of architecture section 1
   stage: {gm: 2.0e-3, rd: 25.0e+3, rs: 10.0e+3, cgs: 40.0e-15, cgd: 8.0e-15, cl: 100.0e-15}
