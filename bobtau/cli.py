@@ -37,6 +37,19 @@ def _parser():
     stage.add_argument("--cdb", default="0", metavar="F", help="drain-bulk capacitance, added to CL (0)", action=_Once)
     stage.add_argument("--gds", default="0", metavar="S", help="output conductance, 1/gds beside RD (0)", action=_Once)
     stage.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
+    device = commands.add_parser("op", help="a device's operating point and the small-signal figures its terminals see")
+    device.add_argument("--dev", required=True, help="nfet_01v8 or pfet_01v8", action=_Once)
+    device.add_argument("--w", required=True, metavar="UM", help="total width in um (all fingers)", action=_Once)
+    device.add_argument("--l", required=True, metavar="UM", help="length in um", action=_Once)
+    device.add_argument("--id", required=True, metavar="A", help="drain current, a magnitude", action=_Once)
+    device.add_argument("--corner", required=True, help="process corner: tt ss ff sf fs", action=_Once)
+    device.add_argument("--temp", default="27", metavar="C", help="temperature in C, or several as -40,27,125 (27)", action=_Once)
+    device.add_argument("--vdd", default="1.8", metavar="V", help="supply; the gate is swept to it (1.8)", action=_Once)
+    device.add_argument("--vds", metavar="V", help="drain-source voltage, a magnitude (vdd/2)", action=_Once)
+    device.add_argument("--nf", default="1", metavar="N", help="fingers (1)", action=_Once)
+    device.add_argument("--cache", default="build/op", metavar="DIR", help="cache folder (build/op)", action=_Once)
+    device.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
+    device.add_argument("--verbose", action="store_true", help="say how many ngspice launches the call made, on stderr")
     layout = commands.add_parser("layout", help="draw every cell of the design files and write its views")
     layout.add_argument("designs", nargs="+", help="design files (designs/*.yaml)")
     layout.add_argument("-o", "--out", required=True, help="build folder: gds/CELL.gds and cells/CELL.spice are written there")
@@ -183,7 +196,8 @@ def stage_table(figures, stage, report):
     return "\n".join(lines)
 
 
-VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds")
+VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds",
+                 "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf")
 
 
 def _joined(argv):
@@ -198,10 +212,62 @@ def _joined(argv):
     return joined
 
 
+def op(args):
+    from . import op as device
+    from .quantities import QuantityError, plain, value
+
+    try:
+        vdd = value(args.vdd, "V", "--vdd")
+        temps = [plain(word, "--temp", least=None) for word in args.temp.split(",")]
+        nf = plain(args.nf, "--nf")
+        if nf != int(nf):
+            raise Refused(f"--nf: {args.nf!r} is not a whole number")
+        request = device.Request(
+            device=args.dev, w=plain(args.w, "--w"), l=plain(args.l, "--l"), nf=int(nf), corner=args.corner,
+            vds=value(args.vds, "V", "--vds") if args.vds is not None else vdd / 2, id=value(args.id, "A", "--id"), vdd=vdd)
+        points, launches, _ = device.operating_points(request, temps, cache=pathlib.Path(args.cache))
+    except (QuantityError, device.OpError) as error:
+        raise Refused(str(error)) from None
+    if args.verbose:
+        print(f"bobtau op: ngspice launches: {launches}", file=sys.stderr)
+
+    if args.json:
+        print(json.dumps({"device": request.model, "w_um": request.w, "l_um": request.l, "nf": request.nf,
+                          "corner": request.corner, "vdd_v": request.vdd, "frequency_hz": device.FREQUENCY_HZ,
+                          "points": [{"temp_c": temp, **{f"{name}_{OP_UNITS[name][1]}": point[name] for name in device.FIGURES}}
+                                     for temp, point in points.items()]}, indent=2))
+        return 0
+    print(op_table(request, points, device))
+    return 0
+
+
+OP_UNITS = {"vgs": ("V", "v"), "vds": ("V", "v"), "id": ("A", "a"), "gm": ("S", "s"), "gds": ("S", "s"),
+            "cgs": ("F", "f"), "cgd": ("F", "f"), "cdb": ("F", "f")}
+OP_NAMES = {"vgs": "VGS", "vds": "VDS", "id": "ID", "gm": "gm", "gds": "gds", "cgs": "Cgs", "cgd": "Cgd", "cdb": "Cdb"}
+
+
+def op_table(request, points, device):
+    from quantiphy import Quantity
+
+    lines = [f"{request.model}, W {request.w:g} um, L {request.l:g} um, nf {request.nf}, corner {request.corner}, "
+             f"|VDS| {request.vds:g} V, |ID| {request.id:g} A, VDD {request.vdd:g} V",
+             f"body tied to source; gm, gds and the capacitances as an AC run at {device.FREQUENCY_HZ:g} Hz sees them at the terminals",
+             "Cgs = Cgg - Cgd (Cgb included), Cdb = Cdd - Cgd"]
+    if device.POLARITY[request.device] < 0:
+        lines.append("pfet: VGS and VDS are taken from the source and ID into the drain, so all three are negative")
+    lines.append("")
+    rows = [("figure", *(f"{temp:g} C" for temp in points))]
+    for name in device.FIGURES:
+        rows.append((OP_NAMES[name], *(Quantity(point[name], OP_UNITS[name][0]).render(prec=4) for point in points.values())))
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     try:
         args = _parser().parse_args(_joined(argv))
-        return {"cs": cs, "layout": layout, "signoff": signoff}[args.command](args)
+        return {"cs": cs, "op": op, "layout": layout, "signoff": signoff}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2

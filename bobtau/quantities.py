@@ -10,6 +10,8 @@ UNITS = {
     "Ohm": ("Ohm", "ohm", "Ω", "\u2126"),
     "F": ("F",),
     "Hz": ("Hz",),
+    "V": ("V",),
+    "A": ("A",),
 }
 NUMBER = r"[+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?"
 
@@ -57,4 +59,19 @@ def value(text, unit, option, least="positive"):
         raise QuantityError(f"{option}: {text!r} must be greater than zero")
     if least == "nonnegative" and number < 0:
         raise QuantityError(f"{option}: {text!r} must not be negative")
+    return number
+
+
+def plain(text, option, least="positive"):
+    """A number with no prefix or unit, for options whose unit is fixed (um, degrees C)."""
+    if text is None or not str(text).strip():
+        raise QuantityError(f"{option}: no value given")
+    text = str(text).strip()
+    if not re.fullmatch(NUMBER, text):
+        raise QuantityError(f"{option}: can't read {text!r} as a plain number (no prefix or unit)")
+    number = float(text)
+    if not math.isfinite(number):
+        raise QuantityError(f"{option}: {text!r} is out of floating-point range")
+    if least == "positive" and number <= 0:
+        raise QuantityError(f"{option}: {text!r} must be greater than zero")
     return number

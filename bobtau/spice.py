@@ -16,7 +16,7 @@ launches = 0
 ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|could not find|can't find|cannot find|no such|singular matrix|timestep too small|"
     r"simulation\(s\) aborted|unable to open|undefined parameter|unknown subckt|too (few|many) parameters|"
-    r"is not a valid .* line",
+    r"is not a valid .* line|is not available or has zero length",
     re.I)
 
 

@@ -273,7 +273,12 @@ def test_the_kit_is_not_found_without_pdk_root(monkeypatch):
      "'r1 a 0' is not a valid resistor instance line"),
     ("* missing model\nvd d 0 1\nm1 d d 0 0 nokit w=1 l=1\n.control\nop\nprint i(vd)\n.endc\n.end\n",
      "can't find model 'nokit'"),
-], ids=["syntax_error", "model_nokit"])
+    # no DC solution exists: v(x) is 1 when it is below 0.5 and 0 above
+    ("* no convergence\nb1 x 0 v = 'v(x) > 0.5 ? 0 : 1'\nr1 x 0 1k\n.control\nop\nprint v(x)\n.endc\n.end\n",
+     "Transient op failed, timestep too small"),
+    ("* missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nokit)\n.endc\n.end\n",
+     "vector nokit is not available"),
+], ids=["syntax_error", "model_nokit", "no_convergence", "missing_vector"])
 def test_a_failing_deck_fails_with_its_reason(tmp_path, deck, says):
     before = spice.launches
     with pytest.raises(spice.SpiceError) as error:
