@@ -45,6 +45,9 @@ def reference_deck(points):
     for name in prints:
         for case in ("bias", "g_up", "g_down", "d_up", "d_down"):
             lines += [f"let {name}_{case}_id = -i(vd_{name}_{case})", f"print {name}_{case}_id"]
+    # the BSIM4 instance's own figures of the nfet, which leave the overlap out
+    for figure in ("cgd", "cgs", "cdb"):
+        lines += [f"let n_instance_{figure} = @m.x_n_bias.msky130_fd_pr__nfet_01v8[{figure}]", f"print n_instance_{figure}"]
     lines += ["ac lin 1 1e5 1e5"]
     for name in prints:
         lines += [f"let {name}_cgg = imag(-i(vg_{name}_gate_ac))/{omega:.12g}", f"print {name}_cgg",
@@ -59,6 +62,7 @@ def test_op_figures_equal_the_ac_run_of_their_definition(measured, tmp_path):
     devices = [("n", NFET, measured["nfet"][27.0]), ("p", PFET, measured["pfet"][27.0])]
     names = [f"{name}_{case}_id" for name, _, _ in devices for case in ("bias", "g_up", "g_down", "d_up", "d_down")]
     names += [f"{name}_{c}" for name, _, _ in devices for c in ("cgg", "cgd", "cdd")]
+    names += [f"n_instance_{figure}" for figure in ("cgd", "cgs", "cdb")]
     read = printed(spice.run(reference_deck(devices), tmp_path), names)
 
     print(f"\n{'figure':8} {'bobtau op':>14} {'reference':>14} {'error %':>9}")
@@ -79,6 +83,13 @@ def test_op_figures_equal_the_ac_run_of_their_definition(measured, tmp_path):
             assert abs(error) < 2, f"{request.model} {figure}: {ours[figure]:.6g} against {value:.6g}"
         assert reference["id"] == pytest.approx(request.id, rel=1e-3)
         assert point["vgs"] * op.POLARITY[request.device] > 0 and point["vds"] * op.POLARITY[request.device] > 0
+
+    # the record of design review R3: the instance's Cgd is a few aF where the terminals see about 0.5 fF
+    nfet = measured["nfet"][27.0]
+    print(f"nfet instance values: cgd {read['n_instance_cgd']:.4g} F, cgs {read['n_instance_cgs']:.4g} F, "
+          f"cdb {read['n_instance_cdb']:.4g} F; terminals: Cgd {nfet['cgd']:.4g} F, Cgs {nfet['cgs']:.4g} F, Cdb {nfet['cdb']:.4g} F")
+    assert abs(read["n_instance_cgd"]) < 0.02 * nfet["cgd"]
+    assert read["n_instance_cgs"] < 0 < nfet["cgs"]
 
 
 def test_several_temperatures_in_one_launch(measured):
