@@ -79,7 +79,7 @@ def test_op_figures_equal_the_ac_run_of_their_definition(measured, tmp_path):
         print(f"{request.model}, VGS {point['vgs']:.6g} V, VDS {point['vds']:.6g} V")
         for figure, value in reference.items():
             error = (ours[figure] / value - 1) * 100
-            print(f"{figure:8} {ours[figure]:14.6e} {value:14.6e} {error:9.3f}")
+            print(f"{figure:8} {ours[figure]:14.6e} {value:14.6e} {error:9.1e}")
             assert abs(error) < 2, f"{request.model} {figure}: {ours[figure]:.6g} against {value:.6g}"
         assert reference["id"] == pytest.approx(request.id, rel=1e-3)
         assert point["vgs"] * op.POLARITY[request.device] > 0 and point["vds"] * op.POLARITY[request.device] > 0
