@@ -12,7 +12,7 @@ everything else is open and has its row in `signoff/pending`.
 |---|---|---|---|
 | R1 | res_xhigh_po valued as sheet resistance × squares (77.2 kΩ, not 60 kΩ); MiM by Ca·(w + dw)(l + dw) | `bobtau/kit.py` computes R(w, l, process, res, T) and C(w, l, cap) from the kit's equations with the corner parameters read from its parameter files; `tests/test_kit.py::test_kit_reads_as_ngspice_at_every_width_and_passive_corner` holds it to ngspice `.op` within 1 % at the five widths (two lengths each) and three MiM sizes, at tt typical, ss low and ff high, one launch a corner | covered: CI (`bash .ci/run` on a fresh clone at commit e788c81, 2026-12-25); kit.py and ngspice agree within 0.0001 %, 0.35 × 10.5 µm at 77.23 kΩ and 11 × 11 µm at 248.65 fF typical (`docs/primitives.md`, run D). Sizing from it is open (`bobtau:ring`) |
 | R2 | ngspice drops the res_xhigh_po temperature coefficient | `tests/test_kit.py::test_ngspice_reads_res_xhigh_po_flat_over_temperature` records the flat reading and fails if ngspice starts applying the body's coefficient; kit.py's R(T) applies the card's tc1 and tc2; tests of the benches' correction (steps 4b and 7) | partly covered: the record passes in CI at commit e788c81. ngspice reads 0.35 × 10.5 µm at 77.23, 77.23 and 77.20 kΩ at -40, 27 and 125 °C, where the card states 90.47 and 60.25 kΩ at the two ends; a plain resistor given the body's coefficients in the same launch moves as stated. The small movement left is the heads', whose coefficients ngspice does apply. The benches' correction is open (`*:spec:freq_corners`, `bobtau:stretch:stage_p1`). The decaying-ring study (`docs/studies/decaying_ring`) applies the kit's coefficient by length and records the flat reading at ss, resistor low: 65.615 kΩ at 25 °C, 65.581 kΩ at 125 °C (`op_res.sp`, run 2026-12-25) |
-| R3 | `op` read capacitances from the BSIM4 instance | test holding `op` to an AC run within 2 %, nfet and pfet (step 3) | open: not built (`bobtau:op`) |
+| R3 | `op` read capacitances from the BSIM4 instance | `bobtau op` measures gm, gds, Cgg, Cgd and Cdd with an AC run at the bias and gives Cgs = Cgg - Cgd, Cdb = Cdd - Cgd; `tests/test_op.py::test_op_figures_equal_the_ac_run_of_their_definition` holds them within 2 % to a deck written apart (one instance a measurement, 100 kHz, gm and gds as DC differences), for the nfet and the pfet at ss, 27 °C, W 2 µm, L 0.15 µm, 25 µA, 0.9 V, and records the instance values beside them | covered: the test passes at commit 93f0129 (`pytest`, 2026-12-25); the largest difference is 2.0e-4 %. The nfet instance gives cgd = 1.171 aF and cgs = -1.041 fF where the terminals see Cgd = 474.6 aF and Cgs = 1.918 fF (`docs/op.md`) |
 | R4 | views of one design, layout of another | `bobtau layout` is the only writer of views and writes the GDS and the schematic netlist of each cell from one yaml into the build folder; `signoff/ring.cells.toml` takes both from `$build`, shared by `ring.toml` and `design.toml`. The test that sizes a second ring and signs it off through `design.toml` comes with step 9 | partly built: the structure is in place and `tests/test_layout_cli.py` holds the written views; the step-9 test is open (`bobtau:ring`) |
 | R5 | CI built only the ring | `make views` draws every `designs/*.yaml`; `make test` calls it before `signoff run signoff/ring.toml`, whose drc, lvs and pex pass for every listed cell | covered for the cells built so far: CI (`bash .ci/run` on a fresh clone at commit e788c81, 2026-12-25) shows drc, lvs and pex passed for `bobtau_nfet_gr`, `bobtau_res_xhp` and `bobtau_mim` |
 | R6 | the MiM ×4 fault voids its runs | tran on the faulted schematic at tt printing a frequency under 16 MHz (step 7); the faults check (step 9) | open: not built (`bobtau:fault:mim_x4_*`) |
@@ -21,7 +21,7 @@ everything else is open and has its row in `signoff/pending`.
 | R9 | SPICE prefixes read 20MHz as 20 mHz; zeros crash | `bobtau/quantities.py` reads case-sensitive SI prefixes (`meg` as M) and refuses a wrong unit, a garbled, non-finite or wrongly signed value: `tests/test_quantities.py` on the cases of `tests/cases/quantities.yaml`. `bobtau cs` refuses a non-positive gm, RD or RS with one line, prints `none` for the zero at `--cgd 0` and for the second pole at `--cgs 0 --cl 0`, and refuses figures out of floating-point range: `tests/test_cs.py` on `tests/cases/cs_refused.yaml` | covered: the tests pass at commit 2850786 (`pytest`, 2026-12-25). Two more misreadings were found and are refused or handled: quantiphy reads the k of `2.5e3k` as a unit (2500 instead of 2.5e6), and a value under the smallest double (`1e-400`) would have read as zero |
 | R10 | issues larger than three hours | the issues themselves | step 1a (issue 2), with the study of issue 7's first case, fitted in one session of under an hour on 2026-12-25 |
 | R11 | CI time had no sum and no margin | `.ci/run` prints its own length on its last line; the ring-circuit step measures one transient | in place: `bash .ci/run` on a fresh clone at commit 01fbddb, held to 2 cores with taskset, took 38 s on 2026-12-25 (budget at this step: 15 min); the transient budget is open (step 7) |
-| R12 | each ngspice launch pays about 5 s | `tests/conftest.py` prints pytest's ngspice launch count and fails the session above 40; `bobtau op` one launch a call (step 3) | partly covered: CI at commit e788c81 printed 6 launches. With `set ng_nomodcheck` in the run folder's `.spiceinit`, as the sign-off uses it, four launches that load the kit took 0.78 s in all here (run D of `docs/primitives.md`), not 5 s each. `bobtau op` is open (`bobtau:op`) |
+| R12 | each ngspice launch pays about 5 s | `tests/conftest.py` prints pytest's ngspice launch count and fails the session above 40; `bobtau op` finds the bias, runs its AC points and loops its temperatures in one launch (`--verbose` prints the count), and serves a repeated request from `build/op` with none | covered: `tests/test_op.py` asserts one launch a call and none from the cache; the op and runner tests make 8 launches, and the whole of pytest made 16 at commit 93f0129. With `set ng_nomodcheck` in the run folder's `.spiceinit`, as the sign-off uses it, four launches that load the kit took 0.78 s in all here (run D of `docs/primitives.md`), not 5 s each |
 | R13 | datasheet and Verilog-A never met the current run | the Verilog-A bench and `[[goal]]` in `ring.toml`; CI's datasheet comparison (step 10) | open: not built (`bobtau:veriloga`, `bobtau:datasheet`) |
 
 ## Second review (issue 7)
