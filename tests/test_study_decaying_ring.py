@@ -1,13 +1,10 @@
-"""Short tests of the measurements in docs/studies/decaying_ring/analyse.py, whose figures the
-study's README and docs/review.md quote: full-swing edges, node periods and their swing."""
-
 import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-HERE = pathlib.Path(__file__).resolve().parents[1] / "docs/studies/decaying_ring"
+HERE = pathlib.Path(__file__).resolve().parents[1] / "doc/studies/decaying_ring"
 spec = importlib.util.spec_from_file_location("analyse", HERE / "analyse.py")
 analyse = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(analyse)

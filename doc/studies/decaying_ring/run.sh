@@ -1,5 +1,4 @@
 #!/bin/sh
-# run.sh: the decaying-ring study (issue 7, case 1). Runs every deck, one run folder each (runs/NAME/ngspice.log), then analyse.py (its tables: analysis.md).
 # Each deck is also runnable alone from this folder: ngspice -b NAME.sp
 set -e
 cd "$(dirname "$0")"

@@ -1,0 +1,202 @@
+Design review
+=============
+
+The table holds each finding of the design reviews of the plan: R1 to R13 from the first
+review and S1 and S2 from the second. Each row gives the failing case, its severity, the fix or
+the reason for none, the test or run that covers it, and its status. Severity is high where the
+block or its sign-off would be wrong or could never pass, and medium where time, cost or a
+figure's meaning suffers. A row is called covered only where its test or run is in this
+repository and passes in CI. What is open has its key in ``signoff/pending``, named in the
+status. "CI at 22a8cc4" is ``bash .ci/run`` on a fresh clone of that commit, held to 2 cores,
+on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - res_xhigh_po was valued as sheet resistance times squares. The plan called 0.35 × 10.5 µm
+       60 kΩ, where ngspice gives 77.2 kΩ at tt and 27 °C, so a ring sized for 20 MHz would run
+       near 15.5 MHz, under freq_tt. The MiM was valued the same way.
+     - high
+     - ``bobtau/kit.py`` computes R(w, l, process, res, T) and C(w, l, cap) from the kit's
+       equations, with the corner parameters read from its parameter files. Sizing is to use it.
+     - ``tests/test_kit.py::test_kit_reads_as_ngspice_at_every_width_and_passive_corner`` holds
+       kit.py to ngspice ``.op`` within 1 % at the five widths (two lengths each) and three MiM
+       sizes, at tt typical, ss low and ff high.
+     - Covered. The test passes in CI at 22a8cc4. kit.py and ngspice agree within 0.0001 %, with
+       0.35 × 10.5 µm at 77.23 kΩ and 11 × 11 µm at 248.65 fF typical (``doc/primitives.md``,
+       run D). Sizing from kit.py is open (``bobtau:ring``).
+   * - R2
+     - ngspice drops the res_xhigh_po temperature coefficient. The same resistor reads 77.2 kΩ at
+       -40, 27 and 125 °C, so benches on plain decks would judge freq_corners, start and
+       idd_active on a flat resistor.
+     - high
+     - kit.py's R(T) applies the card's tc1 and tc2. The benches are to set each resistor's
+       length to its kit value at the run's temperature.
+     - ``tests/test_kit.py::test_ngspice_reads_res_xhigh_po_flat_over_temperature`` records the
+       flat reading and fails if ngspice starts applying the body's coefficient. The benches'
+       correction and its tests come with the stage AC bench and the tran bench.
+     - Partly covered. The record passes in CI at 22a8cc4. ngspice reads 0.35 × 10.5 µm at
+       77.23, 77.23 and 77.20 kΩ at -40, 27 and 125 °C, where the card states 90.47 and
+       60.25 kΩ at the two ends (run of commit e788c81). The small movement left is the heads',
+       whose coefficients ngspice applies. The correction is open (``*:spec:freq_corners``,
+       ``bobtau:stretch:stage_p1``).
+   * - R3
+     - ``bobtau op`` read capacitances from the BSIM4 instance. At the example point (ss, W 2 µm,
+       L 0.15 µm, 25 µA, 0.9 V) the instance gives a Cgd of about 1 aF where the terminals see
+       about 0.5 fF, and its Cgs and Cdb carry transcapacitance signs.
+     - high
+     - ``bobtau op`` measures gm, gds, Cgg, Cgd and Cdd with an AC run at the bias and gives
+       Cgs = Cgg - Cgd and Cdb = Cdd - Cgd.
+     - ``tests/test_op.py::test_op_figures_equal_the_ac_run_of_their_definition`` holds the
+       figures within 2 % to a deck written apart (one instance a measurement, 100 kHz, gm and
+       gds as DC differences), for the nfet and the pfet, and records the instance values.
+     - Covered. The test passes in CI at 22a8cc4. The largest difference is 2.0e-4 % (commit
+       93f0129). The nfet instance gives cgd = 1.171 aF and cgs = -1.041 fF where the terminals
+       see 474.6 aF and 1.918 fF (``doc/op.md``).
+   * - R4
+     - The views came from one design and the layout from another. With the layout from
+       ``build/`` and the schematic and LEF from the committed default, lvs, lef and rebuilt
+       would fail for every design but the default.
+     - high
+     - ``bobtau layout`` is the only writer of views and writes every view of a design into its
+       build folder. ``ring.toml`` and ``design.toml`` share the locked limits and one cells
+       part.
+     - ``tests/test_layout_cli.py`` holds the written views. A test that sizes a second ring, lays
+       it out into another folder and runs ``signoff run signoff/design.toml --only drawn`` on it
+       comes with the ring layout.
+     - Partly built. The structure is in place and the written views are tested. The
+       second-ring test is open (``bobtau:ring``).
+   * - R5
+     - CI built only the ring while the library lists every cell, so the checks of the other
+       cells would fail on missing files.
+     - high
+     - ``make views`` draws every ``designs/*.yaml``, and ``make test`` calls it before
+       ``signoff run signoff/ring.toml``.
+     - CI itself, where drc, lvs and pex run for every listed cell.
+     - Covered for the cells built so far. CI at 22a8cc4 shows drc, lvs and pex passed for
+       ``bobtau_nfet_gr``, ``bobtau_res_xhp`` and ``bobtau_mim``.
+   * - R6
+     - The planted MiM ×4 fault voids its runs. Faulted, the ring runs near 7.3 MHz at the
+       slowest corner, so a stop time of five of the clean design's periods holds too few
+       periods. The measure fails and the run is void, and a void run is no catch.
+     - high
+     - The stop time follows from the specification (300 ns plus five periods at 5 MHz), and the
+       bench prints its figures even when they fail.
+     - A test of the tran deck on the faulted schematic at tt, expecting a frequency under
+       16 MHz, comes with the ring circuit. signoff's faults check comes with the ring layout.
+     - Open, not built (``bobtau:fault:mim_x4_freq_tt``, ``bobtau:fault:mim_x4_freq_corners``).
+   * - R7
+     - Fault copies reach back into the original. An editable install would make the Cgd fault's
+       copy import the unpatched original, and an absolute build path would draw the VDD bridge
+       into the user's real GDS.
+     - high
+     - Relative paths only. ``bobtau signoff`` refuses absolute folders and folders outside the
+       project. The Cgd fault runs ``python -m pytest`` from the copy's root, and the zero test
+       first asserts that ``bobtau`` is imported from below the working folder.
+     - ``tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project``, and the
+       ``[[fault]]`` ``cgd_sense`` in ``signoff/ring.toml`` with ``tests/test_cs_zero.py``.
+     - Covered for the refusal and the Cgd fault. In CI at 22a8cc4 signoff's faults check printed
+       "pass cgd_sense: the command exited with 1 and printed 'the zero gm/Cgd lies in the left
+       half-plane'". The VDD-bridge fault comes with the stage
+       (``bobtau:fault:stage_vdd_short``).
+   * - R8
+     - The start-up margin was judged at the easiest corner. The loop gain per stage is 7.7 at
+       ss, R high, -40 °C, 1.62 V, but 4.2 at ss, R low, 125 °C, 1.62 V with the coefficient
+       applied, and an even N gives a real latch root.
+     - high
+     - The margin is checked at the least-gain point over all corners and conditions, for odd
+       N ≥ 3 only, and a sizing with no right-half-plane root is reported as not starting.
+     - Tests of ``bobtau ring`` come with its sizing: N = 4 refused, and a sizing with too little
+       gain at the hot corner reported as not starting.
+     - Open, not built (``bobtau:ring``). The decaying-ring study (``doc/studies/decaying_ring``,
+       ``lin.sp``, 2026-12-25) found that this stage needs about 1.97 per stage rather than 2, so
+       the margin is to be taken against the ring model's own critical gain.
+   * - R9
+     - SPICE's prefixes read 20MHz as 20 mHz, and zeros crash. ``--cgd 0``, ``--rs 0`` and
+       ``--cgs 0 --cl 0`` pass a check for negative values and then divide by zero.
+     - medium
+     - ``bobtau/quantities.py`` reads case-sensitive SI prefixes (``meg`` as M) and refuses a
+       wrong unit. ``bobtau cs`` refuses a gm, RD or RS that is not above zero, and prints
+       ``none`` for a zero or pole that does not exist.
+     - ``tests/test_quantities.py`` on ``tests/cases/quantities.yaml``, and ``tests/test_cs.py``
+       on ``tests/cases/cs_refused.yaml``.
+     - Covered. The tests pass in CI at 22a8cc4. Two more misreadings were found and are
+       handled: quantiphy reads the k of ``2.5e3k`` as a unit (2500 rather than 2.5e6), and a
+       value below the smallest double (``1e-400``) would have read as zero.
+   * - R10
+     - The work orders were larger than three hours. The first step held every primitive, a
+       wired stage with no router, two DRC decks, LVS, extraction, the repository and CI.
+     - medium
+     - The order of work was cut into twelve steps, with the primitive cells first and the
+       router with the stage.
+     - The work orders themselves, each sized to about three hours with its flow runs.
+     - In place. Steps 2 and 3 (``bobtau cs`` and ``bobtau op``) each took well under three hours
+       on 2026-12-25.
+   * - R11
+     - CI time had no sum and no margin. On 2 cores the MiM ×4 fault re-runs 99 transients on
+       one core, and at 15 s a run the whole CI came to about 60 min.
+     - medium
+     - A budget of 8 s a transient with its launch, the stop time from the specification, and
+       the sum in the budget table (about 41 min on 2 cores).
+     - ``.ci/run`` prints its own length on its last line. The ring-circuit step measures one
+       transient.
+     - In place. CI at 22a8cc4 took 59 s. The transient budget is open, with the ring circuit.
+   * - R12
+     - Each ngspice launch pays about 5 s to load SKY130, and ``op`` finding VGS over separate
+       runs took about 50 s a call.
+     - medium
+     - ``bobtau op`` solves the bias in one deck, loops its temperatures in one ``.control``
+       block and caches its results under ``build/``. Launches are counted.
+     - ``tests/conftest.py`` prints pytest's launch count and fails the session above 40.
+       ``tests/test_op.py`` asserts one launch a call and none from the cache.
+     - Covered. pytest made 16 launches in CI at 22a8cc4. A launch that loads the kit took about
+       0.2 s here with ``set ng_nomodcheck``, not 5 s (``doc/primitives.md``, run D).
+   * - R13
+     - The datasheet and the Verilog-A never met the current run. A change could move the
+       extracted tt frequency from 20 to 17 MHz while the shipped model and datasheet kept
+       saying 20 MHz.
+     - medium
+     - The Verilog-A model runs as a sign-off bench at tt with a ``[[goal]]`` against tran in the
+       same run, and CI compares the datasheet's tt figures with the run's.
+     - The goal in ``ring.toml`` and the datasheet comparison, with the views.
+     - Open, not built (``bobtau:veriloga``, ``bobtau:datasheet``).
+   * - S1
+     - The tran bench passes a ring that starts and then dies. The defined start kicks the ring
+       at full size. At ss, resistor low, 125 °C and 1.62 V a ring with a gain of 1.952 per stage
+       gives 25 full-swing OUT edges, the last at 641.4 ns of 1300 ns, and would print start
+       87.4 ns, 19.86 MHz and 39.3 µA, all passing (``doc/studies/decaying_ring``, ``./run.sh``,
+       2026-12-25, ``tran.sp`` run a_mid).
+     - high
+     - The tran bench takes its figures over the last whole OUT periods before the stop time. It
+       prints ``freq_mhz = 0`` when full-swing OUT edges stop more than a period before the stop
+       time, when fewer than two whole periods follow the third edge, or when a ring node's
+       peak-to-peak swing in the last whole period is under 0.95 of its swing five periods
+       earlier. ``bobtau ring`` checks the loop gain per stage at every corner against its
+       model's critical gain.
+     - Tests of the tran bench's measurement on the study's decaying waveform and on a sustained
+       one, with the tran bench.
+     - Open, not built (``bobtau:tran:sustained``). The study shows that the case holds. It also
+       found that with a buffer threshold near the ring's equilibrium OUT keeps toggling on a
+       decaying swing past the stop time, and that a run may reach its third edge with fewer
+       than two whole periods after it (``tran.sp``, runs a_low and c_low).
+   * - S2
+     - The Verilog-A delay was taken from, and checked against, a third-edge figure.
+       ``start_ns`` runs to the third full-swing edge, so a model given 75 ns as its first-edge
+       delay starts a whole period late at 20 MHz, and a goal comparing 75 with 75 passes it
+       while a correct model fails.
+     - medium
+     - tran also prints ``first_edge_ns`` (EN at vdd/2 to the first full-swing OUT edge), the
+       datasheet carries it and the model takes its delay from it. The goals compare first edge
+       with first and third with third.
+     - The Verilog-A bench and its two goals, with the views.
+     - Open, not built (``bobtau:veriloga:first_edge``). The case follows from the locked
+       definition of ``start_ns``. Nothing was simulated, because neither the bench nor the
+       model exists yet.

@@ -1,10 +1,10 @@
 # bobtau
 
-bobtau sizes, draws and proves wake-up clocks for duty-cycled sensor front ends on SKY130: a ring
-of resistor-loaded common-source stages, sized from the exact common-source transfer function
-(not the Miller shortcut), drawn by its own layout generator (klayout.db), and signed off after
-extraction over corners and mismatch. The plan is `../shared/architecture.md`; what is not yet
-built or met is listed, each with its reason, in `signoff/pending`.
+bobtau sizes, draws and proves wake-up clocks for duty-cycled sensor front ends on SKY130. The
+clock is a ring of resistor-loaded common-source stages. It is sized from the exact
+common-source transfer function rather than the Miller shortcut, drawn by bobtau's own layout
+generator (klayout.db), and signed off after extraction over corners and mismatch. What is not
+yet built or met is listed in `signoff/pending`, each row with its reason.
 
 ## Two commands
 
@@ -15,21 +15,22 @@ built or met is listed, each with its reason, in `signoff/pending`.
 
 ## Tools this project needs
 
-- `signoff`, the machine's sign-off command: it judges DRC (the kit's KLayout deck and Magic's
+- `signoff`, the machine's sign-off command. It judges DRC (the kit's KLayout deck and Magic's
   full rules), LVS (Magic and netgen), extraction and the specification. **Only a last line of
   `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that failed is on the
-  pending list; it is not a sign-off.
+  pending list, and it is not a sign-off.
 - Magic, netgen, KLayout and ngspice 45 on the PATH, and the SKY130 kit (sky130A) under
   `$PDK_ROOT`.
-- Python 3.11 or newer; `make setup` puts bobtau and its Python dependencies (numpy, scipy,
-  sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, pytest) in `.venv`.
+- Python 3.11 or newer. `make setup` puts bobtau and its Python dependencies (numpy, scipy,
+  sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, and pytest and docutils for the
+  tests) in `.venv`.
 
-## What is here now
+## Commands
 
 | Command | What it does |
 |---|---|
-| `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); the model and its checks are in `docs/cs.md` |
-| `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`); results are cached in `build/op/`; see `docs/op.md` |
+| `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); see `doc/cs.md` |
+| `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`), cached in `build/op/`; see `doc/op.md` |
 | `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
@@ -38,9 +39,12 @@ built or met is listed, each with its reason, in `signoff/pending`.
 model card's temperature coefficients, and of cap_mim_m3_1, C(w, l, cap). Its tests hold it to
 ngspice at every resistor width and passive corner.
 
-Nothing is signed off yet: the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
-Cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8, 2 fingers of 1 / 0.5
-um, in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 um in a p-tap guard
-ring) and `bobtau_mim` (an 11 × 11 um cap_mim_m3_1). Their figures are in `docs/primitives.md`.
-The design reviews and what covers each finding are in `docs/review.md`. Studies, each with its
-decks and the run that made its figures, are in `docs/studies/`.
+## State
+
+Nothing is signed off yet, and the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
+The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 of 2 fingers of
+1 / 0.5 µm in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
+p-tap guard ring) and `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1). Their figures are in
+`doc/primitives.md`. The findings of the design reviews, with their severity and what covers
+each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
+the run that made its figures.

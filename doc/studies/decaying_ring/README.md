@@ -1,6 +1,6 @@
 # Study: does a ring that can't sustain oscillation pass the planned tran bench?
 
-Issue 7, case 1 (second review of the plan). The claim: the defined start state (0, 1, 0) kicks
+Case S1 of the second review of the plan (`doc/design_review.rst`). The claim: the defined start state (0, 1, 0) kicks
 the ring at full size, so a ring whose loop gain per stage is just under what three stages need
 still gives its third full-swing OUT edge and some periods, then stops before the 1300 ns stop
 time; a bench that takes frequency, duty and current only over the periods that occur passes it.
@@ -70,5 +70,5 @@ out). Design C decays by 0.912 per cycle (`lin.sp`), the rate the case assumed; 
    from `.op` at every corner, with margin above the critical gain (about 1.97 here), is the
    check that does not depend on the window.
 
-The rule that the tran bench takes from this is in `docs/review.md` (second review, case 1) and
+The rule that the tran bench takes from this is in `doc/design_review.rst` (row S1) and
 on the pending list (`bobtau:tran:sustained`).

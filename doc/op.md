@@ -2,7 +2,7 @@
 
 `bobtau op` gives the bias and the small-signal figures of one nfet_01v8 or pfet_01v8 at a
 drain current, a drain voltage, a corner and one or more temperatures, in one ngspice launch.
-The figures are those the common-source stage model of `bobtau cs` needs (`docs/cs.md`), and
+The figures are those the common-source stage model of `bobtau cs` needs (`doc/cs.md`), and
 `bobtau ring` sizes from them. The code is in `bobtau/op.py`.
 
 ## Figures
