@@ -14,10 +14,11 @@ class DesignError(ValueError):
 
 
 KINDS = {
-    # kind: ports in order, the device section, its keys and its size
-    "nfet_gr": (("D", "G", "S"), "nfet", {"w_um", "l_um", "nf"}, NfetSize),
-    "res_xhp": (("A", "B", "SUB"), "res", {"w_um", "l_um"}, ResSize),
-    "mim": (("TOP", "BOT"), "mim", {"w_um", "l_um"}, MimSize),
+    # kind: ports in order, and the device sections with their sizes
+    "nfet_gr": (("D", "G", "S"), {"nfet": NfetSize}),
+    "res_xhp": (("A", "B", "SUB"), {"res": ResSize}),
+    "mim": (("TOP", "BOT"), {"mim": MimSize}),
+    "cs_stage": (("IN", "OUT", "VDD", "VSS"), {"nfet": NfetSize, "res": ResSize, "mim": MimSize}),
 }
 WHOLE = {"nf"}
 
@@ -32,7 +33,7 @@ class Design:
     cell: str
     kind: str
     ports: tuple
-    size: object
+    sizes: dict
 
 
 def _number(source, key, value, whole=False):
@@ -63,7 +64,7 @@ def load(path):
         raise DesignError(f"{source}: not valid YAML{line}") from None
     if not isinstance(data, dict):
         raise DesignError(f"{source}: a design file is a YAML mapping with cell, kind, ports and the device sizes")
-    unknown = set(data) - {"cell", "kind", "ports"} - {entry[1] for entry in KINDS.values()}
+    unknown = set(data) - {"cell", "kind", "ports"} - {section for _, sections in KINDS.values() for section in sections}
     if unknown:
         raise DesignError(f"{source}: unknown key {sorted(unknown)[0]!r}")
     for key in ("cell", "kind", "ports"):
@@ -74,45 +75,65 @@ def load(path):
         raise DesignError(f"{source}: cell = {cell!r} is not a cell name")
     if kind not in KINDS:
         raise DesignError(f"{source}: unknown device kind {kind!r} (known: {', '.join(sorted(KINDS))})")
-    ports, section, keys, sized = KINDS[kind]
+    ports, sections = KINDS[kind]
     if data["ports"] != list(ports):
         raise DesignError(f"{source}: ports of a {kind} cell are {' '.join(ports)}, in that order")
-    sizes = data.get(section)
-    if not isinstance(sizes, dict):
-        raise DesignError(f"{source}: missing section {section!r} with {', '.join(sorted(keys))}")
-    if set(sizes) != keys:
-        odd = sorted(set(sizes) ^ keys)[0]
-        raise DesignError(f"{source}: {section}.{odd} is " + ("missing" if odd in keys else "not a key of it"))
-    fields = [field.name for field in dataclasses.fields(sized)]
-    size = sized(*(_number(source, f"{section}.{key}", sizes[key], whole=key in WHOLE) for key in fields))
-    try:
-        size.check()
-    except ValueError as error:
-        raise DesignError(f"{source}: {section}: {error}") from None
-    return Design(path, cell, kind, ports, size)
+    extra = sorted(set(data) - {"cell", "kind", "ports"} - set(sections))
+    if extra:
+        raise DesignError(f"{source}: a {kind} cell has no section {extra[0]!r}")
+    sizes = {}
+    for section, sized in sections.items():
+        fields = [field.name for field in dataclasses.fields(sized)]
+        given = data.get(section)
+        if not isinstance(given, dict):
+            raise DesignError(f"{source}: missing section {section!r} with {', '.join(sorted(fields))}")
+        if set(given) != set(fields):
+            odd = sorted(set(given) ^ set(fields))[0]
+            raise DesignError(f"{source}: {section}.{odd} is " + ("missing" if odd in fields else "not a key of it"))
+        size = sized(*(_number(source, f"{section}.{key}", given[key], whole=key in WHOLE) for key in fields))
+        try:
+            size.check()
+        except ValueError as error:
+            raise DesignError(f"{source}: {section}: {error}") from None
+        sizes[section] = size
+    return Design(path, cell, kind, ports, sizes)
 
 
-def _device(design):
-    """The cell's one device card, with a line saying what the cell holds."""
-    size = design.size
+def _nfet(nets, size):
+    return f"XM1 {nets} {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={size.nf}"
+
+
+def _res(nets, size):
+    return f"XR1 {nets} {RES_MODEL} w={size.w_um:g} l={size.l_um:g}"
+
+
+def _mim(nets, size):
+    return f"XC1 {nets} {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}"
+
+
+def _devices(design):
+    """The cell's device cards, with a line saying what the cell holds."""
+    sizes = design.sizes
     if design.kind == "nfet_gr":
         return ("One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
-                f"XM1 D G S S {NFET_MODEL} W={size.w_um:g} L={size.l_um:g} nf={size.nf}")
+                [_nfet("D G S S", sizes["nfet"])])
     if design.kind == "res_xhp":
         return ("One res_xhigh_po inside a p-tap guard ring; the ring is SUB, the resistor's substrate terminal.",
-                f"XR1 A B SUB {RES_MODEL} w={size.w_um:g} l={size.l_um:g}")
-    return ("One cap_mim_m3_1; TOP is the met4 plate, BOT the met3 plate.",
-            f"XC1 TOP BOT {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}")
+                [_res("A B SUB", sizes["res"])])
+    if design.kind == "mim":
+        return ("One cap_mim_m3_1; TOP is the met4 plate, BOT the met3 plate.", [_mim("TOP BOT", sizes["mim"])])
+    return ("One common-source stage: the nfet and the resistor each in a p-tap guard ring on VSS, the MiM's met3 plate on VSS.",
+            [_nfet("OUT IN VSS VSS", sizes["nfet"]), _res("VDD OUT VSS", sizes["res"]), _mim("OUT VSS", sizes["mim"])])
 
 
 def subcircuit(design):
     """The cell's schematic netlist as SPICE text, written from the design file."""
-    about, card = _device(design)
+    about, cards = _devices(design)
     lines = [
         f"* {design.cell}: schematic netlist written by `bobtau layout` from {design.path.as_posix()}; do not edit, regenerate.",
         f"* {about}",
         f".subckt {design.cell} {' '.join(design.ports)}",
-        card,
+        *cards,
         ".ends",
         "",
     ]

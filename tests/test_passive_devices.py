@@ -85,7 +85,10 @@ def test_mim_plate_sides_are_the_asked_ones(size):
     capm = list(region(cell, layers.CAPM).each())
     assert len(capm) == 1 and capm[0].is_box()
     assert (capm[0].bbox().width(), capm[0].bbox().height()) == (round(w_um * 1000), round(l_um * 1000))
-    assert region(cell, layers.VIA3).inside(region(cell, layers.CAPM)).count() == region(cell, layers.VIA3).count() > 0
+    # every via3 lies on capm but the one that takes the top plate down to the met3 island
+    via3, capm_region = region(cell, layers.VIA3), region(cell, layers.CAPM)
+    assert via3.inside(capm_region).count() == via3.count() - 1 > 0
+    assert via3.outside(capm_region).inside(region(cell, layers.MET3).not_interacting(capm_region)).count() == 1
     assert set(terminals.shapes) == {"TOP", "BOT"}
 
 

@@ -1,10 +1,10 @@
-"""The cells that `bobtau layout` draws, one function per kind of design file."""
-
 import klayout.db as db
 
-from . import devices
+from . import devices, layers, route
 
 DBU_UM = 0.001
+GAP_NM = 2000
+MARGIN_NM = 2000
 
 
 def draw(design):
@@ -12,6 +12,49 @@ def draw(design):
     layout = db.Layout()
     layout.dbu = DBU_UM
     cell = layout.create_cell(design.cell)
-    drawings = {"nfet_gr": devices.nfet_in_guard_ring, "res_xhp": devices.res_in_guard_ring, "mim": devices.mim_cell}
-    drawings[design.kind](cell, design.size)
+    single = {"nfet_gr": (devices.nfet_in_guard_ring, "nfet"), "res_xhp": (devices.res_in_guard_ring, "res"),
+              "mim": (devices.mim_cell, "mim")}
+    if design.kind == "cs_stage":
+        cs_stage(cell, design.sizes)
+    else:
+        drawing, section = single[design.kind]
+        drawing(cell, design.sizes[section])
     return layout
+
+
+def place(cell, drawing, size, corner):
+    """Draw a primitive with the lower left corner of its extent at corner; returns its terminals and extent."""
+    layout = cell.layout()
+    scratch = layout.create_cell(f"{cell.name}_scratch")
+    terminals = drawing(scratch, size)
+    extent = scratch.bbox()
+    shift = db.Trans(corner[0] - extent.left, corner[1] - extent.bottom)
+    for index in layout.layer_indexes():
+        cell.shapes(index).insert(scratch.shapes(index), shift)
+    layout.delete_cell(scratch.cell_index())
+    moved = devices.Terminals()
+    for net, shapes in terminals.shapes.items():
+        for layer, box in shapes:
+            moved.add(net, layer, box.transformed(shift))
+    return moved, extent.transformed(shift)
+
+
+def cs_stage(cell, sizes):
+    """One common-source stage: the nfet and the load resistor each in a p-tap ring, the MiM from OUT to VSS.
+
+    Every connection between the devices is drawn by the router. Ports IN OUT VDD VSS on met1."""
+    transistor, left = place(cell, devices.nfet_guarded, sizes["nfet"], (0, 0))
+    resistor, middle = place(cell, devices.res_guarded, sizes["res"], (left.right + GAP_NM, 0))
+    capacitor, right = place(cell, devices.mim, sizes["mim"], (middle.right + GAP_NM, 0))
+
+    nets = {
+        "OUT": [(layers.MET1, transistor.first("D")), (layers.MET1, resistor.first("B")), (layers.MET2, capacitor.first("TOP", layers.MET2))],
+        "VSS": [(layers.MET1, transistor.first("S")), (layers.MET1, resistor.first("SUB")), (layers.MET2, capacitor.first("BOT", layers.MET2))],
+    }
+    obstructions = [(layers.MET1, transistor.first("G")), (layers.MET1, resistor.first("A"))]
+    area = (left + middle + right).enlarged(MARGIN_NM, MARGIN_NM)
+    route.route(cell, nets, obstructions, area)
+
+    for net, box in (("IN", transistor.first("G")), ("OUT", transistor.first("D")), ("VDD", resistor.first("A")), ("VSS", transistor.first("S"))):
+        devices.label(cell, layers.MET1, box, net)
+    devices.rect(cell, layers.PR_BOUNDARY, cell.bbox())

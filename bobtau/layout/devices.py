@@ -223,6 +223,10 @@ def bbox_of(cell, which):
 
 def nfet_in_guard_ring(cell, size):
     """An nfet_01v8 inside a closed p-tap guard ring tied to its source by li. Ports D, G, S on met1."""
+    return ports(cell, nfet_guarded(cell, size), [(net, layers.MET1) for net in ("D", "G", "S")])
+
+
+def nfet_guarded(cell, size):
     terminals = nfet(cell, size)
     device = bbox_of(cell, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
     # the ring's tap keeps difftap.3 from the diffusion, and its psdm stays off the device's nsdm
@@ -233,7 +237,7 @@ def nfet_in_guard_ring(cell, size):
     # tie the source bar to the ring's bottom side on li
     s_bar = terminals.first("S", layers.LI)
     rect(cell, layers.LI, db.Box(s_bar.left, li_inner.bottom - nm("li.1"), s_bar.left + nm("li.1"), s_bar.bottom))
-    return ports(cell, terminals, [(net, layers.MET1) for net in ("D", "G", "S")])
+    return terminals
 
 
 @dataclasses.dataclass(frozen=True)
@@ -291,6 +295,10 @@ def res_xhigh_po(cell, size, origin=(0, 0)):
 
 def res_in_guard_ring(cell, size):
     """A res_xhigh_po inside a closed p-tap ring on SUB. Ports A, B and SUB on met1."""
+    return ports(cell, res_guarded(cell, size), [(net, layers.MET1) for net in ("A", "B", "SUB")])
+
+
+def res_guarded(cell, size):
     terminals = res_xhigh_po(cell, size)
     poly = bbox_of(cell, [layers.POLY])
     urpm = bbox_of(cell, [layers.URPM])
@@ -304,7 +312,7 @@ def res_in_guard_ring(cell, size):
     pitch = nm("ct.1") + nm("ct.2")
     xs = [side.center().x + k * pitch for k in (-1, 0, 1)]
     terminals.add("SUB", layers.MET1, _bar_contacts(cell, side, xs))
-    return ports(cell, terminals, [(net, layers.MET1) for net in ("A", "B", "SUB")])
+    return terminals
 
 
 @dataclasses.dataclass(frozen=True)
@@ -334,11 +342,49 @@ def via_row(cell, cut, box, size_nm, space_nm):
     return row
 
 
-def mim(cell, size, origin=(0, 0)):
-    """A cap_mim_m3_1 with capm's lower left corner at origin; terminals TOP (met4) and BOT (met3 and met2).
+# cut layer: (cut size, lower metal, its enclosure on every side, upper metal, its enclosure, least
+# area of each metal); each enclosure is the larger of the rule for all sides and the one for two
+# adjacent sides, so the pad is square and meets both
+VIAS = {
+    layers.VIA: ("via.1a", layers.MET1, ("via.4a", "via.5a"), layers.MET2, ("m2.4", "m2.5"), ("m1.6", "m2.6")),
+    layers.VIA2: ("via2.1a", layers.MET2, ("via2.4", "via2.5"), layers.MET3, ("m3.4", "via2.5"), ("m2.6", "m3.6")),
+    layers.VIA3: ("via3.1", layers.MET3, ("via3.4", "via3.5"), layers.MET4, ("m4.3",), ("m3.6", "m4.4a")),
+}
 
-    The top plate is reached through a via3 array over capm; the bottom plate runs out below capm
-    to a row of via2 at capm.8 from it, down to a met2 strip.
+
+def via_pads(cut_layer):
+    """The cut's side and the sides of its square lower and upper pads, in nm."""
+    cut, _, lower_rules, _, upper_rules, areas = VIAS[cut_layer]
+    side = nm(cut)
+    pads = []
+    for rules, area in zip((lower_rules, upper_rules), areas):
+        pad = side + 2 * max(nm(rule) for rule in rules)
+        while pad * pad < um(area) * 1e6:
+            pad += 2 * GRID_NM
+        pads.append(pad)
+    return side, pads[0], pads[1]
+
+
+def via(cell, cut_layer, centre):
+    """One cut of via, via2 or via3 centred at centre (nm, on the grid), with its pads on both metals.
+
+    Returns {metal: pad box}."""
+    side, lower, upper = via_pads(cut_layer)
+    _, lower_metal, _, upper_metal, _, _ = VIAS[cut_layer]
+    x, y = centre
+    if (x - side // 2) % GRID_NM or (x - lower // 2) % GRID_NM or (x - upper // 2) % GRID_NM:
+        raise ValueError(f"a via at ({x}, {y}) nm puts its edges off the {GRID_NM} nm grid")
+    rect(cell, cut_layer, db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    return {lower_metal: rect(cell, lower_metal, db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2)),
+            upper_metal: rect(cell, upper_metal, db.Box(x - upper // 2, y - upper // 2, x + upper // 2, y + upper // 2))}
+
+
+def mim(cell, size, origin=(0, 0)):
+    """A cap_mim_m3_1 with capm's lower left corner at origin; terminals TOP (met4 and met2) and BOT (met3 and met2).
+
+    The top plate is reached through a via3 array over capm and brought down to met2 on the right,
+    through a via3 onto a met3 island clear of the bottom plate and a via2 beside it. The bottom
+    plate runs out below capm to a row of via2 at capm.8 from it, down to a met2 strip.
     """
     size.check()
     ox, oy = origin
@@ -353,13 +399,34 @@ def mim(cell, size, origin=(0, 0)):
     bottom = rect(cell, layers.MET3, db.Box(capm.left - nm("capm.3"), row.bottom - enclosure, capm.right + nm("capm.3"), capm.top + nm("capm.3")))
     strip = rect(cell, layers.MET2, row.enlarged(nm("via2.5"), nm("via2.5")))
 
+    # top plate down to met2: the island keeps capm.2b from the bottom plate (capm grown by capm.3)
+    via3_side, _, via3_top = via_pads(layers.VIA3)
+    via2_side, via2_bottom, _ = via_pads(layers.VIA2)
+    lower3 = via3_side + 2 * max(nm("via3.4"), nm("via3.5"))
+    lower2 = via2_side + 2 * max(nm("m3.4"), nm("via2.5"))
+    island_left = capm.right + nm("capm.3") + nm("capm.2b")
+    middle = oy + snap_down(to_nm(size.l_um) // 2)
+    height = max(lower3, lower2)
+    island = db.Box(island_left, middle - height // 2, island_left + lower3 + nm("via2.2") + lower2, middle + height // 2)
+    while island.area() < um("m3.6") * 1e6:
+        island = island.enlarged(0, GRID_NM)
+    rect(cell, layers.MET3, island)
+    via3_at = (island.left + lower3 // 2, middle)
+    via2_at = (island.right - lower2 // 2, middle)
+    rect(cell, layers.VIA3, db.Box(via3_at[0] - via3_side // 2, middle - via3_side // 2, via3_at[0] + via3_side // 2, middle + via3_side // 2))
+    rect(cell, layers.VIA2, db.Box(via2_at[0] - via2_side // 2, middle - via2_side // 2, via2_at[0] + via2_side // 2, middle + via2_side // 2))
+    bridge = rect(cell, layers.MET4, db.Box(top.right - via3_top, via3_at[1] - via3_top // 2, via3_at[0] + via3_top // 2, via3_at[1] + via3_top // 2))
+    top_pad = rect(cell, layers.MET2, db.Box(via2_at[0] - via2_bottom // 2, middle - via2_bottom // 2, via2_at[0] + via2_bottom // 2, middle + via2_bottom // 2))
+
     terminals = Terminals()
+    terminals.add("TOP", layers.MET2, top_pad)
     terminals.add("TOP", layers.MET4, top)
+    terminals.add("TOP", layers.MET4, bridge)
     terminals.add("BOT", layers.MET2, strip)
     terminals.add("BOT", layers.MET3, bottom)
     return terminals
 
 
 def mim_cell(cell, size):
-    """A cap_mim_m3_1 on its own. Ports TOP on met4 and BOT on met2."""
-    return ports(cell, mim(cell, size), [("TOP", layers.MET4), ("BOT", layers.MET2)])
+    """A cap_mim_m3_1 on its own. Ports TOP and BOT on met2."""
+    return ports(cell, mim(cell, size), [("TOP", layers.MET2), ("BOT", layers.MET2)])

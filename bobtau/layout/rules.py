@@ -36,6 +36,20 @@ RULES_UM = {
     "m1.4": 0.03,         # min. met1 enclosure of mcon
     "m1.5": 0.06,         # min. met1 enclosure of mcon in one direction
     "m1.6": 0.083,        # min. met1 area, um^2
+    "m1.1": 0.14,         # min. met1 width
+    "m1.7": 0.14,         # min. area of a hole in met1, um^2
+    # via: met1 to met2
+    "via.1a": 0.15,       # via is a 0.15 um square
+    "via.2": 0.17,        # min. via spacing
+    "via.4a": 0.055,      # min. met1 enclosure of via
+    "via.5a": 0.085,      # min. met1 enclosure of via on two adjacent sides
+    # met2
+    "m2.1": 0.14,         # min. met2 width
+    "m2.2": 0.14,         # min. met2 spacing
+    "m2.4": 0.055,        # min. met2 enclosure of via
+    "m2.5": 0.085,        # min. met2 enclosure of via on two adjacent sides
+    "m2.6": 0.0676,       # min. met2 area, um^2
+    "m2.7": 0.14,         # min. area of a hole in met2, um^2
     # precision poly resistor (res_xhigh_po: poly under urpm and the poly.rs marker)
     "poly.9": 0.48,       # min. poly resistor spacing to diff or tap
     "P+ poly.1a": 0.35,   # min. width of a p+ poly resistor body
@@ -52,15 +66,26 @@ RULES_UM = {
     "via2.4": 0.04,       # min. met2 enclosure of via2
     "via2.5": 0.085,      # min. enclosure of via2 on two adjacent sides
     "m3.4": 0.065,        # min. met3 enclosure of via2
+    "m3.1": 0.30,         # min. met3 width
+    "m3.2": 0.30,         # min. met3 spacing
+    "m3.6": 0.240,        # min. met3 area, um^2
     # via3: met3 (or the MiM top plate) to met4
     "via3.1": 0.20,       # via3 is a 0.2 um square
     "via3.2": 0.20,       # min. via3 spacing
     "m4.3": 0.065,        # min. met4 enclosure of via3
+    "via3.4": 0.06,       # min. met3 enclosure of via3
+    "via3.5": 0.09,       # min. met3 enclosure of via3 on two adjacent sides
+    "m4.1": 0.30,         # min. met4 width
+    "m4.2": 0.30,         # min. met4 spacing
+    "m4.4a": 0.240,       # min. met4 area, um^2
     # MiM capacitor cap_mim_m3_1: met3 bottom plate, capm, via3 and a met4 top plate
     "capm.1": 1.0,        # min. capm width
     "capm.3": 0.14,       # min. met3 enclosure of capm
     "capm.4": 0.14,       # min. capm enclosure of via3
     "capm.8": 0.14,       # min. spacing of via2 to capm
+    "capm.5": 0.14,       # min. spacing of via3 to capm
+    "capm.11": 0.5,       # min. spacing of capm to met3 that does not overlap it
+    "capm.2b": 1.2,       # min. spacing of a bottom plate (capm and met3, grown by 0.14 um) to other met3
 }
 
 # capm.6, the greatest length over width of a MiM capacitor (the SKY130 rules' MiM_AR

@@ -76,3 +76,16 @@
 - name: mim_side_negative
   text: "cell: bobtau_x\nkind: mim\nports: [TOP, BOT]\nmim: {w_um: -11, l_um: 11}\n"
   says: "mim.w_um = -11 must be above zero"
+# cs_stage: three device sections, each checked as in its own cell
+- name: stage_section_missing
+  text: "cell: bobtau_x\nkind: cs_stage\nports: [IN, OUT, VDD, VSS]\nnfet: {w_um: 1, l_um: 0.5, nf: 1}\nres: {w_um: 0.35, l_um: 10.5}\n"
+  says: "missing section 'mim' with l_um, w_um"
+- name: stage_section_of_another_kind
+  text: "cell: bobtau_x\nkind: res_xhp\nports: [A, B, SUB]\nres: {w_um: 0.35, l_um: 10.5}\nmim: {w_um: 11, l_um: 11}\n"
+  says: "a res_xhp cell has no section 'mim'"
+- name: stage_ports_out_of_order
+  text: "cell: bobtau_x\nkind: cs_stage\nports: [OUT, IN, VDD, VSS]\nnfet: {w_um: 1, l_um: 0.5, nf: 1}\nres: {w_um: 0.35, l_um: 10.5}\nmim: {w_um: 11, l_um: 11}\n"
+  says: "ports of a cs_stage cell are IN OUT VDD VSS"
+- name: stage_resistor_just_too_short
+  text: "cell: bobtau_x\nkind: cs_stage\nports: [IN, OUT, VDD, VSS]\nnfet: {w_um: 1, l_um: 0.5, nf: 1}\nres: {w_um: 0.35, l_um: 0.505}\nmim: {w_um: 11, l_um: 11}\n"
+  says: "res: l = 0.505 um is below the kit's 0.51 um"

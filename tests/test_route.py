@@ -1,0 +1,263 @@
+"""bobtau's met1/met2 maze router: routed nets are whole, apart and legal, and bad input fails in one line."""
+
+import time
+
+import klayout.db as db
+import pytest
+
+from bobtau.layout import layers
+from bobtau.layout.devices import GRID_NM
+from bobtau.layout.route import PITCH_NM, RouteError, _Grid, route
+from bobtau.layout.rules import nm, um
+
+MET1, VIA, MET2 = layers.MET1, layers.VIA, layers.MET2
+SPACE = {MET1: nm("m1.2"), MET2: nm("m2.2")}
+WIDTH = {MET1: nm("m1.1"), MET2: nm("m2.1")}
+
+
+def bar(layer, x, y):
+    """A terminal bar like a primitive's, 410 by 230 nm (met1) or 230 by 410 nm (met2), lower left at x, y."""
+    return (layer, db.Box(x, y, x + 410, y + 230) if layer == MET1 else db.Box(x, y, x + 230, y + 410))
+
+
+KEPT = []
+
+
+def new_cell():
+    """A top cell in a layout of its own; the layout is kept, since a cell dies with its layout."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    KEPT.append(layout)
+    return layout.create_cell("top")
+
+
+def drawn(cell, layer):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
+
+
+def region(shapes, layer):
+    return db.Region([box for on, box in shapes if on == layer]).merged()
+
+
+def pieces(shapes, pins):
+    """How many connected pieces a net's met1 and met2 make, joined through its vias."""
+    metal = [(layer, polygon) for layer in (MET1, MET2) for polygon in region(shapes + pins, layer).each()]
+    parent = list(range(len(metal)))
+
+    def root(k):
+        while parent[k] != k:
+            k = parent[k]
+        return k
+
+    for on, cut in shapes:
+        if on == VIA:
+            holding = [k for k, (layer, polygon) in enumerate(metal) if (db.Region(cut) - db.Region(polygon)).is_empty()]
+            assert sorted(metal[k][0] for k in holding) == [MET1, MET2]
+            parent[root(holding[0])] = root(holding[1])
+    return len({root(k) for k in range(len(metal))})
+
+
+def several():
+    """Four nets in a 10 um square with an obstruction, most of them off the track grid."""
+    nets = {
+        "A": [bar(MET1, 300, 4400), bar(MET1, 8900, 4630), bar(MET2, 4620, 8800)],
+        "B": [bar(MET2, 4500, 250), bar(MET2, 4555, 8200), bar(MET1, 1200, 1200)],
+        "C": [bar(MET1, 2200, 7000), bar(MET1, 7300, 2100)],
+        "D": [bar(MET2, 1000, 8000), bar(MET1, 8000, 8900), bar(MET2, 9000, 1000)],
+    }
+    obstructions = [(MET1, db.Box(3000, 3000, 3900, 3600)), (MET2, db.Box(6000, 5500, 6600, 6900))]
+    return nets, obstructions, db.Box(0, 0, 10000, 10000)
+
+
+def test_crossing_nets_are_apart_and_each_in_one_piece():
+    nets = {
+        "A": [bar(MET1, 200, 4500), bar(MET1, 8300, 4560)],
+        "B": [bar(MET1, 4480, 200), bar(MET1, 4400, 8300)],
+    }
+    cell = new_cell()
+    routed = route(cell, nets, [], db.Box(0, 0, 9000, 9000))
+
+    for layer in (MET1, VIA, MET2):
+        assert (drawn(cell, layer) ^ region(routed["A"] + routed["B"], layer)).is_empty()
+    for layer in (MET1, MET2):
+        a, b = region(routed["A"] + nets["A"], layer), region(routed["B"] + nets["B"], layer)
+        assert a.interacting(b).is_empty()
+        assert a.separation_check(b, SPACE[layer]).is_empty()
+    for name, pins in nets.items():
+        assert pieces(routed[name], pins) == 1
+
+
+def test_walled_in_pin_fails_naming_its_net_and_draws_nothing():
+    pin = db.Box(4000, 4000, 4410, 4230)
+    ring = pin.enlarged(100, 100)
+    walls = [db.Box(ring.left - 200, ring.bottom - 200, ring.right + 200, ring.bottom),
+             db.Box(ring.left - 200, ring.top, ring.right + 200, ring.top + 200),
+             db.Box(ring.left - 200, ring.bottom, ring.left, ring.top),
+             db.Box(ring.right, ring.bottom, ring.right + 200, ring.top)]
+    nets = {"FREE": [bar(MET1, 300, 300), bar(MET1, 2000, 300)], "OUT": [(MET1, pin), bar(MET1, 300, 8000)]}
+    cell = new_cell()
+    with pytest.raises(RouteError, match=r"^net OUT: pin 0 .*no free access node") as failure:
+        route(cell, nets, [(MET1, wall) for wall in walls], db.Box(0, 0, 9000, 9000))
+    assert "\n" not in str(failure.value)
+    assert cell.is_empty()
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({"A": [bar(MET1, 300, 300)]}, r"^net A: 1 pin\(s\)"),
+    ({"A": [bar(MET1, 300, 300), (layers.LI, db.Box(2000, 300, 2410, 530))]}, r"^net A: pin 1 is on layer \(67, 20\)"),
+    ([("A", [bar(MET1, 300, 300), bar(MET1, 2000, 300)])], r"^nets is a list, not a mapping"),
+    ({"A": "met1"}, r"^net A: pins are a str"),
+    ({"A": [bar(MET1, 300, 300), (MET1, (2000, 300, 2410, 530))]}, r"^net A: pin 1 is \(2000, 300, 2410, 530\), not a db.Box"),
+    ({"": [bar(MET1, 300, 300), bar(MET1, 2000, 300)]}, r"^net name '' is not"),
+    ({"A": [bar(MET1, 300, 300), bar(MET1, 8800, 300)]}, r"^net A: pin 1 \(met1 at .*\) is not inside the area"),
+    ({"A": [bar(MET1, 300, 300), bar(MET1, 710, 300)]}, r"^net A: pins 0 and 1 touch on met1 at \(710,300;710,530\); give them as one pin"),
+    ({"A": [bar(MET1, 300, 300), bar(MET1, 3000, 300)], "B": [bar(MET1, 600, 400), bar(MET1, 3000, 3000)]},
+     r"^net A pin 0 and net B pin 0 touch on met1 .*, a short"),
+], ids=["one_pin", "li_pin", "list_of_nets", "pins_a_string", "pin_not_a_box", "empty_name", "pin_outside", "pins_touch", "short"])
+def test_bad_input_fails_in_one_line(nets, message):
+    cell = new_cell()
+    with pytest.raises(RouteError, match=message) as failure:
+        route(cell, nets, [], db.Box(0, 0, 9000, 9000))
+    assert "\n" not in str(failure.value)
+    assert cell.is_empty()
+
+
+def test_no_spacing_under_the_rule_between_or_within_nets():
+    nets, obstructions, area = several()
+    cell = new_cell()
+    routed = route(cell, nets, obstructions, area)
+
+    for layer in (MET1, MET2):
+        pins = [shape for pins in nets.values() for shape in pins]
+        metal = drawn(cell, layer) + region(pins, layer)
+        assert not drawn(cell, layer).is_empty()
+        assert metal.space_check(SPACE[layer]).is_empty()
+        assert metal.width_check(WIDTH[layer]).is_empty()
+        assert min(piece.area() for piece in metal.each()) >= um("m1.6" if layer == MET1 else "m2.6") * 1e6
+        assert metal.holes().is_empty()
+        assert drawn(cell, layer).separation_check(region(obstructions, layer), SPACE[layer]).is_empty()
+        for name in nets:
+            for other in nets:
+                if other != name:
+                    mine, theirs = region(routed[name] + nets[name], layer), region(routed[other] + nets[other], layer)
+                    assert mine.separation_check(theirs, SPACE[layer]).is_empty()
+    for name, pins in nets.items():
+        assert pieces(routed[name], pins) == 1
+
+
+def corridor(clearance, room_above):
+    """Net A along track row 2 of five, between blocks on both metals that keep clearance from the row's pads."""
+    top = 5 * PITCH_NM - nm("m1.2")
+    area = db.Box(0, 0, 8000, top + room_above)
+    row = _Grid(area).pad((0, 0, 2))
+    blocks = [db.Box(3000, 0, 5000, row.bottom - clearance), db.Box(3000, row.top + clearance, 5000, top)]
+    ends = [db.Box(x, row.bottom + 45, x + 410, row.top - 45) for x in (100, 7400)]
+    return {"A": [(MET1, end) for end in ends]}, [(layer, box) for layer in (MET1, MET2) for box in blocks], area
+
+
+@pytest.mark.parametrize("under", [0, GRID_NM], ids=["at_rule", "one_step_under"])
+def test_walled_track_one_step_too_close_is_not_used(under):
+    nets, obstructions, area = corridor(nm("m1.2") - under, 0)
+    cell = new_cell()
+    if under:
+        with pytest.raises(RouteError, match=r"^net A: no route from its tree to pin 1 "):
+            route(cell, nets, obstructions, area)
+        assert cell.is_empty()
+    else:
+        route(cell, nets, obstructions, area)
+        assert drawn(cell, VIA).is_empty()
+        assert drawn(cell, MET1).separation_check(region(obstructions, MET1), nm("m1.2")).is_empty()
+
+
+@pytest.mark.parametrize("under", [0, GRID_NM], ids=["at_rule", "one_step_under"])
+def test_route_goes_round_a_track_one_step_too_close(under):
+    nets, obstructions, area = corridor(nm("m1.2") - under, 3 * PITCH_NM)
+    cell = new_cell()
+    route(cell, nets, obstructions, area)
+
+    assert drawn(cell, VIA).is_empty() == (not under)
+    for layer in (MET1, MET2):
+        assert drawn(cell, layer).separation_check(region(obstructions, layer), SPACE[layer]).is_empty()
+
+
+def test_every_via_is_a_square_enclosed_on_all_sides():
+    nets, obstructions, area = several()
+    cell = new_cell()
+    route(cell, nets, obstructions, area)
+
+    vias = drawn(cell, VIA)
+    assert vias.count() > 0
+    for cut in vias.each():
+        assert cut.is_box() and cut.bbox().width() == cut.bbox().height() == nm("via.1a")
+    grown = vias.sized(nm("via.5a"))
+    assert (grown - drawn(cell, MET1)).is_empty()
+    assert (grown - drawn(cell, MET2)).is_empty()
+    assert vias.space_check(nm("via.2")).is_empty()
+
+
+def test_small_pin_anywhere_on_the_track_pitch_is_reached_cleanly():
+    area = db.Box(0, 0, 6000, 6000)
+    for dx in range(0, PITCH_NM, 45):
+        for dy in range(0, PITCH_NM, 45):
+            small = (MET1, db.Box(2500 + dx, 2500 + dy, 2790 + dx, 2790 + dy))
+            nets = {"A": [small, bar(MET2, 300, 300)], "B": [bar(MET1, 2400 + dx, 3400), bar(MET1, 4800, 5200)]}
+            cell = new_cell()
+            routed = route(cell, nets, [], area)
+
+            for layer in (MET1, MET2):
+                metal = drawn(cell, layer) + region(nets["A"] + nets["B"], layer)
+                assert metal.space_check(SPACE[layer]).is_empty() and metal.width_check(WIDTH[layer]).is_empty()
+            assert all(pieces(routed[name], pins) == 1 for name, pins in nets.items())
+
+
+@pytest.mark.parametrize("more_on_right", [False, True])
+def test_pin_no_pad_joins_grows_to_the_pad_it_overlaps_most(more_on_right):
+    area = db.Box(0, 0, 6000, 6000)
+    grid = _Grid(area)
+    left, right, below = grid.pad((0, 5, 5)), grid.pad((0, 6, 5)), grid.pad((0, 5, 4))
+
+    # 290 nm square over the corner of four pads: 50 and 100 nm onto the two columns, 70 and 80 onto the two rows
+    x = right.left - 290 + 100 if more_on_right else left.right - 100
+    small = db.Box(x, below.top - 80, x + 290, below.top - 80 + 290)
+    nets = {"A": [(MET1, small), bar(MET1, 300, 300)]}
+    routed = route(new_cell(), nets, [], area)["A"]
+
+    nearest = grid.pad((0, 6 if more_on_right else 5, 4))
+    assert routed[0] == (MET1, small + nearest)
+    assert pieces(routed, nets["A"]) == 1
+
+
+def test_same_input_gives_the_same_shapes():
+    nets, obstructions, area = several()
+    first, second = new_cell(), new_cell()
+    assert route(first, nets, obstructions, area) == route(second, nets, obstructions, area)
+    for layer in (MET1, VIA, MET2):
+        assert [s.box for s in first.each_shape(first.layout().layer(*layer))] == \
+            [s.box for s in second.each_shape(second.layout().layer(*layer))]
+
+
+@pytest.mark.parametrize("order", [("far", "near"), ("near", "far")])
+def test_nearer_pin_is_joined_first_in_either_order(order):
+    pins = {"start": bar(MET1, 300, 4400), "near": bar(MET1, 2600, 6100), "far": bar(MET1, 8600, 4400)}
+    nets = {"A": [pins["start"]] + [pins[name] for name in order]}
+    routed = route(new_cell(), nets, [], db.Box(0, 0, 9500, 9500))["A"]
+
+    reached = next(name for on, box in routed for name in ("near", "far")
+                   if on == pins[name][0] and box.overlaps(pins[name][1]))
+    assert reached == "near"
+    other = {"A": [pins["start"]] + [pins[name] for name in reversed(order)]}
+    assert route(new_cell(), other, [], db.Box(0, 0, 9500, 9500))["A"] == routed
+    assert pieces(routed, nets["A"]) == 1
+
+
+def test_four_nets_in_40um_route_well_under_a_second():
+    nets = {
+        name: [bar(MET1 if k % 2 == 0 else MET2, 1000 + (7919 * (3 * n + k) + 1500 * n) % 37000, 1000 + (6133 * (3 * n + k) + 900 * k) % 37000)
+               for k in range(3)]
+        for n, name in enumerate(["A", "B", "C", "D"])
+    }
+    start = time.perf_counter()
+    routed = route(new_cell(), nets, [], db.Box(0, 0, 40000, 40000))
+    assert time.perf_counter() - start < 0.5
+    for name, pins in nets.items():
+        assert pieces(routed[name], pins) == 1
