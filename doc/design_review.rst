@@ -2,7 +2,8 @@ Design review
 =============
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first
-review and S1 and S2 from the second. Each row gives the failing case, its severity, the fix or
+review, S1 and S2 from the second, and T1 and T4 from the review of steps 4a and 4b (T2 and T3
+come with the stage's AC bench). Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its status. Severity is high where the
 block or its sign-off would be wrong or could never pass, and medium where time, cost or a
 figure's meaning suffers. A row is called covered only where its test or run is in this
@@ -103,10 +104,12 @@ on 2026-12-25.
        first asserts that ``bobtau`` is imported from below the working folder.
      - ``tests/test_layout_cli.py::test_signoff_refuses_folders_outside_the_project``, and the
        ``[[fault]]`` ``cgd_sense`` in ``signoff/ring.toml`` with ``tests/test_cs_zero.py``.
-     - Covered for the refusal and the Cgd fault. In CI at 22a8cc4 signoff's faults check printed
-       "pass cgd_sense: the command exited with 1 and printed 'the zero gm/Cgd lies in the left
-       half-plane'". The VDD-bridge fault comes with the stage
-       (``bobtau:fault:stage_vdd_short``).
+     - Covered. In CI at 22a8cc4 signoff's faults check printed "pass cgd_sense: the command
+       exited with 1 and printed 'the zero gm/Cgd lies in the left half-plane'". The stage's
+       VDD-bridge fault (``tests/faults/stage_vdd_short.py``) draws into the copy's
+       ``build/gds`` by a path relative to the copy's root, and ``signoff run signoff/ring.toml
+       --only faults`` at commit 311946b printed "pass stage_vdd_short: caught by
+       lvs:bobtau_cs_stage: the ports OUT and VDD are shorted".
    * - R8
      - The start-up margin was judged at the easiest corner. The loop gain per stage is 7.7 at
        ss, R high, -40 °C, 1.62 V, but 4.2 at ss, R low, 125 °C, 1.62 V with the coefficient
@@ -200,3 +203,25 @@ on 2026-12-25.
      - Open, not built (``bobtau:veriloga:first_edge``). The case follows from the locked
        definition of ``start_ns``. Nothing was simulated, because neither the bench nor the
        model exists yet.
+   * - T1
+     - The router could not reach the MiM plates. The stage's OUT net includes the MiM's top
+       plate on met4 and VSS its bottom plate on met3, while the router has met1, via1 and met2
+       only, so both nets were unroutable and the stage could never be drawn by the router.
+     - high
+     - ``bobtau/layout/devices.py`` draws via1, via2 and via3 stacks from the rules. The MiM's top
+       plate comes down through a via3 onto a met3 island, kept capm.2b from the bottom plate,
+       and through a via2 to a met2 pad. Its bottom plate comes down through a row of via2 to a
+       met2 strip. The nfet's and the resistor's terminals are on met1.
+     - ``bobtau_cs_stage``, placed and wired by ``bobtau/layout/route.py``, through drc, lvs and
+       pex in CI. ``tests/test_stage.py`` checks the via stacks and the island's spacing.
+     - Covered. At commit 311946b the stage passed drc, lvs and pex at three sizes in working
+       runs (``doc/stage.md``). CI runs it in every ``make test``.
+   * - T4
+     - Steps 4a and 4b lean on parts not yet built. 4a needs the resistor and MiM primitives, and
+       4b needs ``kit.py``, ``bobtau cs`` and ``bobtau op``.
+     - medium
+     - The work orders state the order: the stage after the resistor and MiM cells, and its AC
+       bench after ``kit.py``, ``bobtau cs`` and ``bobtau op``.
+     - The order of the work itself.
+     - In place. The resistor and MiM cells, ``kit.py``, ``bobtau cs`` and ``bobtau op`` were
+       built and passed CI before the stage (CI at 22a8cc4).

@@ -44,7 +44,8 @@ ngspice at every resistor width and passive corner.
 Nothing is signed off yet, and the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 of 2 fingers of
 1 / 0.5 µm in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
-p-tap guard ring) and `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1). Their figures are in
-`doc/primitives.md`. The findings of the design reviews, with their severity and what covers
+p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1) and `bobtau_cs_stage` (one ring
+stage of the three, wired by bobtau's met1/met2 router). Their figures are in
+`doc/primitives.md` and `doc/stage.md`. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.

@@ -103,24 +103,26 @@ the ends (calculated from the model card's sub1 to sub5).
 
 ## bobtau_mim
 
-A cap_mim_m3_1 on its own; ports TOP on met4 and BOT on met2. Design file `designs/mim.yaml`;
+A cap_mim_m3_1 on its own; ports TOP and BOT on met2. Design file `designs/mim.yaml`;
 schematic netlist `cells/bobtau_mim.spice` (written by `bobtau layout` from that file).
 
 capm is drawn w (along x) by l (along y), and Magic extracts those two sides as w and l. A via3
 array (0.2 µm cuts at via3.2, capm.4 inside the capm edge) joins capm to a met4 top plate that
 encloses the cuts by m4.3. The met3 bottom plate encloses capm by capm.3 and runs out below it to
 a row of via2 at capm.8 from capm, landing on a met2 strip, so that the router can reach the
-bottom plate on met2. Sides below capm.1 (1 µm), and plates longer than capm.6 allows (20 times
-the shorter side), are refused by `bobtau layout` with one line.
+bottom plate on met2. The top plate comes down to met2 on the right: a met4 bridge to a via3 on
+a met3 island, which keeps capm.2b (1.2 µm) from the bottom plate grown by capm.3, and a via2
+beside it onto a met2 pad. Sides below capm.1 (1 µm), and plates longer than capm.6 allows (20
+times the shorter side), are refused by `bobtau layout` with one line.
 
 | Figure | Value | Run |
 |---|---|---|
 | Device | cap_mim_m3_1, w = 11 µm, l = 11 µm | `designs/mim.yaml` |
 | Kit value | 248.65 fF (capacitor typical), 217.54 fF (low), 281.98 fF (high); kit.py and ngspice agree within 0.0001 % | D |
-| Area (drawn extent) | 130.45 µm² (11.28 × 11.565 µm) | A, B |
-| Extracted wiring capacitance | 16.56 fF in all: TOP-BOT 10.66 fF, BOT-substrate 4.38 fF, TOP-substrate 1.52 fF | A, B |
-| Extracted device | `sky130_fd_pr__cap_mim_m3_1 l=11 w=11` | A, B |
-| DRC, LVS, extraction | passed (KLayout and Magic DRC: no violation; LVS: 1 device, 2 ports match) | A, B |
+| Area (drawn extent) | 155.32 µm² (13.43 × 11.565 µm) with the top plate's way down to met2; 130.45 µm² (11.28 × 11.565 µm) before it | G; A, B |
+| Extracted wiring capacitance | 16.91 fF in all: TOP-BOT 10.74 fF, BOT-substrate 4.37 fF, TOP-substrate 1.81 fF; before the way down 16.56 fF, of it TOP-BOT 10.66 fF | G; A, B |
+| Extracted device | `sky130_fd_pr__cap_mim_m3_1 l=11 w=11` | A, B, G |
+| DRC, LVS, extraction | passed (KLayout and Magic DRC: no violation; LVS: 1 device, 2 ports match) | A, B, G |
 
 The 10.66 fF between TOP and BOT is Magic's met4-over-met3 overlap term counted over the
 capacitor itself, where capm lies between the two metals. With the tech file's coefficients, 84.03 aF/µm²
@@ -183,3 +185,6 @@ These are working runs, not part of CI: only the default sizes are signed off on
   commit 93a4f69, each with the committed schematic of one cell put in place of the one drawn (an
   11 × 11 µm MiM against a 12.1 × 10 µm drawing; a 0.35 × 10.5 µm resistor against a 0.35 ×
   10.71 µm drawing).
+- **Run G**: the working run `default` of `doc/stage.md` at commit 311946b, `signoff run
+  signoff/design.toml -D build=build/stage_default --only drc,lvs,pex`, which signs off the
+  primitive cells beside the stage.
