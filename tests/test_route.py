@@ -1,5 +1,3 @@
-"""bobtau's met1/met2 maze router: routed nets are whole, apart and legal, and bad input fails in one line."""
-
 import time
 
 import klayout.db as db
