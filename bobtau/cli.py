@@ -47,6 +47,9 @@ def _parser():
     device.add_argument("--vdd", default="1.8", metavar="V", help="supply; the gate is swept to it (1.8)", action=_Once)
     device.add_argument("--vds", metavar="V", help="drain-source voltage, a magnitude (vdd/2)", action=_Once)
     device.add_argument("--nf", default="1", metavar="N", help="fingers (1)", action=_Once)
+    for option, unit, meaning in (("--ad", "UM2", "drain diffusion area"), ("--as", "UM2", "source diffusion area"),
+                                  ("--pd", "UM", "drain diffusion perimeter"), ("--ps", "UM", "source diffusion perimeter")):
+        device.add_argument(option, default="0", metavar=unit, help=f"{meaning} (0: the kit's default, no junction)", action=_Once)
     device.add_argument("--cache", default="build/op", metavar="DIR", help="cache folder (build/op)", action=_Once)
     device.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     device.add_argument("--verbose", action="store_true", help="say how many ngspice launches the call made, on stderr")
@@ -197,7 +200,7 @@ def stage_table(figures, stage, report):
 
 
 VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds",
-                 "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf")
+                 "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf", "--ad", "--as", "--pd", "--ps")
 
 
 def _joined(argv):
@@ -224,7 +227,9 @@ def op(args):
             raise Refused(f"--nf: {args.nf!r} is not a whole number")
         request = device.Request(
             device=args.dev, w=plain(args.w, "--w"), l=plain(args.l, "--l"), nf=int(nf), corner=args.corner,
-            vds=value(args.vds, "V", "--vds") if args.vds is not None else vdd / 2, id=value(args.id, "A", "--id"), vdd=vdd)
+            vds=value(args.vds, "V", "--vds") if args.vds is not None else vdd / 2, id=value(args.id, "A", "--id"), vdd=vdd,
+            ad=plain(args.ad, "--ad", least=None), as_=plain(getattr(args, "as"), "--as", least=None),
+            pd=plain(args.pd, "--pd", least=None), ps=plain(args.ps, "--ps", least=None))
         points, launches, _ = device.operating_points(request, temps, cache=pathlib.Path(args.cache))
     except (QuantityError, device.OpError) as error:
         raise Refused(str(error)) from None

@@ -112,3 +112,79 @@ def cap_mim_m3_1(w_um, l_um, cap="typ", folder=None):
     ca = parameter("cap", cap, "sw_cap_mim_ca", folder)
     dw_um = parameter("cap", cap, "sw_cap_mim_dw", folder) * 1e6
     return ca * (w + dw_um) * (l + dw_um)
+
+
+RES_FAMILY = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?", re.I)
+FIXED_WIDTHS = {f"{width:.2f}".replace(".", "p"): width for width in RES_XHIGH_PO_WIDTHS_UM}
+
+
+def body_factor(temp_c, res="typ", folder=None):
+    """The body's stated temperature factor, 1 + tc1 dT + tc2 dT^2 about 25 C, at a resistor corner."""
+    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
+        raise KitError(f"temp_c = {temp_c!r} is not a finite number")
+    rs = parameter("res", res, "sw_sky130_fd_pr__res_xhigh_po_rs", folder)
+    dt = temp_c - TNOM_C
+    return 1 + (BODY_TC1 + BODY_TC1_PER_OHM * rs) * dt + BODY_TC2 * dt**2
+
+
+def corrected_length(l_um, temp_c, res="typ", folder=None):
+    """The l that makes ngspice read kit.py's R at temp_c: the body stretched by its factor.
+
+    ngspice applies the heads' coefficients itself and not the body's, so only the body is scaled."""
+    l = finite_positive(l_um, "res_xhigh_po l_um")
+    if l <= LENGTH_LOSS_UM:
+        raise KitError(f"res_xhigh_po l_um = {l:g} leaves no body: it must exceed {LENGTH_LOSS_UM}")
+    return LENGTH_LOSS_UM + (l - LENGTH_LOSS_UM) * body_factor(temp_c, res, folder)
+
+
+def correct_resistors(netlist, temp_c, res="typ", folder=None):
+    """The netlist with the l of every res_xhigh_po instance rewritten for temp_c; (text, count).
+
+    It takes both forms: sky130_fd_pr__res_xhigh_po w= l= and Magic's sky130_fd_pr__res_xhigh_po_0p35 l=.
+    A line of the family that is not such an instance fails, and so does a netlist without one."""
+    body_factor(temp_c, res, folder)
+    lines, count = [], 0
+    given = netlist.split("\n")
+    for number, line in enumerate(given, 1):
+        words = line.split()
+        family = [k for k, word in enumerate(words) if RES_FAMILY.fullmatch(word)]
+        if line.lstrip().startswith("*"):
+            lines.append(line)
+            continue
+        if not family:
+            if RES_FAMILY.search(line):
+                raise KitError(f"line {number}: {line.strip()!r} names res_xhigh_po but is not an instance of it")
+            lines.append(line)
+            continue
+        if number < len(given) and given[number].lstrip().startswith("+"):
+            raise KitError(f"line {number}: a res_xhigh_po instance goes on past its line")
+        if len(family) != 1 or not words[0][:1].upper() == "X" or family[0] < 2:
+            raise KitError(f"line {number}: {line.strip()!r} is not one res_xhigh_po instance")
+        model = RES_FAMILY.fullmatch(words[family[0]])
+        options = {}
+        for word in words[family[0] + 1:]:
+            key, equals, value = word.partition("=")
+            if not equals or not re.fullmatch(NUMBER, value) or key.lower() in options:
+                raise KitError(f"line {number}: can't read {word!r} of a res_xhigh_po instance")
+            options[key.lower()] = float(value)
+        if "l" not in options:
+            raise KitError(f"line {number}: a res_xhigh_po instance without l=")
+        if model[1]:
+            if "w" in options:
+                raise KitError(f"line {number}: {words[family[0]]} has its width in its name; ngspice would ignore w=")
+            width = FIXED_WIDTHS.get(f"{model[1]}p{model[2]}")
+            if width is None:
+                raise KitError(f"line {number}: {words[family[0]]} is not a width the kit offers")
+        else:
+            if "w" not in options:
+                raise KitError(f"line {number}: {words[family[0]]} without w=")
+            width = options["w"]
+        # refuses a width or length the kit does not offer
+        res_xhigh_po(width, options["l"], "tt", res, temp_c, folder)
+        rewritten = corrected_length(options["l"], temp_c, res, folder)
+        words = [f"l={rewritten:.9g}" if word.lower().startswith("l=") and k > family[0] else word for k, word in enumerate(words)]
+        lines.append(" ".join(words))
+        count += 1
+    if not count:
+        raise KitError("the netlist holds no res_xhigh_po instance to correct")
+    return "\n".join(lines), count

@@ -31,6 +31,11 @@ class Request:
     vds: float
     id: float
     vdd: float
+    # drain and source diffusion (um^2, um); zero leaves the kit's defaults, which draw no junction
+    ad: float = 0.0
+    as_: float = 0.0
+    pd: float = 0.0
+    ps: float = 0.0
 
     @property
     def model(self):
@@ -87,6 +92,9 @@ def check(request):
         raise OpError(f"L = {request.l:g} um is outside the kit's {round(lmin, 3):g} to {round(lmax, 3):g} um for {request.model}")
     if finger < round(wmin, 3) or finger > round(wmax, 3):
         raise OpError(f"W/nf = {finger:g} um is outside the kit's {round(wmin, 3):g} to {round(wmax, 3):g} um a finger for {request.model}")
+    for name, number in (("ad", request.ad), ("as", request.as_), ("pd", request.pd), ("ps", request.ps)):
+        if not (math.isfinite(number) and number >= 0):
+            raise OpError(f"--{name} must be a finite number of at least zero, not {number:g}")
     if request.vds > request.vdd:
         raise OpError(f"--vds {request.vds:g} V lies above --vdd {request.vdd:g} V")
 
@@ -98,7 +106,8 @@ def deck(request, temps):
              *spice.models(request.corner),
              f"vd d 0 dc {p * request.vds:.9g} ac 0",
              "vg g 0 dc 0 ac 0",
-             f"xm d g 0 0 {request.model} w={request.w:.9g} l={request.l:.9g} nf={request.nf}",
+             f"xm d g 0 0 {request.model} w={request.w:.9g} l={request.l:.9g} nf={request.nf}"
+             + "".join(f" {name}={value:.9g}" for name, value in (("ad", request.ad), ("as", request.as_), ("pd", request.pd), ("ps", request.ps)) if value),
              ".control",
              f"foreach t {' '.join(f'{temp:.9g}' for temp in temps)}",
              "option temp=$t",

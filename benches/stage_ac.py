@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.getcwd())
+
+import numpy as np  # noqa: E402
+
+from bobtau import cs, fit, kit, op, spice  # noqa: E402
+
+NFET = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POINTS_PER_DECADE = 20
+SWEEP_HZ = (1e5, 5e9)
+MODELS = ("exact", "miller", "dominant", "flipped_cgd", "no_gds")
+
+
+class BenchError(Exception):
+    """The bench can't produce its figures; one line."""
+
+
+def stage_parts(netlist):
+    """The stage's devices and coupling capacitors from the extracted subcircuit."""
+    body = re.search(r"^\.subckt\s+bobtau_cs_stage\s+(.*?)$(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise BenchError("the netlist holds no subcircuit bobtau_cs_stage")
+    if body[1].split() != ["IN", "OUT", "VDD", "VSS"]:
+        raise BenchError(f"bobtau_cs_stage has ports {body[1].split()}, not IN OUT VDD VSS")
+    nfets, resistors, mims, coupling = [], [], [], {}
+    for line in body[2].split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            raise BenchError(f"a continuation line in the stage: {line.strip()!r}")
+        options = {}
+        for word in words:
+            key, equals, value = word.partition("=")
+            if equals:
+                options[key.lower()] = float(value)
+        if words[0][0] in "Cc":
+            if len(words) != 4:
+                raise BenchError(f"can't read the capacitor {line.strip()!r}")
+            pair = tuple(sorted(words[1:3]))
+            coupling[pair] = coupling.get(pair, 0.0) + float(words[3])
+        elif words[0][0] in "Xx" and len(words) > 5 and words[5].lower() == NFET:
+            nfets.append((words[1:5], options))
+        elif words[0][0] in "Xx" and len(words) > 4 and kit.RES_FAMILY.fullmatch(words[4]):
+            resistors.append((words[1:4], words[4], options))
+        elif words[0][0] in "Xx" and len(words) > 3 and words[3].lower() == MIM:
+            mims.append((words[1:3], options))
+        elif words[0][0] in "Rr" and words[0].lower().startswith("r"):
+            raise BenchError(f"an unexpected resistor in the stage: {line.strip()!r}")
+        else:
+            raise BenchError(f"an unexpected line in the stage: {line.strip()!r}")
+    if not nfets or len(resistors) != 1 or len(mims) != 1:
+        raise BenchError(f"the stage holds {len(nfets)} nfets, {len(resistors)} resistors and {len(mims)} MiMs, not n, 1 and 1")
+
+    lengths = {options["l"] for _, options in nfets}
+    if len(lengths) != 1:
+        raise BenchError(f"the stage's nfets have lengths {sorted(lengths)}")
+    drain = {"ad": 0.0, "as_": 0.0, "pd": 0.0, "ps": 0.0}
+    for nets, options in nfets:
+        if nets[1:] == ["IN", "VSS", "VSS"] and nets[0] == "OUT":
+            sides = ("ad", "as", "pd", "ps")
+        elif nets == ["VSS", "IN", "OUT", "VSS"]:
+            sides = ("as", "ad", "ps", "pd")
+        else:
+            raise BenchError(f"an nfet on {' '.join(nets)}, not OUT IN VSS VSS")
+        for key, side in zip(("ad", "as_", "pd", "ps"), sides):
+            drain[key] += options.get(side, 0.0)
+    nets, name, options = resistors[0]
+    fixed = kit.RES_FAMILY.fullmatch(name)
+    width = kit.FIXED_WIDTHS[f"{fixed[1]}p{fixed[2]}"] if fixed[1] else options["w"]
+    if sorted(nets[:2]) != ["OUT", "VDD"]:
+        raise BenchError(f"the resistor lies on {' '.join(nets)}, not between VDD and OUT")
+    if mims[0][0] != ["OUT", "VSS"]:
+        raise BenchError(f"the MiM lies on {' '.join(mims[0][0])}, not OUT VSS")
+    return {
+        "nfet": {"w": sum(options["w"] for _, options in nfets), "l": lengths.pop(), "nf": len(nfets), **drain},
+        "res": {"w": width, "l": options["l"]},
+        "mim": {"w": mims[0][1]["w"], "l": mims[0][1]["l"]},
+        "coupling": {f"{a}-{b}": value for (a, b), value in sorted(coupling.items())},
+    }
+
+
+def deck(header, corrected, r_source, mim, temp, vdd):
+    return "\n".join([
+        "* stage_ac: the extracted stage at its DC equilibrium, with a bare gate and with a ring node's MiM on IN",
+        f".include {header}",
+        corrected,
+        f"vdda vdda 0 {vdd:.9g}",
+        f"vddb vddb 0 {vdd:.9g}",
+        "va srca 0 dc 0 ac 1",
+        "vb srcb 0 dc 0 ac 1",
+        f"ra srca ina {r_source:.9g}",
+        f"rb srcb inb {r_source:.9g}",
+        "xa ina outa vdda 0 bobtau_cs_stage",
+        "xb inb outb vddb 0 bobtau_cs_stage",
+        f"xcb inb 0 {MIM} w={mim['w']:.9g} l={mim['l']:.9g}",
+        ".control",
+        f"option temp={temp:.9g}",
+        f"dc va 0 {vdd:.9g} 1e-3",
+        "meas dc veq when v(outa)=v(ina)",
+        "print veq",
+        "alter va dc = veq",
+        "alter vb dc = veq",
+        "op",
+        "let vin_op = v(ina)",
+        "let vout_op = v(outa)",
+        "let id_op = -i(vdda)",
+        "print vin_op",
+        "print vout_op",
+        "print id_op",
+        f"ac dec {POINTS_PER_DECADE} {SWEEP_HZ[0]:.9g} {SWEEP_HZ[1]:.9g}",
+        "wrdata sweep.txt v(outa) v(outb)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_sweep(path):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read the sweep {path}: {error}") from None
+    # wrdata writes the frequency before each vector: f, re, im, f, re, im
+    if rows.shape[1] != 6 or not np.array_equal(rows[:, 0], rows[:, 3]):
+        raise BenchError(f"the sweep {path} is not two complex vectors over one frequency scale")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 4] + 1j * rows[:, 5]
+
+
+def model_poles(record, ring, model):
+    """p1 and p2 (Hz) that a model gives for the bench's stage, from the recorded figures."""
+    point, parts = record["op"], record["parts"]
+    coupling = parts["coupling"]
+    cgs = point["cgs"] + coupling.get("IN-VSS", 0.0) + coupling.get("IN-VDD", 0.0) + (record["c_ring"] if ring else 0.0)
+    cgd = point["cgd"] + coupling.get("IN-OUT", 0.0)
+    cl = record["c_mim"] + coupling.get("OUT-VSS", 0.0) + coupling.get("OUT-VDD", 0.0)
+    gds = 0.0 if model == "no_gds" else point["gds"]
+    stage = cs.Stage.of(gm=point["gm"], rd=record["r_load"], rs=record["r_source"], cgs=cgs, cgd=cgd, cl=cl, cdb=point["cdb"], gds=gds)
+    if model == "flipped_cgd":
+        stage = cs.Stage(stage.gm, stage.rd, stage.rs, stage.cgs, -stage.cgd, stage.cl)
+    if model in ("exact", "no_gds", "flipped_cgd"):
+        poles = stage.poles()
+    elif model == "miller":
+        poles = sorted(stage.miller_poles(), key=abs)
+    elif model == "dominant":
+        a, b, _, _ = stage.coefficients()
+        poles = [-1 / a, -a / b]
+    else:
+        raise BenchError(f"no model {model!r}")
+    if len(poles) != 2:
+        raise BenchError(f"the {model} model gives {len(poles)} poles")
+    return [abs(p) / (2 * math.pi) for p in poles]
+
+
+def figures(record, model="exact"):
+    """The printed figures: fitted and model p1 and p2 of both cases, and their errors in %."""
+    found = {}
+    for prefix, ring in (("", False), ("ring_", True)):
+        fitted = fit.fit(record["frequency_hz"], np.array(record["h_ring" if ring else "h_bare"]))
+        modelled = model_poles(record, ring, model)
+        for k, measured in ((1, fitted.p1_hz()), (2, fitted.p2_hz())):
+            found[f"{prefix}p{k}_fit_mhz"] = measured / 1e6
+            found[f"{prefix}p{k}_model_mhz"] = modelled[k - 1] / 1e6
+            found[f"{prefix}p{k}_err_pct"] = abs(modelled[k - 1] - measured) / measured * 100
+    return found
+
+
+def main():
+    try:
+        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set: run it as signoff's command bench")
+        env = {name: os.environ[name] for name in names}
+        temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+        folder = Path(env["SIGNOFF_DIR"])
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+
+        parts = stage_parts(netlist)
+        corrected, _ = kit.correct_resistors(netlist, temp, env["SIGNOFF_RES"])
+        r_load = kit.res_xhigh_po(parts["res"]["w"], parts["res"]["l"], env["SIGNOFF_PROCESS"], env["SIGNOFF_RES"], temp)
+        c_mim = kit.cap_mim_m3_1(parts["mim"]["w"], parts["mim"]["l"], env["SIGNOFF_CAP"])
+
+        # the bench's own launch, in its own folder
+        log = spice.run(deck(env["SIGNOFF_HEADER"], corrected, r_load, parts["mim"], temp, vdd), folder / "run")
+        read = dict(re.findall(r"^(veq|vin_op|vout_op|id_op) = (\S+)$", log, re.M))
+        if set(read) != {"veq", "vin_op", "vout_op", "id_op"}:
+            raise BenchError(f"ngspice printed {sorted(read)}, not veq, vin_op, vout_op and id_op")
+        bias = {name: float(value) for name, value in read.items()}
+        if abs(bias["vin_op"] - bias["vout_op"]) > 1e-3:
+            raise BenchError(f"the bias is off equilibrium: IN {bias['vin_op']:.6g} V, OUT {bias['vout_op']:.6g} V")
+        frequency, bare, ring = read_sweep(folder / "run" / "sweep.txt")
+
+        # bobtau op at the bench's operating point, with the extracted drain and source
+        nfet = parts["nfet"]
+        request = op.Request("nfet_01v8", nfet["w"], nfet["l"], nfet["nf"], env["SIGNOFF_PROCESS"], bias["vout_op"], bias["id_op"], vdd,
+                             ad=nfet["ad"], as_=nfet["as_"], pd=nfet["pd"], ps=nfet["ps"])
+        points, _, _ = op.operating_points(request, [temp], cache=Path("build/op"))
+
+        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd_v": vdd, "bias": bias, "parts": parts,
+                  "r_load": r_load, "r_source": r_load, "c_mim": c_mim, "c_ring": c_mim, "op": points[temp],
+                  "frequency_hz": frequency.tolist(), "h_bare": bare.tolist(), "h_ring": ring.tolist()}
+        (folder / "record.json").write_text(json.dumps(record, default=lambda z: [z.real, z.imag]) + "\n")
+        found = figures(record)
+    except (BenchError, kit.KitError, op.OpError, spice.SpiceError, fit.FitError, cs.StageError, OSError, ValueError) as error:
+        print(f"stage_ac: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
