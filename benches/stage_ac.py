@@ -189,7 +189,7 @@ def main():
         c_mim = kit.cap_mim_m3_1(parts["mim"]["w"], parts["mim"]["l"], env["SIGNOFF_CAP"])
 
         # the bench's own launch, in its own folder
-        log = spice.run(deck(env["SIGNOFF_HEADER"], corrected, r_load, parts["mim"], temp, vdd), folder / "run")
+        log = spice.run(deck(Path(env["SIGNOFF_HEADER"]).resolve(), corrected, r_load, parts["mim"], temp, vdd), folder / "run")
         read = dict(re.findall(r"^(veq|vin_op|vout_op|id_op) = (\S+)$", log, re.M))
         if set(read) != {"veq", "vin_op", "vout_op", "id_op"}:
             raise BenchError(f"ngspice printed {sorted(read)}, not veq, vin_op, vout_op and id_op")

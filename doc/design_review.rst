@@ -2,8 +2,7 @@ Design review
 =============
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first
-review, S1 and S2 from the second, and T1 and T4 from the review of steps 4a and 4b (T2 and T3
-come with the stage's AC bench). Each row gives the failing case, its severity, the fix or
+review, S1 and S2 from the second, and T1 to T4 from the review of steps 4a and 4b. Each row gives the failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its status. Severity is high where the
 block or its sign-off would be wrong or could never pass, and medium where time, cost or a
 figure's meaning suffers. A row is called covered only where its test or run is in this
@@ -47,8 +46,10 @@ on 2026-12-25.
      - Partly covered. The record passes in CI at 22a8cc4. ngspice reads 0.35 × 10.5 µm at
        77.23, 77.23 and 77.20 kΩ at -40, 27 and 125 °C, where the card states 90.47 and
        60.25 kΩ at the two ends (run of commit e788c81). The small movement left is the heads',
-       whose coefficients ngspice applies. The correction is open (``*:spec:freq_corners``,
-       ``bobtau:stretch:stage_p1``).
+       whose coefficients ngspice applies. The correction ``kit.correct_resistors`` is built and
+       held to kit.py within 0.1 % at -40 and 125 °C by ``tests/test_res_temperature.py``
+       (commit 70503a5), and the stage's AC bench uses it. The tran bench that will use it is
+       open (``*:spec:freq_corners``).
    * - R3
      - ``bobtau op`` read capacitances from the BSIM4 instance. At the example point (ss, W 2 µm,
        L 0.15 µm, 25 µA, 0.9 V) the instance gives a Cgd of about 1 aF where the terminals see
@@ -216,6 +217,33 @@ on 2026-12-25.
        pex in CI. ``tests/test_stage.py`` checks the via stacks and the island's spacing.
      - Covered. At commit 311946b the stage passed drc, lvs and pex at three sizes in working
        runs (``doc/stage.md``). CI runs it in every ``make test``.
+   * - T2
+     - The temperature correction misses the extracted resistor. Magic writes
+       ``sky130_fd_pr__res_xhigh_po_0p35 l=10.5``, with the width in the name and no ``w=``. A
+       correction keyed on the generic name rewrites nothing, and ngspice reads about 77.2 kΩ at
+       -40 and 125 °C where the kit states 90.4 and 60.2 kΩ. At tt the miss is only 0.5 %, so CI
+       would stay green while the extracted ring is judged on a flat resistor.
+     - high
+     - ``kit.correct_resistors`` knows both forms and rewrites l only. A line of the family that
+       it can't read, a ``w=`` on a fixed-width name, or a netlist without an instance fails.
+     - ``tests/test_res_temperature.py::test_extracted_stage_resistor_reads_as_the_kit_at_both_ends``
+       draws the stage, extracts it with ``signoff extract``, corrects it and simulates it at
+       -40 and 125 °C against kit.py. The stage's AC bench corrects the netlist that signoff
+       hands it.
+     - Covered. At commit 70503a5 the extracted resistor read 90.40 and 60.20 kΩ against
+       kit.py's 90.47 and 60.25 kΩ (``doc/stage.md``).
+   * - T3
+     - stage_p1 can't tell the exact model from wrong ones. With the bare gate on IN, p1 from the
+       Miller, dominant-pole, flipped-Cgd and no-gds models all lie within 10 % of the fit at tt.
+     - medium
+     - The bench also prints p2, and p1 and p2 of a second copy with a ring node's MiM on IN.
+       A test runs the wrong models through the same figures.
+     - ``tests/test_stage_ac.py::test_a_wrong_model_misses_a_printed_figure`` on the recorded tt
+       sweep ``tests/cases/stage_ac_tt.json``.
+     - Covered for three of the four. The Miller model misses p2 by 36 %, the dominant-pole
+       model the ring p1 by 45 % and the flipped-Cgd model p2 by 17 %, while the exact model
+       holds every figure within 0.13 % (commit 70503a5). The model without gds stays within 9 %
+       on every figure and is a listed miss (``bobtau:stage_ac:no_gds``).
    * - T4
      - Steps 4a and 4b lean on parts not yet built. 4a needs the resistor and MiM primitives, and
        4b needs ``kit.py``, ``bobtau cs`` and ``bobtau op``.

@@ -229,3 +229,11 @@ def test_command_refuses_bad_input_with_one_line(capsys, tmp_path, change, says)
     assert code == 2 and out == ""
     assert len(err.splitlines()) == 1 and says in err, err
     assert spice.launches == before and not list(tmp_path.rglob("*.json"))
+
+
+def test_the_drain_and_source_diffusion_reach_the_device_card():
+    plain = op.deck(NFET, [27.0])
+    drawn = op.deck(op.Request(**{**BASE, "ad": 0.28, "as_": 0.14, "pd": 2.56, "ps": 1.28}), [27.0])
+    card = next(line for line in drawn.split("\n") if line.startswith("xm "))
+    assert card.endswith("nf=1 ad=0.28 as=0.14 pd=2.56 ps=1.28")
+    assert next(line for line in plain.split("\n") if line.startswith("xm ")).endswith("nf=1")

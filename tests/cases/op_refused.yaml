@@ -10,6 +10,8 @@ refused:
   - {change: {nf: 0}, says: "--nf must be a whole number of at least 1"}
   - {change: {id: 0.0}, says: "--id must be a finite number greater than zero"}
   - {change: {vds: 1.81}, says: "--vds 1.81 V lies above --vdd 1.8 V"}
+  - {change: {ad: -0.01}, says: "--ad must be a finite number of at least zero"}
+  - {change: {ps: .nan}, says: "--ps must be a finite number of at least zero"}
 accepted:
   # each just inside a limit above
   - {l: 0.15}

@@ -1,0 +1,105 @@
+import importlib.util
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("stage_ac", ROOT / "benches/stage_ac.py")
+stage_ac = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stage_ac)
+
+CASES = ROOT / "tests/cases"
+WRONG = ("miller", "dominant", "flipped_cgd", "no_gds")
+# wrong models that the printed figures can't tell from the exact one at tt
+LISTED_MISSES = {"no_gds"}
+
+
+@pytest.fixture(scope="module")
+def record():
+    data = json.loads((CASES / "stage_ac_tt.json").read_text())
+    for key in ("h_bare", "h_ring"):
+        data[key] = [complex(*pair) for pair in data[key]]
+    return data
+
+
+def test_exact_model_holds_every_figure(record):
+    found = stage_ac.figures(record)
+    print("\n" + "\n".join(f"{name} = {value:.6g}" for name, value in found.items()))
+    assert all(found[name] < 10 for name in found if name.endswith("err_pct"))
+    assert found["p1_err_pct"] < 1
+
+
+@pytest.mark.parametrize("model", WRONG)
+def test_a_wrong_model_misses_a_printed_figure(record, model):
+    """Design review T3: with the bare gate, p1 alone passes every one of these within 10 %."""
+    exact = stage_ac.figures(record)
+    found = stage_ac.figures(record, model)
+    errors = {name: value for name, value in found.items() if name.endswith("err_pct")}
+    print(f"\n{model}: " + ", ".join(f"{name} {value:.2f} %" for name, value in errors.items()))
+    assert found["p1_fit_mhz"] == exact["p1_fit_mhz"]
+    if model in LISTED_MISSES:
+        # a listed miss (signoff/pending, bobtau:stage_ac:no_gds): this model passes every figure
+        assert max(errors.values()) < 10
+    else:
+        assert max(errors.values()) > 10
+
+
+def test_fitted_p1_against_a_hand_calculation(record):
+    """1/(2 pi R_eff C_out) at the operating point, R_eff = R || 1/gds, C_out all that OUT sees."""
+    point, coupling = record["op"], record["parts"]["coupling"]
+    r_eff = 1 / (1 / record["r_load"] + point["gds"])
+    c_out = record["c_mim"] + coupling["OUT-VSS"] + coupling["OUT-VDD"] + coupling["IN-OUT"] + point["cdb"] + point["cgd"]
+    hand = 1 / (2 * math.pi * r_eff * c_out)
+    fitted = stage_ac.figures(record)["p1_fit_mhz"] * 1e6
+    print(f"\nhand p1 {hand / 1e6:.4f} MHz (R_eff {r_eff:.1f} ohm, C_out {c_out * 1e15:.2f} fF), fitted {fitted / 1e6:.4f} MHz")
+    assert fitted == pytest.approx(hand, rel=0.03)
+
+
+def test_stage_parts_of_a_two_finger_stage():
+    parts = stage_ac.stage_parts((CASES / "stage_two_fingers.spice").read_text())
+    # the drain is the side on OUT, whichever terminal Magic wrote it on
+    assert parts["nfet"] == {"w": 2.0, "l": 0.5, "nf": 2, "ad": 0.28, "as_": 0.56, "pd": 2.56, "ps": 5.12}
+    assert parts["res"] == {"w": 0.35, "l": 10.5} and parts["mim"] == {"w": 11.0, "l": 11.0}
+    assert parts["coupling"]["IN-OUT"] == pytest.approx(2.2692e-16) and parts["coupling"]["OUT-VSS"] == pytest.approx(1.73193e-14)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace(".subckt bobtau_cs_stage", ".subckt bobtau_other"), "no subcircuit bobtau_cs_stage"),
+    (lambda text: text.replace("IN OUT VDD VSS\n", "OUT IN VDD VSS\n", 1), "not IN OUT VDD VSS"),
+    (lambda text: text.replace("X1 OUT VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.5\n", ""), "0 resistors"),
+    (lambda text: text.replace("X2 OUT VSS", "X2 OUT IN"), "not OUT VSS"),
+    (lambda text: text.replace("X3 OUT IN VSS VSS", "X3 OUT VDD VSS VSS"), "not OUT IN VSS VSS"),
+    (lambda text: text.replace("Cw0 IN OUT 2.2692e-16", "Cw0 IN OUT"), "can't read the capacitor"),
+    (lambda text: text.replace("X3", "R9 OUT VSS 1k\nX3"), "an unexpected resistor"),
+    (lambda text: text.replace("l=0.5\nCw0", "l=0.15\nCw0"), "lengths"),
+], ids=["no_subcircuit", "ports", "no_resistor", "mim_nets", "nfet_nets", "capacitor", "stray_resistor", "two_lengths"])
+def test_a_stage_the_bench_cannot_read_fails(change, says):
+    with pytest.raises(stage_ac.BenchError, match=says):
+        stage_ac.stage_parts(change((CASES / "stage_two_fingers.spice").read_text()))
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    good = np.array([[1e5, 1, 0, 1e5, 1, 0], [1e6, 1, 0, 1e6, 1, 0]])
+    np.savetxt(tmp_path / "good.txt", good)
+    frequency, bare, ring = stage_ac.read_sweep(tmp_path / "good.txt")
+    assert list(frequency) == [1e5, 1e6] and list(ring) == [1, 1]
+    for name, rows in (("columns", good[:, :4]), ("scales", np.array([[1e5, 1, 0, 2e5, 1, 0]]))):
+        np.savetxt(tmp_path / f"{name}.txt", rows)
+        with pytest.raises(stage_ac.BenchError, match="not two complex vectors"):
+            stage_ac.read_sweep(tmp_path / f"{name}.txt")
+    (tmp_path / "text.txt").write_text("frequency re im\n")
+    with pytest.raises(stage_ac.BenchError, match="can't read the sweep"):
+        stage_ac.read_sweep(tmp_path / "text.txt")
+    with pytest.raises(stage_ac.BenchError, match="can't read the sweep"):
+        stage_ac.read_sweep(tmp_path / "missing.txt")
+
+
+def test_the_bench_outside_signoff_prints_nothing_and_fails(capsys, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert stage_ac.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "not set" in err and len(err.splitlines()) == 1

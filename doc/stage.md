@@ -62,3 +62,104 @@ met1 bridge from the resistor's VDD head straight up to the nearest OUT metal in
 VDD and OUT. lvs must fail, and at commit 311946b `signoff run signoff/ring.toml --only faults`
 printed "pass stage_vdd_short: caught by lvs:bobtau_cs_stage: the ports OUT and VDD are
 shorted".
+
+## AC bench
+
+`benches/stage_ac.py` is the stage's command bench (`[[bench]]` `stage_ac` in
+`signoff/ring.cells.toml`). It runs on the extracted stage that signoff hands it and makes one
+ngspice launch in its own folder. The launch holds two copies of the stage, each driven from an
+ideal source through an ideal resistor equal to the stage's load resistance. The first copy has
+a bare gate. The second has a cap_mim_m3_1 of the stage's own size on IN, the load that a ring
+node puts on the next stage. A DC sweep of the input finds the equilibrium VIN = VOUT, and both
+inputs are set there. An `.ac` sweep follows from 100 kHz to 5 GHz at 20 points a decade.
+
+Before the launch the bench rewrites the length of the load resistor so that ngspice reads the
+kit's R at the run's temperature (`kit.correct_resistors`, below). bobtau's model of each copy is
+`bobtau cs` with:
+
+| Figure | Source |
+|---|---|
+| gm, gds, Cgs, Cgd, Cdb | `bobtau op` at the bench's VDS and ID, with the extracted drain and source diffusion |
+| RD and RS | kit.py's R at the corner and temperature |
+| CL | kit.py's C of the MiM plus the extracted wiring from OUT to VSS and VDD |
+| Cgs, Cgd | the extracted wiring from IN to VSS and VDD added to Cgs, and from IN to OUT added to Cgd; the second copy adds kit.py's C of the input MiM to Cgs |
+
+`bobtau/fit.py` fits two poles and a zero to each sweep, and the bench prints p1 and p2 as
+fitted and as modelled, with their differences in per cent (`p1_err_pct` is the figure of the
+stretch row stage_p1; `ring_` names the second copy). A sweep that fits worse than 1e-3 rms of
+its relative residual, or any figure it can't find, prints nothing and fails the run. Above
+about 10 GHz the extracted stage departs from two poles and a zero (a residual of 7.5e-3 with a
+sweep to 100 GHz at tt), so the sweep stops at 5 GHz, more than five times p2 at every point
+run.
+
+At tt, 27 °C and 1.8 V the equilibrium lies at 0.8585 V with 12.26 µA, and the bench prints
+(`signoff sim signoff/ring.toml stage_ac --corner tt`, commit 70503a5):
+
+| Figure | Fitted | Model | Difference |
+|---|---|---|---|
+| p1, bare gate | 8.4502 MHz | 8.4434 MHz | 0.081 % |
+| p2, bare gate | 569.76 MHz | 569.89 MHz | 0.024 % |
+| p1, ring node on IN | 7.6353 MHz | 7.6254 MHz | 0.131 % |
+| p2, ring node on IN | 9.1584 MHz | 9.1644 MHz | 0.065 % |
+
+A run of the bench at one point takes about 1.2 s, of which most is Python's start and the
+derivation (two runs, with and without the op cache, commit 70503a5).
+
+The fitted p1 agrees with a hand calculation from the operating point, 1/(2π·R_eff·C_out) with
+R_eff = R ∥ 1/gds = 70.07 kΩ and C_out = 266.79 fF (the MiM, the wiring at OUT, Cdb and Cgd),
+which gives 8.514 MHz, 0.8 % from the fit (`tests/test_stage_ac.py`).
+
+### Wrong models
+
+With the bare gate the input network is a small part of the time constant, so p1 alone would
+pass several wrong models. `tests/test_stage_ac.py` runs them through the same figures on the
+record of the tt run (`tests/cases/stage_ac_tt.json`):
+
+| Model | p1 | p2 | ring p1 | ring p2 |
+|---|---|---|---|---|
+| exact | 0.08 % | 0.02 % | 0.13 % | 0.06 % |
+| Miller | 0.74 % | 35.96 % | 6.64 % | 7.05 % |
+| dominant pole, p1 = 1/A and p2 = A/B | 1.54 % | 1.51 % | 45.49 % | 83.33 % |
+| Cgd's sense flipped | 1.83 % | 16.78 % | 9.73 % | 8.52 % |
+| no gds | 8.91 % | 0.02 % | 5.06 % | 4.04 % |
+
+The Miller, dominant-pole and flipped-Cgd models each miss a printed figure by more than 10 %.
+The model without gds stays within 10 % on every figure, because 1/gds is ten times R at this
+bias, and is a listed miss (`bobtau:stage_ac:no_gds`).
+
+### Crossings
+
+The bench was run once at the crossings, outside CI, each a `signoff sim signoff/ring.toml
+stage_ac --corner CORNER --at temp=T` (and `--at vdd=1.62` for the fast one) at commit 70503a5.
+Slow and cold is taken with the slow passives, ss with resistor and capacitor high.
+
+| Corner | T | VDD | p1 fitted | p1 model | p1 difference | p2 difference | ring p1 difference |
+|---|---|---|---|---|---|---|---|
+| tt | 27 °C | 1.8 V | 8.4502 MHz | 8.4434 MHz | 0.081 % | 0.024 % | 0.131 % |
+| ss, R and C high | -40 °C | 1.8 V | 5.5279 MHz | 5.5253 MHz | 0.047 % | 0.019 % | 0.111 % |
+| ff, R and C low | 125 °C | 1.62 V | 13.893 MHz | 13.881 MHz | 0.090 % | 0.038 % | 0.162 % |
+| ss, R and C low | -40 °C | 1.8 V | 9.5822 MHz | 9.5765 MHz | 0.059 % | 0.021 % | 0.112 % |
+| ss, R and C low | 125 °C | 1.8 V | 13.886 MHz | 13.870 MHz | 0.116 % | 0.043 % | 0.192 % |
+| ff, R and C high | -40 °C | 1.8 V | 5.5987 MHz | 5.5959 MHz | 0.050 % | 0.014 % | 0.094 % |
+| ff, R and C high | 125 °C | 1.8 V | 8.5412 MHz | 8.5301 MHz | 0.131 % | 0.031 % | 0.159 % |
+
+No point comes near the 10 % of stage_p1. A first try with the sweep to 10 GHz failed the fit at
+ss with R and C high at -40 °C and at ss with R and C low at 125 °C (residuals of 1.02e-3 and
+1.03e-3), which set the sweep's end at 5 GHz.
+
+## Resistor temperature correction
+
+ngspice applies the heads' temperature coefficients of res_xhigh_po but not the body's.
+`kit.correct_resistors` rewrites the l of every res_xhigh_po instance of a netlist so that ngspice
+reads kit.py's R at the run's temperature: the body's length is scaled by 1 + tc1·ΔT + tc2·ΔT²
+(tc1 at the resistor corner's sheet resistance) and the heads are left to ngspice. It knows the
+generic `sky130_fd_pr__res_xhigh_po w= l=` and Magic's fixed-width names such as
+`sky130_fd_pr__res_xhigh_po_0p35 l=10.5`. A line of the family that it can't read, a `w=` on a
+fixed-width name, a width the kit does not offer, a continued line, or a netlist without any
+instance fails with one line.
+
+`tests/test_res_temperature.py` holds the corrected resistors to kit.py in ngspice: both forms at
+ss with the resistor low, at 25, -40 and 125 °C, in one launch, within 0.05 %; and the load
+resistor of the stage as `signoff extract` writes it, drawn and extracted afresh, at -40 and
+125 °C within 0.1 % (90.40 against 90.47 kΩ and 60.20 against 60.25 kΩ, commit 70503a5). Were
+ngspice to start applying the body's coefficient itself, both tests would fail.
