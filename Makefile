@@ -31,6 +31,9 @@ signoff: views
 test: setup
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory signoff
+	@echo "---- stage_ac at each corner it ran (figures as the bench printed them) ----"
+	@ls build/signoff/ring/spec/stage_ac/*/command.log >/dev/null
+	@for log in build/signoff/ring/spec/stage_ac/*/command.log; do echo "$$log"; cat "$$log"; done
 	@echo "---- signoff/pending: what is not yet built or met ----"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 
