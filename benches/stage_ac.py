@@ -17,10 +17,36 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 POINTS_PER_DECADE = 20
 SWEEP_HZ = (1e5, 5e9)
 MODELS = ("exact", "miller", "dominant", "flipped_cgd", "no_gds")
+EQUILIBRIUM_V = 1e-3
+SAME_BIAS_V = 1e-4
 
 
 class BenchError(Exception):
     """The bench can't produce its figures; one line."""
+
+
+KEYS = {"nfet": {"w", "l", "ad", "as", "pd", "ps"}, "res": {"l", "w"}, "mim": {"w", "l"}}
+NEEDED = {"nfet": {"w", "l"}, "res": {"l"}, "mim": {"w", "l"}}
+
+
+def _options(kind, words, line):
+    """The key=value words of an instance, all of them known to the bench and numbers."""
+    options = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in KEYS[kind] or key in options:
+            raise BenchError(f"can't take {word!r} of the {kind} {line.strip()!r}")
+        try:
+            options[key] = float(value)
+        except ValueError:
+            raise BenchError(f"can't read {word!r} of the {kind} {line.strip()!r}") from None
+        if not math.isfinite(options[key]) or options[key] < 0:
+            raise BenchError(f"{word!r} of the {kind} {line.strip()!r} is not a size")
+    missing = NEEDED[kind] - set(options)
+    if missing:
+        raise BenchError(f"the {kind} {line.strip()!r} has no {', '.join(sorted(missing))}")
+    return options
 
 
 def stage_parts(netlist):
@@ -37,24 +63,21 @@ def stage_parts(netlist):
             continue
         if words[0].startswith("+"):
             raise BenchError(f"a continuation line in the stage: {line.strip()!r}")
-        options = {}
-        for word in words:
-            key, equals, value = word.partition("=")
-            if equals:
-                options[key.lower()] = float(value)
         if words[0][0] in "Cc":
-            if len(words) != 4:
+            try:
+                value = float(words[3]) if len(words) == 4 else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value < 0:
                 raise BenchError(f"can't read the capacitor {line.strip()!r}")
             pair = tuple(sorted(words[1:3]))
-            coupling[pair] = coupling.get(pair, 0.0) + float(words[3])
+            coupling[pair] = coupling.get(pair, 0.0) + value
         elif words[0][0] in "Xx" and len(words) > 5 and words[5].lower() == NFET:
-            nfets.append((words[1:5], options))
+            nfets.append((words[1:5], _options("nfet", words[6:], line)))
         elif words[0][0] in "Xx" and len(words) > 4 and kit.RES_FAMILY.fullmatch(words[4]):
-            resistors.append((words[1:4], words[4], options))
+            resistors.append((words[1:4], words[4], _options("res", words[5:], line)))
         elif words[0][0] in "Xx" and len(words) > 3 and words[3].lower() == MIM:
-            mims.append((words[1:3], options))
-        elif words[0][0] in "Rr" and words[0].lower().startswith("r"):
-            raise BenchError(f"an unexpected resistor in the stage: {line.strip()!r}")
+            mims.append((words[1:3], _options("mim", words[4:], line)))
         else:
             raise BenchError(f"an unexpected line in the stage: {line.strip()!r}")
     if not nfets or len(resistors) != 1 or len(mims) != 1:
@@ -65,7 +88,7 @@ def stage_parts(netlist):
         raise BenchError(f"the stage's nfets have lengths {sorted(lengths)}")
     drain = {"ad": 0.0, "as_": 0.0, "pd": 0.0, "ps": 0.0}
     for nets, options in nfets:
-        if nets[1:] == ["IN", "VSS", "VSS"] and nets[0] == "OUT":
+        if nets == ["OUT", "IN", "VSS", "VSS"]:
             sides = ("ad", "as", "pd", "ps")
         elif nets == ["VSS", "IN", "OUT", "VSS"]:
             sides = ("as", "ad", "ps", "pd")
@@ -73,11 +96,19 @@ def stage_parts(netlist):
             raise BenchError(f"an nfet on {' '.join(nets)}, not OUT IN VSS VSS")
         for key, side in zip(("ad", "as_", "pd", "ps"), sides):
             drain[key] += options.get(side, 0.0)
+
     nets, name, options = resistors[0]
     fixed = kit.RES_FAMILY.fullmatch(name)
-    width = kit.FIXED_WIDTHS[f"{fixed[1]}p{fixed[2]}"] if fixed[1] else options["w"]
-    if sorted(nets[:2]) != ["OUT", "VDD"]:
-        raise BenchError(f"the resistor lies on {' '.join(nets)}, not between VDD and OUT")
+    if fixed[1]:
+        width = kit.FIXED_WIDTHS.get(f"{fixed[1]}p{fixed[2]}")
+        if width is None or "w" in options:
+            raise BenchError(f"the resistor {name} is not a fixed width the kit offers, or carries a w= as well")
+    elif "w" not in options:
+        raise BenchError(f"the resistor {name} has no w=")
+    else:
+        width = options["w"]
+    if sorted(nets[:2]) != ["OUT", "VDD"] or nets[2] != "VSS":
+        raise BenchError(f"the resistor lies on {' '.join(nets)}, not between VDD and OUT over VSS")
     if mims[0][0] != ["OUT", "VSS"]:
         raise BenchError(f"the MiM lies on {' '.join(mims[0][0])}, not OUT VSS")
     return {
@@ -86,6 +117,27 @@ def stage_parts(netlist):
         "mim": {"w": mims[0][1]["w"], "l": mims[0][1]["l"]},
         "coupling": {f"{a}-{b}": value for (a, b), value in sorted(coupling.items())},
     }
+
+
+def read_bias(log):
+    """The equilibrium and the operating point that ngspice printed, each once, held to VIN = VOUT."""
+    names = ("veq", "vin_op", "vout_op", "id_op")
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
+        if name in names:
+            if name in found:
+                raise BenchError(f"ngspice printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"ngspice printed {name} = {value!r}") from None
+    if set(found) != set(names):
+        raise BenchError(f"ngspice printed {', '.join(sorted(found)) or 'none'} of {', '.join(names)}")
+    if abs(found["vin_op"] - found["vout_op"]) > EQUILIBRIUM_V:
+        raise BenchError(f"the bias is off equilibrium: IN {found['vin_op']:.6g} V, OUT {found['vout_op']:.6g} V")
+    if not found["id_op"] > 0:
+        raise BenchError(f"the stage draws {found['id_op']:.6g} A at its equilibrium")
+    return found
 
 
 def deck(header, corrected, r_source, mim, temp, vdd):
@@ -164,6 +216,9 @@ def figures(record, model="exact"):
     found = {}
     for prefix, ring in (("", False), ("ring_", True)):
         fitted = fit.fit(record["frequency_hz"], np.array(record["h_ring" if ring else "h_bare"]))
+        low, high = min(record["frequency_hz"]), max(record["frequency_hz"])
+        if not low <= fitted.p1_hz() <= fitted.p2_hz() <= high:
+            raise BenchError(f"the fitted poles {fitted.p1_hz():.4g} and {fitted.p2_hz():.4g} Hz do not both lie in the sweep")
         modelled = model_poles(record, ring, model)
         for k, measured in ((1, fitted.p1_hz()), (2, fitted.p2_hz())):
             found[f"{prefix}p{k}_fit_mhz"] = measured / 1e6
@@ -190,12 +245,7 @@ def main():
 
         # the bench's own launch, in its own folder
         log = spice.run(deck(Path(env["SIGNOFF_HEADER"]).resolve(), corrected, r_load, parts["mim"], temp, vdd), folder / "run")
-        read = dict(re.findall(r"^(veq|vin_op|vout_op|id_op) = (\S+)$", log, re.M))
-        if set(read) != {"veq", "vin_op", "vout_op", "id_op"}:
-            raise BenchError(f"ngspice printed {sorted(read)}, not veq, vin_op, vout_op and id_op")
-        bias = {name: float(value) for name, value in read.items()}
-        if abs(bias["vin_op"] - bias["vout_op"]) > 1e-3:
-            raise BenchError(f"the bias is off equilibrium: IN {bias['vin_op']:.6g} V, OUT {bias['vout_op']:.6g} V")
+        bias = read_bias(log)
         frequency, bare, ring = read_sweep(folder / "run" / "sweep.txt")
 
         # bobtau op at the bench's operating point, with the extracted drain and source
@@ -203,6 +253,8 @@ def main():
         request = op.Request("nfet_01v8", nfet["w"], nfet["l"], nfet["nf"], env["SIGNOFF_PROCESS"], bias["vout_op"], bias["id_op"], vdd,
                              ad=nfet["ad"], as_=nfet["as_"], pd=nfet["pd"], ps=nfet["ps"])
         points, _, _ = op.operating_points(request, [temp], cache=Path("build/op"))
+        if abs(points[temp]["vgs"] - bias["vin_op"]) > SAME_BIAS_V:
+            raise BenchError(f"bobtau op finds VGS = {points[temp]['vgs']:.6g} V for the bench's ID, where the bench has {bias['vin_op']:.6g} V")
 
         record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd_v": vdd, "bias": bias, "parts": parts,
                   "r_load": r_load, "r_source": r_load, "c_mim": c_mim, "c_ring": c_mim, "op": points[temp],

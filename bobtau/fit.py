@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 RESIDUAL_LIMIT = 1e-3
+CANCELLED = 1e-3
 LEAST_POINTS = 4
 SK_ITERATIONS = 6
 
@@ -141,4 +142,11 @@ def fit(frequencies_hz, response, start=None):
         raise FitError("the fit put the zero at infinity")
 
     p1, p2 = _poles(a1, a2)
-    return Fit(p1=p1 * reference, p2=p2 * reference, zero=complex(-b0 / b1 * reference), gain=float(b0), residual=residual)
+    zero = complex(-b0 / b1)
+    # a pole that a zero cancels is no pole of the sweep: a one-pole response fits that way
+    for pole in (p1, p2):
+        if abs(pole - zero) <= CANCELLED * abs(pole):
+            raise FitError(f"the fit's zero cancels its pole at {abs(pole) * reference / (2 * math.pi):.4g} Hz: the sweep shows fewer than two poles")
+    if p1.real >= 0 or p2.real >= 0:
+        raise FitError(f"the fit puts a pole in the right half-plane ({p1 * reference:.4g}, {p2 * reference:.4g} rad/s): not a stable stage")
+    return Fit(p1=p1 * reference, p2=p2 * reference, zero=zero * reference, gain=float(b0), residual=residual)

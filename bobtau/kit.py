@@ -78,16 +78,13 @@ def finite_positive(value, what):
 def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None):
     """Ohms between r0 and r1 at zero bias, with the model card's temperature coefficients.
 
-    ngspice 45 applies only the heads' coefficients, not the body's, so away from 25 C it reads otherwise.
+    ngspice 45 applies no coefficient to the body, so away from 25 C it reads otherwise.
     """
     w = finite_positive(w_um, "res_xhigh_po w_um")
-    l = finite_positive(l_um, "res_xhigh_po l_um")
+    l = body_length(l_um)
     if not any(math.isclose(w, listed, rel_tol=0, abs_tol=1e-6) for listed in RES_XHIGH_PO_WIDTHS_UM):
         raise KitError(f"res_xhigh_po w_um = {w:g} is not a width the kit offers: {RES_XHIGH_PO_WIDTHS_UM}")
-    if l <= LENGTH_LOSS_UM:
-        raise KitError(f"res_xhigh_po l_um = {l:g} leaves no body: it must exceed {LENGTH_LOSS_UM}")
-    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
-        raise KitError(f"temp_c = {temp_c!r} is not a finite number")
+    factor = body_factor(temp_c, res, folder)
 
     rs = parameter("res", res, "sw_sky130_fd_pr__res_xhigh_po_rs", folder)
     head_factor = parameter("res", res, "sw_poly_head_res", folder)
@@ -101,8 +98,14 @@ def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None):
     body = rs * leff / wbody
 
     dt = temp_c - TNOM_C
-    body_tc1 = BODY_TC1 + BODY_TC1_PER_OHM * rs
-    return body * (1 + body_tc1 * dt + BODY_TC2 * dt**2) + 2 * head * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt**2)
+    return body * factor + 2 * head * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt**2)
+
+
+def body_length(l_um):
+    l = finite_positive(l_um, "res_xhigh_po l_um")
+    if l <= LENGTH_LOSS_UM:
+        raise KitError(f"res_xhigh_po l_um = {l:g} leaves no body: it must exceed {LENGTH_LOSS_UM}")
+    return l
 
 
 def cap_mim_m3_1(w_um, l_um, cap="typ", folder=None):
@@ -130,11 +133,10 @@ def body_factor(temp_c, res="typ", folder=None):
 def corrected_length(l_um, temp_c, res="typ", folder=None):
     """The l that makes ngspice read kit.py's R at temp_c: the body stretched by its factor.
 
-    ngspice applies the heads' coefficients itself and not the body's, so only the body is scaled."""
-    l = finite_positive(l_um, "res_xhigh_po l_um")
-    if l <= LENGTH_LOSS_UM:
-        raise KitError(f"res_xhigh_po l_um = {l:g} leaves no body: it must exceed {LENGTH_LOSS_UM}")
-    return LENGTH_LOSS_UM + (l - LENGTH_LOSS_UM) * body_factor(temp_c, res, folder)
+    ngspice applies no coefficient to the body, so only the body is scaled; the heads keep what
+    ngspice gives them. The model's substrate capacitance and its voltage term follow l, so they
+    move with the factor too (about 0.2 fF a terminal at 0.35 x 10.5 um)."""
+    return LENGTH_LOSS_UM + (body_length(l_um) - LENGTH_LOSS_UM) * body_factor(temp_c, res, folder)
 
 
 def correct_resistors(netlist, temp_c, res="typ", folder=None):
@@ -156,7 +158,8 @@ def correct_resistors(netlist, temp_c, res="typ", folder=None):
                 raise KitError(f"line {number}: {line.strip()!r} names res_xhigh_po but is not an instance of it")
             lines.append(line)
             continue
-        if number < len(given) and given[number].lstrip().startswith("+"):
+        following = next((later for later in given[number:] if later.strip() and not later.lstrip().startswith("*")), "")
+        if following.lstrip().startswith("+"):
             raise KitError(f"line {number}: a res_xhigh_po instance goes on past its line")
         if len(family) != 1 or not words[0][:1].upper() == "X" or family[0] < 2:
             raise KitError(f"line {number}: {line.strip()!r} is not one res_xhigh_po instance")

@@ -1,14 +1,14 @@
 Design review
 =============
 
-The table holds each finding of the design reviews of the plan: R1 to R13 from the first
-review, S1 and S2 from the second, and T1 to T4 from the review of steps 4a and 4b. Each row gives the failing case, its severity, the fix or
-the reason for none, the test or run that covers it, and its status. Severity is high where the
-block or its sign-off would be wrong or could never pass, and medium where time, cost or a
-figure's meaning suffers. A row is called covered only where its test or run is in this
-repository and passes in CI. What is open has its key in ``signoff/pending``, named in the
-status. "CI at 22a8cc4" is ``bash .ci/run`` on a fresh clone of that commit, held to 2 cores,
-on 2026-12-25.
+The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
+S1 and S2 from the second, and T1 to T4 from the review of steps 4a and 4b. Each row gives the
+failing case, its severity, the fix or the reason for none, the test or run that covers it, and
+its status. Severity is high where the block or its sign-off would be wrong or could never pass,
+and medium where time, cost or a figure's meaning suffers. A row is called covered only where
+its test or run is in this repository and passes in CI. What is open has its key in
+``signoff/pending``, named in the status. "CI at 22a8cc4" is ``bash .ci/run`` on a fresh clone
+of that commit, held to 2 cores, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +45,10 @@ on 2026-12-25.
        correction and its tests come with the stage AC bench and the tran bench.
      - Partly covered. The record passes in CI at 22a8cc4. ngspice reads 0.35 × 10.5 µm at
        77.23, 77.23 and 77.20 kΩ at -40, 27 and 125 °C, where the card states 90.47 and
-       60.25 kΩ at the two ends (run of commit e788c81). The small movement left is the heads',
-       whose coefficients ngspice applies. The correction ``kit.correct_resistors`` is built and
-       held to kit.py within 0.1 % at -40 and 125 °C by ``tests/test_res_temperature.py``
-       (commit 70503a5), and the stage's AC bench uses it. The tran bench that will use it is
+       60.25 kΩ at the two ends (run of commit e788c81). The small movement left, 0.04 %, is
+       not the body's coefficient. The correction ``kit.correct_resistors`` is built, and
+       ``tests/test_res_temperature.py`` holds it to kit.py at -40 and 125 °C (0.09 % at the
+       most, commit 70503a5). The stage's AC bench uses it. The tran bench that will use it is
        open (``*:spec:freq_corners``).
    * - R3
      - ``bobtau op`` read capacitances from the BSIM4 instance. At the example point (ss, W 2 µm,
@@ -240,10 +240,12 @@ on 2026-12-25.
        A test runs the wrong models through the same figures.
      - ``tests/test_stage_ac.py::test_a_wrong_model_misses_a_printed_figure`` on the recorded tt
        sweep ``tests/cases/stage_ac_tt.json``.
-     - Covered for three of the four. The Miller model misses p2 by 36 %, the dominant-pole
-       model the ring p1 by 45 % and the flipped-Cgd model p2 by 17 %, while the exact model
-       holds every figure within 0.13 % (commit 70503a5). The model without gds stays within 9 %
-       on every figure and is a listed miss (``bobtau:stage_ac:no_gds``).
+     - Covered for three of the four, on the recorded tt sweep. The Miller model misses p2 by
+       36 %, the dominant-pole model the ring p1 by 45 % and the flipped-Cgd model p2 by 17 %,
+       while the exact model holds every figure within 0.13 % (commit 70503a5). The model without
+       gds stays within 9 % on every figure and is a listed miss (``bobtau:stage_ac:no_gds``).
+       The sign-off limits p1 of the bare gate only, so p2 and the ring figures of each CI run
+       are printed, not judged.
    * - T4
      - Steps 4a and 4b lean on parts not yet built. 4a needs the resistor and MiM primitives, and
        4b needs ``kit.py``, ``bobtau cs`` and ``bobtau op``.

@@ -113,3 +113,38 @@ def test_hertz_figures():
     result = fit(SWEEP, response(SWEEP, **STAGE))
     assert isinstance(result, Fit)
     assert (result.p1_hz(), result.p2_hz(), result.zero_hz()) == pytest.approx((9e6, 640e6, 40e9), rel=1e-6)
+
+
+def test_a_one_pole_sweep_is_refused():
+    s = 1j * TWO_PI * SWEEP
+    with pytest.raises(FitError, match="fewer than two poles"):
+        fit(SWEEP, -4.6 / (1 - s / (-TWO_PI * 9e6)))
+
+
+@pytest.mark.parametrize("apart, passes", [(2e-3, True), (5e-4, False)], ids=["just_apart", "cancelled"])
+def test_a_pole_and_zero_just_apart_pass_and_closer_fail(apart, passes):
+    figures = dict(p1=-TWO_PI * 9e6, p2=-TWO_PI * 640e6, zero=-TWO_PI * 640e6 * (1 + apart), gain=-4.6)
+    if passes:
+        assert_recovers(fit(SWEEP, response(SWEEP, **figures)), **figures)
+    else:
+        with pytest.raises(FitError, match="cancels its pole"):
+            fit(SWEEP, response(SWEEP, **figures))
+
+
+def test_right_half_plane_poles_are_refused():
+    with pytest.raises(FitError, match="right half-plane"):
+        fit(SWEEP, response(SWEEP, p1=TWO_PI * 9e6, p2=TWO_PI * 640e6, zero=TWO_PI * 40e9, gain=-4.6))
+
+
+@pytest.mark.parametrize("start", [(0.0, -1e9), (math.nan, -1e9), (-1e7,), "poles"], ids=["zero", "nan", "one", "text"])
+def test_a_garbled_start_is_refused(start):
+    with pytest.raises(FitError) as error:
+        fit(SWEEP, response(SWEEP, **STAGE), start=start)
+    assert "\n" not in str(error.value)
+
+
+def test_a_response_zero_at_one_point_is_refused():
+    h = response(SWEEP, **STAGE)
+    h[10] = 0
+    with pytest.raises(FitError):
+        fit(SWEEP, h)

@@ -219,6 +219,9 @@ def test_command_prints_one_table_and_one_launch(capsys, tmp_path):
     (["--temp", "abc"], "--temp: can't read 'abc'"),
     (["--temp", "27,27"], "distinct"),
     (["--vds", "-0.9"], "--vds: '-0.9' must be greater than zero"),
+    (["--ad", "abc"], "--ad: can't read 'abc' as a plain number"),
+    (["--as", "-0.1"], "--as must be a finite number of at least zero"),
+    (["--pd", "2u"], "--pd: can't read '2u' as a plain number"),
 ], ids=lambda value: value if isinstance(value, str) else " ".join(value))
 def test_command_refuses_bad_input_with_one_line(capsys, tmp_path, change, says):
     args = {"--dev": "nfet_01v8", "--w": "2", "--l": "0.15", "--id": "25u", "--corner": "ss", "--cache": str(tmp_path)}
@@ -237,3 +240,14 @@ def test_the_drain_and_source_diffusion_reach_the_device_card():
     card = next(line for line in drawn.split("\n") if line.startswith("xm "))
     assert card.endswith("nf=1 ad=0.28 as=0.14 pd=2.56 ps=1.28")
     assert next(line for line in plain.split("\n") if line.startswith("xm ")).endswith("nf=1")
+
+
+def test_drawn_diffusion_adds_junction_capacitance(measured):
+    """The drain's junction joins Cdb; the gate's figures stay as they were."""
+    drawn = op.Request(**{**BASE, "ad": 0.5, "as_": 0.5, "pd": 3.0, "ps": 3.0})
+    points, launches, _ = op.operating_points(drawn, [27], cache=measured["cache"])
+    bare, junction = measured["nfet"][27.0], points[27.0]
+    print(f"\nCdb {bare['cdb'] * 1e15:.3f} fF bare, {junction['cdb'] * 1e15:.3f} fF with ad 0.5 um2 and pd 3 um")
+    assert launches == 1
+    assert junction["cdb"] > bare["cdb"] + 0.2e-15
+    assert junction["cgd"] == pytest.approx(bare["cgd"], rel=0.01) and junction["gm"] == pytest.approx(bare["gm"], rel=0.01)

@@ -94,10 +94,11 @@ def test_extracted_stage_resistor_reads_as_the_kit_at_both_ends(extracted, tmp_p
     ("x1 a b 0 sky130_fd_pr__res_xhigh_po w=0.5 l=10.5\n", "is not a width the kit offers"),
     ("x1 a b 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.5 l=11\n", "can't read 'l=11'"),
     ("x1 a b 0 sky130_fd_pr__res_xhigh_po w=0.35\n+ l=10.5\n", "goes on past its line"),
+    ("x1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=10.5\n* a comment\n+ mult=2\n", "goes on past its line"),
     ("r1 a b sky130_fd_pr__res_xhigh_po w=0.35 l=10.5\n", "is not one res_xhigh_po instance"),
     ("x1 a b 0 sky130_fd_pr__res_xhigh_po_0p35_extra l=10.5\n", "names res_xhigh_po but is not an instance"),
 ], ids=["no_resistor", "empty", "garbled_l", "w_on_fixed_width", "width_not_offered", "no_l", "no_w", "w_not_offered",
-        "l_twice", "continuation", "not_a_subcircuit_call", "unknown_name"])
+        "l_twice", "continuation", "continuation_after_a_comment", "not_a_subcircuit_call", "unknown_name"])
 def test_a_netlist_that_cannot_be_corrected_fails_in_one_line(netlist, says):
     with pytest.raises(kit.KitError) as error:
         kit.correct_resistors(netlist, -40.0)
@@ -107,3 +108,18 @@ def test_a_netlist_that_cannot_be_corrected_fails_in_one_line(netlist, says):
 def test_comments_naming_the_resistor_are_left_alone():
     text, count = kit.correct_resistors("* a sky130_fd_pr__res_xhigh_po load\nx1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=10.5\n", 125.0)
     assert count == 1 and text.startswith("* a sky130_fd_pr__res_xhigh_po load\n")
+
+
+@pytest.mark.parametrize("call, says", [
+    (lambda: kit.correct_resistors("x1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=10.5\n", float("nan")), "not a finite number"),
+    (lambda: kit.correct_resistors("x1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=10.5\n", 25.0, "nokit"), "res corner 'nokit'"),
+    (lambda: kit.corrected_length(0.0592, 125.0), "leaves no body"),
+], ids=["temperature", "corner", "no_body"])
+def test_bad_figures_are_refused(call, says):
+    with pytest.raises(kit.KitError, match=says):
+        call()
+
+
+def test_a_body_just_past_the_length_loss_is_scaled():
+    assert kit.corrected_length(0.0597, 125.0) == pytest.approx(0.0592 + 0.0005 * kit.body_factor(125.0))
+    assert kit.body_factor(125.0) < 1 < kit.body_factor(-40.0)

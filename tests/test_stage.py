@@ -43,12 +43,13 @@ def test_stage_schematic_holds_the_three_devices():
     assert "XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11" in text
 
 
-def test_stage_devices_are_wired_by_the_router(stage):
+def test_stage_via1_cuts_are_the_routers(stage):
+    """The primitives draw no via1, so each via1 of the stage is one the router drew at a turn."""
     _, cell = stage
-    # the primitives draw no via1: every via1 of the stage is the router's
-    assert region(cell, layers.VIA).count() > 0
     vias = [polygon.bbox() for polygon in region(cell, layers.VIA).each()]
-    assert all(box.width() == box.height() == nm("via.1a") for box in vias)
+    assert vias and all(box.width() == box.height() == nm("via.1a") for box in vias)
+    assert (region(cell, layers.VIA).sized(nm("via.5a")) - region(cell, layers.MET1)).is_empty()
+    assert (region(cell, layers.VIA).sized(nm("m2.5")) - region(cell, layers.MET2)).is_empty()
 
 
 @pytest.mark.parametrize("cut", [layers.VIA, layers.VIA2, layers.VIA3], ids=["via1", "via2", "via3"])
@@ -62,6 +63,9 @@ def test_via_stacks_meet_their_rules(cut):
     size_rule, lower, lower_rules, upper, upper_rules, areas = devices.VIAS[cut]
     cuts = region(cell, cut)
     assert cuts.count() == 1 and cuts.bbox().width() == cuts.bbox().height() == nm(size_rule) == side
+    # pads worked out apart from the table: cut plus twice the largest enclosure, grown to the least area
+    assert (side, pads[lower].width(), pads[upper].width()) == {layers.VIA: (150, 320, 320), layers.VIA2: (200, 370, 490),
+                                                                 layers.VIA3: (200, 490, 490)}[cut]
     for metal, rules, area in ((lower, lower_rules, areas[0]), (upper, upper_rules, areas[1])):
         enclosure = max(nm(rule) for rule in rules)
         assert (cuts.sized(enclosure) - region(cell, metal)).is_empty()

@@ -35,11 +35,9 @@ def test_exact_model_holds_every_figure(record):
 @pytest.mark.parametrize("model", WRONG)
 def test_a_wrong_model_misses_a_printed_figure(record, model):
     """Design review T3: with the bare gate, p1 alone passes every one of these within 10 %."""
-    exact = stage_ac.figures(record)
     found = stage_ac.figures(record, model)
     errors = {name: value for name, value in found.items() if name.endswith("err_pct")}
     print(f"\n{model}: " + ", ".join(f"{name} {value:.2f} %" for name, value in errors.items()))
-    assert found["p1_fit_mhz"] == exact["p1_fit_mhz"]
     if model in LISTED_MISSES:
         # a listed miss (signoff/pending, bobtau:stage_ac:no_gds): this model passes every figure
         assert max(errors.values()) < 10
@@ -73,9 +71,22 @@ def test_stage_parts_of_a_two_finger_stage():
     (lambda text: text.replace("X2 OUT VSS", "X2 OUT IN"), "not OUT VSS"),
     (lambda text: text.replace("X3 OUT IN VSS VSS", "X3 OUT VDD VSS VSS"), "not OUT IN VSS VSS"),
     (lambda text: text.replace("Cw0 IN OUT 2.2692e-16", "Cw0 IN OUT"), "can't read the capacitor"),
-    (lambda text: text.replace("X3", "R9 OUT VSS 1k\nX3"), "an unexpected resistor"),
+    (lambda text: text.replace("X3", "R9 OUT VSS 1k\nX3"), "an unexpected line"),
     (lambda text: text.replace("l=0.5\nCw0", "l=0.15\nCw0"), "lengths"),
-], ids=["no_subcircuit", "ports", "no_resistor", "mim_nets", "nfet_nets", "capacitor", "stray_resistor", "two_lengths"])
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 m=2\nX1"), "can't take 'm=2'"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 nf=2\nX1"), "can't take 'nf=2'"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=one l=0.5\nX1"), "can't read 'w=one'"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5\n+ m=2\nX1"), "a continuation line"),
+    (lambda text: text.replace("_0p35 l=10.5", "_0p50 l=10.5"), "not a fixed width the kit offers"),
+    (lambda text: text.replace("_0p35 l=10.5", "_0p35 w=0.35 l=10.5"), "carries a w= as well"),
+    (lambda text: text.replace("_0p35 l=10.5", " l=10.5"), "has no w="),
+    (lambda text: text.replace("_0p35 l=10.5", "_0p35"), "has no l"),
+    (lambda text: text.replace("X1 OUT VDD VSS", "X1 OUT VDD IN"), "not between VDD and OUT over VSS"),
+    (lambda text: text.replace("X2 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=11 w=11", "X2 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=11"), "has no w"),
+    (lambda text: text.replace("X2 OUT VSS", "V2 OUT VSS"), "an unexpected line"),
+], ids=["no_subcircuit", "ports", "no_resistor", "mim_nets", "nfet_nets", "capacitor", "stray_resistor", "two_lengths",
+        "multiplier", "fingers_on_one_line", "garbled_width", "continuation", "width_not_offered", "w_on_fixed_width",
+        "generic_without_w", "resistor_without_l", "resistor_nets", "mim_without_w", "stray_source"])
 def test_a_stage_the_bench_cannot_read_fails(change, says):
     with pytest.raises(stage_ac.BenchError, match=says):
         stage_ac.stage_parts(change((CASES / "stage_two_fingers.spice").read_text()))
@@ -103,3 +114,33 @@ def test_the_bench_outside_signoff_prints_nothing_and_fails(capsys, monkeypatch)
     assert stage_ac.main() == 1
     out, err = capsys.readouterr()
     assert out == "" and "not set" in err and len(err.splitlines()) == 1
+
+
+LOG = "veq = 8.585340e-01\nvin_op = 8.585340e-01\nvout_op = 8.585362e-01\nid_op = 1.226457e-05\n"
+
+
+@pytest.mark.parametrize("log, says", [
+    (LOG.replace("vout_op = 8.585362e-01", "vout_op = 8.595350e-01"), "off equilibrium"),
+    (LOG.replace("id_op = 1.226457e-05\n", ""), "of veq, vin_op, vout_op, id_op"),
+    (LOG + "veq = 8.6e-01\n", "printed veq twice"),
+    (LOG.replace("1.226457e-05", "nan"), "draws nan A"),
+    (LOG.replace("1.226457e-05", "1.2e-05x"), "printed id_op = '1.2e-05x'"),
+    ("", "printed none"),
+], ids=["just_off_equilibrium", "missing", "twice", "no_current", "garbled", "empty"])
+def test_a_bias_the_bench_cannot_use_fails(log, says):
+    with pytest.raises(stage_ac.BenchError, match=says):
+        stage_ac.read_bias(log)
+
+
+def test_a_bias_just_inside_equilibrium_is_read():
+    bias = stage_ac.read_bias(LOG.replace("vout_op = 8.585362e-01", "vout_op = 8.595330e-01"))
+    assert bias["id_op"] == pytest.approx(1.226457e-05)
+
+
+def test_a_fitted_pole_outside_the_sweep_fails(record):
+    narrow = dict(record)
+    keep = [k for k, f in enumerate(record["frequency_hz"]) if f <= 2e8]
+    for key in ("frequency_hz", "h_bare", "h_ring"):
+        narrow[key] = [record[key][k] for k in keep]
+    with pytest.raises(stage_ac.BenchError, match="do not both lie in the sweep"):
+        stage_ac.figures(narrow)

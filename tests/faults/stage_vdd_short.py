@@ -28,7 +28,9 @@ netlist.extract_netlist()
 
 
 def net_of(polygon):
-    net = netlist.probe_net(met1, polygon.bbox().center())
+    # the centre of a trapezoid of the polygon lies inside it, which its bounding box's need not
+    inside = polygon.decompose_trapezoids()[0].bbox().center()
+    net = netlist.probe_net(met1, inside)
     return net.name if net else None
 
 

@@ -39,7 +39,7 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 model card's temperature coefficients, and of cap_mim_m3_1, C(w, l, cap). Its tests hold it to
 ngspice at every resistor width and passive corner. `kit.correct_resistors` rewrites the
 resistors of a netlist so that ngspice, which drops the body's temperature coefficient, reads
-those values at any temperature.
+those values at the run's temperature (held to them at -40, 25 and 125 °C).
 
 `benches/stage_ac.py` is the stage's AC bench in the sign-off: on the extracted stage it fits p1
 and p2 to an ngspice sweep (`bobtau/fit.py`) and prints them beside bobtau's exact model (see

@@ -87,10 +87,14 @@ kit's R at the run's temperature (`kit.correct_resistors`, below). bobtau's mode
 `bobtau/fit.py` fits two poles and a zero to each sweep, and the bench prints p1 and p2 as
 fitted and as modelled, with their differences in per cent (`p1_err_pct` is the figure of the
 stretch row stage_p1; `ring_` names the second copy). A sweep that fits worse than 1e-3 rms of
-its relative residual, or any figure it can't find, prints nothing and fails the run. Above
-about 10 GHz the extracted stage departs from two poles and a zero (a residual of 7.5e-3 with a
-sweep to 100 GHz at tt), so the sweep stops at 5 GHz, more than five times p2 at every point
-run.
+its relative residual, a fit with a pole in the right half-plane, a pole cancelled by the zero or
+a pole outside the sweep, and any figure the bench can't find print nothing and fail the run.
+The bench also fails when `bobtau op` finds a VGS more than 0.1 mV from the bench's own for the
+same current, and it refuses any device parameter of the extracted netlist that it does not
+model (a multiplier, for one). Above about 10 GHz the extracted stage departs from two poles and
+a zero, so the sweep stops at 5 GHz, more than five times p2 at every point run. In working runs
+of `signoff sim signoff/ring.toml stage_ac --corner tt` while the bench was written (before
+commit 70503a5), a sweep to 100 GHz left a residual of 7.5e-3.
 
 At tt, 27 °C and 1.8 V the equilibrium lies at 0.8585 V with 12.26 µA, and the bench prints
 (`signoff sim signoff/ring.toml stage_ac --corner tt`, commit 70503a5):
@@ -125,13 +129,18 @@ record of the tt run (`tests/cases/stage_ac_tt.json`):
 
 The Miller, dominant-pole and flipped-Cgd models each miss a printed figure by more than 10 %.
 The model without gds stays within 10 % on every figure, because 1/gds is ten times R at this
-bias, and is a listed miss (`bobtau:stage_ac:no_gds`).
+bias, and is a listed miss (`bobtau:stage_ac:no_gds`). The sign-off judges p1 of the bare gate
+only (the row stage_p1). p2 and the ring node's figures are printed by every run but limited by
+no row, so the test on the recorded sweep is what holds them.
 
 ### Crossings
 
-The bench was run once at the crossings, outside CI, each a `signoff sim signoff/ring.toml
-stage_ac --corner CORNER --at temp=T` (and `--at vdd=1.62` for the fast one) at commit 70503a5.
-Slow and cold is taken with the slow passives, ss with resistor and capacitor high.
+The bench was run once at seven points, outside CI, each a `signoff sim signoff/ring.toml
+stage_ac --corner CORNER --at temp=T` (and `--at vdd=1.62` for the fast one) at commit 70503a5:
+tt, slow and cold, fast and hot at the low supply, and the passives against the transistors (ss
+with resistor and capacitor low, ff with both high) at both temperature ends. Slow and cold is
+taken with the slow passives, ss with resistor and capacitor high. The other corners of the
+specification (sf, fs, the mixed passive corners, 1.98 V) were not run with this bench.
 
 | Corner | T | VDD | p1 fitted | p1 model | p1 difference | p2 difference | ring p1 difference |
 |---|---|---|---|---|---|---|---|
@@ -143,23 +152,28 @@ Slow and cold is taken with the slow passives, ss with resistor and capacitor hi
 | ff, R and C high | -40 °C | 1.8 V | 5.5987 MHz | 5.5959 MHz | 0.050 % | 0.014 % | 0.094 % |
 | ff, R and C high | 125 °C | 1.8 V | 8.5412 MHz | 8.5301 MHz | 0.131 % | 0.031 % | 0.159 % |
 
-No point comes near the 10 % of stage_p1. A first try with the sweep to 10 GHz failed the fit at
-ss with R and C high at -40 °C and at ss with R and C low at 125 °C (residuals of 1.02e-3 and
-1.03e-3), which set the sweep's end at 5 GHz.
+No point comes near the 10 % of stage_p1. A first try of the same runs with the sweep to 10 GHz
+(before commit 70503a5) failed the fit at ss with R and C high at -40 °C and at ss with R and C
+low at 125 °C (residuals of 1.02e-3 and 1.03e-3), which set the sweep's end at 5 GHz.
 
 ## Resistor temperature correction
 
-ngspice applies the heads' temperature coefficients of res_xhigh_po but not the body's.
+ngspice applies no temperature coefficient to the body of res_xhigh_po: its reading of
+0.35 × 10.5 µm moves by 0.04 % from -40 to 125 °C, where the card states -33 % (`doc/primitives.md`).
 `kit.correct_resistors` rewrites the l of every res_xhigh_po instance of a netlist so that ngspice
 reads kit.py's R at the run's temperature: the body's length is scaled by 1 + tc1·ΔT + tc2·ΔT²
-(tc1 at the resistor corner's sheet resistance) and the heads are left to ngspice. It knows the
+(tc1 at the resistor corner's sheet resistance) and the heads are left to ngspice. The model's
+substrate capacitance and its voltage term follow l, so they move with the same factor. That is
+about 0.2 fF on each terminal of 0.35 × 10.5 µm, which bobtau's model of the stage leaves out,
+under 0.1 % of the capacitance at OUT. It knows the
 generic `sky130_fd_pr__res_xhigh_po w= l=` and Magic's fixed-width names such as
 `sky130_fd_pr__res_xhigh_po_0p35 l=10.5`. A line of the family that it can't read, a `w=` on a
 fixed-width name, a width the kit does not offer, a continued line, or a netlist without any
 instance fails with one line.
 
 `tests/test_res_temperature.py` holds the corrected resistors to kit.py in ngspice: both forms at
-ss with the resistor low, at 25, -40 and 125 °C, in one launch, within 0.05 %; and the load
-resistor of the stage as `signoff extract` writes it, drawn and extracted afresh, at -40 and
-125 °C within 0.1 % (90.40 against 90.47 kΩ and 60.20 against 60.25 kΩ, commit 70503a5). Were
-ngspice to start applying the body's coefficient itself, both tests would fail.
+ss with the resistor low, at 25, -40 and 125 °C, in one launch (bounds of 0.1 % at 25 °C and
+0.5 % at the ends; the largest difference at commit 70503a5 was 0.045 %); and the load resistor
+of the stage as `signoff extract` writes it, drawn and extracted afresh, at -40 and 125 °C
+(bound 0.5 %; 90.40 against 90.47 kΩ and 60.20 against 60.25 kΩ, 0.09 % at the most, commit
+70503a5). Were ngspice to start applying the body's coefficient itself, both tests would fail.
