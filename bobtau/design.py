@@ -1,5 +1,3 @@
-"""Design files (designs/*.yaml): one cell each, read and checked, and its schematic netlist."""
-
 import dataclasses
 import math
 import pathlib

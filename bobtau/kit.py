@@ -1,5 +1,3 @@
-"""Resistance of res_xhigh_po and capacitance of cap_mim_m3_1 from the kit's own equations and parameters."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""ngspice runs in batch mode, and the kit's model header at a corner."""
-
 import os
 import re
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""bobtau.kit held to ngspice's reading of the kit devices, and the ngspice runner bobtau.spice."""
-
 import math
 import pathlib
 import re

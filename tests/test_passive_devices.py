@@ -1,5 +1,3 @@
-"""The res_xhigh_po and cap_mim_m3_1 primitives draw the asked sizes and refuse the ones the kit lacks."""
-
 import klayout.db as db
 import pytest
 

@@ -1,5 +1,3 @@
-"""bobtau's own SKY130 primitives, drawn with klayout.db in database units of 1 nm."""
-
 import dataclasses
 
 import klayout.db as db

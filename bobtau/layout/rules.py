@@ -1,5 +1,3 @@
-"""SKY130 periphery rule values in um, under the names that Magic's sky130A.tech and sky130A_mr.drc use."""
-
 # A rule that the drawing meets by construction (poly.1a through the kit's least L, licon.14
 # and licon.4 through the gate contact's place far above the diffusion) is not repeated here.
 
