@@ -98,15 +98,10 @@ def stage_parts(netlist):
             drain[key] += options.get(side, 0.0)
 
     nets, name, options = resistors[0]
-    fixed = kit.RES_FAMILY.fullmatch(name)
-    if fixed[1]:
-        width = kit.FIXED_WIDTHS.get(f"{fixed[1]}p{fixed[2]}")
-        if width is None or "w" in options:
-            raise BenchError(f"the resistor {name} is not a fixed width the kit offers, or carries a w= as well")
-    elif "w" not in options:
-        raise BenchError(f"the resistor {name} has no w=")
-    else:
-        width = options["w"]
+    try:
+        width = kit.resistor_width(name, options)
+    except kit.KitError as error:
+        raise BenchError(f"the resistor: {error}") from None
     if sorted(nets[:2]) != ["OUT", "VDD"] or nets[2] != "VSS":
         raise BenchError(f"the resistor lies on {' '.join(nets)}, not between VDD and OUT over VSS")
     if mims[0][0] != ["OUT", "VSS"]:

@@ -192,11 +192,12 @@ def stage_table(figures, stage, report):
     lines = [f"stage: {given}",
              f"seen by the node equations: RD' = RD || 1/gds = {quantity(stage.rd, 'Ohm')}, CL' = CL + Cdb = {quantity(stage.cl, 'F')}",
              ""]
-    header = ("figure", "s (rad/s)", "f (Hz)", "")
-    widths = [max(len(row[i]) for row in [header, *rows]) for i in range(4)]
-    for row in [header, *rows]:
-        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-    return "\n".join(lines)
+    return "\n".join(lines + aligned([("figure", "s (rad/s)", "f (Hz)", ""), *rows]))
+
+
+def aligned(rows):
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
 
 
 VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds",
@@ -264,9 +265,7 @@ def op_table(request, points, device):
     rows = [("figure", *(f"{temp:g} C" for temp in points))]
     for name in device.FIGURES:
         rows.append((OP_NAMES[name], *(Quantity(point[name], OP_UNITS[name][0]).render(prec=4) for point in points.values())))
-    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines)
+    return "\n".join(lines + aligned(rows))
 
 
 def main(argv=None):

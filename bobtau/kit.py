@@ -119,6 +119,23 @@ RES_FAMILY = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?", re.I)
 FIXED_WIDTHS = {f"{width:.2f}".replace(".", "p"): width for width in RES_XHIGH_PO_WIDTHS_UM}
 
 
+def resistor_width(model, options):
+    """The width of a res_xhigh_po instance: from a fixed-width name such as _0p35, or from its w=."""
+    found = RES_FAMILY.fullmatch(model)
+    if not found:
+        raise KitError(f"{model} is not a res_xhigh_po")
+    if not found[1]:
+        if "w" not in options:
+            raise KitError(f"{model} without w=")
+        return options["w"]
+    if "w" in options:
+        raise KitError(f"{model} has its width in its name; ngspice would ignore w=")
+    width = FIXED_WIDTHS.get(f"{found[1]}p{found[2]}")
+    if width is None:
+        raise KitError(f"{model} is not a width the kit offers")
+    return width
+
+
 def body_factor(temp_c, res="typ", folder=None):
     """The body's stated temperature factor, 1 + tc1 dT + tc2 dT^2 about 25 C, at a resistor corner."""
     if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
@@ -170,16 +187,10 @@ def correct_resistors(netlist, temp_c, res="typ", folder=None):
             options[key.lower()] = float(value)
         if "l" not in options:
             raise KitError(f"line {number}: a res_xhigh_po instance without l=")
-        if model[1]:
-            if "w" in options:
-                raise KitError(f"line {number}: {words[family[0]]} has its width in its name; ngspice would ignore w=")
-            width = FIXED_WIDTHS.get(f"{model[1]}p{model[2]}")
-            if width is None:
-                raise KitError(f"line {number}: {words[family[0]]} is not a width the kit offers")
-        else:
-            if "w" not in options:
-                raise KitError(f"line {number}: {words[family[0]]} without w=")
-            width = options["w"]
+        try:
+            width = resistor_width(words[family[0]], options)
+        except KitError as error:
+            raise KitError(f"line {number}: {error}") from None
         # refuses a width or length the kit does not offer
         res_xhigh_po(width, options["l"], "tt", res, temp_c, folder)
         rewritten = corrected_length(options["l"], temp_c, res, folder)

@@ -15,6 +15,7 @@ FIGURES = ("vgs", "vds", "id", "gm", "gds", "cgs", "cgd", "cdb")
 FREQUENCY_HZ = 1e6
 STEP_V = 1e-3
 CACHE_FORMAT = 1
+ABSOLUTE_ZERO_C = -273.15
 
 
 class OpError(ValueError):
@@ -226,8 +227,8 @@ def operating_points(request, temps, cache=Path("build/op")):
     Returns (points by temperature, launches made, the run folder or None)."""
     check(request)
     temps = [float(temp) for temp in temps]
-    if not temps or len(set(temps)) != len(temps) or not all(math.isfinite(temp) for temp in temps):
-        raise OpError("give one or more distinct, finite temperatures")
+    if not temps or len(set(temps)) != len(temps) or not all(math.isfinite(temp) and temp > ABSOLUTE_ZERO_C for temp in temps):
+        raise OpError(f"give one or more distinct, finite temperatures above {ABSOLUTE_ZERO_C} C")
     cache = Path(cache)
     points, wanted = {}, []
     for temp in temps:

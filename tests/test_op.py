@@ -218,6 +218,7 @@ def test_command_prints_one_table_and_one_launch(capsys, tmp_path):
     (["--id", "25uV"], "--id: '25uV' is not in A"),
     (["--temp", "abc"], "--temp: can't read 'abc'"),
     (["--temp", "27,27"], "distinct"),
+    (["--temp", "-273.15"], "above -273.15 C"),
     (["--vds", "-0.9"], "--vds: '-0.9' must be greater than zero"),
     (["--ad", "abc"], "--ad: can't read 'abc' as a plain number"),
     (["--as", "-0.1"], "--as must be a finite number of at least zero"),
