@@ -1,31 +1,35 @@
 # bobtau: what a designer runs.
 #   make setup    the virtual environment with bobtau and its Python dependencies (.venv)
 #   make views    every cell of designs/ drawn, with its views, into build/
-#   make signoff  signoff run signoff/ring.toml on build/
+#   make signoff  signoff run signoff/ring.toml on build/ (or BUILD)
 #   make test     the tests, the views and the sign-off; prints signoff/pending
 #   make ring     the main job on the embedded default design: views, then bobtau signoff build
+#   make bench    times of bobtau's steps on this machine, a table; gates nothing
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := $(wildcard designs/*.yaml)
+# make views BUILD=DIR draws into DIR
+BUILD ?= build
 
-.PHONY: setup views signoff test ring clean
+.PHONY: setup views signoff test ring bench clean
 
 setup: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+# the versions pinned in constraints.txt
+$(VENV)/.installed: pyproject.toml constraints.txt
 	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
 views: setup
-	$(BIN)/bobtau layout $(DESIGNS) -o build
+	$(BIN)/bobtau layout $(DESIGNS) -o $(BUILD)
 
 signoff: views
 	mkdir -p build
-	signoff run signoff/ring.toml -v | tee build/signoff.txt
+	signoff run signoff/ring.toml -D build=$(BUILD) -v | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN"; exit 1; }
 
 test: setup
@@ -38,7 +42,10 @@ test: setup
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 
 ring: views
-	$(BIN)/bobtau signoff build
+	$(BIN)/bobtau signoff $(BUILD)
+
+bench: setup
+	$(BIN)/python tools/timing.py
 
 clean:
 	rm -rf build

@@ -25,7 +25,8 @@ class BenchError(Exception):
     """The bench can't produce its figures; one line."""
 
 
-KEYS = {"nfet": {"w", "l", "ad", "as", "pd", "ps"}, "res": {"l", "w"}, "mim": {"w", "l"}}
+# the keys that Magic's extraction and bobtau's own schematics write
+KEYS = {"nfet": {"w", "l", "nf", "ad", "as", "pd", "ps"}, "res": {"l", "w"}, "mim": {"w", "l"}}
 NEEDED = {"nfet": {"w", "l"}, "res": {"l"}, "mim": {"w", "l"}}
 
 
@@ -43,6 +44,10 @@ def _options(kind, words, line):
             raise BenchError(f"can't read {word!r} of the {kind} {line.strip()!r}") from None
         if not math.isfinite(options[key]) or options[key] < 0:
             raise BenchError(f"{word!r} of the {kind} {line.strip()!r} is not a size")
+        if key == "nf":
+            if options[key] < 1 or options[key] != int(options[key]):
+                raise BenchError(f"{word!r} of the {kind} {line.strip()!r} is not a whole number of fingers")
+            options[key] = int(options[key])
     missing = NEEDED[kind] - set(options)
     if missing:
         raise BenchError(f"the {kind} {line.strip()!r} has no {', '.join(sorted(missing))}")
@@ -107,7 +112,7 @@ def stage_parts(netlist):
     if mims[0][0] != ["OUT", "VSS"]:
         raise BenchError(f"the MiM lies on {' '.join(mims[0][0])}, not OUT VSS")
     return {
-        "nfet": {"w": sum(options["w"] for _, options in nfets), "l": lengths.pop(), "nf": len(nfets), **drain},
+        "nfet": {"w": sum(options["w"] for _, options in nfets), "l": lengths.pop(), "nf": sum(options.get("nf", 1) for _, options in nfets), **drain},
         "res": {"w": width, "l": options["l"]},
         "mim": {"w": mims[0][1]["w"], "l": mims[0][1]["l"]},
         "coupling": {f"{a}-{b}": value for (a, b), value in sorted(coupling.items())},
@@ -133,6 +138,13 @@ def read_bias(log):
     if not found["id_op"] > 0:
         raise BenchError(f"the stage draws {found['id_op']:.6g} A at its equilibrium")
     return found
+
+
+def op_request(parts, process, bias, vdd):
+    """bobtau op's request for the stage's nfets at the bench's operating point, all fingers as one device."""
+    nfet = parts["nfet"]
+    return op.Request("nfet_01v8", nfet["w"], nfet["l"], nfet["nf"], process, bias["vout_op"], bias["id_op"], vdd,
+                      ad=nfet["ad"], as_=nfet["as_"], pd=nfet["pd"], ps=nfet["ps"])
 
 
 def deck(header, corrected, r_source, mim, temp, vdd):
@@ -243,11 +255,8 @@ def main():
         bias = read_bias(log)
         frequency, bare, ring = read_sweep(folder / "run" / "sweep.txt")
 
-        # bobtau op at the bench's operating point, with the extracted drain and source
-        nfet = parts["nfet"]
-        request = op.Request("nfet_01v8", nfet["w"], nfet["l"], nfet["nf"], env["SIGNOFF_PROCESS"], bias["vout_op"], bias["id_op"], vdd,
-                             ad=nfet["ad"], as_=nfet["as_"], pd=nfet["pd"], ps=nfet["ps"])
-        points, _, _ = op.operating_points(request, [temp], cache=Path("build/op"))
+        # bobtau op at the bench's operating point, with the netlist's drain and source diffusion
+        points, _, _ = op.operating_points(op_request(parts, env["SIGNOFF_PROCESS"], bias, vdd), [temp], cache=Path("build/op"))
         if abs(points[temp]["vgs"] - bias["vin_op"]) > SAME_BIAS_V:
             raise BenchError(f"bobtau op finds VGS = {points[temp]['vgs']:.6g} V for the bench's ID, where the bench has {bias['vin_op']:.6g} V")
 

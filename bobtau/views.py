@@ -1,9 +1,3 @@
-"""Writes every view of a set of design files into a build folder, all or nothing.
-
-Everything is drawn in memory first; files are then written under temporary names and renamed
-into place, so that a fault in any design leaves the build folder as it was.
-"""
-
 import os
 import pathlib
 import tempfile
@@ -41,6 +35,8 @@ def build(paths):
 
 def write_views(paths, out):
     """Write the views of paths under out; returns the paths written."""
+    # Every view is drawn before any file is written, and each is staged under a temporary
+    # name, so a bad design or a failed write leaves out as it was.
     views = build(paths)
     staged = []
     try:

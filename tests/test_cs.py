@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -267,15 +268,91 @@ def test_zero_with_a_physical_meaning_prints_none(capsys, case):
             assert "none" not in rows[name], rows[name]
 
 
-def test_command_starts_within_its_budget():
-    """bobtau cs from a fresh process: the median of three runs under 1.5 s."""
-    import time
+# start-up: what bobtau cs loads from a fresh process
 
-    times = []
-    for _ in range(3):
-        started = time.perf_counter()
-        result = bobtau_cs(*REFUSED["base"])
-        times.append(time.perf_counter() - started)
-        assert result.returncode == 0, result.stderr
-    print(f"bobtau cs: {sorted(times)[1]:.2f} s median of three")
-    assert sorted(times)[1] < 1.5
+# lambdify's numpy namespace and sympy's solver load about 140 modules beyond the three libraries
+EXTRA_MODULES = 150
+NOT_LOADED = ("spicelib", "klayout", "scipy", "matplotlib", "bobtau.kit", "bobtau.spice", "bobtau.op", "bobtau.layout")
+
+LOADS = """
+import json, sys
+opened = []
+sys.addaudithook(lambda event, args: opened.append(args[0]) if event == "open" and isinstance(args[0], str) else None)
+if sys.argv[1:2] == ["cs"]:
+    from bobtau.cli import main
+    code = main(sys.argv[1:])
+else:
+    import numpy, sympy, quantiphy
+    code = 0
+print(json.dumps({"code": code, "modules": sorted(sys.modules), "opened": opened}), file=sys.stderr)
+"""
+
+
+def loads(*args):
+    """The modules loaded and files opened by a fresh interpreter: bobtau cs ARGS, or with no ARGS the three libraries alone."""
+    result = subprocess.run([sys.executable, "-c", LOADS, *args], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return read_loads(result.stderr)
+
+
+def read_loads(text):
+    lines = text.strip().splitlines()
+    try:
+        found = json.loads(lines[-1])
+    except (IndexError, json.JSONDecodeError):
+        raise ValueError(f"no record of what was loaded in {text[-200:]!r}") from None
+    if not isinstance(found, dict) or found.get("code") != 0 or not all(isinstance(found.get(key), list) for key in ("modules", "opened")):
+        raise ValueError(f"the record of what was loaded is garbled: {lines[-1][:200]!r}")
+    return found
+
+
+def start_up_findings(command, libraries, kit_root):
+    """What bobtau cs loads or opens beyond the bound: none is the only pass."""
+    if not kit_root:
+        raise ValueError("PDK_ROOT is not set, so files of the kit can't be told apart")
+    modules = set(command["modules"])
+    findings = [f"loads {name}" for name in NOT_LOADED if any(m == name or m.startswith(name + ".") for m in modules)]
+    extra = modules - set(libraries["modules"])
+    if len(extra) > EXTRA_MODULES:
+        findings.append(f"loads {len(extra)} modules beyond numpy, sympy and quantiphy, over {EXTRA_MODULES}")
+    root = pathlib.Path(kit_root).resolve()
+    findings += [f"opens {path}" for path in command["opened"] if pathlib.Path(path).resolve().is_relative_to(root)]
+    return findings
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    return loads()
+
+
+def test_command_loads_no_simulator_layout_or_kit(libraries):
+    command = loads("cs", *REFUSED["base"])
+    extra = set(command["modules"]) - set(libraries["modules"])
+    print(f"\nbobtau cs: {len(command['modules'])} modules, {len(extra)} beyond the {len(libraries['modules'])} of numpy, sympy and quantiphy")
+    assert start_up_findings(command, libraries, os.environ.get("PDK_ROOT")) == []
+
+
+def test_start_up_just_past_each_bound_is_found(libraries, tmp_path):
+    base = {"code": 0, "modules": list(libraries["modules"]), "opened": []}
+    at_bound = dict(base, modules=base["modules"] + [f"extra{k}" for k in range(EXTRA_MODULES)])
+    assert start_up_findings(at_bound, libraries, str(tmp_path)) == []
+    past = dict(base, modules=at_bound["modules"] + ["extra_one_more"])
+    assert start_up_findings(past, libraries, str(tmp_path)) == [f"loads {EXTRA_MODULES + 1} modules beyond numpy, sympy and quantiphy, over {EXTRA_MODULES}"]
+    for module, package in (("spicelib", "spicelib"), ("klayout.db", "klayout"), ("bobtau.kit", "bobtau.kit"), ("bobtau.layout.route", "bobtau.layout")):
+        assert start_up_findings(dict(base, modules=base["modules"] + [module]), libraries, str(tmp_path)) == [f"loads {package}"]
+    assert start_up_findings(dict(base, modules=base["modules"] + ["spicelibrary"]), libraries, str(tmp_path)) == []
+    kit_file = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert start_up_findings(dict(base, opened=[str(kit_file)]), libraries, str(tmp_path)) == [f"opens {kit_file}"]
+    assert start_up_findings(dict(base, opened=[str(tmp_path.parent / "other.spice")]), libraries, str(tmp_path)) == []
+
+
+@pytest.mark.parametrize("text", ["", "bobtau cs crashed\n", '{"code": 0, "modules": []}\n', '{"code": 1, "modules": [], "opened": []}\n', "[1, 2]\n"],
+                         ids=["empty", "not_json", "no_opened", "failed", "not_a_record"])
+def test_a_missing_or_garbled_record_of_the_start_up_fails(text):
+    with pytest.raises(ValueError, match="loaded"):
+        read_loads(text)
+
+
+def test_start_up_without_a_kit_root_fails(libraries):
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        start_up_findings(libraries, libraries, "")

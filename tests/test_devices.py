@@ -1,8 +1,3 @@
-"""bobtau's nfet primitive: the drawn gates are the size and the number of fingers asked.
-
-signoff's lvs merges parallel fingers before it compares W and L, so it can't tell two fingers of
-1 um from one of 2 um; this test stands in for the finger count (signoff/pending, bobtau:lvs:nf)."""
-
 import klayout.db as db
 import pytest
 
@@ -21,6 +16,8 @@ def gates(size):
     return list((poly & diff).each()), terminals
 
 
+# signoff's lvs merges parallel fingers before it compares W and L, so these counts stand in
+# for the finger check (bobtau:lvs:nf on the pending list)
 @pytest.mark.parametrize("size", SIZES, ids=[f"w{w}_l{l}_nf{nf}" for w, l, nf in SIZES])
 def test_fingers_are_drawn_as_asked(size):
     w_um, l_um, nf = size

@@ -1,8 +1,3 @@
-"""The guard-ring check (bobtau/layout/checks.py): the drawn cell passes; a gap, a missing ring,
-an nfet outside, a ring not tied to the source, and an unreadable file each fail.
-
-Each faulty layout is the drawn cell edited in the test, never a switch in the product."""
-
 import klayout.db as db
 import pytest
 

@@ -1,6 +1,3 @@
-"""bobtau layout: writes the views of good design files, and refuses bad ones with one line,
-a non-zero exit and nothing written (architecture section 1)."""
-
 import pathlib
 import subprocess
 import sys

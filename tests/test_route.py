@@ -1,5 +1,3 @@
-import time
-
 import klayout.db as db
 import pytest
 
@@ -248,14 +246,37 @@ def test_nearer_pin_is_joined_first_in_either_order(order):
     assert pieces(routed, nets["A"]) == 1
 
 
-def test_four_nets_in_40um_route_well_under_a_second():
+def over_the_grid(stats):
+    """The searches of one route() call together expanded more nodes than the grid holds."""
+    for key in ("nodes", "searches", "expanded"):
+        if not isinstance(stats.get(key), int) or stats[key] < 0:
+            raise ValueError(f"the router's stats have no count {key}: {stats!r}")
+    return stats["expanded"] > stats["nodes"]
+
+
+def test_four_nets_in_40um_expand_fewer_nodes_than_the_grid_holds():
+    """Each A* search is guided to its targets, so all eight together stay under one sweep of the grid."""
     nets = {
         name: [bar(MET1 if k % 2 == 0 else MET2, 1000 + (7919 * (3 * n + k) + 1500 * n) % 37000, 1000 + (6133 * (3 * n + k) + 900 * k) % 37000)
                for k in range(3)]
         for n, name in enumerate(["A", "B", "C", "D"])
     }
-    start = time.perf_counter()
-    routed = route(new_cell(), nets, [], db.Box(0, 0, 40000, 40000))
-    assert time.perf_counter() - start < 0.5
+    stats = {}
+    routed = route(new_cell(), nets, [], db.Box(0, 0, 40000, 40000), stats)
+    print(f"\nfour nets in 40 um: {stats['expanded']} nodes expanded by {stats['searches']} searches, the grid holds {stats['nodes']}")
+    assert stats["searches"] == 8 and stats["nodes"] == 2 * 87 * 87
+    assert not over_the_grid(stats)
     for name, pins in nets.items():
         assert pieces(routed[name], pins) == 1
+
+
+@pytest.mark.parametrize("expanded, over", [(15138, False), (15139, True), (0, False)])
+def test_a_count_just_past_the_grid_is_over(expanded, over):
+    assert over_the_grid({"nodes": 15138, "searches": 8, "expanded": expanded}) is over
+
+
+@pytest.mark.parametrize("stats", [{}, {"nodes": 15138, "searches": 8}, {"nodes": 15138, "searches": 8, "expanded": "5881"},
+                                   {"nodes": -1, "searches": 8, "expanded": 0}])
+def test_stats_without_a_count_fail(stats):
+    with pytest.raises(ValueError, match="no count"):
+        over_the_grid(stats)

@@ -6,6 +6,8 @@ import pathlib
 import numpy as np
 import pytest
 
+from bobtau import design, spice
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("stage_ac", ROOT / "benches/stage_ac.py")
 stage_ac = importlib.util.module_from_spec(spec)
@@ -64,6 +66,40 @@ def test_stage_parts_of_a_two_finger_stage():
     assert parts["coupling"]["IN-OUT"] == pytest.approx(2.2692e-16) and parts["coupling"]["OUT-VSS"] == pytest.approx(1.73193e-14)
 
 
+def test_stage_parts_of_a_two_finger_schematic(tmp_path):
+    """The schematic that bobtau layout writes for two fingers: one card with W the total and nf=2, handed to bobtau op as such."""
+    path = tmp_path / "two_fingers.yaml"
+    path.write_text((ROOT / "designs/cs_stage.yaml").read_text().replace("nfet: {w_um: 1, l_um: 0.5, nf: 1}", "nfet: {w_um: 2, l_um: 0.5, nf: 2}"))
+    netlist = design.subcircuit(design.load(path))
+    assert "W=2 L=0.5 nf=2" in netlist
+    parts = stage_ac.stage_parts(netlist)
+    assert parts["nfet"] == {"w": 2.0, "l": 0.5, "nf": 2, "ad": 0.0, "as_": 0.0, "pd": 0.0, "ps": 0.0}
+    assert parts["coupling"] == {}
+    request = stage_ac.op_request(parts, "tt", {"vout_op": 0.86, "id_op": 1.2e-5}, 1.8)
+    assert (request.w, request.l, request.nf, request.vds, request.id) == (2.0, 0.5, 2, 0.86, 1.2e-5)
+
+
+def test_the_bench_on_the_stage_schematic(tmp_path, monkeypatch, capsys):
+    """cells/bobtau_cs_stage.spice at tt and 27 C: no diffusion and no wiring, one launch of the bench and one of bobtau op."""
+    (tmp_path / "header.spice").write_text("\n".join(spice.models("tt")) + "\n")
+    env = {"SIGNOFF_NETLIST": str(ROOT / "cells/bobtau_cs_stage.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_DIR": str(tmp_path / "bench"), "SIGNOFF_CORNER": "tt"}
+    for name, value in env.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    launched = spice.launches
+    assert stage_ac.main() == 0
+    out, err = capsys.readouterr()
+    assert err == "" and spice.launches - launched == 2
+    found = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    print("\n" + out)
+    assert sorted(found) == sorted(f"{ring}p{k}_{what}" for ring in ("", "ring_") for k in (1, 2) for what in ("fit_mhz", "model_mhz", "err_pct"))
+    assert 8 < found["p1_fit_mhz"] < 10 and max(value for name, value in found.items() if name.endswith("err_pct")) < 1
+    record = json.loads((tmp_path / "bench/record.json").read_text())
+    assert record["parts"]["nfet"] == {"w": 1.0, "l": 0.5, "nf": 1, "ad": 0.0, "as_": 0.0, "pd": 0.0, "ps": 0.0}
+
+
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace(".subckt bobtau_cs_stage", ".subckt bobtau_other"), "no subcircuit bobtau_cs_stage"),
     (lambda text: text.replace("IN OUT VDD VSS\n", "OUT IN VDD VSS\n", 1), "not IN OUT VDD VSS"),
@@ -74,7 +110,10 @@ def test_stage_parts_of_a_two_finger_stage():
     (lambda text: text.replace("X3", "R9 OUT VSS 1k\nX3"), "an unexpected line"),
     (lambda text: text.replace("l=0.5\nCw0", "l=0.15\nCw0"), "lengths"),
     (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 m=2\nX1"), "can't take 'm=2'"),
-    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 nf=2\nX1"), "can't take 'nf=2'"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 nf=1.5\nX1"), "'nf=1.5' .* is not a whole number of fingers"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 nf=0\nX1"), "'nf=0' .* is not a whole number of fingers"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 nf=1 nf=1\nX1"), "can't take 'nf=1'"),
+    (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5 mult=2\nX1"), "can't take 'mult=2'"),
     (lambda text: text.replace("w=1 l=0.5\nX1", "w=one l=0.5\nX1"), "can't read 'w=one'"),
     (lambda text: text.replace("w=1 l=0.5\nX1", "w=1 l=0.5\n+ m=2\nX1"), "a continuation line"),
     (lambda text: text.replace("_0p35 l=10.5", "_0p50 l=10.5"), "_0p50 is not a width the kit offers"),
@@ -85,7 +124,7 @@ def test_stage_parts_of_a_two_finger_stage():
     (lambda text: text.replace("X2 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=11 w=11", "X2 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=11"), "has no w"),
     (lambda text: text.replace("X2 OUT VSS", "V2 OUT VSS"), "an unexpected line"),
 ], ids=["no_subcircuit", "ports", "no_resistor", "mim_nets", "nfet_nets", "capacitor", "stray_resistor", "two_lengths",
-        "multiplier", "fingers_on_one_line", "garbled_width", "continuation", "width_not_offered", "w_on_fixed_width",
+        "multiplier", "half_finger", "no_finger", "fingers_twice", "mult", "garbled_width", "continuation", "width_not_offered", "w_on_fixed_width",
         "generic_without_w", "resistor_without_l", "resistor_nets", "mim_without_w", "stray_source"])
 def test_a_stage_the_bench_cannot_read_fails(change, says):
     with pytest.raises(stage_ac.BenchError, match=says):

@@ -1,1 +1,0 @@
-"""bobtau's layout generator (klayout.db): rules, layers, primitives, cells and checks."""

@@ -1,15 +1,3 @@
-"""The guard-ring check: every nfet lies inside one closed p-tap loop that is tied to its source.
-
-An nfet is n+ diffusion (diff under nsdm, outside nwell) crossed by poly. A guard ring is a tap
-polygon under psdm, outside nwell, with a hole: a loop with a gap has no hole and so guards
-nothing. The source net is named by a label (S for the nfet test cell, VSS for the stage and the
-ring); the loop must be on that net, and each nfet inside must have a source or drain on it.
-
-The check returns a list of findings, one line each; an empty list is a pass. A file that is
-missing, can't be read, holds no nfet, or has no cell of the name asked raises GuardRingError:
-a check that can't run never passes.
-"""
-
 import pathlib
 import sys
 
@@ -42,7 +30,14 @@ def _read(gds_path, cell_name):
 
 
 def check(gds_path, source_label, cell_name=None):
-    """Findings against the guard-ring rule for the cell in gds_path; [] when every nfet is guarded."""
+    """Findings against the guard-ring rule for the cell in gds_path; [] when every nfet is guarded.
+
+    An nfet is n+ diffusion (diff under nsdm, outside nwell) crossed by poly. A guard ring is a
+    p-tap polygon outside nwell with a hole, since a loop with a gap has no hole. The ring must be
+    on the net labelled source_label, and each nfet inside it must have a source or drain on that
+    net. A missing or unreadable file, a missing cell or a cell without an nfet raises
+    GuardRingError.
+    """
     layout, top = _read(gds_path, cell_name)
     net = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 

@@ -1,5 +1,4 @@
-"""SKY130 GDS layer and datatype numbers (the kit's sky130A layer map)."""
-
+# (GDS layer, datatype) from the sky130A layer map
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)

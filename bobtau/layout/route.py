@@ -166,8 +166,8 @@ def _check(nets, obstructions, area):
     return problem, [_shape(f"obstruction {k}", one, None) for k, one in enumerate(obstructions)]
 
 
-def _search(grid, sources, targets, blocked, goals):
-    """Least-cost path from any source to any target, or None.
+def _search(grid, sources, targets, blocked, goals, stats):
+    """Least-cost path from any source to any target, or None; stats["expanded"] counts the nodes expanded.
 
     Equal costs go to the node that is first as a (layer, column, row) tuple. goals are the
     index boxes of the targets' pins, for the A* estimate. Every access node of the net is a
@@ -186,6 +186,7 @@ def _search(grid, sources, targets, blocked, goals):
         _, spent, node = heapq.heappop(heap)
         if spent > cost[node]:
             continue
+        stats["expanded"] += 1
         if node in targets:
             path = [node]
             while path[-1] in before:
@@ -206,7 +207,7 @@ def _bounds(nodes):
     return min(columns), min(rows), max(columns), max(rows)
 
 
-def _route_net(grid, name, pins, given, blocked):
+def _route_net(grid, name, pins, given, blocked, stats):
     """Paths (node lists) joining all pins of one net, nearest pin first."""
     def describe(k):
         return f"pin {k} ({LAYER_NAMES[given[k][0]]} at {given[k][1]})"
@@ -243,7 +244,8 @@ def _route_net(grid, name, pins, given, blocked):
         for k in remaining:
             for node in free[k]:
                 targets.setdefault(node, k)
-        path = _search(grid, tree, targets, blocked, [_bounds(free[k]) for k in remaining])
+        path = _search(grid, tree, targets, blocked, [_bounds(free[k]) for k in remaining], stats)
+        stats["searches"] += 1
         if path is None:
             raise RouteError(f"net {name}: no route from its tree to {describe(remaining[0])}")
         if path[-1] in through and path[-2:-1] != [through[path[-1]]]:
@@ -271,10 +273,15 @@ def _shapes(grid, path):
     return shapes
 
 
-def route(cell, nets, obstructions, area):
-    """Routes nets ({name: [(layer, box)]}, in order) around obstructions ([(layer, box)]) inside area; draws into cell and returns {name: [(layer, box)]}."""
+def route(cell, nets, obstructions, area, stats=None):
+    """Routes nets ({name: [(layer, box)]}, in order) around obstructions ([(layer, box)]) inside area; draws into cell and returns {name: [(layer, box)]}.
+
+    A dict given as stats receives the grid's node count and the searches' count and expanded nodes.
+    """
     problem, blocks = _check(nets, obstructions, area)
     grid = _Grid(area)
+    stats = {} if stats is None else stats
+    stats.update(nodes=len(LAYERS) * grid.columns * grid.rows, searches=0, expanded=0)
     reach = HALF_NM + SPACE_NM
 
     # obstructions and pins
@@ -293,7 +300,7 @@ def route(cell, nets, obstructions, area):
         for other, nodes in enumerate(pin_walls):
             if other != index:
                 blocked |= nodes
-        paths = _route_net(grid, name, reached[index], given, blocked)
+        paths = _route_net(grid, name, reached[index], given, blocked, stats)
         for path in paths:
             used.update(path)
         routed[name] = [(LAYERS[layer], box) for k, (layer, box) in enumerate(reached[index]) if (index, k) in grown]

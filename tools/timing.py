@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+import os
+import platform
+import statistics
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+CS = ["cs", "--gm", "2m", "--rd", "25k", "--rs", "10k", "--cgs", "40f", "--cgd", "8f", "--cl", "100f"]
+# the stage's nfet at its tt operating point
+OP = ["op", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--id", "12u", "--vds", "0.86", "--corner", "tt"]
+RUNS = {"cs": 5, "op_cold": 3, "op_warm": 5, "route": 5, "views": 3}
+
+
+class TimingError(Exception):
+    """A timed step that failed; one line."""
+
+
+def command(args, where=ROOT):
+    result = subprocess.run(args, cwd=where, capture_output=True, text=True)
+    if result.returncode != 0:
+        last = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
+        raise TimingError(f"{' '.join(map(str, args))} exited with {result.returncode}: {last}")
+
+
+def timed(step, runs):
+    """Wall times (s) of runs calls of step."""
+    if runs < 1:
+        raise TimingError(f"{runs} runs asked; at least one is needed")
+    times = []
+    for _ in range(runs):
+        started = time.perf_counter()
+        step()
+        times.append(time.perf_counter() - started)
+    return times
+
+
+def summary(times):
+    if not times:
+        raise TimingError("no times to sum up")
+    return min(times), statistics.median(times), max(times)
+
+
+def routing(runs):
+    """Wall times of the router's one call while the stage is drawn, and its expanded nodes."""
+    from bobtau import design
+    from bobtau.layout import cells, route
+
+    stage = design.load(ROOT / "designs/cs_stage.yaml")
+    drawn, times = route.route, []
+
+    def watched(*args, **kwargs):
+        stats = {}
+        started = time.perf_counter()
+        routed = drawn(*args, **kwargs, stats=stats)
+        times.append((time.perf_counter() - started, stats["expanded"]))
+        return routed
+
+    route.route = watched
+    try:
+        for _ in range(runs):
+            cells.draw(stage)
+    finally:
+        route.route = drawn
+    if len(times) != runs:
+        raise TimingError(f"drawing the stage {runs} times called the router {len(times)} times")
+    return [seconds for seconds, _ in times], times[0][1]
+
+
+def table(rows):
+    lines = [f"{'step':<34} {'runs':>4} {'min s':>8} {'median s':>9} {'max s':>8}"]
+    for name, times in rows:
+        low, middle, high = summary(times)
+        lines.append(f"{name:<34} {len(times):>4} {low:>8.3f} {middle:>9.3f} {high:>8.3f}")
+    return "\n".join(lines)
+
+
+def main():
+    bobtau = ROOT / ".venv/bin/bobtau"
+    if not bobtau.exists():
+        print("timing: .venv/bin/bobtau is missing: run make setup first", file=sys.stderr)
+        return 1
+    print(f"{platform.node()}: {len(os.sched_getaffinity(0))} cores usable, {platform.processor() or platform.machine()}, "
+          f"load average {os.getloadavg()[0]:.2f} at the start, Python {platform.python_version()}")
+    rows = []
+    try:
+        with tempfile.TemporaryDirectory(prefix="bobtau-timing-") as scratch:
+            scratch = Path(scratch)
+            rows.append(("bobtau cs, start-up", timed(lambda: command([bobtau, *CS]), RUNS["cs"])))
+
+            cold = iter(range(RUNS["op_cold"]))
+            rows.append(("bobtau op, cache cold (one launch)",
+                         timed(lambda: command([bobtau, *OP, "--cache", scratch / f"op{next(cold)}"]), RUNS["op_cold"])))
+            rows.append(("bobtau op, cache warm", timed(lambda: command([bobtau, *OP, "--cache", scratch / "op0"]), RUNS["op_warm"])))
+
+            seconds, expanded = routing(RUNS["route"])
+            rows.append((f"stage routing ({expanded} nodes)", seconds))
+
+            views = iter(range(RUNS["views"]))
+            rows.append(("make views",
+                         timed(lambda: command(["make", "--no-print-directory", "-s", "views", f"BUILD={scratch / f'views{next(views)}'}"]),
+                               RUNS["views"])))
+    except TimingError as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
