@@ -22,8 +22,8 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 - Magic, netgen, KLayout and ngspice 45 on the PATH, and the SKY130 kit (sky130A) under
   `$PDK_ROOT`.
 - Python 3.11 or newer. `make setup` puts bobtau and its Python dependencies (numpy, scipy,
-  sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, and pytest and docutils for the
-  tests) in `.venv`.
+  sympy, klayout, spicelib, quantiphy, pyyaml, and pytest and docutils for the tests) in
+  `.venv`, at the versions pinned in `constraints.txt`.
 
 ## Commands
 
@@ -43,7 +43,30 @@ those values at the run's temperature (held to them at -40, 25 and 125 °C).
 
 `benches/stage_ac.py` is the stage's AC bench in the sign-off: on the extracted stage it fits p1
 and p2 to an ngspice sweep (`bobtau/fit.py`) and prints them beside bobtau's exact model (see
-`doc/stage.md`).
+`doc/stage.md`). `signoff sim signoff/ring.toml stage_ac --corner tt --schematic` runs it on the
+schematic.
+
+## Pinned versions
+
+`pyproject.toml` gives lower bounds only. `constraints.txt` pins every package in `.venv` at the
+version that `.ci/run` was last green with, and `make setup` installs with it. To refresh it,
+install the newest versions into a new `.venv` and write them out:
+
+    rm -rf .venv && /usr/bin/python3 -m venv .venv
+    .venv/bin/python -m pip install -e ".[test]"
+    (head -n 1 constraints.txt; .venv/bin/python -m pip freeze --exclude-editable) > constraints.new
+    mv constraints.new constraints.txt
+
+Then run `bash .ci/run` on a fresh clone that holds the new file, and commit it only if CI
+exits 0. `tests/test_constraints.py` fails when an installed version differs from its pin.
+
+## Timings
+
+The tests bound work by counts (modules loaded, grid nodes expanded, ngspice launches), never by
+time. `make bench` times the steps on the machine it runs on: `bobtau cs` start-up, `bobtau op`
+with a cold and a warm cache, the stage's routing and `make views`, each over several runs, and
+prints the least, median and greatest time of each. It writes only into a temporary folder, and
+nothing gates on it. It is for comparing one change with the next on the same machine.
 
 ## State
 

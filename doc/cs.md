@@ -150,11 +150,17 @@ nothing (`pytest -s tests/test_estimates.py`, commit 2850786).
 
 ## Start-up time
 
-`bobtau cs` loads sympy and derives H in every process. Five runs of the example command, each
-timed with `/usr/bin/time -f %e`, took 0.77, 0.78, 0.72, 0.83 and 0.85 s here (commit 2850786,
-8 cores, idle). The median is 0.78 s, under the budget of 1.5 s.
-`tests/test_cs.py::test_command_starts_within_its_budget` holds the median of three runs to
-1.5 s.
+`bobtau cs` loads sympy and derives H in every process, so most of its start-up is the import
+of numpy, sympy and quantiphy. `tests/test_cs.py` holds what a fresh process of the example
+command loads. It must not load spicelib, klayout, scipy or matplotlib, nor bobtau's kit, spice,
+op or layout modules, and it must not open a file under `$PDK_ROOT`. It may load at most 150
+modules beyond those that the three libraries load by themselves. At commit e8932c4 it loaded
+829 modules, 132 beyond the libraries' 697, most of them for lambdify's numpy namespace
+(`pytest -s tests/test_cs.py`).
+
+The time itself is measured by `make bench`, which gates nothing. At commit e8932c4 five runs
+took 0.548 s at the least, 0.582 s as the median and 0.604 s at the most (6 cores usable, load
+average 0.69).
 
 ## Planted fault
 

@@ -30,6 +30,12 @@ the via1 pads (0.32 µm), so shapes on adjacent tracks keep exactly m1.2 and m2.
 have one terminal each and are not routed, and their terminals are obstructions to the other
 nets. A net that can't be routed stops `bobtau layout` with one line naming it.
 
+Each connection is an A* search with the Manhattan distance to the nearest target pin as its
+estimate. `route()` counts the nodes that its searches expand, and `tests/test_route.py` holds
+four nets of three pins in a 40 µm square to fewer expansions in all than the grid holds
+(15138 nodes). At commit e8932c4 the eight searches expanded 5889 nodes. A probe at the same
+commit with the estimate set to zero expanded 46676, and the stage's two nets take 975.
+
 ## Runs
 
 Working runs, not in CI, at commit 311946b: `bobtau layout` of the primitive cells and one stage
@@ -66,8 +72,8 @@ shorted".
 ## AC bench
 
 `benches/stage_ac.py` is the stage's command bench (`[[bench]]` `stage_ac` in
-`signoff/ring.cells.toml`). It runs on the extracted stage that signoff hands it and makes one
-ngspice launch in its own folder. The launch holds two copies of the stage, each driven from an
+`signoff/ring.cells.toml`). It runs on the netlist that signoff hands it, the extracted stage or,
+with `--schematic`, `cells/bobtau_cs_stage.spice`, and makes one ngspice launch in its own folder. The launch holds two copies of the stage, each driven from an
 ideal source through an ideal resistor equal to the stage's load resistance. The first copy has
 a bare gate. The second has a cap_mim_m3_1 of the stage's own size on IN, the load that a ring
 node puts on the next stage. A DC sweep of the input finds the equilibrium VIN = VOUT, and both
@@ -79,7 +85,7 @@ kit's R at the run's temperature (`kit.correct_resistors`, below). bobtau's mode
 
 | Figure | Source |
 |---|---|
-| gm, gds, Cgs, Cgd, Cdb | `bobtau op` at the bench's VDS and ID, with the extracted drain and source diffusion |
+| gm, gds, Cgs, Cgd, Cdb | `bobtau op` at the bench's VDS and ID, with the netlist's total width, fingers and drain and source diffusion |
 | RD and RS | kit.py's R at the corner and temperature |
 | CL | kit.py's C of the MiM plus the extracted wiring from OUT to VSS and VDD |
 | Cgs, Cgd | the extracted wiring from IN to VSS and VDD added to Cgs, and from IN to OUT added to Cgd; the second copy adds kit.py's C of the input MiM to Cgs |
@@ -90,8 +96,11 @@ stretch row stage_p1; `ring_` names the second copy). A sweep that fits worse th
 its relative residual, a fit with a pole in the right half-plane, a pole cancelled by the zero or
 a pole outside the sweep, and any figure the bench can't find print nothing and fail the run.
 The bench also fails when `bobtau op` finds a VGS more than 0.1 mV from the bench's own for the
-same current, and it refuses any device parameter of the extracted netlist that it does not
-model (a multiplier, for one). Above about 10 GHz the extracted stage departs from two poles and
+same current. It takes the instance keys that Magic's extraction and bobtau's schematics write
+(w, l, nf, ad, as, pd and ps on the nfet, w and l on the resistor and the MiM) and refuses any
+other, a multiplier for one. The schematic's nfet is one instance with its total W and nf, and
+the extracted nfet is one instance a finger. Both reach `bobtau op` as the total W and the
+finger count. Without ad, as, pd and ps the kit's nfet draws no junction. Above about 10 GHz the extracted stage departs from two poles and
 a zero, so the sweep stops at 5 GHz, more than five times p2 at every point run. In working runs
 of `signoff sim signoff/ring.toml stage_ac --corner tt` while the bench was written (before
 commit 70503a5), a sweep to 100 GHz left a residual of 7.5e-3.
@@ -105,6 +114,20 @@ At tt, 27 °C and 1.8 V the equilibrium lies at 0.8585 V with 12.26 µA, and the
 | p2, bare gate | 569.76 MHz | 569.89 MHz | 0.024 % |
 | p1, ring node on IN | 7.6353 MHz | 7.6254 MHz | 0.131 % |
 | p2, ring node on IN | 9.1584 MHz | 9.1644 MHz | 0.065 % |
+
+On the schematic the stage has no wiring and no diffusion. Its equilibrium lies at 0.8585 V
+with 12.26 µA, and the bench prints (`signoff sim signoff/ring.toml stage_ac --corner tt
+--schematic`, commit e8932c4):
+
+| Figure | Fitted | Model | Difference |
+|---|---|---|---|
+| p1, bare gate | 9.0523 MHz | 9.0537 MHz | 0.016 % |
+| p2, bare gate | 641.95 MHz | 642.12 MHz | 0.026 % |
+| p1, ring node on IN | 7.8549 MHz | 7.8491 MHz | 0.074 % |
+| p2, ring node on IN | 9.5436 MHz | 9.5534 MHz | 0.103 % |
+
+`tests/test_stage_ac.py` runs the bench on the schematic at tt, and reads the schematic that
+`bobtau layout` writes for two fingers.
 
 A run of the bench at one point takes about 1.2 s, of which most is Python's start and the
 derivation (two runs, with and without the op cache, commit 70503a5).
