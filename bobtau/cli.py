@@ -53,6 +53,13 @@ def _parser():
     device.add_argument("--cache", default="build/op", metavar="DIR", help="cache folder (build/op)", action=_Once)
     device.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     device.add_argument("--verbose", action="store_true", help="say how many ngspice launches the call made, on stderr")
+    ring = commands.add_parser("ring", help="a ring's operating point, its start-up root by the chain and the nodal model, and its steady frequency")
+    ring.add_argument("--check", required=True, metavar="FILE", help="ring design file to evaluate, unchanged", action=_Once)
+    ring.add_argument("--corner", default="tt", help="tt ss ff sf fs, or ss/ff with the passives as ss_rlow_chigh (tt)", action=_Once)
+    ring.add_argument("--temp", default="27", metavar="C", help="temperature in C (27)", action=_Once)
+    ring.add_argument("--vdd", metavar="V", help="supply (the file's vdd_v)", action=_Once)
+    ring.add_argument("--cache", default="build/ring", metavar="DIR", help="cache folder (build/ring)", action=_Once)
+    ring.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     layout = commands.add_parser("layout", help="draw every cell of the design files and write its views")
     layout.add_argument("designs", nargs="+", help="design files (designs/*.yaml)")
     layout.add_argument("-o", "--out", required=True, help="build folder: gds/CELL.gds and cells/CELL.spice are written there")
@@ -66,11 +73,13 @@ def layout(args):
     from .design import DesignError
 
     try:
-        written = views.write_views(args.designs, pathlib.Path(args.out))
+        written, undrawn = views.write_views(args.designs, pathlib.Path(args.out))
     except (DesignError, views.ViewError) as error:
         raise Refused(str(error)) from None
     for path in written:
         print(f"wrote {path}")
+    for path in undrawn:
+        print(f"{path}: the ring is not drawn yet (bobtau:layout:ring on the pending list)")
     return 0
 
 
@@ -268,10 +277,77 @@ def op_table(request, points, device):
     return "\n".join(lines + aligned(rows))
 
 
+def ring(args):
+    from . import design
+    from . import ring as model
+    from .quantities import QuantityError, plain, value
+
+    try:
+        loaded = design.load(args.check)
+        if loaded.kind != "ring":
+            raise Refused(f"{args.check}: a {loaded.kind} design, not a ring file (kind: ring)")
+        point = model.Point(args.corner, plain(args.temp, "--temp", least=None),
+                            value(args.vdd, "V", "--vdd") if args.vdd is not None else loaded.vdd_v)
+        found = model.check(loaded, point, cache=pathlib.Path(args.cache))
+    except model.DoesNotStart as error:
+        print(f"bobtau ring: {args.check} {error}", file=sys.stderr)
+        return 1
+    except (design.DesignError, QuantityError, model.RingError) as error:
+        raise Refused(str(error)) from None
+    found = json.loads(json.dumps(found, default=float))
+    if args.json:
+        print(json.dumps({"file": str(args.check), "cell": loaded.cell, **found}, indent=2))
+    else:
+        print(ring_table(args.check, loaded, found))
+    return 0
+
+
+def ring_table(path, loaded, found):
+    from quantiphy import Quantity
+
+    def quantity(number, unit, prec=4):
+        return Quantity(number, unit).render(prec=prec)
+
+    point = found["point"]
+    lines = [f"{loaded.cell}, {len(found['stages'])} stages ({path}), at {point['corner']}, {point['temp_c']:g} C, {point['vdd_v']:g} V; "
+             f"ngspice launches: {found['launches']}",
+             "each stage at the ring's DC operating point; C node is the node's capacitance to ground without its two couplings,",
+             "Cgd the gate current with the drain driven and Cdg the drain current with the gate driven; gain is gm (R || 1/gds)",
+             ""]
+    rows = [("stage", "V out", "gm", "gds", "R", "C node", "Cgd", "Cdg", "gain")]
+    for k, stage in enumerate(found["stages"], 1):
+        rows.append((str(k), quantity(stage["v_eq_v"], "V"), quantity(stage["gm_s"], "S"), quantity(stage["gds_s"], "S"),
+                     quantity(stage["r_ohm"], "Ohm"), quantity(stage["c_node_f"], "F"), quantity(stage["cgd_f"], "F"),
+                     quantity(stage["cdg_f"], "F"), f"{stage['gain']:.4g}"))
+    lines += aligned(rows) + [""]
+
+    rows = [("estimate", "growth", "frequency", "")]
+    rows.append(("start-up root, chain of CS stages", quantity(found["chain"]["growth_per_s"], "/s"), quantity(found["chain"]["freq_hz"], "Hz"),
+                 "RS = R || 1/gds of the stage before, the node in Cgs, CL = 0"))
+    rows.append(("start-up root, nodal det(G + sC)", quantity(found["nodal"]["growth_per_s"], "/s"), quantity(found["nodal"]["freq_hz"], "Hz"),
+                 "each gate-drain coupling in its own direction"))
+    if found["circulant"]:
+        rows.append(("start-up root, circulant", quantity(found["circulant"]["growth_per_s"], "/s"), quantity(found["circulant"]["freq_hz"], "Hz"),
+                     "identical stages, a mode each"))
+    rows.append(("steady, describing function", "0", quantity(found["describing"]["freq_hz"], "Hz"),
+                 f"every gm times {found['describing']['gm_scale']:.4f}"))
+    swing = found["steady"]["swing_v"]
+    rows.append(("steady, large-signal model", "", quantity(found["steady"]["freq_hz"], "Hz"),
+                 f"node equations, tabulated nfet; swing {min(low for low, _ in swing):.3f} to {max(high for _, high in swing):.3f} V"))
+    lines += aligned(rows) + [""]
+
+    margin = found["start_margin"]
+    lines.append(f"start-up margin: least gain {margin['least_gain']:.4g} (stage {margin['stage']}) against a critical gain of "
+                 f"{margin['critical_gain']:.4g}, {margin['least_gain'] / margin['critical_gain']:.3g} times")
+    lines.append(f"core supply current: {quantity(found['idd_ua'] * 1e-6, 'A')} at the operating point, "
+                 f"{quantity(found['steady']['idd_ua'] * 1e-6, 'A')} over a period of the large-signal model")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     try:
         args = _parser().parse_args(_joined(argv))
-        return {"cs": cs, "op": op, "layout": layout, "signoff": signoff}[args.command](args)
+        return {"cs": cs, "op": op, "ring": ring, "layout": layout, "signoff": signoff}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2

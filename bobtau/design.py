@@ -20,6 +20,11 @@ KINDS = {
 }
 WHOLE = {"nf"}
 
+STAGE_SECTIONS = KINDS["cs_stage"][1]
+RING_KEYS = ("cell", "kind", "vdd_v", "stages")
+RING_PORTS = ("VDD", "VSS", "EN", "OUT")
+VDD_MAX_V = 1.98
+
 NFET_MODEL = "sky130_fd_pr__nfet_01v8"
 RES_MODEL = "sky130_fd_pr__res_xhigh_po"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -32,6 +37,24 @@ class Design:
     kind: str
     ports: tuple
     sizes: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class StageSizes:
+    nfet: NfetSize
+    res: ResSize
+    mim: MimSize
+    wiring_ff: float = 0.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    path: pathlib.Path
+    cell: str
+    vdd_v: float
+    stages: tuple
+    kind: str = "ring"
+    ports: tuple = RING_PORTS
 
 
 def _number(source, key, value, whole=False):
@@ -62,39 +85,82 @@ def load(path):
         raise DesignError(f"{source}: not valid YAML{line}") from None
     if not isinstance(data, dict):
         raise DesignError(f"{source}: a design file is a YAML mapping with cell, kind, ports and the device sizes")
+    if data.get("kind") == "ring":
+        return _ring(path, data)
     unknown = set(data) - {"cell", "kind", "ports"} - {section for _, sections in KINDS.values() for section in sections}
     if unknown:
         raise DesignError(f"{source}: unknown key {sorted(unknown)[0]!r}")
     for key in ("cell", "kind", "ports"):
         if key not in data:
             raise DesignError(f"{source}: missing key {key!r}")
-    cell, kind = data["cell"], data["kind"]
-    if not isinstance(cell, str) or not cell.isidentifier():
-        raise DesignError(f"{source}: cell = {cell!r} is not a cell name")
+    cell, kind = _cell(source, data["cell"]), data["kind"]
     if kind not in KINDS:
-        raise DesignError(f"{source}: unknown device kind {kind!r} (known: {', '.join(sorted(KINDS))})")
+        raise DesignError(f"{source}: unknown device kind {kind!r} (known: {', '.join(sorted([*KINDS, 'ring']))})")
     ports, sections = KINDS[kind]
     if data["ports"] != list(ports):
         raise DesignError(f"{source}: ports of a {kind} cell are {' '.join(ports)}, in that order")
     extra = sorted(set(data) - {"cell", "kind", "ports"} - set(sections))
     if extra:
         raise DesignError(f"{source}: a {kind} cell has no section {extra[0]!r}")
+    return Design(path, cell, kind, ports, _sizes(source, "", data, sections))
+
+
+def _cell(source, cell):
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DesignError(f"{source}: cell = {cell!r} is not a cell name")
+    return cell
+
+
+def _sizes(source, where, data, sections):
+    """The checked sizes of the device sections of data; where prefixes the keys in messages."""
     sizes = {}
     for section, sized in sections.items():
         fields = [field.name for field in dataclasses.fields(sized)]
         given = data.get(section)
         if not isinstance(given, dict):
-            raise DesignError(f"{source}: missing section {section!r} with {', '.join(sorted(fields))}")
+            raise DesignError(f"{source}: missing section {where}{section!r} with {', '.join(sorted(fields))}")
         if set(given) != set(fields):
             odd = sorted(set(given) ^ set(fields))[0]
-            raise DesignError(f"{source}: {section}.{odd} is " + ("missing" if odd in fields else "not a key of it"))
-        size = sized(*(_number(source, f"{section}.{key}", given[key], whole=key in WHOLE) for key in fields))
+            raise DesignError(f"{source}: {where}{section}.{odd} is " + ("missing" if odd in fields else "not a key of it"))
+        size = sized(*(_number(source, f"{where}{section}.{key}", given[key], whole=key in WHOLE) for key in fields))
         try:
             size.check()
         except ValueError as error:
-            raise DesignError(f"{source}: {section}: {error}") from None
+            raise DesignError(f"{source}: {where}{section}: {error}") from None
         sizes[section] = size
-    return Design(path, cell, kind, ports, sizes)
+    return sizes
+
+
+def _ring(path, data):
+    source = str(path)
+    unknown = sorted(set(data) - set(RING_KEYS))
+    if unknown:
+        raise DesignError(f"{source}: {unknown[0]!r} is not a key of a ring file (keys: {', '.join(RING_KEYS)})")
+    for key in RING_KEYS:
+        if key not in data:
+            raise DesignError(f"{source}: missing key {key!r}")
+    cell = _cell(source, data["cell"])
+    vdd = _number(source, "vdd_v", data["vdd_v"])
+    if vdd > VDD_MAX_V:
+        raise DesignError(f"{source}: vdd_v = {vdd:g} is above the {VDD_MAX_V} V that nfet_01v8 is rated for")
+    stages = data["stages"]
+    if not isinstance(stages, list) or not all(isinstance(stage, dict) for stage in stages):
+        raise DesignError(f"{source}: stages is a list of stages in ring order, each with nfet, res, mim and an optional wiring_ff")
+    if len(stages) < 3 or len(stages) % 2 == 0:
+        raise DesignError(f"{source}: {len(stages)} stages; a ring of inverting stages needs an odd number, 3 or more "
+                          "(an even ring latches)")
+    checked = []
+    for k, stage in enumerate(stages, 1):
+        where = f"stage {k}: "
+        extra = sorted(set(stage) - set(STAGE_SECTIONS) - {"wiring_ff"})
+        if extra:
+            raise DesignError(f"{source}: {where}{extra[0]!r} is not a key of a stage (nfet, res, mim, wiring_ff)")
+        sizes = _sizes(source, where, stage, STAGE_SECTIONS)
+        wiring = stage.get("wiring_ff", 0)
+        if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not math.isfinite(wiring) or wiring < 0:
+            raise DesignError(f"{source}: {where}wiring_ff = {wiring!r} is not a capacitance of zero or more")
+        checked.append(StageSizes(sizes["nfet"], sizes["res"], sizes["mim"], float(wiring)))
+    return Ring(path, cell, vdd, tuple(checked))
 
 
 def _nfet(nets, size):

@@ -14,7 +14,10 @@ class ViewError(Exception):
 
 def build(paths):
     """{relative path: bytes} of every view of the design files, or DesignError on the first bad one."""
-    loaded = [designs.load(path) for path in paths]
+    return _views([designs.load(path) for path in paths])
+
+
+def _views(loaded):
     seen = {}
     for one in loaded:
         if one.cell in seen:
@@ -22,6 +25,8 @@ def build(paths):
         seen[one.cell] = one.path
     views = {}
     for one in loaded:
+        if one.kind == "ring":
+            continue
         layout = cells.draw(one)
         with tempfile.TemporaryDirectory() as scratch:
             gds = pathlib.Path(scratch) / "cell.gds"
@@ -34,10 +39,12 @@ def build(paths):
 
 
 def write_views(paths, out):
-    """Write the views of paths under out; returns the paths written."""
+    """Write the views of paths under out; returns the paths written and the ring files not drawn yet."""
     # Every view is drawn before any file is written, and each is staged under a temporary
     # name, so a bad design or a failed write leaves out as it was.
-    views = build(paths)
+    loaded = [designs.load(path) for path in paths]
+    views = _views(loaded)
+    undrawn = [one.path for one in loaded if one.kind == "ring"]
     staged = []
     try:
         for relative, content in views.items():
@@ -53,4 +60,4 @@ def write_views(paths, out):
         raise ViewError(f"cannot write into {out}: {error.strerror}") from None
     for temporary, target in staged:
         temporary.replace(target)
-    return [target for _, target in staged]
+    return [target for _, target in staged], undrawn

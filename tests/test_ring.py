@@ -1,0 +1,303 @@
+import json
+import math
+import pathlib
+import re
+
+import numpy as np
+import pytest
+import yaml
+
+from bobtau import cli, design, ring, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+REFUSED = yaml.safe_load((CASES / "ring_refused.yaml").read_text())
+POINT = ring.Point("tt", 27.0, 1.8)
+
+
+def one_pole(gain, tau, r=50e3, gds=0.0, cgg=0.0, cdd=0.0):
+    """A stage of gain gm (R || 1/gds) and pole 1/tau at its output node, no gate-drain coupling."""
+    conductance = 1 / r + gds
+    c_total = tau * conductance
+    return ring.StageFigures(gm=gain * conductance, gds=gds, cgg=cgg, cgd=0.0, cdg=0.0, cdd=cdd, r_ohm=r,
+                             c_ext=c_total - cgg - cdd, v_out=0.9)
+
+
+def hand_root(gain, omega_p, n):
+    return complex(omega_p * (gain * math.cos(math.pi / n) - 1), omega_p * gain * math.sin(math.pi / n))
+
+
+# the small-signal estimates on given figures
+
+@pytest.mark.parametrize("n", [3, 5])
+def test_identical_one_pole_stages_give_the_hand_root(n):
+    tau, gain = 20e-9, 4.0
+    stages = [one_pole(gain, tau)] * n
+    expected = hand_root(gain, 1 / tau, n)
+    for name, roots in (("chain", ring.chain_roots(stages)), ("nodal", ring.nodal_roots(stages)),
+                        ("circulant", ring.circulant_roots(stages[0], n))):
+        found = ring.start_root(roots)
+        assert abs(found - expected) < 1e-9 * abs(expected), name
+
+
+def test_three_stages_need_a_gain_of_two():
+    tau = 20e-9
+    scale, edge = ring.critical_scale([one_pole(5.0, tau)] * 3)
+    assert scale * 5.0 == pytest.approx(2.0, rel=1e-9)
+    assert edge.imag == pytest.approx(math.sqrt(3) / tau, rel=1e-9)
+    assert ring.start_root(ring.nodal_roots([one_pole(2.001, tau)] * 3)).real > 0
+    assert ring.start_root(ring.nodal_roots([one_pole(1.999, tau)] * 3)).real < 0
+    with pytest.raises(ring.DoesNotStart, match="does not start at tt, 27 C, 1.8 V"):
+        ring.estimates([one_pole(1.999, tau)] * 3, POINT)
+
+
+def test_chain_and_nodal_agree_with_gds_and_no_gate_drain_coupling():
+    """Design review U3: RS = R || 1/gds of the stage before."""
+    stages = [one_pole(6.0, 18e-9, r=77e3, gds=1.3e-6, cgg=3.2e-15, cdd=0.4e-15),
+              one_pole(5.5, 25e-9, r=60e3, gds=2.0e-6, cgg=2.0e-15, cdd=0.3e-15),
+              one_pole(7.0, 15e-9, r=90e3, gds=0.9e-6, cgg=4.0e-15, cdd=0.5e-15)]
+    chain, nodal = ring.start_root(ring.chain_roots(stages)), ring.start_root(ring.nodal_roots(stages))
+    assert abs(chain - nodal) < 1e-9 * abs(nodal)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)], ids=["large_last", "large_first", "large_middle"])
+def test_unequal_stages_of_the_review(order):
+    """Design review U4: the MiM x4 ring as one-pole stages of 17.7, 17.7 and 69.9 ns, gain 7.01."""
+    given = [one_pole(7.01, 17.7e-9), one_pole(7.01, 17.7e-9), one_pole(7.01, 69.9e-9)]
+    stages = [given[k] for k in order]
+    found = ring.estimates(stages, POINT)
+    print(f"\n{order}: {found['nodal']['freq_hz'] / 1e6:.3f} MHz, {found['nodal']['growth_per_s']:.4g} /s, "
+          f"critical gain {found['start_margin']['critical_gain']:.4f}")
+    for model in ("chain", "nodal"):
+        assert found[model]["freq_hz"] == pytest.approx(34.4e6, rel=0.01)
+        assert found[model]["growth_per_s"] == pytest.approx(8.3e7, rel=0.01)
+    assert found["start_margin"]["critical_gain"] == pytest.approx(2.31, rel=0.01)
+    # the circulant form with the first stage's values is what the review found wrong
+    wrong = ring.start_root(ring.circulant_roots(stages[0], 3))
+    assert abs(wrong.imag / (2 * math.pi) - 34.4e6) > 0.1 * 34.4e6
+
+
+@pytest.mark.parametrize("gains, stage", [((4.0, 3.0, 5.0), 2), ((5.0, 3.0, 4.0), 2), ((3.0, 4.0, 5.0), 1), ((5.0, 4.0, 3.0), 3)])
+def test_the_least_gain_stage_is_found(gains, stage):
+    found = ring.estimates([one_pole(gain, 20e-9) for gain in gains], POINT)
+    assert found["start_margin"]["stage"] == stage and found["start_margin"]["least_gain"] == pytest.approx(3.0)
+
+
+def test_the_margin_is_the_scale_that_reaches_the_edge():
+    found = ring.estimates([one_pole(3.0, 20e-9), one_pole(4.0, 20e-9), one_pole(5.0, 20e-9)], POINT)
+    margin = found["start_margin"]
+    assert margin["critical_gain"] == pytest.approx(found["describing"]["gm_scale"] * 3.0)
+    # the critical gains of a stage against the others: (3, 4, 5) scaled by k has a product 60 k^3 = 8
+    assert found["describing"]["gm_scale"] == pytest.approx((8 / 60) ** (1 / 3), rel=1e-9)
+
+
+@pytest.mark.parametrize("n", [1, 2, 4])
+def test_rings_that_are_no_rings_are_refused(n):
+    with pytest.raises(ring.RingError, match="needs an odd number, 3 or more"):
+        ring.estimates([one_pole(4.0, 20e-9)] * n, POINT)
+
+
+def test_start_root_takes_the_greatest_real_part_in_either_order():
+    a, b = complex(1e8, 2e8), complex(2e8, 1e8)
+    assert ring.start_root([a, a.conjugate(), b, b.conjugate()]) == b
+    assert ring.start_root([b.conjugate(), b, a, a.conjugate()]) == b
+    assert ring.start_root([complex(3e8, 0), complex(-1e7, 0)]) is None
+
+
+@pytest.mark.parametrize("name, parts", [("tt", ("tt", "typ", "typ")), ("sf", ("sf", "typ", "typ")),
+                                         ("ss_rlow_chigh", ("ss", "low", "high")), ("ff_rhigh_clow", ("ff", "high", "low"))])
+def test_corner_names(name, parts):
+    assert ring.corner_parts(name) == parts
+
+
+@pytest.mark.parametrize("name", ["nokit", "sf_rlow_clow", "TT", "ss_rlow", "", None])
+def test_unknown_corners_are_refused(name):
+    with pytest.raises(ring.RingError, match="unknown corner"):
+        ring.Point(name, 27.0, 1.8)
+
+
+@pytest.mark.parametrize("temp, vdd, says", [(-273.15, 1.8, "above absolute zero"), (float("nan"), 1.8, "finite temperature"),
+                                             (27.0, 0.0, "above zero"), (27.0, 1.99, "rated for"), (27.0, float("inf"), "finite supply")])
+def test_points_off_the_device_are_refused(temp, vdd, says):
+    with pytest.raises(ring.RingError, match=says):
+        ring.Point("tt", temp, vdd)
+
+
+# the launch's outputs
+
+def test_printed_figures_missing_twice_or_garbled_fail():
+    loaded = design.load(CASES / "ring_first.yaml")
+    good = "\n".join(f"{name} = 1.0e-06" for name in
+                     ["idd"] + [f"{kind}{k}" for kind in ("vn", "ir", "it") for k in (1, 2, 3)]
+                     + [f"y{a}{b}{k}_{part}" for k in (1, 2, 3) for a in "gd" for b in "gd" for part in ("re", "im")])
+    assert len(ring.parse(good, loaded)) == 1 + 9 + 24
+    with pytest.raises(ring.RingError, match="printed no ydd3_im"):
+        ring.parse(good.replace("ydd3_im = 1.0e-06", ""), loaded)
+    with pytest.raises(ring.RingError, match="printed idd twice"):
+        ring.parse(good + "\nidd = 2.0e-06", loaded)
+    with pytest.raises(ring.RingError, match="printed no vn2"):
+        ring.parse(good.replace("vn2 = 1.0e-06", "vn2 = 1.0e-06x"), loaded)
+
+
+def test_a_garbled_device_table_fails(tmp_path):
+    loaded = design.load(CASES / "ring_first.yaml")
+    axis = ring.table_axis(1.8)
+    vd = np.tile(axis, axis.size)
+    good = np.column_stack([vd, np.ones_like(vd)] * 3)
+    np.savetxt(tmp_path / "good.txt", good)
+    assert ring.read_table(tmp_path / "good.txt", loaded, 1.8)[0][0].shape == (axis.size, axis.size)
+    np.savetxt(tmp_path / "short.txt", good[:-1])
+    with pytest.raises(ring.RingError, match="rows"):
+        ring.read_table(tmp_path / "short.txt", loaded, 1.8)
+    np.savetxt(tmp_path / "swept.txt", np.column_stack([vd + 0.01, np.ones_like(vd)] * 3))
+    with pytest.raises(ring.RingError, match="does not sweep VD"):
+        ring.read_table(tmp_path / "swept.txt", loaded, 1.8)
+    with pytest.raises(ring.RingError, match="can't read"):
+        ring.read_table(tmp_path / "missing.txt", loaded, 1.8)
+
+
+def test_the_tabulated_device_has_the_terminal_capacitances_at_the_operating_point():
+    axis = ring.table_axis(1.8)
+    vg, vd = np.meshgrid(axis, axis, indexing="ij")
+    table = (1e-5 * vg**2 * np.tanh(vd), 2e-15 * vg + 0.1e-15 * vg * vd, -0.5e-15 * vg - 0.05e-15 * vd**2)
+    figures = [ring.StageFigures(gm=1e-4, gds=1e-6, cgg=3.2e-15, cgd=0.24e-15, cdg=1.15e-15, cdd=0.39e-15, r_ohm=77e3,
+                                 c_ext=250e-15, v_out=0.86)] * 3
+    devices = ring.Devices(axis, {0: table}, [(0, [0, 1, 2])], figures)
+    found = devices.evaluate(np.full(3, 0.86), np.full(3, 0.86))
+    assert found[1:, 0] == pytest.approx([3.2e-15, -0.24e-15, -1.15e-15, 0.39e-15], rel=1e-9)
+    assert found[0, 0] == pytest.approx(1e-5 * 0.86**2 * math.tanh(0.86), rel=1e-4)
+
+
+def square(f_hz, periods, low=0.1, high=1.3, decay=1.0):
+    t = np.linspace(0, periods / f_hz, periods * ring.SAMPLES_PER_PERIOD + 1)
+    envelope = decay ** (t * f_hz)
+    wave = 0.7 + 0.6 * envelope * np.tanh(5 * np.sin(2 * np.pi * f_hz * t))
+    return t, np.vstack([wave, np.roll(wave, 50), np.roll(wave, 100)])
+
+
+def test_steady_figures_of_a_known_wave():
+    t, v = square(20e6, 25)
+    found = ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+    assert found["freq_hz"] == pytest.approx(20e6, rel=1e-4)
+    assert found["idd_a"] == pytest.approx(3 * (1.8 - 0.7) / 77e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("periods, sustains", [(ring.MEASURED_PERIODS + 6, True), (ring.MEASURED_PERIODS + 5, False)])
+def test_too_few_periods_fail(periods, sustains):
+    t, v = square(20e6, periods)
+    if sustains:
+        assert ring.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
+    else:
+        with pytest.raises(ring.RingError, match="whole periods"):
+            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+
+
+@pytest.mark.parametrize("decay, sustains", [(0.999, True), (0.985, False)])
+def test_a_decaying_swing_fails(decay, sustains):
+    """Five periods apart the swing must keep 0.95: 0.999 a period keeps 0.995, 0.985 keeps 0.927."""
+    t, v = square(20e6, 25, decay=decay)
+    if sustains:
+        ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+    else:
+        with pytest.raises(ring.RingError, match="decays"):
+            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+
+
+# the ring file
+
+@pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])
+def test_a_bad_ring_file_is_refused_with_one_line(tmp_path, capsys, case):
+    path = tmp_path / "ring.yaml"
+    if not case.get("missing"):
+        path.write_text(case["text"])
+    cache = tmp_path / "cache"
+    code = cli.main(["ring", "--check", str(path), "--cache", str(cache), *case.get("options", [])])
+    out, err = capsys.readouterr()
+    assert code == 2 and out == "" and len(err.splitlines()) == 1, err
+    assert case["says"] in err
+    assert not cache.exists()
+
+
+def test_a_kit_that_is_not_there_is_refused(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code = cli.main(["ring", "--check", str(CASES / "ring_first.yaml"), "--cache", str(tmp_path / "cache")])
+    out, err = capsys.readouterr()
+    assert code == 2 and out == "" and len(err.splitlines()) == 1, err
+    assert "nokit" in err
+
+
+def test_the_study_sizings_are_ring_files():
+    names = sorted(path.name for path in CASES.glob("ring_*.yaml") if path.name != "ring_refused.yaml")
+    assert len(names) >= 5, names
+    for name in names:
+        loaded = design.load(CASES / name)
+        assert loaded.kind == "ring" and len(loaded.stages) == 3
+
+
+def test_layout_says_the_ring_is_not_drawn(tmp_path, capsys):
+    code = cli.main(["layout", str(CASES / "ring_first.yaml"), "-o", str(tmp_path / "build")])
+    out, err = capsys.readouterr()
+    assert code == 0 and err == ""
+    assert out.strip() == f"{CASES / 'ring_first.yaml'}: the ring is not drawn yet (bobtau:layout:ring on the pending list)"
+    assert not (tmp_path / "build").exists()
+
+
+# against ngspice
+
+@pytest.fixture(scope="module")
+def cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("ring")
+
+
+def pz_start_root(loaded, point, folder):
+    """ngspice's .pz of the ring core, linearised at its operating point: the growing pair's upper pole."""
+    text = "\n".join(ring.core_deck(loaded, point) + [".control", f"option temp={point.temp_c:g}", "pz n1 0 n1 0 cur pol",
+                                                        "print all", ".endc", ".end"])
+    log = spice.run(text, folder)
+    poles = [complex(float(re_), float(im)) for re_, im in re.findall(r"^pole\(\d+\) = (\S+?),(\S+)$", log, re.M)]
+    assert poles and any(pole != 0 for pole in poles), "ngspice's .pz gave no poles"
+    return ring.start_root(poles)
+
+
+def test_the_nodal_root_against_ngspice_pz(cache, tmp_path):
+    """The second simulation: the nodal model's start-up root at the first sizing against .pz, within 2 %."""
+    loaded = design.load(CASES / "ring_first.yaml")
+    printed, _, _ = ring.launch(loaded, POINT, cache)
+    nodal = ring.start_root(ring.nodal_roots(ring.stage_figures(loaded, POINT, printed)))
+    pz = pz_start_root(loaded, POINT, tmp_path / "pz")
+    print(f"\nnodal {nodal.real:.5g} /s, {nodal.imag / 2 / math.pi / 1e6:.4f} MHz; "
+          f".pz {pz.real:.5g} /s, {pz.imag / 2 / math.pi / 1e6:.4f} MHz")
+    assert nodal.real == pytest.approx(pz.real, rel=0.02) and nodal.imag == pytest.approx(pz.imag, rel=0.02)
+
+
+def test_check_prints_the_table_and_the_json(cache, capsys):
+    path = str(CASES / "ring_first.yaml")
+    assert cli.main(["ring", "--check", path, "--cache", str(cache)]) == 0
+    table, _ = capsys.readouterr()
+    with capsys.disabled():
+        print("\n" + table)
+    for words in ("start-up root, chain", "start-up root, nodal", "start-up root, circulant", "describing function",
+                  "large-signal model", "start-up margin", "core supply current", "ngspice launches: 0"):
+        assert words in table
+    assert cli.main(["ring", "--check", path, "--cache", str(cache), "--json"]) == 0
+    found = json.loads(capsys.readouterr()[0])
+    assert found["point"] == {"corner": "tt", "temp_c": 27.0, "vdd_v": 1.8} and found["launches"] == 0
+    for key in ("v_eq_v", "gm_s", "gds_s", "r_ohm", "c_node_f", "cgd_f", "cdg_f", "gain"):
+        assert all(isinstance(stage[key], float) for stage in found["stages"]), key
+    for key, fields in (("chain", ("growth_per_s", "freq_hz")), ("nodal", ("growth_per_s", "freq_hz")), ("describing", ("freq_hz",)),
+                        ("steady", ("freq_hz", "method")), ("start_margin", ("least_gain", "critical_gain", "stage"))):
+        assert set(fields) <= set(found[key]), key
+    assert isinstance(found["idd_ua"], float)
+    # the circulant cross-check of identical stages
+    assert found["circulant"]["freq_hz"] == pytest.approx(found["nodal"]["freq_hz"], rel=1e-9)
+    assert 10e6 < found["steady"]["freq_hz"] < 30e6
+
+
+def test_a_sizing_that_does_not_start_exits_non_zero(tmp_path, capsys):
+    loaded = (CASES / "ring_first.yaml").read_text()
+    path = tmp_path / "weak.yaml"
+    path.write_text(loaded.replace("{w_um: 1, l_um: 0.5, nf: 1}", "{w_um: 0.42, l_um: 8, nf: 1}"))
+    code = cli.main(["ring", "--check", str(path), "--cache", str(tmp_path / "cache")])
+    out, err = capsys.readouterr()
+    assert code == 1 and out == ""
+    assert f"{path} does not start at tt, 27 C, 1.8 V" in err

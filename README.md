@@ -31,7 +31,8 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 |---|---|
 | `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); see `doc/cs.md` |
 | `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`), cached in `build/op/`; see `doc/op.md` |
-| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing |
+| `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
+| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing; a ring file is read and not drawn yet |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
