@@ -24,7 +24,7 @@ EXPECTED = {
     ("ring_first", "tt"): (18.5, 13.6, 50.6),
     ("ring_mim_x4", "tt"): (29.2, 11.3, 90.8),
     ("ring_long", "tt"): (29.7, 23.0, 54.9),
-    ("ring_near_critical", "tt"): (73.7, 1.33, 80.2),
+    ("ring_near_critical", "tt"): (72.2, 1.41, 79.9),
     ("ring_slow", "tt"): (54.0, 18.0, 185.5),
     ("ring_fast", "tt"): (5.88, 14.3, 16.0),
     ("ring_first", "ss_cold"): (24.4, 15.9, 86.6),

@@ -25,13 +25,13 @@ ring_near_critical at tt, res typ, cap typ, 27 C, 1.8 V: equilibrium, poles, sma
 
 * res_xhigh_po lengths set by kit.correct_resistors for this temperature and corner
 .subckt ring_core VDD VSS n1 n2 n3
-XM1 n1 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
+XM1 n1 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3.9 nf=1
 XR1 VDD n1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.4485352
 XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XM2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
+XM2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3.9 nf=1
 XR2 VDD n2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.4485352
 XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XM3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
+XM3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3.9 nf=1
 XR3 VDD n3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10.4485352
 XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends ring_core
@@ -75,11 +75,11 @@ pz n1 0 n1 0 cur pol
 print all > poles.txt
 
 * full kick from (0, VDD, 0), 60 expected periods
-tran 0.401n 4812n 0 0.401n
+tran 0.3995n 4794n 0 0.3995n
 let idd = -i(vdd)
 wrdata full.txt v(n1) v(n2) v(n3) idd
 
-* small kick, 10 nV on n1, 48.5 expected start-up periods
+* small kick, 10 nV on n1, 40.3 expected start-up periods
 setplot op1
 alterparam ic1 = $&coarse1
 alterparam fine1 = $&fine1
@@ -88,7 +88,7 @@ alterparam fine2 = $&fine2
 alterparam ic3 = $&coarse3
 alterparam fine3 = $&fine3
 reset
-tran 0.3685n 3574.45n 0 0.3685n
+tran 0.361n 2909.66n 0 0.361n
 wrdata small.txt v(n1) v(n2) v(n3)
 .endc
 .end
