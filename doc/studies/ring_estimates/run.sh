@@ -23,7 +23,7 @@ done
 end=$(date +%s)
 
 tree="clean"
-if [ -n "$(git status --porcelain -- . ../../../tests/cases)" ]; then
+if [ -n "$(git status --porcelain -- . ../../../tests/cases ':!analysis.md' ':!ngspice.json' ':!comparison.md' ':!comparison.json')" ]; then
   tree="with uncommitted changes in this folder or tests/cases"
 fi
 cat > runs/run.txt <<END
