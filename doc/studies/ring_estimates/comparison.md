@@ -1,6 +1,6 @@
 # Estimates against ngspice
 
-Written by compare.py from ngspice.json and `bobtau ring --check` at each sizing and point (run of 2026-12-25, commit cc13a37, with uncommitted changes in this folder or tests/cases).
+Written by compare.py from ngspice.json and `bobtau ring --check` at each sizing and point (run of 2026-12-25, commit f308f9f, clean).
 
 ## Start-up root against ngspice's .pz
 
