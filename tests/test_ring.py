@@ -301,3 +301,26 @@ def test_a_sizing_that_does_not_start_exits_non_zero(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert code == 1 and out == ""
     assert f"{path} does not start at tt, 27 C, 1.8 V" in err
+
+
+def test_the_large_signal_model_against_an_ngspice_transient(cache, tmp_path):
+    """The second simulation of the steady figures: the first sizing at tt from the defined start, 60 periods."""
+    loaded = design.load(CASES / "ring_first.yaml")
+    found = ring.check(loaded, POINT, cache=cache)
+    text = "\n".join(ring.core_deck(loaded, POINT) + [
+        ".ic v(n1)=0 v(n2)=1.8 v(n3)=0", ".control", "option temp=27", "tran 0.25n 3000n 0 0.25n",
+        "let idd = -i(vdd)", "wrdata wave.txt v(n3) idd", ".endc", ".end"])
+    spice.run(text, tmp_path / "tran")
+    wave = np.loadtxt(tmp_path / "tran/wave.txt")
+    t, v, idd = wave[:, 0], wave[:, 1], wave[:, 3]
+    rising = np.flatnonzero((v[:-1] < 0.9) & (v[1:] >= 0.9))
+    crossings = t[rising] + (0.9 - v[rising]) / (v[rising + 1] - v[rising]) * (t[rising + 1] - t[rising])
+    assert len(crossings) > 40
+    start, end = crossings[-11], crossings[-1]
+    frequency = 10 / (end - start)
+    inside = (t >= start) & (t <= end)
+    current = np.trapezoid(idd[inside], t[inside]) / (end - start)
+    print(f"\nlarge-signal {found['steady']['freq_hz'] / 1e6:.4f} MHz, {found['steady']['idd_ua']:.3f} uA; "
+          f"transient {frequency / 1e6:.4f} MHz, {current * 1e6:.3f} uA")
+    assert found["steady"]["freq_hz"] == pytest.approx(frequency, rel=0.01)
+    assert found["steady"]["idd_ua"] == pytest.approx(current * 1e6, rel=0.01)

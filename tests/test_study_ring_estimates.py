@@ -165,3 +165,33 @@ def test_missing_files_fail(tmp_path, monkeypatch):
 def test_the_decks_are_what_decks_py_writes():
     for sizing, point in decks.RUNS:
         assert (HERE / f"{sizing}_{point}.sp").read_text() == decks.deck(sizing, point), f"{sizing}_{point}.sp"
+
+
+compare_spec = importlib.util.spec_from_file_location("compare", HERE / "compare.py")
+compare = importlib.util.module_from_spec(compare_spec)
+compare_spec.loader.exec_module(compare)
+
+
+@pytest.mark.parametrize("estimate, measured, error", [(110.0, 100.0, 10.0), (90.0, 100.0, -10.0), (100.0, 110.0, -100 / 11)])
+def test_compare_signs_an_error_against_the_measured_figure(estimate, measured, error):
+    assert compare.error_pct(estimate, measured) == pytest.approx(error)
+
+
+def test_compare_refuses_a_zero_measured_figure():
+    with pytest.raises(compare.CompareError, match="no measured figure"):
+        compare.error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "can't read"), ("[]", "holds no records"), ('[{"sizing": "ring_first"}]', "has no point"),
+    ('[{"sizing": "ring_first", "point": {"corner": "nokit"}, "pz": {}, "steady": {}, "op": {}}]', "unknown point 'nokit'"),
+], ids=["empty", "no_records", "no_point", "unknown_point"])
+def test_compare_refuses_a_garbled_record_file(tmp_path, text, says):
+    (tmp_path / "ngspice.json").write_text(text)
+    with pytest.raises(compare.CompareError, match=says):
+        compare.records(tmp_path / "ngspice.json")
+
+
+def test_compare_refuses_a_missing_record_file(tmp_path):
+    with pytest.raises(compare.CompareError, match="can't read"):
+        compare.records(tmp_path / "ngspice.json")

@@ -2,8 +2,9 @@
 
 This folder holds the ngspice half of the ring-estimate study. For each ring sizing and point it
 measures the equilibrium, the start-up root (by `.pz` and by the envelope of a transient that
-starts from a small kick) and the steady oscillation that follows the defined start. The
-estimates of `bobtau/ring.py` are compared with these figures in `doc/study.md`.
+starts from a small kick) and the steady oscillation that follows the defined start.
+`compare.py` then runs `bobtau ring --check` at the same sizings and points and writes
+`comparison.md`, which `doc/study.md` discusses.
 
 ## Circuit
 
@@ -18,15 +19,17 @@ source is the only ideal element.
 | ring_first | 1 / 0.5 | 0.35 × 10.5 | 11 × 11 | the plan's first sizing |
 | ring_mim_x4 | 1 / 0.5 | 0.35 × 10.5 | 11 × 11, 22 × 22, 11 × 11 | the MiM ×4 fault, on stage 2 |
 | ring_long | 4 / 5 | 0.35 × 10.5 | 7 × 7 | a long channel |
-| ring_near_critical | 1 / 3.6 | 0.35 × 10.5 | 11 × 11 | a loop gain just above the 2 a stage that three stages need |
+| ring_near_critical | 1 / 3.9 | 0.35 × 10.5 | 11 × 11 | a loop gain 10 % above its critical gain |
 | ring_slow | 1 / 0.5 | 0.35 × 21 | 16 × 16 | a steady frequency near 5 MHz |
 | ring_fast | 1 / 0.5 | 0.35 × 10.5 | 6 × 6 | a steady frequency near 60 MHz |
 
-In the run of 2026-12-25 (below), the loop gain per stage at tt was 7.01, 7.01, 4.77, 2.23, 9.77
-and 7.01 in the order of the table, and the steady frequency 19.77, 11.02, 18.21, 12.73, 5.39 and
-62.53 MHz. The nfet length of ring_near_critical was chosen from `.op` runs of L from 1.5 to 8 µm
-at tt, made while sizing and not kept. At tt the gain is 2.23 at L = 3.6 µm, far longer than the
-1.34 µm that gave 2.30 at ss, resistor low, 125 °C and 1.62 V in `doc/studies/decaying_ring`.
+In the run of 2026-12-25 at commit f308f9f, the loop gain per stage at tt was 7.01, 7.01, 4.77,
+2.11, 9.77 and 7.01 in the order of the table, from the BSIM4 instance's gm and gds with R taken
+as (VDD - V)/ID, and the steady frequency 19.77, 11.02, 18.21, 12.52, 5.39 and 62.53 MHz. The
+nfet length of ring_near_critical was chosen from `.op` runs of L from 1.5 to 8 µm at tt, made
+while sizing and not kept, and from `bobtau ring --check`, which puts the critical gain at 1.92.
+ngspice's `.pz` gives up on this ring at 3.8 and 4 µm ("Pole-zero iteration limit reached"),
+and `run.sh` fails on that warning, so the length is 3.9 µm.
 
 | point | process | resistor | capacitor | temperature (°C) | VDD (V) | sizings |
 |---|---|---|---|---|---|---|
@@ -89,11 +92,11 @@ project's virtual environment (`PYTHON` overrides `../../../.venv/bin/python`). 
 `runs/`, runs each deck in its own folder `runs/SIZING_POINT/` with `spiceinit` copied in as
 `.spiceinit` (one thread), stops on the first error that ngspice logs, writes `runs/run.txt` (date,
 commit, whether this folder or `tests/cases` had uncommitted changes, ngspice version, seconds)
-and then runs `analyse.py`. The decks must be written again with
+and then runs `analyse.py` and `compare.py`. `compare.py` keeps the cache of `bobtau ring` in
+`runs/cache`. The decks must be written again with
 `.venv/bin/python doc/studies/ring_estimates/decks.py` after a sizing changes, and
 `tests/test_study_ring_estimates.py` fails while they differ from what `decks.py` writes.
 `runs/` is ignored by git and holds about 12 MB.
 
-The run of 2026-12-25 (ngspice-45, commit e9f9012 with this folder and the six sizings not yet
-committed) took 19 s for the ten launches and 20.3 s for `run.sh` in all, pinned to cores 4 to 7
-with `taskset -c 4-7`.
+The run of 2026-12-25 at commit f308f9f (ngspice-45, clean tree) took 17 s for the ten ngspice
+launches, pinned to cores 4 to 7 with `taskset -c 4-7`, and about a minute more for `compare.py`.

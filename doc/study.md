@@ -1,0 +1,102 @@
+# Ring estimates against ngspice
+
+This study holds the estimates of `bobtau ring --check` (`doc/ring.md`) against ngspice at six
+ring sizings, and picks the estimate that sizing uses. The ngspice decks, their run script and
+their analysis are in `doc/studies/ring_estimates/`, with a description of the decks in its
+README. Every figure below comes from one run, `./run.sh` in that folder at commit f308f9f on
+2026-12-25 (ngspice-45, clean tree), which ran the ten ngspice decks and then `compare.py`, which
+ran `bobtau ring --check` at the same sizings and points. The tables in full are
+`analysis.md` and `comparison.md` beside the decks.
+
+## Sizings and points
+
+Each sizing is a ring design file in `tests/cases/`, three stages of an nfet_01v8, a
+res_xhigh_po load and a cap_mim_m3_1, with no wiring, enable, start devices, buffer or output
+load. The gain is bobtau's gm · (R ∥ 1/gds) at the ring's equilibrium at tt, 27 °C and 1.8 V,
+and the critical gain is that of the nodal model (`doc/ring.md`).
+
+| Sizing | nfet W/L (µm) | res_xhigh_po (µm) | MiM (µm) | Gain | Critical gain |
+|---|---|---|---|---|---|
+| ring_first | 1 / 0.5 | 0.35 × 10.5 | 11 × 11 | 6.957 | 1.989 |
+| ring_mim_x4 | 1 / 0.5 | 0.35 × 10.5 | 11 × 11, 22 × 22, 11 × 11 | 6.957 | 2.301 |
+| ring_long | 4 / 5 | 0.35 × 10.5 | 7 × 7 | 4.771 | 1.608 |
+| ring_near_critical | 1 / 3.9 | 0.35 × 10.5 | 11 × 11 | 2.108 | 1.918 |
+| ring_slow | 1 / 0.5 | 0.35 × 21 | 16 × 16 | 9.720 | 1.995 |
+| ring_fast | 1 / 0.5 | 0.35 × 10.5 | 6 × 6 | 6.957 | 1.966 |
+
+ring_near_critical is 10 % above its critical gain. ngspice's `.pz` gave up on this ring at
+nfet lengths of 3.8 and 4 µm ("Pole-zero iteration limit reached"), so the length is 3.9 µm
+(runs outside the record while choosing it). All six sizings run at tt, 27 °C and 1.8 V.
+ring_first and ring_long also run at the two ends of the specification's window, ss with R and C
+high at -40 °C and 1.62 V (ss_cold) and ff with R and C low at 125 °C and 1.98 V (ff_hot).
+
+ngspice gives three figures for each case. The start-up root comes from `.pz` of the ring
+linearised at its equilibrium. The same root is measured from the envelope of a transient kicked
+10 nV off that equilibrium, which agrees with `.pz` within 0.12 % in growth and 0.01 % in
+frequency except at ring_near_critical (growth 0.64 % low). The steady frequency and the supply
+current come from a transient that starts in the state (0, VDD, 0), over the last 10 of 59 whole
+periods.
+
+## Start-up root
+
+| Sizing | Point | `.pz` f (MHz) | Chain f | Nodal f | `.pz` growth (1/µs) | Chain growth | Nodal growth |
+|---|---|---|---|---|---|---|---|
+| ring_first | tt | 53.987 | -0.72 % | +0.08 % | 140.79 | +0.20 % | +0.08 % |
+| ring_mim_x4 | tt | 34.232 | -0.50 % | +0.06 % | 83.03 | +0.19 % | +0.05 % |
+| ring_long | tt | 33.731 | +12.46 % | +0.06 % | 105.84 | -18.68 % | +0.12 % |
+| ring_near_critical | tt | 13.839 | +1.48 % | +0.07 % | 4.72 | -39.67 % | +0.12 % |
+| ring_slow | tt | 18.530 | -0.57 % | +0.07 % | 53.59 | +0.15 % | +0.07 % |
+| ring_fast | tt | 169.995 | -2.24 % | +0.24 % | 451.78 | +0.37 % | +0.25 % |
+| ring_first | ss_cold | 41.044 | -0.77 % | +0.09 % | 113.53 | +0.18 % | +0.09 % |
+| ring_first | ff_hot | 68.297 | -0.53 % | +0.06 % | 154.52 | +0.21 % | +0.06 % |
+| ring_long | ss_cold | 30.821 | +11.27 % | +0.09 % | 107.54 | -15.12 % | +0.14 % |
+| ring_long | ff_hot | 35.060 | +12.99 % | +0.04 % | 81.98 | -29.71 % | +0.11 % |
+
+The nodal model is within 0.25 % of `.pz` in frequency and growth at every case. The chain is
+within 2.3 % in frequency at the short channel, but it misses ring_long by 11 to 13 % in
+frequency and 15 to 30 % in growth, and ring_near_critical by 40 % in growth. The chain carries
+each stage's Cgd only, as the common-source model of `bobtau/cs.py` does, and leaves out the
+drain's response to the gate. At ring_long at tt the terminal Cdg is 40.3 fF against a Cgd of
+1.09 fF, and the gate is 53 % of each node's capacitance. At ring_first Cdg is 1.15 fF against
+0.24 fF and the gate is 1.2 % of the node (`bobtau ring --check` at tt on each file, commit
+5f28a6e). The start-up margin is therefore taken from the nodal model.
+
+## Steady frequency and current
+
+| Sizing | Point | Transient f (MHz) | Describing function | Large-signal | Nodal start-up f | Transient idd (µA) | Large-signal idd |
+|---|---|---|---|---|---|---|---|
+| ring_first | tt | 19.770 | -21.8 % | +0.02 % | +173 % | 42.73 | -0.09 % |
+| ring_mim_x4 | tt | 11.020 | -0.1 % | -0.01 % | +211 % | 41.85 | -0.09 % |
+| ring_long | tt | 18.207 | -33.1 % | +0.04 % | +85 % | 40.15 | -0.14 % |
+| ring_near_critical | tt | 12.520 | +0.8 % | +0.02 % | +11 % | 27.59 | -0.08 % |
+| ring_slow | tt | 5.392 | -29.4 % | +0.04 % | +244 % | 22.80 | -0.11 % |
+| ring_fast | tt | 62.533 | -22.7 % | +0.20 % | +173 % | 42.74 | -0.12 % |
+| ring_first | ss_cold | 11.553 | -13.8 % | +0.06 % | +256 % | 27.47 | -0.07 % |
+| ring_first | ff_hot | 34.339 | -24.1 % | -0.03 % | +99 % | 68.27 | -0.14 % |
+| ring_long | ss_cold | 13.146 | -35.0 % | +0.09 % | +135 % | 26.90 | -0.12 % |
+| ring_long | ff_hot | 24.649 | -24.3 % | -0.02 % | +42 % | 59.96 | -0.16 % |
+
+The start-up root is not the clock's frequency. It lies 42 to 256 % above the steady frequency
+except near the critical gain (11 %), because the swing is large and the stages switch. The
+describing function reads 14 to 35 % low at gains of 3 to 10. It is close only at
+ring_mim_x4 and ring_near_critical. This study does not explain the ring_mim_x4 agreement, and it
+is not relied on.
+
+The large-signal model is within -0.03 to +0.20 % of the transient's frequency and -0.07 to
+-0.16 % of its supply current at every case. Note that it uses the same device data as ngspice:
+BSIM4's current and charge tabulated by ngspice, the kit's R after the temperature correction and
+the kit's MiM as a linear capacitor. Its agreement therefore measures the tabulation, the linear
+charge that restores the overlap terms, and the integration. It does not test the kit's models,
+and it does not cover wiring, the enable, the start devices or the buffer, which the ring
+circuit adds in a later step.
+
+## Choice for sizing
+
+Sizing takes the steady frequency and the current from the large-signal model, with an error of
+-0.03 to +0.20 % in frequency and -0.07 to -0.16 % in current over these ten cases. The start-up
+margin comes from the nodal model (within 0.25 % of `.pz`). The chain, the describing function
+and the start-up root are printed beside them and are not used to size.
+
+`bobtau ring --check` at tt took 5.8 s for ring_first and 6.4 s for ring_long with its ngspice
+launch, and 2.8 and 3.3 s from the cache (commit 5f28a6e, two cores, one run each). A window
+over 99 points therefore costs about ten minutes on one core.
