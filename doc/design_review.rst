@@ -2,13 +2,15 @@ Design review
 =============
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
-S1 and S2 from the second, and T1 to T4 from the review of steps 4a and 4b. Each row gives the
-failing case, its severity, the fix or the reason for none, the test or run that covers it, and
-its status. Severity is high where the block or its sign-off would be wrong or could never pass,
-and medium where time, cost or a figure's meaning suffers. A row is called covered only where
-its test or run is in this repository and passes in CI. What is open has its key in
-``signoff/pending``, named in the status. "CI at 22a8cc4" is ``bash .ci/run`` on a fresh clone
-of that commit, held to 2 cores, on 2026-12-25.
+S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, and U1 to U6 from the
+review of steps 5 to 7. Each row gives the failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and its status. "pytest at 754746f" is ``.venv/bin/python -m
+pytest -q`` on that commit, and "the study run at f308f9f" is
+``doc/studies/ring_estimates/run.sh`` on that commit. Severity is high where the block or its
+sign-off would be wrong or could never pass, and medium where time, cost or a figure's meaning
+suffers. A row is called covered only where its test or run is in this repository and passes in
+CI. What is open has its key in ``signoff/pending``, named in the status. "CI at 22a8cc4" is
+``bash .ci/run`` on a fresh clone of that commit, held to 2 cores, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +257,76 @@ of that commit, held to 2 cores, on 2026-12-25.
      - The order of the work itself.
      - In place. The resistor and MiM cells, ``kit.py``, ``bobtau cs`` and ``bobtau op`` were
        built and passed CI before the stage (CI at 22a8cc4).
+   * - U1
+     - A 20 MHz target fails the window on the schematic. The corner spread of the first sizing is
+       0.585 to 1.731 of its tt frequency, so the window holds only for a tt frequency of 17.1 to
+       20.8 MHz, and a design sized for 20 MHz after extraction runs about 37 MHz at the fast end
+       on the schematic.
+     - high
+     - Sizing is to predict the window on the schematic and after extraction, place the tt
+       frequency where the worst of the four margins is largest, and report every margin.
+     - The sizing's margins in its output and in ``designs/ring.yaml``, and the schematic rows
+       over the 99 points in CI, both in later steps.
+     - Open (``bobtau:ring`` and ``*:spec:freq_corners``). ``bobtau ring --check`` gives the
+       estimate that the window is to be predicted with (``doc/study.md``).
+   * - U2
+     - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
+       sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
+       start-up root lies near 54 MHz.
+     - high
+     - The study picks the estimate that sizes. Sizing is then to correct C by a secant on at most
+       three transients at tt and to confirm the window by transients at its two ends and at the
+       least-gain point.
+     - ``doc/study.md`` and ``tests/test_ring.py::test_the_large_signal_model_against_an_ngspice_transient``.
+     - Partly covered. In the study run at f308f9f the describing function reads 14 to 35 % low
+       at gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
+       -0.03 to +0.20 % of the steady transient at ten cases, and sizing is to use it. The test
+       holds it within 1 % of a transient at the first sizing and passes in pytest at 754746f.
+       The secant and the confirming transients are open (``bobtau:ring``).
+   * - U3
+     - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
+       and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
+     - medium
+     - RS = R ∥ 1/gds of the stage before. With Cgd = 0 the chain and the nodal model must agree
+       exactly.
+     - ``tests/test_ring.py::test_chain_and_nodal_agree_with_gds_and_no_gate_drain_coupling``.
+     - Covered. The chain and the nodal roots agree within 1e-9 with gds on every stage, and the
+       test passes in pytest at 754746f.
+   * - U4
+     - The circulant form assumed identical stages. For the MiM ×4 design as one-pole stages of
+       17.7, 17.7 and 69.9 ns with a gain of 7.01, the root is 34.4 MHz with a growth of
+       8.3e7 /s and a critical gain of 2.31, where the circulant form with stage 1 gives
+       54.6 MHz, 1.42e8 /s and 2.
+     - medium
+     - The chain is the product of the stages' transfer functions and the nodal model a
+       generalized eigenvalue problem. The circulant form is kept as a cross-check for identical
+       stages.
+     - ``tests/test_ring.py::test_unequal_stages_of_the_review`` with the large stage first,
+       in the middle and last, and ring_mim_x4 in the study.
+     - Covered. The test finds 34.422 MHz, 8.323e7 /s and a critical gain of 2.3149 in every
+       order and passes in pytest at 754746f. At ring_mim_x4 the nodal root is within 0.06 % of
+       ngspice's ``.pz`` (study run at f308f9f).
+   * - U5
+     - The current was budgeted at the command's own point. The first sizing draws 45.5 µA at tt
+       and 80.5 µA at ff, R and C low, 125 °C and 1.98 V, buffer included, so a sizing that spends
+       150 µA at tt draws about 265 µA there.
+     - medium
+     - Sizing is to check the budget where the current is greatest, buffer included.
+     - A sizing test with a budget that holds at tt and not at that point, and idd_active over
+       the 99 points in CI, both in later steps.
+     - Open (``bobtau:ring`` and ``*:spec:idd_active``). The large-signal model gives the core's
+       current within 0.16 % of the steady transient at ten cases (study run at f308f9f).
+   * - U6
+     - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
+       transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency
+       comes out 0.3 to 4 % high.
+     - medium
+     - The nodal model takes each coupling in its own direction from the terminal AC figures
+       (Cgd from the gate current with the drain driven, Cdg from the drain current with the gate
+       driven).
+     - ``tests/test_ring.py::test_the_nodal_root_against_ngspice_pz`` and the study's table of
+       the nodal root against ``.pz``.
+     - Covered. The test holds the nodal root at the first sizing within 2 % of ``.pz`` and passes
+       in pytest at 754746f. In the study run at f308f9f the nodal root is within 0.25 % of
+       ``.pz`` in frequency and growth at ten cases, where Cdg is 4.8 times Cgd at the first
+       sizing and 37 times at nfet 4 / 5 µm.
