@@ -184,10 +184,14 @@ def critical_scale(stages):
     return scale, start_root(nodal_roots(stages, scale))
 
 
+def odd(n):
+    if n < 3 or n % 2 == 0:
+        raise RingError(f"{n} stages: a ring of inverting stages needs an odd number, 3 or more (an even ring latches)")
+
+
 def estimates(stages, point):
     """The small-signal estimates at a point: chain, nodal, describing function and the start-up margin."""
-    if len(stages) < 3 or len(stages) % 2 == 0:
-        raise RingError(f"{len(stages)} stages: a ring of inverting stages needs an odd number, 3 or more (an even ring latches)")
+    odd(len(stages))
     nodal = start_root(nodal_roots(stages))
     if nodal is None or nodal.real <= 0:
         raise DoesNotStart(f"does not start at {point}: no right-half-plane root with a non-zero imaginary part")
@@ -220,7 +224,7 @@ def table_devices(ring):
     """One entry a distinct nfet size: (table index, the stages that use it)."""
     sizes = []
     for k, stage in enumerate(ring.stages):
-        for index, (size, users) in enumerate(sizes):
+        for size, users in sizes:
             if size == stage.nfet:
                 users.append(k)
                 break
@@ -351,7 +355,7 @@ def stage_figures(ring, point, printed):
         if abs(through - copy) > SAME_CURRENT * abs(through) + 1e-15:
             raise RingError(f"stage {k}: the nfet copy carries {copy:.6g} A where the ring's stage carries {through:.6g} A")
         drop = point.vdd_v - printed[f"vn{k}"]
-        if abs(drop / r - through) > RESISTOR_AGREES * abs(through):
+        if abs(through - drop / r) > RESISTOR_AGREES * abs(drop / r):
             raise RingError(f"stage {k}: ngspice's resistor carries {through:.6g} A, where kit.py's R gives {drop / r:.6g} A")
         y = {name: complex(printed[f"y{name}{k}_re"], printed[f"y{name}{k}_im"]) for name in ("gg", "gd", "dg", "dd")}
         figures.append(StageFigures(gm=y["dg"].real, gds=y["dd"].real, cgg=y["gg"].imag, cgd=-y["gd"].imag, cdg=-y["dg"].imag,
@@ -373,6 +377,9 @@ def launch(ring, point, cache=Path("build/ring")):
         stored = json.loads((entry / "printed.json").read_text())
         with np.load(entry / "tables.npz") as saved:
             tables = {j: tuple(saved[f"{j}_{m}"] for m in range(3)) for j in range(len(table_devices(ring)))}
+        size = table_axis(point.vdd_v).size
+        if any(table.shape != (size, size) for three in tables.values() for table in three):
+            raise RingError("a damaged cache entry")
         return parse("\n".join(f"{name} = {value!r}" for name, value in stored.items()), ring), tables, 0
     except (OSError, ValueError, KeyError, TypeError, RingError):
         pass
@@ -479,7 +486,8 @@ def measure_steady(t, v, r, vdd):
                         f"fewer than the {MEASURED_PERIODS + 5} it needs: the ring does not sustain in it")
     start, end = crossings[-MEASURED_PERIODS - 1], crossings[-1]
     window = (t >= start) & (t <= end)
-    earlier = (t >= crossings[-MEASURED_PERIODS - 6]) & (t <= crossings[-MEASURED_PERIODS - 5])
+    # the last period against the one five periods before it
+    earlier = (t >= crossings[-7]) & (t <= crossings[-6])
     final = (t >= crossings[-2]) & (t <= end)
     swing_now = v[:, final].max(axis=1) - v[:, final].min(axis=1)
     swing_before = v[:, earlier].max(axis=1) - v[:, earlier].min(axis=1)
@@ -495,8 +503,7 @@ def measure_steady(t, v, r, vdd):
 
 def check(ring, point, cache=Path("build/ring")):
     """Every figure of bobtau ring --check at one point."""
-    if len(ring.stages) < 3 or len(ring.stages) % 2 == 0:
-        raise RingError(f"{len(ring.stages)} stages: a ring of inverting stages needs an odd number, 3 or more (an even ring latches)")
+    odd(len(ring.stages))
     printed, tables, launches = launch(ring, point, cache)
     figures = stage_figures(ring, point, printed)
     found = estimates(figures, point)

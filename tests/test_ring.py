@@ -192,15 +192,66 @@ def test_too_few_periods_fail(periods, sustains):
             ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
 
 
-@pytest.mark.parametrize("decay, sustains", [(0.999, True), (0.985, False)])
-def test_a_decaying_swing_fails(decay, sustains):
-    """Five periods apart the swing must keep 0.95: 0.999 a period keeps 0.995, 0.985 keeps 0.927."""
-    t, v = square(20e6, 25, decay=decay)
+def stepped(ratio, f_hz=20e6, periods=25):
+    """A steady wave whose last whole period has ratio times the swing of the periods before."""
+    t = np.linspace(0, (periods + 0.25) / f_hz, int((periods + 0.25) * ring.SAMPLES_PER_PERIOD) + 1)
+    amplitude = np.where((t >= (periods - 1) / f_hz) & (t <= periods / f_hz), ratio, 1.0)
+    wave = 0.7 + 0.6 * amplitude * np.tanh(5 * np.sin(2 * np.pi * f_hz * t))
+    return t, np.vstack([wave, wave, wave])
+
+
+@pytest.mark.parametrize("ratio, sustains", [(0.951, True), (0.949, False)])
+def test_a_decaying_swing_fails(ratio, sustains):
+    """The last period's swing against the one five periods before: 0.95 is the limit."""
+    t, v = stepped(ratio)
     if sustains:
         ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
     else:
         with pytest.raises(ring.RingError, match="decays"):
             ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+
+
+def printed_point(loaded, through=12.25e-6, copy=12.25e-6, v_out=0.8585):
+    printed = {"idd": 3 * through}
+    for k in (1, 2, 3):
+        printed.update({f"vn{k}": v_out, f"ir{k}": through, f"it{k}": copy})
+        for name, value in (("gg", (0.0, 3.2e-15)), ("gd", (0.0, -0.24e-15)), ("dg", (9.9e-5, -1.15e-15)), ("dd", (1.26e-6, 0.39e-15))):
+            printed[f"y{name}{k}_re"], printed[f"y{name}{k}_im"] = value
+    return printed
+
+
+@pytest.mark.parametrize("share, passes", [(0.99e-4, True), (1.01e-4, False), (-1.01e-4, False)])
+def test_the_copy_must_carry_its_stage_current(share, passes):
+    loaded = design.load(CASES / "ring_first.yaml")
+    r = ring.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
+    through = (1.8 - 0.8585) / r
+    printed = printed_point(loaded, through=through, copy=through * (1 + share))
+    if passes:
+        assert len(ring.stage_figures(loaded, POINT, printed)) == 3
+    else:
+        with pytest.raises(ring.RingError, match="the nfet copy carries"):
+            ring.stage_figures(loaded, POINT, printed)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_the_resistor_current_must_agree_with_kit_r(share, passes):
+    loaded = design.load(CASES / "ring_first.yaml")
+    r = ring.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
+    through = (1.8 - 0.8585) / r * (1 + share)
+    printed = printed_point(loaded, through=through, copy=through)
+    if passes:
+        figures = ring.stage_figures(loaded, POINT, printed)
+        assert figures[0].gm == 9.9e-5 and figures[0].cdg == pytest.approx(1.15e-15) and figures[0].cgd == pytest.approx(0.24e-15)
+    else:
+        with pytest.raises(ring.RingError, match="kit.py's R"):
+            ring.stage_figures(loaded, POINT, printed)
+
+
+@pytest.mark.parametrize("share, complex_root", [(2e-9, True), (0.5e-9, False)])
+def test_a_root_is_complex_above_its_share_of_imaginary_part(share, complex_root):
+    root = complex(1e8, 1e8 * share)
+    found = ring.start_root([root, root.conjugate()])
+    assert (found is not None) is complex_root
 
 
 # the ring file

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 CS = ["cs", "--gm", "2m", "--rd", "25k", "--rs", "10k", "--cgs", "40f", "--cgd", "8f", "--cl", "100f"]
 # the stage's nfet at its tt operating point
 OP = ["op", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--id", "12u", "--vds", "0.86", "--corner", "tt"]
-RUNS = {"cs": 5, "op_cold": 3, "op_warm": 5, "route": 5, "views": 3}
+RING = ["ring", "--check", str(ROOT / "tests/cases/ring_first.yaml")]
+RUNS = {"cs": 5, "op_cold": 3, "op_warm": 5, "ring_cold": 2, "ring_warm": 3, "route": 5, "views": 3}
 
 
 class TimingError(Exception):
@@ -97,6 +98,12 @@ def main():
             rows.append(("bobtau op, cache cold (one launch)",
                          timed(lambda: command([bobtau, *OP, "--cache", scratch / f"op{next(cold)}"]), RUNS["op_cold"])))
             rows.append(("bobtau op, cache warm", timed(lambda: command([bobtau, *OP, "--cache", scratch / "op0"]), RUNS["op_warm"])))
+
+            cold = iter(range(RUNS["ring_cold"]))
+            rows.append(("bobtau ring --check, cache cold",
+                         timed(lambda: command([bobtau, *RING, "--cache", scratch / f"ring{next(cold)}"]), RUNS["ring_cold"])))
+            rows.append(("bobtau ring --check, cache warm",
+                         timed(lambda: command([bobtau, *RING, "--cache", scratch / "ring0"]), RUNS["ring_warm"])))
 
             seconds, expanded = routing(RUNS["route"])
             rows.append((f"stage routing ({expanded} nodes)", seconds))

@@ -65,7 +65,7 @@ exits 0. `tests/test_constraints.py` fails when an installed version differs fro
 
 The tests bound work by counts (modules loaded, grid nodes expanded, ngspice launches), never by
 time. `make bench` times the steps on the machine it runs on: `bobtau cs` start-up, `bobtau op`
-with a cold and a warm cache, the stage's routing and `make views`, each over several runs, and
+and `bobtau ring --check` with a cold and a warm cache, the stage's routing and `make views`, each over several runs, and
 prints the least, median and greatest time of each. It writes only into a temporary folder, and
 nothing gates on it. It is for comparing one change with the next on the same machine.
 
