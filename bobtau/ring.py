@@ -12,13 +12,14 @@ import numpy as np
 from scipy import integrate, interpolate, linalg, optimize
 
 from . import cs, design, kit, spice
+from .op import ABSOLUTE_ZERO_C
 
 FREQUENCY_HZ = 1e6
 TABLE_STEP_V = 0.02
 TABLE_MARGIN_V = 0.1
 CACHE_FORMAT = 1
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-# the ring's devices are held to the table's own bias within these
+# each nfet copy against its stage's current, and ngspice's resistor current against kit.py's R
 SAME_CURRENT = 1e-4
 RESISTOR_AGREES = 0.01
 # a root whose imaginary part is below this share of its magnitude is taken as real
@@ -45,7 +46,7 @@ class Point:
 
     def __post_init__(self):
         corner_parts(self.corner)
-        if isinstance(self.temp_c, bool) or not isinstance(self.temp_c, (int, float)) or not math.isfinite(self.temp_c) or self.temp_c <= -273.15:
+        if isinstance(self.temp_c, bool) or not isinstance(self.temp_c, (int, float)) or not math.isfinite(self.temp_c) or self.temp_c <= ABSOLUTE_ZERO_C:
             raise RingError(f"temperature {self.temp_c!r} C is not a finite temperature above absolute zero")
         if isinstance(self.vdd_v, bool) or not isinstance(self.vdd_v, (int, float)) or not math.isfinite(self.vdd_v) or self.vdd_v <= 0:
             raise RingError(f"vdd {self.vdd_v!r} V is not a finite supply above zero")

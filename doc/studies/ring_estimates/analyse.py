@@ -25,16 +25,21 @@ class MeasureError(ValueError):
     pass
 
 
-def read_values(path, names):
-    """name = value lines of an ngspice print; every name exactly once."""
+def read_lines(path, names, value=NUMBER):
+    """The text after "name = " of each name, which must stand on exactly one line matching value."""
     text = Path(path).read_text()
     values = {}
     for name in names:
-        found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.M)
+        found = re.findall(rf"^{re.escape(name)} = ({value})\s*$", text, re.M)
         if len(found) != 1:
             raise MeasureError(f"{path}: {len(found)} readable lines of {name}, not one")
-        values[name] = float(found[0])
+        values[name] = found[0]
     return values
+
+
+def read_values(path, names):
+    """name = value lines of an ngspice print; every name exactly once."""
+    return {name: float(value) for name, value in read_lines(path, names).items()}
 
 
 def read_poles(path):
@@ -185,14 +190,7 @@ def measure(folder, point):
 
 def provenance(path):
     names = ("date", "command", "commit", "tree", "ngspice", "seconds")
-    text = Path(path).read_text()
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (.+)$", text, re.M)
-        if len(found) != 1:
-            raise MeasureError(f"{path}: {len(found)} lines of {name}, not one")
-        values[name] = found[0].strip()
-    return values
+    return {name: value.strip() for name, value in read_lines(path, names, ".+").items()}
 
 
 def percent(value, reference):
