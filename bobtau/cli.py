@@ -53,11 +53,16 @@ def _parser():
     device.add_argument("--cache", default="build/op", metavar="DIR", help="cache folder (build/op)", action=_Once)
     device.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     device.add_argument("--verbose", action="store_true", help="say how many ngspice launches the call made, on stderr")
-    ring = commands.add_parser("ring", help="a ring's operating point, its start-up root by the chain and the nodal model, and its steady frequency")
-    ring.add_argument("--check", required=True, metavar="FILE", help="ring design file to evaluate, unchanged", action=_Once)
-    ring.add_argument("--corner", default="tt", help="tt ss ff sf fs, or ss/ff with the passives as ss_rlow_chigh (tt)", action=_Once)
-    ring.add_argument("--temp", default="27", metavar="C", help="temperature in C (27)", action=_Once)
-    ring.add_argument("--vdd", metavar="V", help="supply (the file's vdd_v)", action=_Once)
+    ring = commands.add_parser("ring", help="size a ring for a target frequency (--target), or evaluate a ring design file (--check)")
+    ring.add_argument("--check", metavar="FILE", help="ring design file to evaluate, unchanged", action=_Once)
+    ring.add_argument("--stages", metavar="N", help="number of stages, odd, 3 or more (with --target)", action=_Once)
+    ring.add_argument("--target", metavar="HZ", help="tt frequency at 27 C with the wiring allowance, as 20MHz", action=_Once)
+    ring.add_argument("--idd-max", metavar="A", help="supply current budget, buffer allowance included (150u)", action=_Once)
+    ring.add_argument("--wiring-ff", metavar="FF", help="wiring capacitance a node in fF (6.7)", action=_Once)
+    ring.add_argument("-o", "--out", metavar="FILE", help="ring design file to write (ring.yaml)", action=_Once)
+    ring.add_argument("--corner", help="with --check: tt ss ff sf fs, or ss/ff with the passives as ss_rlow_chigh (tt)", action=_Once)
+    ring.add_argument("--temp", metavar="C", help="with --check: temperature in C (27)", action=_Once)
+    ring.add_argument("--vdd", metavar="V", help="supply (with --check, the file's vdd_v)", action=_Once)
     ring.add_argument("--cache", default="build/ring", metavar="DIR", help="cache folder (build/ring)", action=_Once)
     ring.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     layout = commands.add_parser("layout", help="draw every cell of the design files and write its views")
@@ -210,7 +215,8 @@ def aligned(rows):
 
 
 VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds",
-                 "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf", "--ad", "--as", "--pd", "--ps")
+                 "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf", "--ad", "--as", "--pd", "--ps",
+                 "--stages", "--target", "--idd-max", "--wiring-ff")
 
 
 def _joined(argv):
@@ -278,6 +284,20 @@ def op_table(request, points, device):
 
 
 def ring(args):
+    given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "out") if getattr(args, option) is not None}
+    if (args.check is None) == (args.target is None):
+        raise Refused("give either --check FILE or --target with --stages and --vdd")
+    if args.check is not None:
+        if given:
+            raise Refused(f"--check takes none of {', '.join('--' + option.replace('_', '-') for option in sorted(given))}")
+        return ring_check(args)
+    extra = [option for option in ("corner", "temp") if getattr(args, option) is not None]
+    if extra:
+        raise Refused(f"--{extra[0]} goes with --check; --target sizes over the specification's points")
+    return ring_size(args)
+
+
+def ring_check(args):
     from . import design
     from . import ring as model
     from .quantities import QuantityError, plain, value
@@ -286,7 +306,7 @@ def ring(args):
         loaded = design.load(args.check)
         if loaded.kind != "ring":
             raise Refused(f"{args.check}: a {loaded.kind} design, not a ring file (kind: ring)")
-        point = model.Point(args.corner, plain(args.temp, "--temp", least=None),
+        point = model.Point(args.corner or "tt", plain(args.temp or "27", "--temp", least=None),
                             value(args.vdd, "V", "--vdd") if args.vdd is not None else loaded.vdd_v)
         found = model.check(loaded, point, cache=pathlib.Path(args.cache))
     except model.DoesNotStart as error:
@@ -300,6 +320,45 @@ def ring(args):
     else:
         print(ring_table(args.check, loaded, found))
     return 0
+
+
+def ring_size(args):
+    from . import ring as model
+    from . import sizing
+    from .quantities import QuantityError, plain, value
+
+    for option in ("stages", "vdd"):
+        if getattr(args, option) is None:
+            raise Refused(f"--target needs --{option}")
+    try:
+        stages = plain(args.stages, "--stages")
+        if stages != int(stages):
+            raise Refused(f"--stages: {args.stages!r} is not a whole number")
+        request = sizing.Request(int(stages), value(args.target, "Hz", "--target"), value(args.vdd, "V", "--vdd"),
+                                 value(args.idd_max, "A", "--idd-max") if args.idd_max is not None else sizing.IDD_MAX_A,
+                                 plain(args.wiring_ff, "--wiring-ff", least="nonnegative") if args.wiring_ff is not None else sizing.WIRING_FF)
+        request.check()
+        out = pathlib.Path(args.out or "ring.yaml")
+        if out.exists() and out.is_dir():
+            raise Refused(f"-o {out}: a folder, not a file")
+        estimates = sizing.Estimates(cache=pathlib.Path(args.cache), transients_folder=pathlib.Path(args.cache) / "transients")
+        layout, record = sizing.size(request, estimates, workers=len(os.sched_getaffinity(0)))
+    except model.DoesNotStart as error:
+        print(f"bobtau ring: {error}", file=sys.stderr)
+        return 1
+    except (QuantityError, sizing.SizingError, model.RingError) as error:
+        raise Refused(str(error)) from None
+    command = "bobtau " + " ".join(args.words)
+    try:
+        sizing.write(out, layout, record, command)
+    except OSError as error:
+        raise Refused(f"cannot write {out}: {error.strerror}") from None
+    record = json.loads(json.dumps(record, default=float))
+    if args.json:
+        print(json.dumps({"file": str(out), **record}, indent=2))
+    else:
+        print(sizing.report(record, out))
+    return 3 if record["window"]["misses"] else 0
 
 
 def ring_table(path, loaded, found):
@@ -346,7 +405,9 @@ def ring_table(path, loaded, found):
 
 def main(argv=None):
     try:
-        args = _parser().parse_args(_joined(argv))
+        words = _joined(argv)
+        args = _parser().parse_args(words)
+        args.words = words
         return {"cs": cs, "op": op, "ring": ring, "layout": layout, "signoff": signoff}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)

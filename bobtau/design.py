@@ -22,6 +22,8 @@ WHOLE = {"nf"}
 
 STAGE_SECTIONS = KINDS["cs_stage"][1]
 RING_KEYS = ("cell", "kind", "vdd_v", "stages")
+# written by bobtau ring --target: what the sizing found, which --check does not read
+RING_RECORD = "sizing"
 RING_PORTS = ("VDD", "VSS", "EN", "OUT")
 VDD_MAX_V = 1.98
 
@@ -55,6 +57,7 @@ class Ring:
     stages: tuple
     kind: str = "ring"
     ports: tuple = RING_PORTS
+    record: dict | None = dataclasses.field(default=None, compare=False)
 
 
 def _number(source, key, value, whole=False):
@@ -133,7 +136,7 @@ def _sizes(source, where, data, sections):
 
 def _ring(path, data):
     source = str(path)
-    unknown = sorted(set(data) - set(RING_KEYS))
+    unknown = sorted(set(data) - set(RING_KEYS) - {RING_RECORD})
     if unknown:
         raise DesignError(f"{source}: {unknown[0]!r} is not a key of a ring file (keys: {', '.join(RING_KEYS)})")
     for key in RING_KEYS:
@@ -149,6 +152,8 @@ def _ring(path, data):
     if len(stages) < 3 or len(stages) % 2 == 0:
         raise DesignError(f"{source}: {len(stages)} stages; a ring of inverting stages needs an odd number, 3 or more "
                           "(an even ring latches)")
+    if RING_RECORD in data and not isinstance(data[RING_RECORD], dict):
+        raise DesignError(f"{source}: {RING_RECORD} is the sizing's record, a mapping")
     checked = []
     for k, stage in enumerate(stages, 1):
         where = f"stage {k}: "
@@ -160,7 +165,7 @@ def _ring(path, data):
         if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not math.isfinite(wiring) or wiring < 0:
             raise DesignError(f"{source}: {where}wiring_ff = {wiring!r} is not a capacitance of zero or more")
         checked.append(StageSizes(sizes["nfet"], sizes["res"], sizes["mim"], float(wiring)))
-    return Ring(path, cell, vdd, tuple(checked))
+    return Ring(path, cell, vdd, tuple(checked), record=data.get(RING_RECORD))
 
 
 def _nfet(nets, size):

@@ -15,17 +15,19 @@ from . import cs, design, kit, spice
 from .op import ABSOLUTE_ZERO_C
 
 FREQUENCY_HZ = 1e6
-TABLE_STEP_V = 0.02
-TABLE_MARGIN_V = 0.1
-CACHE_FORMAT = 1
+# one table axis for every supply: -0.1 V to VDD_MAX_V + 0.12 V
+TABLE_STEP_V = 0.04
+TABLE_AXIS = np.round(-0.1 + TABLE_STEP_V * np.arange(56), 9)
+CACHE_FORMAT = 2
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # each nfet copy against its stage's current, and ngspice's resistor current against kit.py's R
 SAME_CURRENT = 1e-4
 RESISTOR_AGREES = 0.01
 # a root whose imaginary part is below this share of its magnitude is taken as real
 REAL_ROOT = 1e-9
-STEADY_PERIODS = 25
-MEASURED_PERIODS = 10
+STEADY_PERIODS = 15
+STEADY_CHUNKS = 4
+MEASURED_PERIODS = 5
 SAMPLES_PER_PERIOD = 200
 SUSTAINED = 0.95
 
@@ -214,44 +216,41 @@ def estimates(stages, point):
 # the ngspice launch
 
 def _nfet(name, drain, gate, size):
-    return f"{name} {drain} {gate} 0 0 {design.NFET_MODEL} w={size.nfet.w_um:.9g} l={size.nfet.l_um:.9g} nf={size.nfet.nf}"
+    return f"{name} {drain} {gate} 0 0 {design.NFET_MODEL} w={size.w_um:.9g} l={size.l_um:.9g} nf={size.nf}"
 
 
 def _charge(device):
     return f"@m.{device}.msky130_fd_pr__nfet_01v8"
 
 
-def table_devices(ring):
-    """One entry a distinct nfet size: (table index, the stages that use it)."""
+def nfet_sizes(ring):
+    """The distinct nfet sizes of the ring, in ring order."""
     sizes = []
-    for k, stage in enumerate(ring.stages):
-        for size, users in sizes:
-            if size == stage.nfet:
-                users.append(k)
-                break
-        else:
-            sizes.append((stage.nfet, [k]))
+    for stage in ring.stages:
+        if stage.nfet not in sizes:
+            sizes.append(stage.nfet)
     return sizes
 
 
-def table_axis(vdd):
-    count = int(round((vdd + 2 * TABLE_MARGIN_V) / TABLE_STEP_V)) + 1
-    return -TABLE_MARGIN_V + TABLE_STEP_V * np.arange(count)
+def core_deck(ring, point, capacitors=True, wiring_ff=None):
+    """The deck's title, the models at point, the supply and the ring's core with its resistors corrected for point's temperature.
 
-
-def core_deck(ring, point):
-    """The deck's title, the models at point, the supply and the ring's core with its resistors corrected for point's temperature."""
+    Without capacitors the core holds the nfets and the resistors alone, which is all that its
+    DC operating point depends on. wiring_ff, where given, stands for every stage's wiring_ff.
+    """
     process, res, cap = corner_parts(point.corner)
     n = len(ring.stages)
     core = []
     for k, stage in enumerate(ring.stages, 1):
         gate = f"n{n if k == 1 else k - 1}"
-        core += [_nfet(f"xm{k}", f"n{k}", gate, stage),
+        core += [_nfet(f"xm{k}", f"n{k}", gate, stage.nfet),
                  f"vr{k} vdd r{k} dc 0",
-                 f"xr{k} r{k} n{k} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}",
-                 f"xc{k} n{k} 0 {design.MIM_MODEL} w={stage.mim.w_um:.9g} l={stage.mim.l_um:.9g}"]
-        if stage.wiring_ff:
-            core.append(f"cw{k} n{k} 0 {stage.wiring_ff * 1e-15:.9g}")
+                 f"xr{k} r{k} n{k} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}"]
+        wiring = stage.wiring_ff if wiring_ff is None else wiring_ff
+        if capacitors:
+            core.append(f"xc{k} n{k} 0 {design.MIM_MODEL} w={stage.mim.w_um:.9g} l={stage.mim.l_um:.9g}")
+        if capacitors and wiring:
+            core.append(f"cw{k} n{k} 0 {wiring * 1e-15:.9g}")
     try:
         corrected, _ = kit.correct_resistors("\n".join(core), point.temp_c, res)
     except kit.KitError as error:
@@ -263,17 +262,17 @@ def core_deck(ring, point):
     return [f"* bobtau ring: the core of {ring.cell} ({n} stages) at {point}", *models, f"vdd vdd 0 {point.vdd_v:.9g}", corrected]
 
 
-def deck(ring, point):
+def deck(ring, point, tabulated=()):
+    """The launch at point: the ring's operating point, terminal AC of a copy of each stage's nfet
+    at its stage's bias, and the large-signal tables of the nfet sizes in tabulated."""
     n = len(ring.stages)
-    tables = table_devices(ring)
-    axis = table_axis(point.vdd_v)
-    lines = core_deck(ring, point)
-    # terminal AC at each stage's bias, and the large-signal tables, on copies of the nfets
+    lines = core_deck(ring, point, capacitors=False)
     for k, stage in enumerate(ring.stages, 1):
-        lines += [f"vgt{k} gt{k} 0 dc 0 ac 0", f"vdt{k} dt{k} 0 dc 0 ac 0", _nfet(f"xt{k}", f"dt{k}", f"gt{k}", stage)]
-    lines += ["vgtab gtab 0 dc 0", "vdtab dtab 0 dc 0"]
-    for j, (size, users) in enumerate(tables, 1):
-        lines += [f"vtab{j} dtab dtab{j} dc 0", _nfet(f"xs{j}", f"dtab{j}", "gtab", ring.stages[users[0]])]
+        lines += [f"vgt{k} gt{k} 0 dc 0 ac 0", f"vdt{k} dt{k} 0 dc 0 ac 0", _nfet(f"xt{k}", f"dt{k}", f"gt{k}", stage.nfet)]
+    if tabulated:
+        lines += ["vgtab gtab 0 dc 0", "vdtab dtab 0 dc 0"]
+    for j, size in enumerate(tabulated, 1):
+        lines += [f"vtab{j} dtab dtab{j} dc 0", _nfet(f"xs{j}", f"dtab{j}", "gtab", size)]
 
     omega = 2 * math.pi * FREQUENCY_HZ
     control = [".control", f"option temp={point.temp_c:.9g}", "op", "let idd = -i(vdd)", "print idd"]
@@ -293,12 +292,15 @@ def deck(ring, point):
                 name = f"y{terminal}{drive}{k}"
                 control += [f"let {name}_re = real(-i(v{terminal}t{k}))", f"let {name}_im = imag(-i(v{terminal}t{k}))/{omega:.12g}",
                             f"print {name}_re", f"print {name}_im"]
-    saved = [f"i(vtab{j})" for j in range(1, len(tables) + 1)]
-    saved += [f"{_charge(f'xs{j}')}[{charge}]" for charge in ("qg", "qd") for j in range(1, len(tables) + 1)]
-    control += [f"save {' '.join(saved)}",
-                f"dc vdtab {axis[0]:.9g} {axis[-1]:.9g} {TABLE_STEP_V:.9g} vgtab {axis[0]:.9g} {axis[-1]:.9g} {TABLE_STEP_V:.9g}",
-                f"wrdata table.txt {' '.join(saved)}",
-                ".endc", ".end"]
+    if tabulated:
+        count = len(tabulated)
+        saved = [f"i(vtab{j})" for j in range(1, count + 1)]
+        saved += [f"{_charge(f'xs{j}')}[{charge}]" for charge in ("qg", "qd") for j in range(1, count + 1)]
+        first, last = TABLE_AXIS[0], TABLE_AXIS[-1]
+        control += [f"save {' '.join(saved)}",
+                    f"dc vdtab {first:.9g} {last:.9g} {TABLE_STEP_V:.9g} vgtab {first:.9g} {last:.9g} {TABLE_STEP_V:.9g}",
+                    f"wrdata table.txt {' '.join(saved)}"]
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -323,26 +325,21 @@ def parse(text, ring):
     return {name: read[name] for name in names}
 
 
-def read_table(path, ring, vdd):
-    """{table index: (id, qg, qd)}, each an array over (vg, vd) on table_axis(vdd)."""
-    axis = table_axis(vdd)
-    tables = table_devices(ring)
+def read_table(path, count):
+    """(id, qg, qd) of each of count tabulated nfets, each an array over (vg, vd) on TABLE_AXIS."""
+    axis = TABLE_AXIS
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise RingError(f"can't read the device table {path}: {error}") from None
-    columns = 2 * 3 * len(tables)
+    columns = 2 * 3 * count
     if rows.shape != (axis.size**2, columns):
         raise RingError(f"the device table {path} has {rows.shape[0]} rows of {rows.shape[1]} columns, not {axis.size**2} of {columns}")
     # wrdata writes the inner sweep (vd) before each vector
     if not np.allclose(rows[: axis.size, 0], axis, atol=1e-9):
         raise RingError(f"the device table {path} does not sweep VD over {axis[0]:g} to {axis[-1]:g} V")
-    found = {}
-    for j in range(len(tables)):
-        shaped = [rows[:, 2 * (j + m * len(tables)) + 1].reshape(axis.size, axis.size) for m in range(3)]
-        # i(vtab) is the current into the ammeter's + node, which is the drain current
-        found[j] = (shaped[0], shaped[1], shaped[2])
-    return found
+    # i(vtab) is the current into the ammeter's + node, which is the drain current
+    return [tuple(rows[:, 2 * (j + m * count) + 1].reshape(axis.size, axis.size) for m in range(3)) for j in range(count)]
 
 
 def stage_figures(ring, point, printed):
@@ -365,39 +362,75 @@ def stage_figures(ring, point, printed):
     return figures
 
 
-def _key(ring, point):
-    words = json.dumps({"format": CACHE_FORMAT, "kit": os.environ.get("PDK_ROOT", ""), "deck": deck(ring, point)}, sort_keys=True)
+def _key(*parts):
+    words = json.dumps({"format": CACHE_FORMAT, "kit": os.environ.get("PDK_ROOT", ""), "parts": parts}, sort_keys=True, default=str)
     return hashlib.sha256(words.encode()).hexdigest()[:20]
 
 
-def launch(ring, point, cache=Path("build/ring")):
-    """The printed figures and the device tables at point: (printed, tables, launches made)."""
-    cache = Path(cache)
-    entry = cache / _key(ring, point)
+def _table_key(size, point):
+    process, _, _ = corner_parts(point.corner)
+    return _key("table", dataclasses.asdict(size), process, point.temp_c, TABLE_AXIS.tolist())
+
+
+def _stored_table(path):
     try:
-        stored = json.loads((entry / "printed.json").read_text())
-        with np.load(entry / "tables.npz") as saved:
-            tables = {j: tuple(saved[f"{j}_{m}"] for m in range(3)) for j in range(len(table_devices(ring)))}
-        size = table_axis(point.vdd_v).size
-        if any(table.shape != (size, size) for three in tables.values() for table in three):
-            raise RingError("a damaged cache entry")
-        return parse("\n".join(f"{name} = {value!r}" for name, value in stored.items()), ring), tables, 0
-    except (OSError, ValueError, KeyError, TypeError, RingError):
-        pass
+        with np.load(path) as saved:
+            table = tuple(saved[name] for name in ("id", "qg", "qd"))
+    except (OSError, ValueError, KeyError):
+        return None
+    if any(part.shape != (TABLE_AXIS.size, TABLE_AXIS.size) for part in table):
+        return None
+    return table
+
+
+def _stored_bias(path, ring):
+    try:
+        stored = json.loads(path.read_text())
+        return parse("\n".join(f"{name} = {value!r}" for name, value in stored.items()), ring)
+    except (OSError, ValueError, AttributeError, RingError):
+        return None
+
+
+def _write(path, write):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, staged = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    os.close(handle)
+    write(Path(staged))
+    Path(staged).replace(path)
+
+
+def _save_table(path, table):
+    with open(path, "wb") as stream:
+        np.savez(stream, id=table[0], qg=table[1], qd=table[2])
+
+
+def launch(ring, point, cache=Path("build/ring")):
+    """The printed figures at point and the tables of the ring's nfets: (printed, {size: table}, launches made).
+
+    The operating point depends on the nfets and resistors only, and a table on the nfet, the
+    process and the temperature only, so each is cached on its own.
+    """
+    cache = Path(cache)
+    bias_path = cache / "bias" / f"{_key('bias', deck(ring, point))}.json"
+    table_paths = {size: cache / "tables" / f"{_table_key(size, point)}.npz" for size in nfet_sizes(ring)}
+    printed = _stored_bias(bias_path, ring)
+    tables = {size: _stored_table(path) for size, path in table_paths.items()}
+    missing = [size for size, table in tables.items() if table is None]
+    if printed is not None and not missing:
+        return printed, tables, 0
 
     cache.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="run-", dir=cache))
     try:
-        text = spice.run(deck(ring, point), folder)
+        text = spice.run(deck(ring, point, missing), folder)
         printed = parse(text, ring)
-        tables = read_table(folder / "table.txt", ring, point.vdd_v)
+        fresh = read_table(folder / "table.txt", len(missing)) if missing else []
     except spice.SpiceError as error:
         raise RingError(str(error)) from None
-    staged = Path(tempfile.mkdtemp(prefix="entry-", dir=cache))
-    (staged / "printed.json").write_text(json.dumps(printed, indent=1) + "\n")
-    np.savez(staged / "tables.npz", **{f"{j}_{m}": table[m] for j, table in tables.items() for m in range(3)})
-    shutil.rmtree(entry, ignore_errors=True)
-    staged.replace(entry)
+    _write(bias_path, lambda staged: staged.write_text(json.dumps(printed, indent=1) + "\n"))
+    for size, table in zip(missing, fresh):
+        _write(table_paths[size], lambda staged, table=table: _save_table(staged, table))
+        tables[size] = table
     shutil.rmtree(folder, ignore_errors=True)
     return printed, tables, 1
 
@@ -415,8 +448,8 @@ class Devices:
     def __init__(self, axis, tables, users, figures):
         n = len(figures)
         self.groups = []
-        for j, stages in users:
-            current, gate, drain = tables[j]
+        for size, stages in users:
+            current, gate, drain = tables[size]
             splines = [interpolate.RectBivariateSpline(axis, axis, table) for table in (current, gate, drain)]
             self.groups.append((np.array(stages), splines))
         gates = np.array([figures[k - 1].v_out for k in range(n)])
@@ -448,10 +481,10 @@ def steady(ring, point, figures, tables, guess_hz):
     """Steady frequency, supply current and node swing from the node equations with the tabulated nfets.
 
     The run is STEADY_PERIODS periods of guess_hz from the defined start, and the figures come
-    from the last MEASURED_PERIODS whole periods of the last node."""
+    from the last MEASURED_PERIODS whole periods of the last node of a run whose swing holds."""
     n = len(ring.stages)
-    axis = table_axis(point.vdd_v)
-    devices = Devices(axis, tables, [(j, stages) for j, (_, stages) in enumerate(table_devices(ring))], figures)
+    users = [(size, [k for k, stage in enumerate(ring.stages) if stage.nfet == size]) for size in nfet_sizes(ring)]
+    devices = Devices(TABLE_AXIS, tables, users, figures)
     c_ext = np.array([figure.c_ext for figure in figures])
     r = np.array([figure.r_ohm for figure in figures])
     vdd = point.vdd_v
@@ -466,26 +499,39 @@ def steady(ring, point, figures, tables, guess_hz):
         m[index, after] += g_d[after]
         return np.linalg.solve(m, (vdd - v) / r - current)
 
+    # A ring near its critical gain settles slowly from the full swing of the defined start, so the
+    # run goes on from where it stopped, STEADY_CHUNKS times at most, until the swing holds.
     period = 1 / guess_hz
-    stop = STEADY_PERIODS * period
-    times = np.linspace(0, stop, STEADY_PERIODS * SAMPLES_PER_PERIOD + 1)
-    solved = integrate.solve_ivp(slope, (0, stop), start_state(n, vdd), method="LSODA", t_eval=times, rtol=1e-5, atol=1e-6)
-    if not solved.success:
-        raise RingError(f"the large-signal model did not integrate: {solved.message}")
-    return measure_steady(solved.t, solved.y, r, vdd)
+    state = start_state(n, vdd)
+    for chunk in range(STEADY_CHUNKS):
+        stop = STEADY_PERIODS * period
+        times = np.linspace(0, stop, STEADY_PERIODS * SAMPLES_PER_PERIOD + 1)
+        solved = integrate.solve_ivp(slope, (0, stop), state, method="LSODA", t_eval=times, rtol=1e-5, atol=1e-6)
+        if not solved.success:
+            raise RingError(f"the large-signal model did not integrate: {solved.message}")
+        try:
+            found = measure_steady(solved.t, solved.y, r, vdd)
+            return {**found, "periods_run": (chunk + 1) * STEADY_PERIODS}
+        except RingError:
+            if chunk == STEADY_CHUNKS - 1:
+                raise
+        state = solved.y[:, -1]
 
 
-def measure_steady(t, v, r, vdd):
-    """Frequency, mean supply current and swing over the last MEASURED_PERIODS whole periods of the last node."""
+def measure_steady(t, v, r, vdd, measured=MEASURED_PERIODS, supply=None, source="the large-signal model"):
+    """Frequency, mean supply current and swing over the last measured whole periods of the last node.
+
+    The current is supply where it is given (one value a sample), else the resistors' current.
+    """
     last = v[-1]
     half = t >= t[-1] / 2
     middle = (last[half].max() + last[half].min()) / 2
     rising = np.flatnonzero((last[:-1] < middle) & (last[1:] >= middle))
     crossings = t[rising] + (middle - last[rising]) / (last[rising + 1] - last[rising]) * (t[rising + 1] - t[rising])
-    if len(crossings) < MEASURED_PERIODS + 1 + 5:
-        raise RingError(f"the large-signal model gives {max(len(crossings) - 1, 0)} whole periods, "
-                        f"fewer than the {MEASURED_PERIODS + 5} it needs: the ring does not sustain in it")
-    start, end = crossings[-MEASURED_PERIODS - 1], crossings[-1]
+    if len(crossings) < measured + 1 + 5:
+        raise RingError(f"{source} gives {max(len(crossings) - 1, 0)} whole periods, "
+                        f"fewer than the {measured + 5} it needs: the ring does not sustain in it")
+    start, end = crossings[-measured - 1], crossings[-1]
     window = (t >= start) & (t <= end)
     # the last period against the one five periods before it
     earlier = (t >= crossings[-7]) & (t <= crossings[-6])
@@ -493,13 +539,46 @@ def measure_steady(t, v, r, vdd):
     swing_now = v[:, final].max(axis=1) - v[:, final].min(axis=1)
     swing_before = v[:, earlier].max(axis=1) - v[:, earlier].min(axis=1)
     if np.any(swing_now < SUSTAINED * swing_before):
-        raise RingError("the large-signal model's swing decays: the ring does not sustain in it")
-    supply = ((vdd - v[:, window]) / r[:, None]).sum(axis=0)
+        raise RingError(f"the swing in {source} decays: the ring does not sustain in it")
+    current = ((vdd - v[:, window]) / r[:, None]).sum(axis=0) if supply is None else supply[window]
     return {
-        "freq_hz": MEASURED_PERIODS / (end - start),
-        "idd_a": np.trapezoid(supply, t[window]) / (end - start),
+        "freq_hz": measured / (end - start),
+        "idd_a": float(np.trapezoid(current, t[window]) / (end - start)),
         "swing_v": [[float(low), float(high)] for low, high in zip(v[:, window].min(axis=1), v[:, window].max(axis=1))],
     }
+
+
+TRANSIENT_PERIODS = 40
+TRANSIENT_MEASURED = 10
+
+
+def transient(ring, point, guess_hz, folder):
+    """An ngspice transient of the ring's core, wiring included, from the defined start: steady frequency,
+    supply current and swing over the last TRANSIENT_MEASURED whole periods of the last node.
+
+    The run is TRANSIENT_PERIODS periods of guess_hz at a step of a SAMPLES_PER_PERIOD-th of one.
+    """
+    n = len(ring.stages)
+    period = 1 / guess_hz
+    step, stop = period / SAMPLES_PER_PERIOD, TRANSIENT_PERIODS * period
+    start = " ".join(f"v(n{k})={volts:.9g}" for k, volts in enumerate(start_state(n, point.vdd_v), 1))
+    nodes = " ".join(f"v(n{k})" for k in range(1, n + 1))
+    text = "\n".join(core_deck(ring, point) + [f".ic {start}", ".control", f"option temp={point.temp_c:.9g}",
+                                              f"tran {step:.9g} {stop:.9g} 0 {step:.9g}", "let idd = -i(vdd)",
+                                              f"wrdata wave.txt {nodes} idd", ".endc", ".end"])
+    try:
+        spice.run(text, folder)
+        rows = np.loadtxt(Path(folder) / "wave.txt", ndmin=2)
+    except spice.SpiceError as error:
+        raise RingError(str(error)) from None
+    except (OSError, ValueError) as error:
+        raise RingError(f"can't read the transient's waves in {folder}: {error}") from None
+    if rows.shape[1] != 2 * (n + 1) or rows.shape[0] < TRANSIENT_PERIODS * SAMPLES_PER_PERIOD // 2:
+        raise RingError(f"the transient's waves in {folder} hold {rows.shape[0]} rows of {rows.shape[1]} columns")
+    process, res, _ = corner_parts(point.corner)
+    r = np.array([kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c) for stage in ring.stages])
+    return measure_steady(rows[:, 0], rows[:, 1::2][:, :n].T, r, point.vdd_v, measured=TRANSIENT_MEASURED,
+                          supply=rows[:, -1], source="the transient")
 
 
 def check(ring, point, cache=Path("build/ring")):

@@ -140,29 +140,30 @@ def test_printed_figures_missing_twice_or_garbled_fail():
 
 
 def test_a_garbled_device_table_fails(tmp_path):
-    loaded = design.load(CASES / "ring_first.yaml")
-    axis = ring.table_axis(1.8)
+    axis = ring.TABLE_AXIS
     vd = np.tile(axis, axis.size)
     good = np.column_stack([vd, np.ones_like(vd)] * 3)
     np.savetxt(tmp_path / "good.txt", good)
-    assert ring.read_table(tmp_path / "good.txt", loaded, 1.8)[0][0].shape == (axis.size, axis.size)
+    assert ring.read_table(tmp_path / "good.txt", 1)[0][0].shape == (axis.size, axis.size)
+    with pytest.raises(ring.RingError, match="columns"):
+        ring.read_table(tmp_path / "good.txt", 2)
     np.savetxt(tmp_path / "short.txt", good[:-1])
     with pytest.raises(ring.RingError, match="rows"):
-        ring.read_table(tmp_path / "short.txt", loaded, 1.8)
+        ring.read_table(tmp_path / "short.txt", 1)
     np.savetxt(tmp_path / "swept.txt", np.column_stack([vd + 0.01, np.ones_like(vd)] * 3))
     with pytest.raises(ring.RingError, match="does not sweep VD"):
-        ring.read_table(tmp_path / "swept.txt", loaded, 1.8)
+        ring.read_table(tmp_path / "swept.txt", 1)
     with pytest.raises(ring.RingError, match="can't read"):
-        ring.read_table(tmp_path / "missing.txt", loaded, 1.8)
+        ring.read_table(tmp_path / "missing.txt", 1)
 
 
 def test_the_tabulated_device_has_the_terminal_capacitances_at_the_operating_point():
-    axis = ring.table_axis(1.8)
+    axis = ring.TABLE_AXIS
     vg, vd = np.meshgrid(axis, axis, indexing="ij")
     table = (1e-5 * vg**2 * np.tanh(vd), 2e-15 * vg + 0.1e-15 * vg * vd, -0.5e-15 * vg - 0.05e-15 * vd**2)
     figures = [ring.StageFigures(gm=1e-4, gds=1e-6, cgg=3.2e-15, cgd=0.24e-15, cdg=1.15e-15, cdd=0.39e-15, r_ohm=77e3,
                                  c_ext=250e-15, v_out=0.86)] * 3
-    devices = ring.Devices(axis, {0: table}, [(0, [0, 1, 2])], figures)
+    devices = ring.Devices(axis, {"one": table}, [("one", [0, 1, 2])], figures)
     found = devices.evaluate(np.full(3, 0.86), np.full(3, 0.86))
     assert found[1:, 0] == pytest.approx([3.2e-15, -0.24e-15, -1.15e-15, 0.39e-15], rel=1e-9)
     assert found[0, 0] == pytest.approx(1e-5 * 0.86**2 * math.tanh(0.86), rel=1e-4)

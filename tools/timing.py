@@ -73,6 +73,24 @@ def routing(runs):
     return [seconds for seconds, _ in times], times[0][1]
 
 
+def window(scratch):
+    """Wall times of the estimate at the specification's 99 points and of the 99 transients it stands for,
+    on the schematic core of designs/ring.yaml, one after the other on one core, each with a cold cache."""
+    from bobtau import design, ring, sizing
+
+    shown = sizing.variant(design.load(ROOT / "designs/ring.yaml"), "schematic", 0.0)
+    model = sizing.Estimates(cache=scratch / "window")
+    estimates = {}
+    started = time.perf_counter()
+    for point in sizing.spec_points():
+        estimates[point] = model.steady(shown, point)["freq_hz"]
+    estimated = time.perf_counter() - started
+    started = time.perf_counter()
+    for k, (point, guess) in enumerate(estimates.items()):
+        ring.transient(shown, point, guess, scratch / f"transient{k}")
+    return estimated, time.perf_counter() - started
+
+
 def table(rows):
     lines = [f"{'step':<34} {'runs':>4} {'min s':>8} {'median s':>9} {'max s':>8}"]
     for name, times in rows:
@@ -108,6 +126,10 @@ def main():
             seconds, expanded = routing(RUNS["route"])
             rows.append((f"stage routing ({expanded} nodes)", seconds))
 
+            estimated, simulated = window(scratch)
+            rows.append(("estimate, 99-point window", [estimated]))
+            rows.append(("99 transients of the same points", [simulated]))
+
             views = iter(range(RUNS["views"]))
             rows.append(("make views",
                          timed(lambda: command(["make", "--no-print-directory", "-s", "views", f"BUILD={scratch / f'views{next(views)}'}"]),
@@ -116,6 +138,7 @@ def main():
         print(f"timing: {error}", file=sys.stderr)
         return 1
     print(table(rows))
+    print(f"the 99 transients take {simulated / estimated:.3g} times as long as the estimate's window")
     return 0
 
 

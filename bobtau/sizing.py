@@ -1,0 +1,579 @@
+import concurrent.futures
+import dataclasses
+import functools
+import math
+import os
+from pathlib import Path
+
+from . import design, ring
+from .layout.devices import MimSize, NfetSize, ResSize
+from .layout.rules import um
+
+# the specification's 99 points: the corners of signoff/ring.limits.toml at three temperatures and supplies
+SPEC_CORNERS = ("tt", "ss_rlow_clow", "ss_rlow_chigh", "ss_rhigh_clow", "ss_rhigh_chigh",
+                "ff_rlow_clow", "ff_rlow_chigh", "ff_rhigh_clow", "ff_rhigh_chigh", "sf", "fs")
+TEMPS_C = (-40.0, 27.0, 125.0)
+SUPPLIES_V = (1.62, 1.8, 1.98)
+WINDOW_HZ = (10e6, 36e6)
+TT_HZ = (16e6, 24e6)
+IDD_MAX_A = 150e-6
+AREA_MAX_UM2 = 10000.0
+
+# the review's stand-in buffer drew 3.6 to 13.7 uA (design review U5) until the ring's own buffer is sized
+BUFFER_ALLOWANCE_A = 15e-6
+# least stage gain over the nodal model's critical gain at the least-gain point
+START_MARGIN = 1.3
+# the extracted stage's own wiring at OUT (doc/stage.md), and Magic's met4-over-met3 count over
+# the MiM, which the MiM's model already holds: 10.74 fF at 11 x 11 um (doc/primitives.md)
+WIRING_FF = 6.7
+OVERLAP_FF_PER_UM2 = 10.74 / 121
+
+NFETS = tuple(NfetSize(w, l, 1) for w, l in ((1, 0.5), (1, 1), (1, 2), (2, 3), (3, 4), (4, 5), (5, 6)))
+RES_W_UM = 0.35
+RES_LENGTHS_UM = (5.0, 7.0, 10.5, 15.0, 21.0, 30.0)
+MIM_MIN_UM = um("capm.1")
+SIDE_GRID_UM = 0.005
+SIDE_TOLERANCE = 1e-3
+SIDE_STEPS = 12
+TRANSIENTS = 3
+TRANSIENT_TOLERANCE = 0.005
+
+TT = ring.Point("tt", 27.0, 1.8)
+SLOW_POINT = ring.Point("ss_rhigh_chigh", -40.0, 1.62)
+FAST_POINT = ring.Point("ff_rlow_clow", 125.0, 1.98)
+LEAST_GAIN_POINT = ring.Point("ss_rlow_clow", 125.0, 1.62)
+
+
+class SizingError(ValueError):
+    """A target or option the sizing can't take; one line."""
+
+
+def spec_points():
+    return [ring.Point(corner, temp, vdd) for corner in SPEC_CORNERS for temp in TEMPS_C for vdd in SUPPLIES_V]
+
+
+def point_name(point):
+    return f"{point.corner}, {point.temp_c:g} C, {point.vdd_v:g} V"
+
+
+def make_ring(n, nfet, res_l, side, vdd, wiring_ff):
+    stage = design.StageSizes(nfet, ResSize(RES_W_UM, res_l), MimSize(side, side), wiring_ff)
+    return design.Ring(None, "bobtau_ring", vdd, (stage,) * n)
+
+
+def overlap_ff(mim):
+    return OVERLAP_FF_PER_UM2 * mim.w_um * mim.l_um
+
+
+def variant(layout, name, wiring_ff):
+    """The ring as the estimate sees it: schematic (no wiring), as_built (the wiring allowance) or
+    extracted (the allowance and Magic's MiM overlap)."""
+    extra = {"schematic": lambda stage: 0.0, "as_built": lambda stage: wiring_ff,
+             "extracted": lambda stage: wiring_ff + overlap_ff(stage.mim)}[name]
+    return dataclasses.replace(layout, stages=tuple(dataclasses.replace(stage, wiring_ff=extra(stage)) for stage in layout.stages))
+
+
+def snap(side):
+    return round(round(side / SIDE_GRID_UM) * SIDE_GRID_UM, 6)
+
+
+# the search's arithmetic
+
+def secant_step(x0, f0, x1, f1, target):
+    """The next x on the line through (log x, log f) that reaches log target."""
+    slope = (math.log(f1) - math.log(f0)) / (math.log(x1) - math.log(x0))
+    if not math.isfinite(slope) or slope == 0:
+        raise SizingError("the frequency does not move with the MiM, so the secant has no slope")
+    return math.exp(math.log(x1) + (math.log(target) - math.log(f1)) / slope)
+
+
+def solve_side(frequency, target, low, high, start):
+    """The MiM side whose frequency(side) is target, by secant steps in log-log held inside [low, high].
+
+    Returns (side, frequency there, the evaluations); a side outside the range returns the bound it passes."""
+    tried = []
+
+    def at(side):
+        found = frequency(side)
+        tried.append((side, found))
+        return found
+
+    x0 = min(max(start, low), high)
+    f0 = at(x0)
+    # about f ~ 1/C ~ 1/side^2 for the first step
+    x1 = min(max(x0 * math.sqrt(f0 / target), low), high)
+    if x1 == x0:
+        return x0, f0, tried
+    f1 = at(x1)
+    for _ in range(SIDE_STEPS):
+        if abs(f1 / target - 1) < SIDE_TOLERANCE:
+            break
+        x2 = min(max(secant_step(x0, f0, x1, f1, target), low), high)
+        if x2 == x1:
+            break
+        x0, f0, x1, f1 = x1, f1, x2, at(x2)
+    return x1, f1, tried
+
+
+def extremes(values):
+    """(key of the least, key of the greatest) of {key: number}; ties go to the first key."""
+    if not values:
+        raise SizingError("no values to take the least and the greatest of")
+    keys = list(values)
+    least = min(keys, key=lambda key: (values[key], keys.index(key)))
+    greatest = max(keys, key=lambda key: (values[key], -keys.index(key)))
+    return least, greatest
+
+
+def margins(low_hz, high_hz, window=WINDOW_HZ):
+    """The window's two margins as fractions: how far the least frequency lies above the lower
+    limit and the greatest below the upper; negative where it misses."""
+    return low_hz / window[0] - 1, 1 - high_hz / window[1]
+
+
+def centred(tt_hz, lows, highs):
+    """The tt frequency at which the worst margin is largest, every frequency scaled with tt.
+
+    lows are (frequency, lower limit) pairs and highs (frequency, upper limit) pairs, all at tt_hz;
+    the worst margin is largest where the tightest lower and the tightest upper margin are equal."""
+    if not lows or not highs:
+        raise SizingError("a centre needs a lower and an upper limit")
+    rising = min(value / limit for value, limit in lows) / tt_hz
+    falling = max(value / limit for value, limit in highs) / tt_hz
+    return 2 / (rising + falling)
+
+
+# the ring's figures
+
+@dataclasses.dataclass
+class Estimates:
+    """bobtau's estimate through ring.py, with its cache and a count of its launches and transients."""
+    cache: Path = Path("build/ring")
+    transients_folder: Path = Path("build/ring/transients")
+    launches: int = 0
+    transients: list = dataclasses.field(default_factory=list)
+
+    def _figures(self, layout, point):
+        printed, tables, launches = ring.launch(layout, point, self.cache)
+        self.launches += launches
+        return ring.stage_figures(layout, point, printed), tables, printed
+
+    def start(self, layout, point):
+        """Least stage gain, its stage and the nodal critical gain; DoesNotStart where there is no growing root."""
+        figures, _, _ = self._figures(layout, point)
+        found = ring.estimates(figures, point)
+        return found["start_margin"]
+
+    def steady(self, layout, point):
+        figures, tables, _ = self._figures(layout, point)
+        found = ring.estimates(figures, point)
+        large = ring.steady(layout, point, figures, tables, found["describing"]["freq_hz"])
+        return {"freq_hz": float(large["freq_hz"]), "idd_a": float(large["idd_a"]), **found["start_margin"]}
+
+    def largest_side(self, n, nfet, res_l):
+        return largest_side(n, nfet, res_l)
+
+    def transient(self, layout, point, guess_hz, name):
+        folder = Path(self.transients_folder) / f"{len(self.transients) + 1}_{name}"
+        found = ring.transient(layout, point, guess_hz, folder)
+        self.launches += 1
+        self.transients.append(name)
+        return {"freq_hz": float(found["freq_hz"]), "idd_a": float(found["idd_a"])}
+
+
+def _in_parallel(function, items, workers):
+    if workers <= 1 or len(items) <= 1:
+        return [function(item) for item in items]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))
+
+
+@functools.lru_cache(maxsize=4096)
+def stage_area_um2(nfet, res_l, side):
+    """The area of one drawn bobtau_cs_stage of these sizes."""
+    from .layout import cells
+
+    stage = design.Design(None, "bobtau_cs_stage", "cs_stage", design.KINDS["cs_stage"][0],
+                          {"nfet": nfet, "res": ResSize(RES_W_UM, res_l), "mim": MimSize(side, side)})
+    drawn = cells.draw(stage)
+    box = drawn.top_cell().dbbox()
+    return box.width() * box.height()
+
+
+def largest_side(n, nfet, res_l):
+    """The greatest MiM side (on the grid) for which n stages stay within the area limit, or None."""
+    if n * stage_area_um2(nfet, res_l, MIM_MIN_UM) > AREA_MAX_UM2:
+        return None
+    low, high = MIM_MIN_UM, 100.0
+    while high - low > SIDE_GRID_UM:
+        middle = (low + high) / 2
+        if n * stage_area_um2(nfet, res_l, snap(middle)) <= AREA_MAX_UM2:
+            low = middle
+        else:
+            high = middle
+    return snap(low - SIDE_GRID_UM / 2)
+
+
+@dataclasses.dataclass(frozen=True)
+class Request:
+    n: int
+    target_hz: float
+    vdd_v: float
+    idd_max_a: float = IDD_MAX_A
+    wiring_ff: float = WIRING_FF
+
+    def check(self):
+        try:
+            ring.odd(self.n)
+        except ring.RingError as error:
+            raise SizingError(f"--stages {error}") from None
+        if not self.target_hz > 0 or not math.isfinite(self.target_hz):
+            raise SizingError(f"--target must be a finite frequency above zero, not {self.target_hz!r}")
+        if not 0 < self.vdd_v <= design.VDD_MAX_V:
+            raise SizingError(f"--vdd {self.vdd_v:g} V is outside 0 to {design.VDD_MAX_V} V, which nfet_01v8 is rated for")
+        if not self.idd_max_a > BUFFER_ALLOWANCE_A or not math.isfinite(self.idd_max_a):
+            raise SizingError(f"--idd-max {self.idd_max_a:g} A leaves nothing for the core beside the buffer's {BUFFER_ALLOWANCE_A:g} A")
+        if not self.wiring_ff >= 0 or not math.isfinite(self.wiring_ff):
+            raise SizingError(f"--wiring-ff must be a capacitance of zero or more, not {self.wiring_ff!r}")
+
+    @property
+    def tt(self):
+        return ring.Point("tt", 27.0, self.vdd_v)
+
+
+def screen(model, request, nfet, res_l):
+    """One nfet and resistor: the MiM for the target at tt as built, and the window's ends, the
+    start-up margin and the current at the screening points."""
+    found = {"nfet": dataclasses.asdict(nfet), "res_l_um": res_l}
+    largest = model.largest_side(request.n, nfet, res_l)
+    if largest is None:
+        return {**found, "reach": "area"}
+
+    def frequency(side):
+        layout = variant(make_ring(request.n, nfet, res_l, snap(side), request.vdd_v, 0.0), "as_built", request.wiring_ff)
+        return model.steady(layout, request.tt)["freq_hz"]
+
+    try:
+        side, tt_hz, tried = solve_side(frequency, request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest))
+    except ring.DoesNotStart:
+        return {**found, "reach": "start", "point": point_name(request.tt)}
+    if tt_hz < request.target_hz * (1 - SIDE_TOLERANCE) and side <= MIM_MIN_UM:
+        return {**found, "reach": "mim", "tt_hz": tt_hz}
+    if tt_hz > request.target_hz * (1 + SIDE_TOLERANCE) and side >= largest:
+        return {**found, "reach": "area", "tt_hz": tt_hz}
+    side = snap(side)
+    layout = make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0)
+    found.update(side_um=side, tt_hz=tt_hz, slope=_slope(tried))
+    point = LEAST_GAIN_POINT
+    try:
+        start = model.start(variant(layout, "as_built", request.wiring_ff), LEAST_GAIN_POINT)
+        point = SLOW_POINT
+        slow = model.steady(variant(layout, "extracted", request.wiring_ff), SLOW_POINT)
+        point = FAST_POINT
+        fast = model.steady(variant(layout, "schematic", request.wiring_ff), FAST_POINT)
+    except ring.DoesNotStart:
+        return {**found, "reach": "start", "point": point_name(point)}
+    low, high = margins(slow["freq_hz"], fast["freq_hz"])
+    return {**found, "reach": "ok", "slow_hz": slow["freq_hz"], "fast_hz": fast["freq_hz"], "spread": fast["freq_hz"] / slow["freq_hz"],
+            "worst": min(low, high), "start_ratio": start["least_gain"] / start["critical_gain"],
+            "current_a": fast["idd_a"] + BUFFER_ALLOWANCE_A}
+
+
+def _slope(tried):
+    """d log f / d log side from the last two evaluations of the side's root find, or None."""
+    if len(tried) < 2 or tried[-1][0] == tried[-2][0]:
+        return None
+    (x0, f0), (x1, f1) = tried[-2], tried[-1]
+    return (math.log(f1) - math.log(f0)) / (math.log(x1) - math.log(x0))
+
+
+def feasible(found, request):
+    return found["reach"] == "ok" and found["start_ratio"] >= START_MARGIN and found["current_a"] <= request.idd_max_a
+
+
+def choose(screened, request):
+    """The candidate with the best worst margin among those that start with margin and keep the
+    budget (the lower current first where two are equal); SizingError naming the limit otherwise."""
+    good = [found for found in screened if feasible(found, request)]
+    if good:
+        return max(good, key=lambda found: (found["worst"], -found["current_a"]))
+    reaches = {found["reach"] for found in screened}
+    target = f"--target {request.target_hz / 1e6:g} MHz"
+    if reaches == {"mim"}:
+        raise SizingError(f"{target} is out of reach: every nfet and resistor tried runs below it at tt with the smallest MiM "
+                          f"the rules allow ({MIM_MIN_UM:g} x {MIM_MIN_UM:g} um, capm.1); it needs a smaller MiM or a shorter resistor")
+    if reaches == {"area"}:
+        raise SizingError(f"{target} is out of reach: every nfet and resistor tried needs more than the specification's "
+                          f"{AREA_MAX_UM2:g} um2 (0.01 mm2) for {request.n} stages")
+    reached = [found for found in screened if found["reach"] == "ok"]
+    if not reached:
+        failed = [found for found in screened if found["reach"] == "start"]
+        if failed:
+            raise ring.DoesNotStart(f"does not start at {failed[0]['point']} with any nfet and resistor tried")
+        raise SizingError(f"{target} is out of reach: each candidate needs a MiM below capm.1 or more area than the limit")
+    if all(found["start_ratio"] < START_MARGIN for found in reached):
+        best = max(reached, key=lambda found: found["start_ratio"])
+        raise SizingError(f"{target}: no candidate keeps a start-up margin of {START_MARGIN:g} at {point_name(LEAST_GAIN_POINT)}; "
+                          f"the best has {best['start_ratio']:.3g}")
+    least = min(reached, key=lambda found: found["current_a"])
+    raise SizingError(f"{target}: every candidate that starts draws more than --idd-max {request.idd_max_a * 1e6:g} uA at "
+                      f"{point_name(FAST_POINT)} with the buffer's {BUFFER_ALLOWANCE_A * 1e6:g} uA; the least draws {least['current_a'] * 1e6:.4g} uA")
+
+
+def correct(model, request, chosen):
+    """The MiM corrected by a secant on transients of the core as built at tt, at most TRANSIENTS of them.
+
+    The first step takes the estimate's own slope of frequency against the side, so one transient
+    within TRANSIENT_TOLERANCE of the target ends it."""
+    side, steps = chosen["side_um"], []
+    slope = chosen.get("slope") or -2.0
+    for k in range(TRANSIENTS):
+        layout = variant(make_ring(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"], side, request.vdd_v, 0.0),
+                         "as_built", request.wiring_ff)
+        estimate = model.steady(layout, request.tt)["freq_hz"]
+        measured = model.transient(layout, request.tt, estimate, f"tt_as_built_{k + 1}")["freq_hz"]
+        steps.append({"side_um": side, "estimate_hz": estimate, "transient_hz": measured})
+        if abs(measured / request.target_hz - 1) <= TRANSIENT_TOLERANCE:
+            break
+        if len(steps) == 1:
+            following = math.exp(math.log(side) + (math.log(request.target_hz) - math.log(measured)) / slope)
+        else:
+            following = secant_step(steps[-2]["side_um"], steps[-2]["transient_hz"], side, measured, request.target_hz)
+        following = snap(min(max(following, MIM_MIN_UM), model.largest_side(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"])))
+        if following == side or k == TRANSIENTS - 1:
+            break
+        side = following
+    best = min(steps, key=lambda step: abs(step["transient_hz"] / request.target_hz - 1))
+    return best["side_um"], steps
+
+
+def window_point(model, layout, point, wiring_ff):
+    """The estimate at one point: schematic and extracted frequency and current, and the start-up margin as built."""
+    try:
+        start = model.start(variant(layout, "as_built", wiring_ff), point)
+        schematic = model.steady(variant(layout, "schematic", wiring_ff), point)
+        extracted = model.steady(variant(layout, "extracted", wiring_ff), point)
+    except ring.DoesNotStart as error:
+        return {"point": point_name(point), "starts": False, "reason": str(error)}
+    return {"point": point_name(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
+            "idd_a": max(schematic["idd_a"], extracted["idd_a"]), "least_gain": start["least_gain"],
+            "critical_gain": start["critical_gain"], "stage": start["stage"]}
+
+
+def summarize(window, request, tt_name):
+    """Ends, margins, the least-gain and greatest-current points, and what misses, from the window's points."""
+    stopped = [entry for entry in window if not entry["starts"]]
+    running = [entry for entry in window if entry["starts"]]
+    misses = [f"does not start at {entry['point']}" for entry in stopped]
+    if not running:
+        return {"misses": misses}
+    by = {entry["point"]: entry for entry in running}
+    summary = {}
+    for name in ("schematic", "extracted"):
+        low, high = extremes({key: entry[f"{name}_hz"] for key, entry in by.items()})
+        below, above = margins(by[low][f"{name}_hz"], by[high][f"{name}_hz"])
+        summary[name] = {"least_hz": by[low][f"{name}_hz"], "least_at": low, "greatest_hz": by[high][f"{name}_hz"], "greatest_at": high,
+                         "margin_low": below, "margin_high": above}
+        for edge, margin, at, value in (("least", below, low, by[low][f"{name}_hz"]), ("greatest", above, high, by[high][f"{name}_hz"])):
+            if margin < 0:
+                misses.append(f"{name}: the {edge} frequency {value / 1e6:.4g} MHz at {at} lies outside {WINDOW_HZ[0] / 1e6:g} to {WINDOW_HZ[1] / 1e6:g} MHz")
+        if tt_name in by and not TT_HZ[0] <= by[tt_name][f"{name}_hz"] <= TT_HZ[1]:
+            misses.append(f"{name}: {by[tt_name][f'{name}_hz'] / 1e6:.4g} MHz at {tt_name} lies outside {TT_HZ[0] / 1e6:g} to {TT_HZ[1] / 1e6:g} MHz")
+        if tt_name in by:
+            summary[name]["tt_hz"] = by[tt_name][f"{name}_hz"]
+    weakest, _ = extremes({key: entry["least_gain"] for key, entry in by.items()})
+    _, hungriest = extremes({key: entry["idd_a"] for key, entry in by.items()})
+    ratio = by[weakest]["least_gain"] / by[weakest]["critical_gain"]
+    summary["least_gain"] = {"point": weakest, "gain": by[weakest]["least_gain"], "critical_gain": by[weakest]["critical_gain"],
+                             "stage": by[weakest]["stage"], "ratio": ratio}
+    current = by[hungriest]["idd_a"] + BUFFER_ALLOWANCE_A
+    summary["greatest_current"] = {"point": hungriest, "core_a": by[hungriest]["idd_a"], "with_buffer_a": current}
+    if ratio < START_MARGIN:
+        misses.append(f"the start-up margin at {weakest} is {ratio:.3g}, under {START_MARGIN:g}")
+    if current > request.idd_max_a:
+        misses.append(f"{current * 1e6:.4g} uA at {hungriest} with the buffer's allowance is over --idd-max {request.idd_max_a * 1e6:g} uA")
+    summary["misses"] = misses
+    return summary
+
+
+def _screen_job(job):
+    cache, request, nfet, res_l = job
+    model = Estimates(cache=cache)
+    return screen(model, request, nfet, res_l), model.launches
+
+
+def _window_job(job):
+    cache, layout, point, wiring_ff = job
+    model = Estimates(cache=cache)
+    return window_point(model, layout, point, wiring_ff), model.launches
+
+
+def _spread(model, workers, job, serial, items):
+    """serial(model, *item) for each item, or job((cache, *item)) in worker processes where the model is bobtau's own, with a cache."""
+    if workers > 1 and hasattr(model, "cache"):
+        results = _in_parallel(job, [(model.cache, *item) for item in items], workers)
+        model.launches += sum(launches for _, launches in results)
+        return [found for found, _ in results]
+    return [serial(model, *item) for item in items]
+
+
+def size(request, model, workers=1):
+    """Sizes the ring: the screened candidates, the chosen one with its MiM corrected on transients,
+    its window over the specification's points, and the transients that confirm the window."""
+    request.check()
+    screened = _spread(model, workers, _screen_job, screen, [(request, nfet, res_l) for nfet in NFETS for res_l in RES_LENGTHS_UM])
+    chosen = choose(screened, request)
+    side, steps = correct(model, request, chosen)
+    nfet = NfetSize(**chosen["nfet"])
+    layout = make_ring(request.n, nfet, chosen["res_l_um"], side, request.vdd_v, 0.0)
+
+    points = {point_name(point): point for point in spec_points()}
+    window = _spread(model, workers, _window_job, window_point, [(layout, point, request.wiring_ff) for point in points.values()])
+    summary = summarize(window, request, point_name(TT))
+
+    confirmed = []
+    if "schematic" in summary:
+        by = {entry["point"]: entry for entry in window if entry["starts"]}
+        for name, at, key in (("extracted", summary["extracted"]["least_at"], "extracted_hz"),
+                              ("schematic", summary["schematic"]["greatest_at"], "schematic_hz"),
+                              ("as_built", summary["least_gain"]["point"], None)):
+            shown = variant(layout, name, request.wiring_ff)
+            estimate = by[at][key] if key else model.steady(shown, points[at])["freq_hz"]
+            try:
+                measured = model.transient(shown, points[at], estimate, f"{name}_{points[at].corner}_{points[at].temp_c:g}C_{points[at].vdd_v:g}V")
+                confirmed.append({"point": at, "variant": name, "estimate_hz": estimate, "transient_hz": measured["freq_hz"],
+                                  "difference": estimate / measured["freq_hz"] - 1})
+            except ring.RingError as error:
+                confirmed.append({"point": at, "variant": name, "estimate_hz": estimate, "transient_hz": None, "reason": str(error)})
+                summary["misses"].append(f"the confirming transient {name} at {at}: {error}")
+
+    tt_as_built = steps[[step["side_um"] for step in steps].index(side)]["estimate_hz"]
+    record = {
+        "target_hz": request.target_hz, "stages": request.n, "vdd_v": request.vdd_v, "idd_max_a": request.idd_max_a,
+        "wiring_ff": request.wiring_ff, "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
+        "start_margin_needed": START_MARGIN,
+        "chosen": {"nfet": chosen["nfet"], "res": {"w_um": RES_W_UM, "l_um": chosen["res_l_um"]}, "mim_side_um": side},
+        "tt_as_built_hz": tt_as_built,
+        "candidates": screened,
+        "secant": steps,
+        "window": summary,
+        "confirmed": confirmed,
+        "points": window,
+    }
+    if "schematic" in summary:
+        ends = summary["schematic"], summary["extracted"]
+        lows = [(ends[1]["least_hz"], WINDOW_HZ[0])] + [(end["tt_hz"], TT_HZ[0]) for end in ends if "tt_hz" in end]
+        highs = [(ends[0]["greatest_hz"], WINDOW_HZ[1])] + [(end["tt_hz"], TT_HZ[1]) for end in ends if "tt_hz" in end]
+        record["centred_window_hz"] = centred(tt_as_built, lows[:1], highs[:1])
+        record["centred_hz"] = centred(tt_as_built, lows, highs)
+        scale = record["centred_hz"] / tt_as_built
+        record["centred_worst"] = min(min(value * scale / limit - 1 for value, limit in lows), min(1 - value * scale / limit for value, limit in highs))
+    record["launches"] = model.launches
+    record["transients"] = len(model.transients)
+    return layout, record
+
+
+def _rounded(item):
+    if isinstance(item, float):
+        return float(f"{item:.6g}")
+    if isinstance(item, dict):
+        return {key: _rounded(value) for key, value in item.items()}
+    if isinstance(item, (list, tuple)):
+        return [_rounded(value) for value in item]
+    return item
+
+
+def write(path, layout, record, command):
+    """The ring design file of layout with wiring_ff as built and the sizing's record, under a line naming the command."""
+    import yaml
+
+    stages = [{"nfet": dataclasses.asdict(stage.nfet), "res": dataclasses.asdict(stage.res), "mim": dataclasses.asdict(stage.mim),
+               "wiring_ff": record["wiring_ff"]} for stage in layout.stages]
+    kept = {key: value for key, value in record.items() if key != "points"}
+    body = yaml.safe_dump({"cell": layout.cell, "kind": "ring", "vdd_v": layout.vdd_v, "stages": stages, "sizing": _rounded(kept)},
+                          sort_keys=False, default_flow_style=None, width=120)
+    text = f"# written by `{command}`; do not edit, regenerate\n{body}"
+    path = Path(path)
+    staged = path.with_name(f".{path.name}.partial")
+    staged.write_text(text)
+    staged.replace(path)
+
+
+def report(record, path):
+    """The sizing's table as text."""
+    def mhz(hz):
+        return f"{hz / 1e6:.4g} MHz" if hz is not None else "none"
+
+    def pct(fraction, digits=1):
+        return f"{fraction * 100:+.{digits}f} %"
+
+    from .cli import aligned
+
+    chosen = record["chosen"]
+    nfet = chosen["nfet"]
+    lines = [f"bobtau ring: {record['stages']} stages for {mhz(record['target_hz'])} at tt, 27 C, {record['vdd_v']:g} V with "
+             f"{record['wiring_ff']:g} fF of wiring a node",
+             f"screened at tt, {point_name(SLOW_POINT)} (extracted), {point_name(FAST_POINT)} (schematic) and "
+             f"{point_name(LEAST_GAIN_POINT)} (start-up)", ""]
+    rows = [("nfet W/L um", "R w x l um", "MiM side um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]
+    for found in record["candidates"]:
+        size = f"{found['nfet']['w_um']:g}/{found['nfet']['l_um']:g}"
+        resistor = f"{RES_W_UM:g} x {found['res_l_um']:g}"
+        if found["reach"] != "ok":
+            why = {"mim": "needs a MiM below capm.1", "area": "needs more area than 0.01 mm2",
+                   "start": f"does not start at {found.get('point')}"}[found["reach"]]
+            rows.append((size, resistor, why, "", "", "", "", "", ""))
+            continue
+        rows.append((size, resistor, f"{found['side_um']:g}", mhz(found["slow_hz"]), mhz(found["fast_hz"]), f"{found['spread']:.3g}",
+                     pct(found["worst"]), f"{found['start_ratio']:.3g}", f"{found['current_a'] * 1e6:.4g} uA"))
+    lines += aligned(rows)
+    lines += ["", f"chosen: nfet {nfet['w_um']:g}/{nfet['l_um']:g} um, res_xhigh_po {chosen['res']['w_um']:g} x {chosen['res']['l_um']:g} um, "
+                  f"MiM {chosen['mim_side_um']:g} x {chosen['mim_side_um']:g} um a stage"]
+    first = [found for found in record["candidates"] if found["reach"] == "ok" and found["nfet"]["l_um"] == NFETS[0].l_um
+             and found["nfet"]["w_um"] == NFETS[0].w_um]
+    picked = [found for found in record["candidates"] if found["nfet"] == nfet and found["res_l_um"] == chosen["res"]["l_um"]][0]
+    if first:
+        best_first = max(first, key=lambda found: found["worst"])
+        lines.append(f"against the best with the first sizing's nfet {NFETS[0].w_um:g}/{NFETS[0].l_um:g} um, the choice narrows the spread "
+                     f"from {best_first['spread']:.3g} to {picked['spread']:.3g} and moves the worst screened margin from "
+                     f"{pct(best_first['worst'])} to {pct(picked['worst'])}")
+
+    lines += ["", "transients at tt as built (secant on the MiM):"]
+    rows = [("", "MiM side um", "estimate", "transient", "difference")]
+    for k, step in enumerate(record["secant"], 1):
+        rows.append((str(k), f"{step['side_um']:g}", mhz(step["estimate_hz"]), mhz(step["transient_hz"]),
+                     pct(step["estimate_hz"] / step["transient_hz"] - 1, 2)))
+    lines += aligned(rows)
+
+    window = record["window"]
+    if "schematic" in window:
+        lines += ["", "window over the specification's 99 points (estimate):"]
+        rows = [("", "least", "at", "greatest", "at", "low margin", "high margin", "at tt")]
+        for name in ("schematic", "extracted"):
+            ends = window[name]
+            rows.append((name, mhz(ends["least_hz"]), ends["least_at"], mhz(ends["greatest_hz"]), ends["greatest_at"],
+                         pct(ends["margin_low"]), pct(ends["margin_high"]), mhz(ends.get("tt_hz"))))
+        lines += aligned(rows)
+        least = window["least_gain"]
+        lines.append(f"start-up margin: least gain {least['gain']:.4g} (stage {least['stage']}) at {least['point']} against a critical "
+                     f"gain of {least['critical_gain']:.4g}, {least['ratio']:.3g} times (needed {START_MARGIN:g})")
+        current = window["greatest_current"]
+        lines.append(f"current: {current['with_buffer_a'] * 1e6:.4g} uA at {current['point']} ({current['core_a'] * 1e6:.4g} uA core and "
+                     f"{BUFFER_ALLOWANCE_A * 1e6:g} uA buffer allowance) against {record['idd_max_a'] * 1e6:g} uA")
+        lines.append(f"the tt frequency as built that balances the window's two ends: {mhz(record.get('centred_window_hz'))}; with the "
+                     f"tt row's {TT_HZ[0] / 1e6:g} to {TT_HZ[1] / 1e6:g} MHz too, the worst margin is largest at {mhz(record.get('centred_hz'))} "
+                     f"({pct(record['centred_worst'])})")
+    if record["confirmed"]:
+        lines += ["", "confirming transients:"]
+        rows = [("point", "variant", "estimate", "transient", "difference")]
+        for entry in record["confirmed"]:
+            rows.append((entry["point"], entry["variant"], mhz(entry["estimate_hz"]), mhz(entry["transient_hz"]),
+                         pct(entry["difference"], 2) if entry.get("difference") is not None else entry.get("reason", "")))
+        lines += aligned(rows)
+    lines += [""]
+    if window["misses"]:
+        lines += ["the window misses:"] + [f"  {miss}" for miss in window["misses"]]
+    else:
+        lines.append("the window, the tt row, the start-up margin and the current are met")
+    lines.append(f"wrote {path}; ngspice launches: {record['launches']}, of them transients: {record['transients']}")
+    return "\n".join(lines)

@@ -1,0 +1,332 @@
+import dataclasses
+import json
+import math
+import pathlib
+import tomllib
+
+import pytest
+
+from bobtau import cli, design, ring, sizing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+PROCESS = {"tt": 1.0, "ss": 1.2, "ff": 0.8, "sf": 1.0, "fs": 1.0}
+PASSIVE = {"typ": 1.0, "low": 0.86, "high": 1.14}
+
+
+class Fake:
+    """A stand-in for bobtau's estimate with simple closed forms, so the search runs without ngspice.
+
+    The stage delay is 2.2 R C of its node plus an nfet share that grows with L squared and slows
+    hot; the gain falls hot, slow and at a low resistor; transients read bias above the estimate.
+    """
+
+    def __init__(self, bias=0.0, gain=8.0, area_um2=None):
+        self.bias, self.gain, self.area_um2 = bias, gain, area_um2
+        self.launches, self.transients, self.calls = 0, [], []
+
+    def _parts(self, layout, point):
+        process, res, cap = ring.corner_parts(point.corner)
+        stage = layout.stages[0]
+        resistance = 2000 * stage.res.l_um / stage.res.w_um * PASSIVE[res] * (1 - 0.0017 * (point.temp_c - 27))
+        node = 2e-15 * stage.mim.w_um * stage.mim.l_um * PASSIVE[cap] + 2e-15 * stage.nfet.w_um * stage.nfet.l_um + stage.wiring_ff * 1e-15
+        share = 3e-10 * stage.nfet.l_um**2 * PROCESS[process] * (1 + 0.003 * (point.temp_c - 27))
+        return resistance, node, share, process, res
+
+    def steady(self, layout, point):
+        self.calls.append(("steady", point.corner))
+        resistance, node, share, process, _ = self._parts(layout, point)
+        start = self.start(layout, point)
+        frequency = math.sqrt(point.vdd_v / 1.8) / (len(layout.stages) * (2.2 * resistance * node / 3 + share))
+        return {"freq_hz": frequency, "idd_a": len(layout.stages) * (point.vdd_v - 0.9) / resistance, **start}
+
+    def start(self, layout, point):
+        resistance, _, _, process, res = self._parts(layout, point)
+        stage = layout.stages[0]
+        gain = (self.gain * math.sqrt(stage.nfet.w_um / stage.nfet.l_um) * math.sqrt(resistance / 77e3) * point.vdd_v / 1.8
+                / PROCESS[process] * (1 - 0.002 * (point.temp_c - 27)))
+        if gain <= 2.0:
+            raise ring.DoesNotStart(f"does not start at {sizing.point_name(point)}: no right-half-plane root with a non-zero imaginary part")
+        return {"least_gain": gain, "critical_gain": 2.0, "stage": 1}
+
+    def largest_side(self, n, nfet, res_l):
+        limit = self.area_um2 if self.area_um2 is not None else sizing.AREA_MAX_UM2
+        free = limit / n - 200 - 2 * nfet.w_um * nfet.l_um - 0.35 * res_l * 10
+        return sizing.snap(math.sqrt(free) - 3) if free > 16 else None
+
+    def transient(self, layout, point, guess_hz, name):
+        self.launches += 1
+        self.transients.append(name)
+        return {"freq_hz": self.steady(layout, point)["freq_hz"] * (1 + self.bias), "idd_a": 0.0}
+
+
+REQUEST = sizing.Request(3, 20e6, 1.8)
+
+
+# the search's arithmetic
+
+def test_the_specification_points_are_the_limits_file_corners():
+    limits = tomllib.loads((ROOT / "signoff/ring.limits.toml").read_text())
+    assert tuple(corner["name"] for corner in limits["corner"]) == sizing.SPEC_CORNERS
+    freq = [row for row in limits["spec"] if row["name"] == "freq_corners"][0]
+    assert tuple(freq["at"]["temp"]) == sizing.TEMPS_C and tuple(freq["at"]["vdd"]) == sizing.SUPPLIES_V
+    assert (freq["min"] * 1e6, freq["max"] * 1e6) == sizing.WINDOW_HZ
+    tt = [row for row in limits["spec"] if row["name"] == "freq_tt"][0]
+    assert (tt["min"] * 1e6, tt["max"] * 1e6) == sizing.TT_HZ
+    assert len(sizing.spec_points()) == 99
+    for point in sizing.spec_points():
+        ring.corner_parts(point.corner)
+
+
+def test_the_side_is_found_on_a_curve():
+    def frequency(side):
+        return 2e9 / (side**2 + 5 * side + 40)
+
+    side, found, tried = sizing.solve_side(frequency, 20e6, 1.0, 50.0, start=11.0)
+    assert abs(found / 20e6 - 1) < sizing.SIDE_TOLERANCE and len(tried) <= sizing.SIDE_STEPS + 2
+    assert frequency(side) == pytest.approx(20e6, rel=sizing.SIDE_TOLERANCE)
+
+
+@pytest.mark.parametrize("target, bound", [(500e6, 1.0), (0.5e6, 50.0)], ids=["too_fast", "too_slow"])
+def test_the_side_stops_at_its_bounds(target, bound):
+    side, _, _ = sizing.solve_side(lambda side: 2e9 / (side**2 + 5 * side + 40), target, 1.0, 50.0, start=11.0)
+    assert side == bound
+
+
+@pytest.mark.parametrize("bias, count", [(0.0, 1), (0.004, 1), (0.03, 2), (-0.08, 2)])
+def test_the_transient_secant_corrects_the_mim(bias, count):
+    """A transient that reads bias above the estimate: within 0.5 % it is kept, otherwise the MiM is corrected."""
+    model = Fake(bias=bias)
+    chosen = sizing.choose([sizing.screen(model, REQUEST, sizing.NFETS[0], 10.5)], REQUEST)
+    side, steps = sizing.correct(model, REQUEST, chosen)
+    assert len(steps) == count <= sizing.TRANSIENTS and len(model.transients) == count
+    assert abs(steps[-1]["transient_hz"] / 20e6 - 1) <= sizing.TRANSIENT_TOLERANCE
+    assert side == steps[-1]["side_um"]
+
+
+def test_the_transient_secant_takes_three_at_most():
+    class Stubborn(Fake):
+        def transient(self, layout, point, guess_hz, name):
+            super().transient(layout, point, guess_hz, name)
+            return {"freq_hz": 30e6, "idd_a": 0.0}
+
+    model = Stubborn()
+    chosen = sizing.choose([sizing.screen(model, REQUEST, sizing.NFETS[0], 10.5)], REQUEST)
+    with pytest.raises(sizing.SizingError, match="does not move"):
+        sizing.correct(model, REQUEST, chosen)
+    assert len(model.transients) == 2
+
+
+@pytest.mark.parametrize("values, least, greatest", [({"a": 1.0, "b": 2.0, "c": 3.0}, "a", "c"), ({"c": 3.0, "b": 2.0, "a": 1.0}, "a", "c"),
+                                                     ({"b": 2.0, "a": 1.0, "c": 3.0}, "a", "c"), ({"a": 2.0, "b": 2.0}, "a", "a")])
+def test_extremes_in_any_order(values, least, greatest):
+    assert sizing.extremes(values) == (least, greatest)
+
+
+def test_extremes_of_nothing_fail():
+    with pytest.raises(sizing.SizingError, match="no values"):
+        sizing.extremes({})
+
+
+@pytest.mark.parametrize("low, high, expected", [(10e6, 36e6, (0.0, 0.0)), (9.99e6, 36e6, (-0.001, 0.0)), (12e6, 36.036e6, (0.2, -0.001))])
+def test_margins_just_past_each_end(low, high, expected):
+    assert sizing.margins(low, high) == pytest.approx(expected)
+
+
+def test_the_centred_frequency_balances_both_margins():
+    tt, low, high = 20e6, 12e6, 34e6
+    centre = sizing.centred(tt, [(low, 10e6)], [(high, 36e6)])
+    below, above = sizing.margins(low * centre / tt, high * centre / tt)
+    assert below == pytest.approx(above)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_centre_takes_the_tightest_limits_in_either_order(order):
+    """The window's ends and the tt row: the tt row's upper limit binds here, whichever comes first."""
+    lows = [[(16e6, 10e6), (20e6, 16e6)][k] for k in order]
+    highs = [[(25e6, 36e6), (20.6e6, 24e6)][k] for k in order]
+    centre = sizing.centred(20e6, lows, highs)
+    scale = centre / 20e6
+    tightest_low = min(value * scale / limit - 1 for value, limit in lows)
+    tightest_high = min(1 - value * scale / limit for value, limit in highs)
+    assert tightest_low == pytest.approx(tightest_high)
+    assert tightest_low == pytest.approx(20e6 * scale / 16e6 - 1) and tightest_high == pytest.approx(1 - 20.6e6 * scale / 24e6)
+
+
+def test_a_centre_without_limits_fails():
+    with pytest.raises(sizing.SizingError, match="a lower and an upper limit"):
+        sizing.centred(20e6, [], [(25e6, 36e6)])
+
+
+def window_entries(order):
+    entries = [{"point": "p1", "starts": True, "schematic_hz": 30e6, "extracted_hz": 28e6, "idd_a": 60e-6, "least_gain": 4.0, "critical_gain": 2.0, "stage": 1},
+               {"point": "p2", "starts": True, "schematic_hz": 12e6, "extracted_hz": 11e6, "idd_a": 30e-6, "least_gain": 3.0, "critical_gain": 2.0, "stage": 2},
+               {"point": "tt, 27 C, 1.8 V", "starts": True, "schematic_hz": 20e6, "extracted_hz": 19e6, "idd_a": 40e-6, "least_gain": 6.0,
+                "critical_gain": 2.0, "stage": 3}]
+    return [entries[k] for k in order]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_the_window_finds_its_points_in_any_order(order):
+    summary = sizing.summarize(window_entries(order), REQUEST, "tt, 27 C, 1.8 V")
+    assert summary["schematic"]["least_at"] == "p2" and summary["schematic"]["greatest_at"] == "p1"
+    assert summary["extracted"]["least_hz"] == 11e6 and summary["extracted"]["greatest_hz"] == 28e6
+    assert summary["least_gain"]["point"] == "p2" and summary["least_gain"]["ratio"] == 1.5
+    assert summary["greatest_current"]["point"] == "p1"
+    assert summary["greatest_current"]["with_buffer_a"] == pytest.approx(60e-6 + sizing.BUFFER_ALLOWANCE_A)
+    assert summary["misses"] == []
+
+
+def test_the_window_says_what_misses():
+    entries = window_entries((0, 1, 2))
+    entries[1] = dict(entries[1], extracted_hz=9.9e6, least_gain=2.4)
+    entries.append({"point": "p4", "starts": False, "reason": "does not start at p4"})
+    summary = sizing.summarize(entries, sizing.Request(3, 20e6, 1.8, idd_max_a=70e-6), "tt, 27 C, 1.8 V")
+    assert summary["misses"] == [
+        "does not start at p4",
+        "extracted: the least frequency 9.9 MHz at p2 lies outside 10 to 36 MHz",
+        "the start-up margin at p2 is 1.2, under 1.3",
+        "75 uA at p1 with the buffer's allowance is over --idd-max 70 uA"]
+
+
+# the search on the stand-in
+
+def test_the_search_picks_a_candidate_that_narrows_the_spread():
+    model = Fake()
+    layout, record = sizing.size(REQUEST, model)
+    chosen = record["chosen"]
+    first = [found for found in record["candidates"] if found["nfet"] == dataclasses.asdict(sizing.NFETS[0]) and found["reach"] == "ok"]
+    picked = [found for found in record["candidates"] if found["nfet"] == chosen["nfet"] and found["res_l_um"] == chosen["res"]["l_um"]][0]
+    assert picked["worst"] >= max(found["worst"] for found in first)
+    assert picked["start_ratio"] >= sizing.START_MARGIN and picked["current_a"] <= sizing.IDD_MAX_A
+    assert len(record["points"]) == 99 and record["transients"] == len(record["secant"]) + 3
+    assert {entry["variant"] for entry in record["confirmed"]} == {"extracted", "schematic", "as_built"}
+
+
+def test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refused():
+    model = Fake()
+    layout = sizing.make_ring(3, sizing.NFETS[5], 10.5, 7.0, 1.8, 6.7)
+    at_tt = model.steady(layout, REQUEST.tt)["idd_a"] + sizing.BUFFER_ALLOWANCE_A
+    at_fast = model.steady(layout, sizing.FAST_POINT)["idd_a"] + sizing.BUFFER_ALLOWANCE_A
+    assert at_tt < at_fast
+    budget = (at_tt + at_fast) / 2
+    request = sizing.Request(3, 20e6, 1.8, idd_max_a=budget)
+    screened = [sizing.screen(model, request, sizing.NFETS[5], 10.5)]
+    with pytest.raises(sizing.SizingError, match="draws more than --idd-max"):
+        sizing.choose(screened, request)
+
+
+@pytest.mark.parametrize("target, model, says", [
+    (2e9, Fake(), "with the smallest MiM the rules allow"),
+    (2e5, Fake(), "needs more than the specification's 10000 um2"),
+    (20e6, Fake(area_um2=300.0), "needs more than the specification's 10000 um2"),
+], ids=["mim_below_capm1", "area_slow", "area_no_room"])
+def test_unreachable_targets_are_refused(target, model, says):
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.size(sizing.Request(3, target, 1.8), model)
+
+
+class WeakWhenHot(Fake):
+    """Gain below the critical gain at the hot, slow, resistor-low, low-supply point only."""
+
+    def start(self, layout, point):
+        found = super().start(layout, point)
+        if point == sizing.LEAST_GAIN_POINT:
+            raise ring.DoesNotStart(f"does not start at {sizing.point_name(point)}: no right-half-plane root with a non-zero imaginary part")
+        return found
+
+
+def test_a_ring_too_weak_at_the_least_gain_point_does_not_start():
+    """Design review R8: the margin is judged at the hot, slow, resistor-low point, not at the slow cold corner."""
+    with pytest.raises(ring.DoesNotStart, match="does not start at ss_rlow_clow, 125 C, 1.62 V"):
+        sizing.size(REQUEST, WeakWhenHot())
+
+
+def test_the_command_exits_non_zero_where_the_ring_does_not_start(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "Estimates", lambda **_: WeakWhenHot())
+    out = tmp_path / "ring.yaml"
+    code = cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "-o", str(out)])
+    captured = capsys.readouterr()
+    assert code == 1 and captured.out == "" and not out.exists()
+    assert "does not start at ss_rlow_clow, 125 C, 1.62 V" in captured.err
+
+
+@pytest.mark.parametrize("request_, says", [
+    (sizing.Request(2, 20e6, 1.8), "--stages 2 stages"), (sizing.Request(1, 20e6, 1.8), "--stages 1 stages"),
+    (sizing.Request(3, -20e6, 1.8), "--target must be"), (sizing.Request(3, math.nan, 1.8), "--target must be"),
+    (sizing.Request(3, 20e6, 2.5), "--vdd 2.5 V"), (sizing.Request(3, 20e6, 1.8, idd_max_a=10e-6), "leaves nothing"),
+    (sizing.Request(3, 20e6, 1.8, wiring_ff=-1.0), "--wiring-ff"),
+], ids=["two", "one", "negative", "nan", "vdd", "budget", "wiring"])
+def test_requests_that_cannot_be_sized_are_refused(request_, says):
+    with pytest.raises(sizing.SizingError, match=says):
+        request_.check()
+
+
+# the command
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    model = Fake()
+    monkeypatch.setattr(sizing, "Estimates", lambda **_: model)
+    return model
+
+
+SIZE = ["--stages", "3", "--vdd", "1.8", "-o", "OUT"]
+
+
+@pytest.mark.parametrize("words, says", [
+    (SIZE + ["--target", "20MV"], "--target"), (SIZE + ["--target", "-20MHz"], "--target"), (SIZE + ["--target", "nan"], "--target"),
+    (["--stages", "2", "--vdd", "1.8", "-o", "OUT", "--target", "20MHz"], "--stages 2 stages"),
+    (["--stages", "3.5", "--vdd", "1.8", "-o", "OUT", "--target", "20MHz"], "not a whole number"),
+    (SIZE + ["--target", "20MHz", "--corner", "ss"], "--corner goes with --check"),
+    (["--check", "designs/ring.yaml", "--target", "20MHz", "-o", "OUT"], "give either"), (["--vdd", "1.8", "-o", "OUT"], "give either"),
+    (["--target", "20MHz", "--vdd", "1.8", "-o", "OUT"], "--target needs --stages"),
+], ids=["unit", "negative", "nan", "even", "fraction", "corner", "both", "neither", "no_stages"])
+def test_garbled_sizing_commands_are_refused(tmp_path, capsys, stand_in, words, says):
+    out = tmp_path / "ring.yaml"
+    code = cli.main(["ring", *[str(out) if word == "OUT" else word for word in words]])
+    captured = capsys.readouterr()
+    assert code == 2 and captured.out == "" and len(captured.err.splitlines()) == 1, captured.err
+    assert says in captured.err
+    assert not out.exists() and stand_in.calls == []
+
+
+def test_the_command_writes_a_file_that_reads_back(tmp_path, capsys, stand_in):
+    out = tmp_path / "ring.yaml"
+    code = cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "-o", str(out)])
+    printed = capsys.readouterr().out
+    assert code in (0, 3)
+    for words in ("window over the specification's 99 points", "low margin", "transients at tt as built", "confirming transients",
+                  "start-up margin", "wrote"):
+        assert words in printed
+    text = out.read_text()
+    assert text.splitlines()[0] == f"# written by `bobtau ring --stages 3 --target 20MHz --vdd 1.8 -o {out}`; do not edit, regenerate"
+    loaded = design.load(out)
+    assert loaded.kind == "ring" and len(loaded.stages) == 3 and all(stage.wiring_ff == sizing.WIRING_FF for stage in loaded.stages)
+    record = loaded.record
+    assert record["target_hz"] == 20e6 and set(record["window"]) >= {"schematic", "extracted", "least_gain", "greatest_current", "misses"}
+    assert stand_in.steady(loaded, REQUEST.tt)["freq_hz"] == pytest.approx(record["tt_as_built_hz"], rel=1e-5)
+
+
+def test_a_missed_window_writes_the_file_and_says_so(tmp_path, capsys, monkeypatch):
+    model = Fake()
+    monkeypatch.setattr(sizing, "Estimates", lambda **_: model)
+    out = tmp_path / "ring.yaml"
+    code = cli.main(["ring", "--stages", "3", "--target", "34MHz", "--vdd", "1.8", "-o", str(out), "--json"])
+    found = json.loads(capsys.readouterr().out)
+    assert code == 3 and out.exists() and found["window"]["misses"]
+
+
+# the default design, against bobtau's own estimate
+
+def test_the_default_design_reads_back_to_its_estimate(tmp_path, capsys):
+    """designs/ring.yaml at tt through --check (one launch) gives the tt frequency its sizing recorded."""
+    path = ROOT / "designs/ring.yaml"
+    assert path.read_text().splitlines()[0].startswith("# written by `bobtau ring --stages 3 --target ")
+    loaded = design.load(path)
+    assert cli.main(["ring", "--check", str(path), "--cache", str(tmp_path / "cache"), "--json"]) == 0
+    found = json.loads(capsys.readouterr().out)
+    assert found["launches"] == 1
+    print(f"\nthe default design at tt: {found['steady']['freq_hz'] / 1e6:.4f} MHz, recorded {loaded.record['tt_as_built_hz'] / 1e6:.4f} MHz")
+    assert found["steady"]["freq_hz"] == pytest.approx(loaded.record["tt_as_built_hz"], rel=1e-5)
+    assert loaded.record["window"]["misses"] == []

@@ -3,8 +3,9 @@
 `bobtau ring --check FILE` evaluates a ring design file at one point (corner, temperature and
 supply) and prints each stage's operating point, two estimates of the start-up root and two of
 the steady frequency, the start-up margin and the supply current. It changes nothing and writes
-only its cache (`build/ring/`). The models are in `bobtau/ring.py`. `doc/study.md` holds them
-against ngspice.
+only its cache (`build/ring/`). `bobtau ring --target` sizes a ring and writes its design file
+(below). The models are in `bobtau/ring.py` and the sizing in `bobtau/sizing.py`.
+`doc/study.md` holds the models against ngspice.
 
     bobtau ring --check tests/cases/ring_first.yaml --corner ss_rhigh_chigh --temp -40 --vdd 1.62
 
@@ -32,7 +33,8 @@ file (`designs/cs_stage.yaml`).
 | `stages[].nfet` | `{w_um, l_um, nf}`, W the total of all fingers |
 | `stages[].res` | `{w_um, l_um}`, one of the kit's res_xhigh_po widths |
 | `stages[].mim` | `{w_um, l_um}` of the cap_mim_m3_1 |
-| `stages[].wiring_ff` | wiring capacitance from the stage's node to VSS, in fF (0) |
+| `stages[].wiring_ff` | wiring capacitance from the stage's node to VSS, in fF (0), an allowance of the estimate that no view draws |
+| `sizing` | what `bobtau ring --target` found, which `--check` does not read |
 
 A file that can't be read or breaks one of these stops the command with one line naming the
 key, and a non-zero exit. `bobtau layout` accepts a ring file and says that the ring is not
@@ -40,15 +42,17 @@ drawn yet.
 
 ## Operating point and stage figures
 
-One ngspice launch holds the ring's core (the nfets, the res_xhigh_po loads with their lengths
-corrected for the temperature by `kit.correct_resistors`, the MiMs and the wiring) and a copy of
-each stage's nfet. `.op` finds the ring's own DC equilibrium. Each copy is then biased at its
+One ngspice launch holds the ring's core (the nfets and the res_xhigh_po loads with their lengths
+corrected for the temperature by `kit.correct_resistors`) and a copy of each stage's nfet. The
+MiMs and the wiring do not move the DC operating point, so they are left out of the launch and
+added to each node in bobtau. `.op` finds the ring's own DC equilibrium. Each copy is then biased at its
 stage's gate and drain voltages, and two AC runs at 1 MHz drive every copy's gate and then every
 copy's drain. The launch fails if a copy's drain current differs from its stage's current by
 more than 0.01 % (ngspice prints these currents to six digits), or if ngspice's resistor current differs from kit.py's R by more than 1 %. The
 same launch tabulates each distinct nfet's drain current and BSIM4's gate and drain charge on a
-20 mV grid from -0.1 V to VDD + 0.1 V for the large-signal model. Results are cached by the
-deck's text.
+40 mV grid from -0.1 to 2.1 V for the large-signal model. The operating point is cached by the
+deck's text, and a table by the nfet's size, the process corner and the temperature, which are
+all it depends on, so a point whose table is cached skips the sweep.
 
 Each stage's figures are taken at the terminals:
 
@@ -74,7 +78,7 @@ each coupling is used in its own direction.
 | nodal | det(G + sC) = 0 of the N node equations as a generalized eigenvalue problem, each coupling in its own direction |
 | circulant | for identical stages only, the nodal model mode by mode, as a cross-check of the nodal model |
 | describing function | the factor on every gm that puts the nodal model's start-up root on the imaginary axis, and the frequency there |
-| large-signal | the node equations with each nfet's tabulated current and charge, integrated from the defined start (node 1 low, node 2 high, node 3 low) over 25 periods of the describing-function frequency; frequency, swing and supply current over the last 10 whole periods of the last node |
+| large-signal | the node equations with each nfet's tabulated current and charge, integrated from the defined start (node 1 low, node 2 high, node 3 low) over 15 periods of the describing-function frequency; frequency, swing and supply current over the last 5 whole periods of the last node |
 
 The start-up root is the root with a positive imaginary part and the greatest real part. Its
 real part is the start-up growth rate and its imaginary part over 2π the start-up frequency.
@@ -85,9 +89,11 @@ start at POINT" and exits with 1.
 The tabulated charges are BSIM4's intrinsic charges, which leave out the overlap and junction
 terms. The large-signal model adds a linear charge to each device so that its capacitances at the
 operating point equal the terminal figures, so the model linearised at the equilibrium is the
-nodal model. The integration uses scipy's LSODA at a relative tolerance of 1e-5. The large-signal
-model fails rather than gives a figure if fewer than 15 whole periods occur or if the swing of a
-node falls below 0.95 of its swing five periods earlier.
+nodal model. The integration uses scipy's LSODA at a relative tolerance of 1e-5. A ring near its
+critical gain settles slowly from the full swing of the defined start, so where fewer than 10
+whole periods occur or the swing of a node in the last period is below 0.95 of its swing five
+periods earlier, the run goes on from where it stopped, four runs of 15 periods at most. After
+that the large-signal model fails rather than gives a figure.
 
 The start-up margin is the least stage gain against the critical gain, that stage's gain times
 the describing-function factor. For three identical one-pole stages the critical gain is 2.
@@ -103,3 +109,58 @@ the describing-function factor. For three identical one-pole stages the critical
 | Cgd = 0, gds ≠ 0, unequal stages | chain and nodal agree within 1e-9 |
 | one-pole stages of 17.7, 17.7 and 69.9 ns, gain 7.01, the large stage first, middle and last | 34.4 MHz, 8.3e7 /s and a critical gain of 2.31 within 1 % |
 | first sizing at tt | nodal root within 2 % of ngspice's `.pz` of the same core |
+
+## Sizing
+
+`bobtau ring --stages N --target F --vdd V` sizes a ring of N identical stages so that it runs
+at F at tt and 27 °C as built, that is with the wiring allowance on every node. It writes the
+ring design file (`ring.yaml`, or `-o FILE`) and prints the table of its choice.
+
+    bobtau ring --stages 3 --target 20MHz --vdd 1.8 -o ring.yaml
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--stages N` | odd, 3 or more | |
+| `--target F` | tt frequency as built, with its unit (`20MHz`) | |
+| `--vdd V` | supply of the tt point | |
+| `--idd-max I` | current budget at the greatest-current point, buffer allowance included | 150u |
+| `--wiring-ff C` | wiring allowance a node in fF | 6.7 |
+| `-o FILE` | the design file to write | `ring.yaml` |
+| `--json` | the record as JSON | |
+
+The sizing takes these steps:
+
+1. Screening. Each nfet of a list (W/L 1/0.5, 1/1, 1/2, 2/3, 3/4, 4/5 and 5/6 µm) is combined
+   with each res_xhigh_po of 0.35 µm width and 5, 7, 10.5, 15, 21 and 30 µm length. For each
+   pair a secant on the large-signal estimate finds the square MiM side (on a 5 nm grid, from
+   capm.1's 1 µm up to the side at which N drawn `bobtau_cs_stage` cells fill 0.01 mm²) that
+   gives F at tt as built. The pair is then estimated at the window's slow end (ss, R and C high,
+   -40 °C, 1.62 V, extracted), at its fast end (ff, R and C low, 125 °C, 1.98 V, schematic,
+   where the current is also taken) and at the least-gain point (ss, R low, 125 °C, 1.62 V).
+2. Choice. A pair is kept if its least gain at the least-gain point is at least 1.3 times the
+   nodal model's critical gain there, and if its current with a 15 µA buffer allowance keeps
+   the budget. Of those, the pair with the largest worst margin of the two screened ends is
+   chosen, and the lower current decides a tie.
+3. Correction. A transient of the core as built at tt checks the frequency. Off by more than
+   0.5 %, the MiM is corrected by a secant step (the first with the estimate's own slope), three
+   transients at most.
+4. Window. The estimate is taken at the specification's 99 points (11 corners, -40, 27 and
+   125 °C, 1.62, 1.8 and 1.98 V) on the schematic (no wiring) and extracted (the wiring allowance
+   and Magic's MiM overlap of 0.0888 fF/µm², `bobtau:pex:mim_overlap`). It gives the four window
+   margins against 10 to 36 MHz, the tt frequencies against 16 to 24 MHz, the start-up margin
+   at the point of least gain and the current at the point where it is greatest.
+5. Confirmation. Transients at the window's least (extracted) and greatest (schematic) points
+   and at the least-gain point (as built) are printed beside the estimate.
+
+The table ends with two tt frequencies. One balances the window's two ends. The other also takes
+the tt row's 16 to 24 MHz and gives the largest worst margin of all six. A window that misses,
+a start-up margin under 1.3 or a current over the budget is printed plainly, the file is still
+written, and the command exits with 3. A target that no pair reaches (a MiM below capm.1 with
+every resistor tried, or more area than 0.01 mm²), an even or too small N and a garbled option
+stop with one line, exit 2 and write nothing. Where no pair starts at a point, the command says
+"does not start at POINT" and exits with 1.
+
+The written file holds the stages with the wiring allowance as `wiring_ff`, so `--check` on it
+gives the sizing's tt estimate, and the record of the sizing under `sizing`. Its first line
+names the command that wrote it. The screening and the window run in one process a core, and
+ngspice runs one thread a launch.
