@@ -4,13 +4,13 @@ Design review
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
 S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, and U1 to U6 from the
 review of steps 5 to 7. Each row gives the failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status. "pytest at 754746f" is ``.venv/bin/python -m
-pytest -q`` on that commit, and "the study run at f308f9f" is
-``doc/studies/ring_estimates/run.sh`` on that commit. Severity is high where the block or its
-sign-off would be wrong or could never pass, and medium where time, cost or a figure's meaning
-suffers. A row is called covered only where its test or run is in this repository and passes in
-CI. What is open has its key in ``signoff/pending``, named in the status. "CI at 22a8cc4" is
-``bash .ci/run`` on a fresh clone of that commit, held to 2 cores, on 2026-12-25.
+none, the test or run that covers it, and its status. "pytest at" a commit is ``.venv/bin/python
+-m pytest -q`` on it. "The study run at" a commit is ``doc/studies/ring_estimates/run.sh`` on it,
+and "the window study at" a commit ``doc/studies/ring_window/run.py``. Severity is high where the
+block or its sign-off would be wrong or could never pass, and medium where time, cost or a
+figure's meaning suffers. A row is called covered only where its test or run is in this repository
+and passes in CI. What is open has its key in ``signoff/pending``, named in the status. "CI at
+22a8cc4" is ``bash .ci/run`` on a fresh clone of that commit, held to 2 cores, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,13 @@ CI. What is open has its key in ``signoff/pending``, named in the status. "CI at
      - high
      - The margin is checked at the least-gain point over all corners and conditions, for odd
        N ≥ 3 only, and a sizing with no right-half-plane root is reported as not starting.
-     - Tests of ``bobtau ring`` come with its sizing: N = 4 refused, and a sizing with too little
-       gain at the hot corner reported as not starting.
-     - Open, not built (``bobtau:ring``). The decaying-ring study (``doc/studies/decaying_ring``,
-       ``lin.sp``, 2026-12-25) found that this stage needs about 1.97 per stage rather than 2, so
-       the margin is to be taken against the ring model's own critical gain.
+     - ``tests/test_sizing.py::test_a_ring_too_weak_at_the_least_gain_point_does_not_start`` and
+       ``test_the_command_exits_non_zero_where_the_ring_does_not_start``, ``test_requests_that_cannot_be_sized_are_refused``
+       (N = 1 and 2), and ``tests/test_ring.py::test_rings_that_are_no_rings_are_refused`` (N = 1, 2 and 4).
+     - Covered. The tests pass in pytest at c083ccf. The sizing judges the margin at the least
+       gain over the 99 points against the nodal model's critical gain at that point. For
+       ``designs/ring.yaml`` the least gain is 2.776 at ss, R low, 125 °C, 1.62 V against a
+       critical gain of 1.45 there, 1.91 times (its sizing, recorded in the file).
    * - R9
      - SPICE's prefixes read 20MHz as 20 mHz, and zeros crash. ``--cgd 0``, ``--rs 0`` and
        ``--cgs 0 --cl 0`` pass a check for negative values and then divide by zero.
@@ -265,10 +267,15 @@ CI. What is open has its key in ``signoff/pending``, named in the status. "CI at
      - high
      - Sizing is to predict the window on the schematic and after extraction, place the tt
        frequency where the worst of the four margins is largest, and report every margin.
-     - The sizing's margins in its output and in ``designs/ring.yaml``, and the schematic rows
-       over the 99 points in CI, both in later steps.
-     - Open (``bobtau:ring`` and ``*:spec:freq_corners``). ``bobtau ring --check`` gives the
-       estimate that the window is to be predicted with (``doc/study.md``).
+     - The sizing's four margins in its output and in ``designs/ring.yaml``, and the window study
+       ``doc/studies/ring_window``. The schematic rows over the 99 points in CI come with the ring
+       circuit.
+     - Partly covered. ``bobtau ring --target`` predicts the window on the schematic and
+       extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
+       +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
+       and 18.90 MHz (its sizing). The 99 transients of its schematic core run from 15.51 to
+       24.11 MHz, within 0.08 % of the estimate (window study at c083ccf). The rows on the ring
+       circuit are open (``*:spec:freq_corners``).
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
        sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
@@ -277,12 +284,14 @@ CI. What is open has its key in ``signoff/pending``, named in the status. "CI at
      - The study picks the estimate that sizes. Sizing is then to correct C by a secant on at most
        three transients at tt and to confirm the window by transients at its two ends and at the
        least-gain point.
-     - ``doc/study.md`` and ``tests/test_ring.py::test_the_large_signal_model_against_an_ngspice_transient``.
-     - Partly covered. In the study run at f308f9f the describing function reads 14 to 35 % low
-       at gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
-       -0.03 to +0.20 % of the steady transient at ten cases, and sizing is to use it. The test
-       holds it within 1 % of a transient at the first sizing and passes in pytest at 754746f.
-       The secant and the confirming transients are open (``bobtau:ring``).
+     - ``doc/study.md``, ``tests/test_ring.py::test_the_large_signal_model_against_an_ngspice_transient``
+       and ``tests/test_sizing.py::test_the_transient_secant_corrects_the_mim``.
+     - Covered. In the study run at c083ccf the describing function reads 14 to 35 % low at
+       gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
+       -0.03 to +0.20 % of the steady transient at ten cases, and the sizing uses it. The sizing
+       corrects the MiM on at most three tt transients and confirms the window with three more.
+       For ``designs/ring.yaml`` one tt transient read 18.97 MHz, equal to the estimate, and the
+       confirming transients were within 0.05 % of it. The tests pass in pytest at c083ccf.
    * - U3
      - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
        and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
@@ -312,10 +321,14 @@ CI. What is open has its key in ``signoff/pending``, named in the status. "CI at
        150 µA at tt draws about 265 µA there.
      - medium
      - Sizing is to check the budget where the current is greatest, buffer included.
-     - A sizing test with a budget that holds at tt and not at that point, and idd_active over
-       the 99 points in CI, both in later steps.
-     - Open (``bobtau:ring`` and ``*:spec:idd_active``). The large-signal model gives the core's
-       current within 0.16 % of the steady transient at ten cases (study run at f308f9f).
+     - ``tests/test_sizing.py::test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refused``.
+       idd_active over the 99 points in CI comes with the ring circuit.
+     - Partly covered. The sizing takes the current at the greatest point of the window with a
+       15 µA buffer allowance: 75.77 µA at ff, R low, C high, 125 °C, 1.98 V for
+       ``designs/ring.yaml``. The large-signal model gives the core's current within 0.29 % of the
+       steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
+       of the window study. The test passes in pytest at c083ccf. The buffer itself and
+       idd_active are open (``*:spec:idd_active``).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
        transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency

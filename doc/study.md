@@ -3,7 +3,7 @@
 This study holds the estimates of `bobtau ring --check` (`doc/ring.md`) against ngspice at six
 ring sizings, and picks the estimate that sizing uses. The ngspice decks, their run script and
 their analysis are in `doc/studies/ring_estimates/`, with a description of the decks in its
-README. Every figure below comes from one run, `./run.sh` in that folder at commit f308f9f on
+README. Every figure below comes from one run, `./run.sh` in that folder at commit c083ccf on
 2026-12-25 (ngspice-45, clean tree), which ran the ten ngspice decks and then `compare.py`, which
 ran `bobtau ring --check` at the same sizings and points. The tables in full are
 `analysis.md` and `comparison.md` beside the decks.
@@ -65,16 +65,16 @@ drain's response to the gate. At ring_long at tt the terminal Cdg is 40.3 fF aga
 
 | Sizing | Point | Transient f (MHz) | Describing function | Large-signal | Nodal start-up f | Transient idd (µA) | Large-signal idd |
 |---|---|---|---|---|---|---|---|
-| ring_first | tt | 19.770 | -21.8 % | +0.02 % | +173 % | 42.73 | -0.09 % |
-| ring_mim_x4 | tt | 11.020 | -0.1 % | -0.01 % | +211 % | 41.85 | -0.09 % |
-| ring_long | tt | 18.207 | -33.1 % | +0.04 % | +85 % | 40.15 | -0.14 % |
-| ring_near_critical | tt | 12.520 | +0.8 % | +0.02 % | +11 % | 27.59 | -0.08 % |
-| ring_slow | tt | 5.392 | -29.4 % | +0.04 % | +244 % | 22.80 | -0.11 % |
-| ring_fast | tt | 62.533 | -22.7 % | +0.20 % | +173 % | 42.74 | -0.12 % |
-| ring_first | ss_cold | 11.553 | -13.8 % | +0.06 % | +256 % | 27.47 | -0.07 % |
+| ring_first | tt | 19.770 | -21.8 % | +0.02 % | +173 % | 42.73 | -0.22 % |
+| ring_mim_x4 | tt | 11.020 | -0.1 % | -0.01 % | +211 % | 41.85 | -0.18 % |
+| ring_long | tt | 18.207 | -33.1 % | +0.04 % | +85 % | 40.15 | -0.29 % |
+| ring_near_critical | tt | 12.520 | +0.8 % | +0.02 % | +11 % | 27.59 | -0.18 % |
+| ring_slow | tt | 5.392 | -29.4 % | +0.04 % | +244 % | 22.80 | -0.18 % |
+| ring_fast | tt | 62.533 | -22.7 % | +0.20 % | +173 % | 42.74 | -0.18 % |
+| ring_first | ss_cold | 11.553 | -13.8 % | +0.06 % | +256 % | 27.47 | -0.19 % |
 | ring_first | ff_hot | 34.339 | -24.1 % | -0.03 % | +99 % | 68.27 | -0.14 % |
 | ring_long | ss_cold | 13.146 | -35.0 % | +0.09 % | +135 % | 26.90 | -0.12 % |
-| ring_long | ff_hot | 24.649 | -24.3 % | -0.02 % | +42 % | 59.96 | -0.16 % |
+| ring_long | ff_hot | 24.649 | -24.3 % | -0.02 % | +42 % | 59.96 | -0.23 % |
 
 The start-up root is not the clock's frequency. It lies 42 to 256 % above the steady frequency
 except near the critical gain (11 %), because the swing is large and the stages switch. The
@@ -82,18 +82,40 @@ describing function reads 14 to 35 % low at gains of 3 to 10. It is close only a
 ring_mim_x4 and ring_near_critical. This study does not explain the ring_mim_x4 agreement, and it
 is not relied on.
 
-The large-signal model is within -0.03 to +0.20 % of the transient's frequency and -0.07 to
--0.16 % of its supply current at every case. Note that it uses the same device data as ngspice:
+The large-signal model is within -0.03 to +0.20 % of the transient's frequency and -0.12 to
+-0.29 % of its supply current at every case. Note that it uses the same device data as ngspice:
 BSIM4's current and charge tabulated by ngspice, the kit's R after the temperature correction and
 the kit's MiM as a linear capacitor. Its agreement therefore measures the tabulation, the linear
 charge that restores the overlap terms, and the integration. It does not test the kit's models,
 and it does not cover wiring, the enable, the start devices or the buffer, which the ring
 circuit adds in a later step.
 
+## Window of the default design
+
+`doc/studies/ring_window/run.py` holds the estimate against ngspice over the specification's 99
+points for the default design (`designs/ring.yaml`: nfet 5/6 µm, res_xhigh_po 0.35 × 10.5 µm,
+MiM 3.145 × 3.145 µm). It takes the schematic core without wiring, with the resistor
+correction, and runs a transient from the defined start at each point (40 periods, the last 10
+measured) beside the large-signal estimate. The run at commit c083ccf on 2026-12-25 (4 processes,
+66 s) wrote `window.md` and `window.json` beside it.
+
+| Figure | Value |
+|---|---|
+| transient frequency, least | 15.512 MHz at ss, R and C high, -40 °C, 1.62 V |
+| transient frequency, greatest | 24.113 MHz at ff, R and C low, 125 °C, 1.98 V |
+| transient frequency at tt, 27 °C, 1.8 V | 19.538 MHz |
+| estimate against transient, frequency | -0.032 to +0.077 %, the largest at ss, R low, C high, -40 °C, 1.98 V |
+| estimate against transient, supply current | -0.41 to -0.01 %, the largest at ff, R and C low, -40 °C, 1.98 V |
+
+Summed over the 99 points the estimate took 155.8 s and the transients 103.9 s in that run. The
+estimate includes its own ngspice launches for the operating points and for 15 nfet tables, and
+its integration in Python takes about a second a point, so at this point it costs more than the
+transient it stands for. `make bench` reports the same ratio with both on one core.
+
 ## Choice for sizing
 
 Sizing takes the steady frequency and the current from the large-signal model, with an error of
--0.03 to +0.20 % in frequency and -0.07 to -0.16 % in current over these ten cases. The start-up
+-0.03 to +0.20 % in frequency and -0.12 to -0.29 % in current over these ten cases. The start-up
 margin comes from the nodal model (within 0.25 % of `.pz`). The chain, the describing function
 and the start-up root are printed beside them and are not used to size.
 

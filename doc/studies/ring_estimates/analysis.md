@@ -2,11 +2,11 @@
 
 Written by analyse.py from runs/ and runs/run.txt; do not edit.
 
-Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), ngspice-45, 17 s for the ngspice launches.
+Run of 2026-12-25: `./run.sh` in this folder, decks at commit c083ccf (clean), ngspice-45, 18 s for the ngspice launches.
 
 ## Equilibrium (`op`)
 
-Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), ngspice-45, 17 s for the ngspice launches.
+Run of 2026-12-25: `./run.sh` in this folder, decks at commit c083ccf (clean), ngspice-45, 18 s for the ngspice launches.
 
 | sizing | point | V(n1) (V) | V(n2) (V) | V(n3) (V) | idd (uA) | gain per stage |
 |---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), n
 
 ## Start-up root (`pz` and the small-kick transient)
 
-Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), ngspice-45, 17 s for the ngspice launches.
+Run of 2026-12-25: `./run.sh` in this folder, decks at commit c083ccf (clean), ngspice-45, 18 s for the ngspice launches.
 
 The small-kick columns give the difference from `pz` in per cent.
 
@@ -42,7 +42,7 @@ The small-kick columns give the difference from `pz` in per cent.
 
 ## Steady state (full-kick transient, last 10 whole periods of n3)
 
-Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), ngspice-45, 17 s for the ngspice launches.
+Run of 2026-12-25: `./run.sh` in this folder, decks at commit c083ccf (clean), ngspice-45, 18 s for the ngspice launches.
 
 | sizing | point | freq (MHz) | n1 (V) | n2 (V) | n3 (V) | idd (uA) | whole periods in run | freq change from the 10 before (ppm) |
 |---|---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), n
 
 ## Poles (`pz`)
 
-Run of 2026-12-25: `./run.sh` in this folder, decks at commit f308f9f (clean), ngspice-45, 17 s for the ngspice launches.
+Run of 2026-12-25: `./run.sh` in this folder, decks at commit c083ccf (clean), ngspice-45, 18 s for the ngspice launches.
 
 Each complex pair is listed once, with its positive imaginary part.
 
