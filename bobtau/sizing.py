@@ -2,7 +2,6 @@ import concurrent.futures
 import dataclasses
 import functools
 import math
-import os
 from pathlib import Path
 
 from . import design, ring
@@ -31,6 +30,8 @@ OVERLAP_FF_PER_UM2 = 10.74 / 121
 NFETS = tuple(NfetSize(w, l, 1) for w, l in ((1, 0.5), (1, 1), (1, 2), (2, 3), (3, 4), (4, 5), (5, 6)))
 RES_W_UM = 0.35
 RES_LENGTHS_UM = (5.0, 7.0, 10.5, 15.0, 21.0, 30.0)
+# tried with the fastest nfet only where every pair needs a MiM below capm.1, down to one square
+SHORT_LENGTHS_UM = (3.5, 2.1, 1.05, RES_W_UM)
 MIM_MIN_UM = um("capm.1")
 SIDE_GRID_UM = 0.005
 SIDE_TOLERANCE = 1e-3
@@ -50,10 +51,6 @@ class SizingError(ValueError):
 
 def spec_points():
     return [ring.Point(corner, temp, vdd) for corner in SPEC_CORNERS for temp in TEMPS_C for vdd in SUPPLIES_V]
-
-
-def point_name(point):
-    return f"{point.corner}, {point.temp_c:g} C, {point.vdd_v:g} V"
 
 
 def make_ring(n, nfet, res_l, side, vdd, wiring_ff):
@@ -87,8 +84,9 @@ def secant_step(x0, f0, x1, f1, target):
     return math.exp(math.log(x1) + (math.log(target) - math.log(f1)) / slope)
 
 
-def solve_side(frequency, target, low, high, start):
-    """The MiM side whose frequency(side) is target, by secant steps in log-log held inside [low, high].
+def solve_side(frequency, target, low, high, start, grid=lambda side: side):
+    """The MiM side whose frequency(side) is target, by secant steps in log-log held inside [low, high]
+    and put on grid; it stops where a step lands on the side it left.
 
     Returns (side, frequency there, the evaluations); a side outside the range returns the bound it passes."""
     tried = []
@@ -98,18 +96,18 @@ def solve_side(frequency, target, low, high, start):
         tried.append((side, found))
         return found
 
-    x0 = min(max(start, low), high)
+    x0 = grid(min(max(start, low), high))
     f0 = at(x0)
     # about f ~ 1/C ~ 1/side^2 for the first step
-    x1 = min(max(x0 * math.sqrt(f0 / target), low), high)
+    x1 = grid(min(max(x0 * math.sqrt(f0 / target), low), high))
     if x1 == x0:
         return x0, f0, tried
     f1 = at(x1)
     for _ in range(SIDE_STEPS):
         if abs(f1 / target - 1) < SIDE_TOLERANCE:
             break
-        x2 = min(max(secant_step(x0, f0, x1, f1, target), low), high)
-        if x2 == x1:
+        x2 = grid(min(max(secant_step(x0, f0, x1, f1, target), low), high))
+        if x2 in (x0, x1):
             break
         x0, f0, x1, f1 = x1, f1, x2, at(x2)
     return x1, f1, tried
@@ -250,13 +248,13 @@ def screen(model, request, nfet, res_l):
         return {**found, "reach": "area"}
 
     def frequency(side):
-        layout = variant(make_ring(request.n, nfet, res_l, snap(side), request.vdd_v, 0.0), "as_built", request.wiring_ff)
+        layout = variant(make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0), "as_built", request.wiring_ff)
         return model.steady(layout, request.tt)["freq_hz"]
 
     try:
-        side, tt_hz, tried = solve_side(frequency, request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest))
+        side, tt_hz, tried = solve_side(frequency, request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap)
     except ring.DoesNotStart:
-        return {**found, "reach": "start", "point": point_name(request.tt)}
+        return {**found, "reach": "start", "point": str(request.tt)}
     if tt_hz < request.target_hz * (1 - SIDE_TOLERANCE) and side <= MIM_MIN_UM:
         return {**found, "reach": "mim", "tt_hz": tt_hz}
     if tt_hz > request.target_hz * (1 + SIDE_TOLERANCE) and side >= largest:
@@ -272,7 +270,7 @@ def screen(model, request, nfet, res_l):
         point = FAST_POINT
         fast = model.steady(variant(layout, "schematic", request.wiring_ff), FAST_POINT)
     except ring.DoesNotStart:
-        return {**found, "reach": "start", "point": point_name(point)}
+        return {**found, "reach": "start", "point": str(point)}
     low, high = margins(slow["freq_hz"], fast["freq_hz"])
     return {**found, "reach": "ok", "slow_hz": slow["freq_hz"], "fast_hz": fast["freq_hz"], "spread": fast["freq_hz"] / slow["freq_hz"],
             "worst": min(low, high), "start_ratio": start["least_gain"] / start["critical_gain"],
@@ -297,27 +295,38 @@ def choose(screened, request):
     good = [found for found in screened if feasible(found, request)]
     if good:
         return max(good, key=lambda found: (found["worst"], -found["current_a"]))
-    reaches = {found["reach"] for found in screened}
     target = f"--target {request.target_hz / 1e6:g} MHz"
-    if reaches == {"mim"}:
-        raise SizingError(f"{target} is out of reach: every nfet and resistor tried runs below it at tt with the smallest MiM "
-                          f"the rules allow ({MIM_MIN_UM:g} x {MIM_MIN_UM:g} um, capm.1); it needs a smaller MiM or a shorter resistor")
+    reached = [found for found in screened if found["reach"] == "ok"]
+    if reached:
+        if all(found["start_ratio"] < START_MARGIN for found in reached):
+            best = max(reached, key=lambda found: found["start_ratio"])
+            raise SizingError(f"{target}: no candidate keeps a start-up margin of {START_MARGIN:g} at {str(LEAST_GAIN_POINT)}; "
+                              f"the best has {best['start_ratio']:.3g}")
+        least = min((found for found in reached if found["start_ratio"] >= START_MARGIN), key=lambda found: found["current_a"])
+        raise SizingError(f"{target}: every candidate that starts with margin draws more than --idd-max {request.idd_max_a * 1e6:g} uA at "
+                          f"{str(FAST_POINT)} with the buffer's {BUFFER_ALLOWANCE_A * 1e6:g} uA; the least draws {least['current_a'] * 1e6:.4g} uA")
+
+    # a pair that reaches the target at tt and then does not start elsewhere is the design's failure, not the target's
+    at_tt = str(request.tt)
+    weak = [found for found in screened if found["reach"] == "start" and found["point"] != at_tt]
+    if weak:
+        raise ring.DoesNotStart(f"does not start at {weak[0]['point']} with any nfet and resistor tried")
+    reaches = {found["reach"] for found in screened}
     if reaches == {"area"}:
         raise SizingError(f"{target} is out of reach: every nfet and resistor tried needs more than the specification's "
                           f"{AREA_MAX_UM2:g} um2 (0.01 mm2) for {request.n} stages")
-    reached = [found for found in screened if found["reach"] == "ok"]
-    if not reached:
-        failed = [found for found in screened if found["reach"] == "start"]
-        if failed:
-            raise ring.DoesNotStart(f"does not start at {failed[0]['point']} with any nfet and resistor tried")
-        raise SizingError(f"{target} is out of reach: each candidate needs a MiM below capm.1 or more area than the limit")
-    if all(found["start_ratio"] < START_MARGIN for found in reached):
-        best = max(reached, key=lambda found: found["start_ratio"])
-        raise SizingError(f"{target}: no candidate keeps a start-up margin of {START_MARGIN:g} at {point_name(LEAST_GAIN_POINT)}; "
-                          f"the best has {best['start_ratio']:.3g}")
-    least = min(reached, key=lambda found: found["current_a"])
-    raise SizingError(f"{target}: every candidate that starts draws more than --idd-max {request.idd_max_a * 1e6:g} uA at "
-                      f"{point_name(FAST_POINT)} with the buffer's {BUFFER_ALLOWANCE_A * 1e6:g} uA; the least draws {least['current_a'] * 1e6:.4g} uA")
+    smallest = f"the smallest MiM the rules allow ({MIM_MIN_UM:g} x {MIM_MIN_UM:g} um, capm.1)"
+    slow = [found for found in screened if found["reach"] == "mim"]
+    if slow:
+        shortest = min(found["res_l_um"] for found in slow)
+        if shortest <= RES_W_UM:
+            raise SizingError(f"{target} is out of reach: even one square of res_xhigh_po ({RES_W_UM:g} x {RES_W_UM:g} um) runs below it "
+                              f"at tt with {smallest}; it needs a resistor below one square or a MiM below capm.1")
+        if "start" in reaches:
+            raise SizingError(f"{target} is out of reach: every pair runs below it at tt with {smallest} down to {shortest:g} um of "
+                              f"resistor, and a shorter resistor leaves too little gain to start at {at_tt}")
+        raise SizingError(f"{target} is out of reach: every nfet and resistor tried runs below it at tt with {smallest}")
+    raise ring.DoesNotStart(f"does not start at {at_tt} with any nfet and resistor tried")
 
 
 def correct(model, request, chosen):
@@ -354,8 +363,8 @@ def window_point(model, layout, point, wiring_ff):
         schematic = model.steady(variant(layout, "schematic", wiring_ff), point)
         extracted = model.steady(variant(layout, "extracted", wiring_ff), point)
     except ring.DoesNotStart as error:
-        return {"point": point_name(point), "starts": False, "reason": str(error)}
-    return {"point": point_name(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
+        return {"point": str(point), "starts": False, "reason": str(error)}
+    return {"point": str(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
             "idd_a": max(schematic["idd_a"], extracted["idd_a"]), "least_gain": start["least_gain"],
             "critical_gain": start["critical_gain"], "stage": start["stage"]}
 
@@ -422,14 +431,16 @@ def size(request, model, workers=1):
     its window over the specification's points, and the transients that confirm the window."""
     request.check()
     screened = _spread(model, workers, _screen_job, screen, [(request, nfet, res_l) for nfet in NFETS for res_l in RES_LENGTHS_UM])
+    if all(found["reach"] == "mim" for found in screened):
+        screened += _spread(model, workers, _screen_job, screen, [(request, NFETS[0], res_l) for res_l in SHORT_LENGTHS_UM])
     chosen = choose(screened, request)
     side, steps = correct(model, request, chosen)
     nfet = NfetSize(**chosen["nfet"])
     layout = make_ring(request.n, nfet, chosen["res_l_um"], side, request.vdd_v, 0.0)
 
-    points = {point_name(point): point for point in spec_points()}
+    points = {str(point): point for point in spec_points()}
     window = _spread(model, workers, _window_job, window_point, [(layout, point, request.wiring_ff) for point in points.values()])
-    summary = summarize(window, request, point_name(TT))
+    summary = summarize(window, request, str(TT))
 
     confirmed = []
     if "schematic" in summary:
@@ -513,8 +524,8 @@ def report(record, path):
     nfet = chosen["nfet"]
     lines = [f"bobtau ring: {record['stages']} stages for {mhz(record['target_hz'])} at tt, 27 C, {record['vdd_v']:g} V with "
              f"{record['wiring_ff']:g} fF of wiring a node",
-             f"screened at tt, {point_name(SLOW_POINT)} (extracted), {point_name(FAST_POINT)} (schematic) and "
-             f"{point_name(LEAST_GAIN_POINT)} (start-up)", ""]
+             f"screened at tt, {str(SLOW_POINT)} (extracted), {str(FAST_POINT)} (schematic) and "
+             f"{str(LEAST_GAIN_POINT)} (start-up)", ""]
     rows = [("nfet W/L um", "R w x l um", "MiM side um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]
     for found in record["candidates"]:
         size = f"{found['nfet']['w_um']:g}/{found['nfet']['l_um']:g}"

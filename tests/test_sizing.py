@@ -46,7 +46,7 @@ class Fake:
         gain = (self.gain * math.sqrt(stage.nfet.w_um / stage.nfet.l_um) * math.sqrt(resistance / 77e3) * point.vdd_v / 1.8
                 / PROCESS[process] * (1 - 0.002 * (point.temp_c - 27)))
         if gain <= 2.0:
-            raise ring.DoesNotStart(f"does not start at {sizing.point_name(point)}: no right-half-plane root with a non-zero imaginary part")
+            raise ring.DoesNotStart(f"does not start at {str(point)}: no right-half-plane root with a non-zero imaginary part")
         return {"least_gain": gain, "critical_gain": 2.0, "stage": 1}
 
     def largest_side(self, n, nfet, res_l):
@@ -104,7 +104,27 @@ def test_the_transient_secant_corrects_the_mim(bias, count):
     assert side == steps[-1]["side_um"]
 
 
+def test_a_mim_that_is_found_with_a_shorter_resistor_is_not_refused():
+    """Past the list's resistors the fastest nfet is tried down to one square, and the budget then decides."""
+    with pytest.raises(sizing.SizingError, match="starts with margin draws more than --idd-max"):
+        sizing.size(sizing.Request(3, 2.5e9, 1.8), Fake(gain=100.0))
+
+
 def test_the_transient_secant_takes_three_at_most():
+    class Curved(Fake):
+        def transient(self, layout, point, guess_hz, name):
+            super().transient(layout, point, guess_hz, name)
+            # a transient that rises with the MiM, which no secant follows
+            return {"freq_hz": self.steady(layout, point)["freq_hz"] * (1.3 + 0.02 * layout.stages[0].mim.w_um**2), "idd_a": 0.0}
+
+    model = Curved()
+    chosen = sizing.choose([sizing.screen(model, REQUEST, sizing.NFETS[0], 10.5)], REQUEST)
+    side, steps = sizing.correct(model, REQUEST, chosen)
+    assert len(steps) == len(model.transients) == sizing.TRANSIENTS
+    assert side == min(steps, key=lambda step: abs(step["transient_hz"] / 20e6 - 1))["side_um"]
+
+
+def test_a_transient_that_does_not_move_with_the_mim_fails():
     class Stubborn(Fake):
         def transient(self, layout, point, guess_hz, name):
             super().transient(layout, point, guess_hz, name)
@@ -212,15 +232,16 @@ def test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refu
     budget = (at_tt + at_fast) / 2
     request = sizing.Request(3, 20e6, 1.8, idd_max_a=budget)
     screened = [sizing.screen(model, request, sizing.NFETS[5], 10.5)]
-    with pytest.raises(sizing.SizingError, match="draws more than --idd-max"):
+    with pytest.raises(sizing.SizingError, match="starts with margin draws more than --idd-max"):
         sizing.choose(screened, request)
 
 
 @pytest.mark.parametrize("target, model, says", [
-    (2e9, Fake(), "with the smallest MiM the rules allow"),
+    (10e9, Fake(gain=100.0), "even one square of res_xhigh_po .* it needs a resistor below one square or a MiM below capm.1"),
+    (10e9, Fake(), "down to 1.05 um of resistor, and a shorter resistor leaves too little gain to start at tt, 27 C, 1.8 V"),
     (2e5, Fake(), "needs more than the specification's 10000 um2"),
     (20e6, Fake(area_um2=300.0), "needs more than the specification's 10000 um2"),
-], ids=["mim_below_capm1", "area_slow", "area_no_room"])
+], ids=["resistor_below_one_square", "short_resistor_too_weak", "area_slow", "area_no_room"])
 def test_unreachable_targets_are_refused(target, model, says):
     with pytest.raises(sizing.SizingError, match=says):
         sizing.size(sizing.Request(3, target, 1.8), model)
@@ -232,7 +253,7 @@ class WeakWhenHot(Fake):
     def start(self, layout, point):
         found = super().start(layout, point)
         if point == sizing.LEAST_GAIN_POINT:
-            raise ring.DoesNotStart(f"does not start at {sizing.point_name(point)}: no right-half-plane root with a non-zero imaginary part")
+            raise ring.DoesNotStart(f"does not start at {str(point)}: no right-half-plane root with a non-zero imaginary part")
         return found
 
 

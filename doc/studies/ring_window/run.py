@@ -25,7 +25,7 @@ def one(job):
     started = time.perf_counter()
     measured = ring.transient(shown, point, estimate["freq_hz"], RUNS / f"{index:02d}_{point.corner}_{point.temp_c:g}_{point.vdd_v:g}")
     simulated = time.perf_counter() - started
-    return {"point": sizing.point_name(point), "estimate_hz": estimate["freq_hz"], "transient_hz": float(measured["freq_hz"]),
+    return {"point": str(point), "estimate_hz": estimate["freq_hz"], "transient_hz": float(measured["freq_hz"]),
             "estimate_idd_a": estimate["idd_a"], "transient_idd_a": float(measured["idd_a"]),
             "error": estimate["freq_hz"] / measured["freq_hz"] - 1, "idd_error": estimate["idd_a"] / measured["idd_a"] - 1,
             "estimate_s": estimated, "transient_s": simulated}
