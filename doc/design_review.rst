@@ -123,7 +123,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_sizing.py::test_a_ring_too_weak_at_the_least_gain_point_does_not_start`` and
        ``test_the_command_exits_non_zero_where_the_ring_does_not_start``, ``test_requests_that_cannot_be_sized_are_refused``
        (N = 1 and 2), and ``tests/test_ring.py::test_rings_that_are_no_rings_are_refused`` (N = 1, 2 and 4).
-     - Covered. The tests pass in pytest at c083ccf. The sizing judges the margin at the least
+     - Covered. The tests pass in pytest at d4ef560. The sizing judges the margin at the least
        gain over the 99 points against the nodal model's critical gain at that point. For
        ``designs/ring.yaml`` the least gain is 2.776 at ss, R low, 125 °C, 1.62 V against a
        critical gain of 1.45 there, 1.91 times (its sizing, recorded in the file).
@@ -273,8 +273,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Partly covered. ``bobtau ring --target`` predicts the window on the schematic and
        extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
        +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
-       and 18.90 MHz (its sizing). The 99 transients of its schematic core run from 15.51 to
-       24.11 MHz, within 0.08 % of the estimate (window study at c083ccf). The rows on the ring
+       and 18.91 MHz (its sizing). The 99 transients of its schematic core run from 15.52 to
+       24.12 MHz, within 0.08 % of the estimate (window study at d4ef560). The rows on the ring
        circuit are open (``*:spec:freq_corners``).
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
@@ -290,8 +290,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
        -0.03 to +0.20 % of the steady transient at ten cases, and the sizing uses it. The sizing
        corrects the MiM on at most three tt transients and confirms the window with three more.
-       For ``designs/ring.yaml`` one tt transient read 18.97 MHz, equal to the estimate, and the
-       confirming transients were within 0.05 % of it. The tests pass in pytest at c083ccf.
+       For ``designs/ring.yaml`` one tt transient read 18.98 MHz, within 0.01 % of the estimate,
+       and the confirming transients were within 0.05 % of it. The tests pass in pytest at d4ef560.
    * - U3
      - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
        and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
@@ -324,10 +324,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_sizing.py::test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refused``.
        idd_active over the 99 points in CI comes with the ring circuit.
      - Partly covered. The sizing takes the current at the greatest point of the window with a
-       15 µA buffer allowance: 75.77 µA at ff, R low, C high, 125 °C, 1.98 V for
+       15 µA buffer allowance: 75.76 µA at ff, R and C low, 125 °C, 1.98 V for
        ``designs/ring.yaml``. The large-signal model gives the core's current within 0.29 % of the
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
-       of the window study. The test passes in pytest at c083ccf. The buffer itself and
+       (window study at d4ef560). The test passes in pytest at d4ef560. The buffer itself and
        idd_active are open (``*:spec:idd_active``).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward

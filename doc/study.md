@@ -94,23 +94,24 @@ circuit adds in a later step.
 
 `doc/studies/ring_window/run.py` holds the estimate against ngspice over the specification's 99
 points for the default design (`designs/ring.yaml`: nfet 5/6 µm, res_xhigh_po 0.35 × 10.5 µm,
-MiM 3.145 × 3.145 µm). It takes the schematic core without wiring, with the resistor
-correction, and runs a transient from the defined start at each point (40 periods, the last 10
-measured) beside the large-signal estimate. The run at commit c083ccf on 2026-12-25 (4 processes,
-66 s) wrote `window.md` and `window.json` beside it.
+MiM 3.14 × 3.14 µm). It takes the schematic core without wiring, with the resistor correction,
+and runs a transient from the defined start at each point (40 periods, the last 10 measured)
+beside the large-signal estimate. The run at commit d4ef560 on 2026-12-25 (6 processes, 49 s)
+wrote `window.md` and `window.json` beside it.
 
 | Figure | Value |
 |---|---|
-| transient frequency, least | 15.512 MHz at ss, R and C high, -40 °C, 1.62 V |
-| transient frequency, greatest | 24.113 MHz at ff, R and C low, 125 °C, 1.98 V |
-| transient frequency at tt, 27 °C, 1.8 V | 19.538 MHz |
-| estimate against transient, frequency | -0.032 to +0.077 %, the largest at ss, R low, C high, -40 °C, 1.98 V |
-| estimate against transient, supply current | -0.41 to -0.01 %, the largest at ff, R and C low, -40 °C, 1.98 V |
+| transient frequency, least | 15.518 MHz at ss, R and C high, -40 °C, 1.62 V |
+| transient frequency, greatest | 24.119 MHz at ff, R and C low, 125 °C, 1.98 V |
+| transient frequency at tt, 27 °C, 1.8 V | 19.543 MHz |
+| estimate against transient, frequency | -0.032 to +0.078 %, the largest at ss, R low, C high, -40 °C, 1.98 V |
+| estimate against transient, supply current | -0.41 to -0.03 %, the largest at ff, R and C high, -40 °C, 1.98 V |
 
-Summed over the 99 points the estimate took 155.8 s and the transients 103.9 s in that run. The
+Summed over the 99 points the estimate took 178.7 s and the transients 110.8 s in that run. The
 estimate includes its own ngspice launches for the operating points and for 15 nfet tables, and
-its integration in Python takes about a second a point, so at this point it costs more than the
-transient it stands for. `make bench` reports the same ratio with both on one core.
+its integration in Python takes about a second a point, so it costs more than the transient it
+stands for. `make bench` times both on one core: at commit e50e734 the window's estimate took
+152.0 s and the 99 transients 110.6 s, a ratio of 0.728.
 
 ## Choice for sizing
 
