@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from bobtau import cs, fit, kit, op, spice  # noqa: E402
+import bench  # noqa: E402
+from bench import BenchError  # noqa: E402
+from bobtau import cs, fit, kit, op  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -19,10 +20,6 @@ SWEEP_HZ = (1e5, 5e9)
 MODELS = ("exact", "miller", "dominant", "flipped_cgd", "no_gds")
 EQUILIBRIUM_V = 1e-3
 SAME_BIAS_V = 1e-4
-
-
-class BenchError(Exception):
-    """The bench can't produce its figures; one line."""
 
 
 # the keys that Magic's extraction and bobtau's own schematics write
@@ -234,44 +231,33 @@ def figures(record, model="exact"):
     return found
 
 
+def measure():
+    run = bench.setting()
+    netlist = bench.netlist(run)
+
+    parts = stage_parts(netlist)
+    corrected = bench.corrected(netlist, run)
+    r_load = kit.res_xhigh_po(parts["res"]["w"], parts["res"]["l"], run.process, run.res, run.temp)
+    c_mim = kit.cap_mim_m3_1(parts["mim"]["w"], parts["mim"]["l"], run.cap)
+
+    log, folder = bench.simulate(deck(run.header, corrected, r_load, parts["mim"], run.temp, run.vdd), run)
+    bias = read_bias(log)
+    frequency, bare, ring = read_sweep(folder / "sweep.txt")
+
+    # bobtau op at the bench's operating point, with the netlist's drain and source diffusion
+    points, _, _ = op.operating_points(op_request(parts, run.process, bias, run.vdd), [run.temp], cache=Path("build/op"))
+    if abs(points[run.temp]["vgs"] - bias["vin_op"]) > SAME_BIAS_V:
+        raise BenchError(f"bobtau op finds VGS = {points[run.temp]['vgs']:.6g} V for the bench's ID, where the bench has {bias['vin_op']:.6g} V")
+
+    record = {"corner": run.corner, "temp_c": run.temp, "vdd_v": run.vdd, "bias": bias, "parts": parts,
+              "r_load": r_load, "r_source": r_load, "c_mim": c_mim, "c_ring": c_mim, "op": points[run.temp],
+              "frequency_hz": frequency.tolist(), "h_bare": bare.tolist(), "h_ring": ring.tolist()}
+    (run.folder / "record.json").write_text(json.dumps(record, default=lambda z: [z.real, z.imag]) + "\n")
+    return figures(record)
+
+
 def main():
-    try:
-        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set: run it as signoff's command bench")
-        env = {name: os.environ[name] for name in names}
-        temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
-        folder = Path(env["SIGNOFF_DIR"])
-        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-
-        parts = stage_parts(netlist)
-        corrected, _ = kit.correct_resistors(netlist, temp, env["SIGNOFF_RES"])
-        r_load = kit.res_xhigh_po(parts["res"]["w"], parts["res"]["l"], env["SIGNOFF_PROCESS"], env["SIGNOFF_RES"], temp)
-        c_mim = kit.cap_mim_m3_1(parts["mim"]["w"], parts["mim"]["l"], env["SIGNOFF_CAP"])
-
-        # the bench's own launch, in its own folder
-        log = spice.run(deck(Path(env["SIGNOFF_HEADER"]).resolve(), corrected, r_load, parts["mim"], temp, vdd), folder / "run")
-        bias = read_bias(log)
-        frequency, bare, ring = read_sweep(folder / "run" / "sweep.txt")
-
-        # bobtau op at the bench's operating point, with the netlist's drain and source diffusion
-        points, _, _ = op.operating_points(op_request(parts, env["SIGNOFF_PROCESS"], bias, vdd), [temp], cache=Path("build/op"))
-        if abs(points[temp]["vgs"] - bias["vin_op"]) > SAME_BIAS_V:
-            raise BenchError(f"bobtau op finds VGS = {points[temp]['vgs']:.6g} V for the bench's ID, where the bench has {bias['vin_op']:.6g} V")
-
-        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd_v": vdd, "bias": bias, "parts": parts,
-                  "r_load": r_load, "r_source": r_load, "c_mim": c_mim, "c_ring": c_mim, "op": points[temp],
-                  "frequency_hz": frequency.tolist(), "h_bare": bare.tolist(), "h_ring": ring.tolist()}
-        (folder / "record.json").write_text(json.dumps(record, default=lambda z: [z.real, z.imag]) + "\n")
-        found = figures(record)
-    except (BenchError, kit.KitError, op.OpError, spice.SpiceError, fit.FitError, cs.StageError, OSError, ValueError) as error:
-        print(f"stage_ac: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.main("stage_ac", measure, (op.OpError, fit.FitError, cs.StageError))
 
 
 if __name__ == "__main__":

@@ -22,12 +22,19 @@ WHOLE = {"nf"}
 
 STAGE_SECTIONS = KINDS["cs_stage"][1]
 RING_KEYS = ("cell", "kind", "vdd_v", "stages")
+# the enable, the defined start and the buffer; pfet_01v8 has nfet_01v8's least W and L, so NfetSize checks both
+PERIPHERY = {
+    "enable": {"inverter": ("nfet", "pfet"), "header": "pfet"},
+    "start": {"pull_down": "nfet", "pull_up": "pfet"},
+    "buffer": {"first": ("nfet", "pfet"), "gate": ("nfet", "pfet"), "last": ("nfet", "pfet")},
+}
 # written by bobtau ring --target: what the sizing found, which --check does not read
 RING_RECORD = "sizing"
 RING_PORTS = ("VDD", "VSS", "EN", "OUT")
 VDD_MAX_V = 1.98
 
 NFET_MODEL = "sky130_fd_pr__nfet_01v8"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 RES_MODEL = "sky130_fd_pr__res_xhigh_po"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -58,6 +65,7 @@ class Ring:
     kind: str = "ring"
     ports: tuple = RING_PORTS
     record: dict | None = dataclasses.field(default=None, compare=False)
+    periphery: dict | None = None
 
 
 def _number(source, key, value, whole=False):
@@ -136,7 +144,7 @@ def _sizes(source, where, data, sections):
 
 def _ring(path, data):
     source = str(path)
-    unknown = sorted(set(data) - set(RING_KEYS) - {RING_RECORD})
+    unknown = sorted(set(data) - set(RING_KEYS) - {RING_RECORD} - set(PERIPHERY))
     if unknown:
         raise DesignError(f"{source}: {unknown[0]!r} is not a key of a ring file (keys: {', '.join(RING_KEYS)})")
     for key in RING_KEYS:
@@ -165,7 +173,42 @@ def _ring(path, data):
         if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not math.isfinite(wiring) or wiring < 0:
             raise DesignError(f"{source}: {where}wiring_ff = {wiring!r} is not a capacitance of zero or more")
         checked.append(StageSizes(sizes["nfet"], sizes["res"], sizes["mim"], float(wiring)))
-    return Ring(path, cell, vdd, tuple(checked), record=data.get(RING_RECORD))
+    given = [key for key in PERIPHERY if key in data]
+    if given and len(given) != len(PERIPHERY):
+        missing = [key for key in PERIPHERY if key not in data][0]
+        raise DesignError(f"{source}: {', '.join(given)} without {missing!r}; the enable, start and buffer come together")
+    periphery = _periphery(source, data) if given else None
+    return Ring(path, cell, vdd, tuple(checked), record=data.get(RING_RECORD), periphery=periphery)
+
+
+def _periphery(source, data):
+    """{section: {part: size or {"nfet": size, "pfet": size}}} of the enable, the start and the buffer."""
+    found = {}
+    for section, parts in PERIPHERY.items():
+        given = data[section]
+        if not isinstance(given, dict) or set(given) != set(parts):
+            raise DesignError(f"{source}: {section} holds {', '.join(parts)}")
+        found[section] = {}
+        for part, kinds in parts.items():
+            if isinstance(kinds, tuple):
+                if not isinstance(given[part], dict) or set(given[part]) != set(kinds):
+                    raise DesignError(f"{source}: {section}.{part} holds {' and '.join(kinds)}")
+                found[section][part] = {kind: _mos(source, f"{section}.{part}.{kind}", given[part][kind]) for kind in kinds}
+            else:
+                found[section][part] = _mos(source, f"{section}.{part}", given[part])
+    return found
+
+
+def _mos(source, where, given):
+    fields = [field.name for field in dataclasses.fields(NfetSize)]
+    if not isinstance(given, dict) or set(given) != set(fields):
+        raise DesignError(f"{source}: {where} is {{w_um, l_um, nf}}")
+    size = NfetSize(*(_number(source, f"{where}.{key}", given[key], whole=key in WHOLE) for key in fields))
+    try:
+        size.check()
+    except ValueError as error:
+        raise DesignError(f"{source}: {where}: {error}") from None
+    return size
 
 
 def _nfet(nets, size):
@@ -195,9 +238,44 @@ def _devices(design):
             [_nfet("OUT IN VSS VSS", sizes["nfet"]), _res("VDD OUT VSS", sizes["res"]), _mim("OUT VSS", sizes["mim"])])
 
 
+def _mos_card(name, drain, gate, source, size, model):
+    body = "VDD" if model == PFET_MODEL else "VSS"
+    return f"{name} {drain} {gate} {source} {body} {model} W={size.w_um:g} L={size.l_um:g} nf={size.nf}"
+
+
+def _ring_devices(ring):
+    """The ring's device cards: stage k drives node nk from its header's rail rk.
+
+    The buffer taps n2, which the start holds high, so that OUT's first edge is the ring's first
+    transition and not EN's own."""
+    n, parts = len(ring.stages), ring.periphery
+    enable, start, buffer = parts["enable"], parts["start"], parts["buffer"]
+    cards = [_mos_card("XMEN", "ENB", "EN", "VSS", enable["inverter"]["nfet"], NFET_MODEL),
+             _mos_card("XMEP", "ENB", "EN", "VDD", enable["inverter"]["pfet"], PFET_MODEL)]
+    for k, stage in enumerate(ring.stages, 1):
+        gate = f"n{n if k == 1 else k - 1}"
+        cards += [_mos_card(f"XMH{k}", f"r{k}", "ENB", "VDD", enable["header"], PFET_MODEL),
+                  f"XR{k} r{k} n{k} VSS {RES_MODEL} w={stage.res.w_um:g} l={stage.res.l_um:g}",
+                  _mos_card(f"XM{k}", f"n{k}", gate, "VSS", stage.nfet, NFET_MODEL),
+                  f"XC{k} n{k} VSS {MIM_MODEL} w={stage.mim.w_um:g} l={stage.mim.l_um:g}"]
+    cards += [_mos_card("XMS1", "n1", "ENB", "VSS", start["pull_down"], NFET_MODEL),
+              _mos_card("XMS2", "n2", "EN", "VDD", start["pull_up"], PFET_MODEL),
+              _mos_card("XMB1N", "b1", "n2", "VSS", buffer["first"]["nfet"], NFET_MODEL),
+              _mos_card("XMB1P", "b1", "n2", "VDD", buffer["first"]["pfet"], PFET_MODEL),
+              _mos_card("XMB2NA", "b2", "b1", "x2", buffer["gate"]["nfet"], NFET_MODEL),
+              _mos_card("XMB2NB", "x2", "EN", "VSS", buffer["gate"]["nfet"], NFET_MODEL),
+              _mos_card("XMB2PA", "b2", "b1", "VDD", buffer["gate"]["pfet"], PFET_MODEL),
+              _mos_card("XMB2PB", "b2", "EN", "VDD", buffer["gate"]["pfet"], PFET_MODEL),
+              _mos_card("XMB3N", "OUT", "b2", "VSS", buffer["last"]["nfet"], NFET_MODEL),
+              _mos_card("XMB3P", "OUT", "b2", "VDD", buffer["last"]["pfet"], PFET_MODEL)]
+    about = (f"{n} common-source stages, each fed through a pfet header (gate ENB); with EN low n1 is held low and n2 high, "
+             "and OUT is low. OUT is n2 through an inverter, a NAND with EN and an inverter.")
+    return about, cards
+
+
 def subcircuit(design):
     """The cell's schematic netlist as SPICE text, written from the design file."""
-    about, cards = _devices(design)
+    about, cards = _ring_devices(design) if design.kind == "ring" else _devices(design)
     lines = [
         f"* {design.cell}: schematic netlist written by `bobtau layout` from {design.path.as_posix()}; do not edit, regenerate.",
         f"* {about}",

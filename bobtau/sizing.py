@@ -39,6 +39,18 @@ SIDE_STEPS = 12
 TRANSIENTS = 3
 TRANSIENT_TOLERANCE = 0.005
 
+# The enable, start and buffer devices are fixed. A header of 4/0.15 um reads about 1.1 kOhm at
+# ss, 1.62 V, -40 and 125 C, near 1.5 % of the load. The buffer's first inverter is long so that
+# the slow RC edge draws little crowbar current, and its threshold sits high on the ring node's
+# swing, because the node spends longer above mid-swing than below it.
+PERIPHERY = {
+    "enable": {"inverter": {"nfet": NfetSize(0.42, 0.15, 1), "pfet": NfetSize(0.84, 0.15, 1)}, "header": NfetSize(4, 0.15, 1)},
+    "start": {"pull_down": NfetSize(0.42, 0.15, 1), "pull_up": NfetSize(0.42, 0.15, 1)},
+    "buffer": {"first": {"nfet": NfetSize(0.42, 4, 1), "pfet": NfetSize(1.26, 1, 1)},
+               "gate": {"nfet": NfetSize(0.84, 0.15, 1), "pfet": NfetSize(0.84, 0.15, 1)},
+               "last": {"nfet": NfetSize(1, 0.15, 1), "pfet": NfetSize(2, 0.15, 1)}},
+}
+
 TT = ring.Point("tt", 27.0, 1.8)
 SLOW_POINT = ring.Point("ss_rhigh_chigh", -40.0, 1.62)
 FAST_POINT = ring.Point("ff_rlow_clow", 125.0, 1.98)
@@ -501,7 +513,12 @@ def write(path, layout, record, command):
     stages = [{"nfet": dataclasses.asdict(stage.nfet), "res": dataclasses.asdict(stage.res), "mim": dataclasses.asdict(stage.mim),
                "wiring_ff": record["wiring_ff"]} for stage in layout.stages]
     kept = {key: value for key, value in record.items() if key != "points"}
-    body = yaml.safe_dump({"cell": layout.cell, "kind": "ring", "vdd_v": layout.vdd_v, "stages": stages, "sizing": _rounded(kept)},
+
+    def sizes(part):
+        return dataclasses.asdict(part) if isinstance(part, NfetSize) else {key: sizes(value) for key, value in part.items()}
+
+    body = yaml.safe_dump({"cell": layout.cell, "kind": "ring", "vdd_v": layout.vdd_v, "stages": stages,
+                           **{section: sizes(parts) for section, parts in PERIPHERY.items()}, "sizing": _rounded(kept)},
                           sort_keys=False, default_flow_style=None, width=120)
     text = f"# written by `{command}`; do not edit, regenerate\n{body}"
     path = Path(path)

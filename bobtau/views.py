@@ -26,6 +26,8 @@ def _views(loaded):
     views = {}
     for one in loaded:
         if one.kind == "ring":
+            if one.periphery:
+                views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
             continue
         layout = cells.draw(one)
         with tempfile.TemporaryDirectory() as scratch:

@@ -33,10 +33,11 @@ def test_committed_netlists_are_the_written_ones(tmp_path):
     designs = sorted(p.relative_to(ROOT) for p in (ROOT / "designs").glob("*.yaml"))
     run = bobtau("layout", *designs, "-o", tmp_path)
     assert run.returncode == 0
-    # the ring is read and not drawn yet
+    # the ring's netlist is written and its layout is not drawn yet
     assert "designs/ring.yaml: the ring is not drawn yet (bobtau:layout:ring on the pending list)" in run.stdout.splitlines()
     written = sorted(p.name for p in (tmp_path / "cells").iterdir())
-    assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs) - 1
+    assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs)
+    assert not (tmp_path / "gds/bobtau_ring.gds").exists()
     for name in written:
         assert (tmp_path / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
 

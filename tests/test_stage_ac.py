@@ -1,7 +1,10 @@
 import importlib.util
 import json
 import math
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -183,3 +186,12 @@ def test_a_fitted_pole_outside_the_sweep_fails(record):
         narrow[key] = [record[key][k] for k in keep]
     with pytest.raises(stage_ac.BenchError, match="do not both lie in the sweep"):
         stage_ac.figures(narrow)
+
+
+def test_the_bench_as_signoff_starts_it_refuses_a_missing_variable():
+    """As a script from the project's root, where it imports benches/bench.py beside it."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "benches/stage_ac.py"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr == ("stage_ac: SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_PROCESS, SIGNOFF_RES, SIGNOFF_CAP, SIGNOFF_TEMP, SIGNOFF_VDD, "
+                           "SIGNOFF_DIR not set: run it as signoff's command bench\n")

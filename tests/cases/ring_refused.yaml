@@ -127,3 +127,25 @@
   - --vdd
   - '2.2'
   says: above the 1.98 V
+- name: enable_without_the_rest
+  text: "# written by `bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`; do not edit, regenerate\ncell: bobtau_ring\nkind: ring\nvdd_v: 1.8\nstages:\n- nfet: {w_um: 5, l_um: 6, nf:\
+    \ 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff:\
+    \ 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\nenable:\n  inverter:\n    nfet: {w_um: 0.42, l_um: 0.15, nf: 1}\n    pfet:\
+    \ {w_um: 0.84, l_um: 0.15, nf: 1}\n  header: {w_um: 4, l_um: 0.15, nf: 1}\n"
+  says: without 'start'; the enable, start and buffer come together
+- name: buffer_stage_without_its_pfet
+  text: "# written by `bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`; do not edit, regenerate\ncell: bobtau_ring\nkind: ring\nvdd_v: 1.8\nstages:\n- nfet: {w_um: 5, l_um: 6, nf:\
+    \ 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff:\
+    \ 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\nenable:\n  inverter:\n    nfet: {w_um: 0.42, l_um: 0.15, nf: 1}\n    pfet:\
+    \ {w_um: 0.84, l_um: 0.15, nf: 1}\n  header: {w_um: 4, l_um: 0.15, nf: 1}\nstart:\n  pull_down: {w_um: 0.42, l_um: 0.15, nf: 1}\n  pull_up: {w_um: 0.42, l_um: 0.15, nf: 1}\nbuffer:\n  first:\n    nfet:\
+    \ {w_um: 0.42, l_um: 4, nf: 1}\n    pfet: {w_um: 1.26, l_um: 1, nf: 1}\n  gate:\n    nfet: {w_um: 0.84, l_um: 0.15, nf: 1}\n    pfet: {w_um: 0.84, l_um: 0.15, nf: 1}\n  last:\n    nfet: {w_um: 1, l_um:\
+    \ 0.15, nf: 1}\n"
+  says: buffer.last holds nfet and pfet
+- name: header_below_the_least_width
+  text: "# written by `bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`; do not edit, regenerate\ncell: bobtau_ring\nkind: ring\nvdd_v: 1.8\nstages:\n- nfet: {w_um: 5, l_um: 6, nf:\
+    \ 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff:\
+    \ 6.7\n- nfet: {w_um: 5, l_um: 6, nf: 1}\n  res: {w_um: 0.35, l_um: 10.5}\n  mim: {w_um: 3.14, l_um: 3.14}\n  wiring_ff: 6.7\nenable:\n  inverter:\n    nfet: {w_um: 0.42, l_um: 0.15, nf: 1}\n    pfet:\
+    \ {w_um: 0.84, l_um: 0.15, nf: 1}\n  header: {w_um: 0.3, l_um: 0.15, nf: 1}\nstart:\n  pull_down: {w_um: 0.42, l_um: 0.15, nf: 1}\n  pull_up: {w_um: 0.42, l_um: 0.15, nf: 1}\nbuffer:\n  first:\n   \
+    \ nfet: {w_um: 0.42, l_um: 4, nf: 1}\n    pfet: {w_um: 1.26, l_um: 1, nf: 1}\n  gate:\n    nfet: {w_um: 0.84, l_um: 0.15, nf: 1}\n    pfet: {w_um: 0.84, l_um: 0.15, nf: 1}\n  last:\n    nfet: {w_um:\
+    \ 1, l_um: 0.15, nf: 1}\n    pfet: {w_um: 2, l_um: 0.15, nf: 1}\n"
+  says: 'enable.header: finger width w/nf = 0.3 um is below'

@@ -1,0 +1,120 @@
+# Ring benches
+
+The ring's figures come from two command benches, `benches/tran.py` and `benches/off.py`.
+signoff runs each of them once for every corner and every combination of its row's `at` values,
+from the project's root, and judges the `name = value` lines that the bench prints on stdout.
+Both share `benches/bench.py` with the stage's AC bench, `benches/stage_ac.py`.
+
+## Running a bench
+
+A bench takes its run from signoff's environment:
+
+| Variable | Meaning |
+|---|---|
+| `SIGNOFF_NETLIST` | the cell's netlist, schematic or extracted |
+| `SIGNOFF_HEADER` | the models at the corner, `.temp` and `.param vdd` |
+| `SIGNOFF_PROCESS`, `SIGNOFF_RES`, `SIGNOFF_CAP` | the process, resistor and capacitor corners |
+| `SIGNOFF_TEMP` | temperature in °C |
+| `SIGNOFF_VDD` | supply in V |
+| `SIGNOFF_CLOAD` | load on OUT in F, from the row's `at` (tran and off only) |
+| `SIGNOFF_DIR` | the run's own folder |
+| `SIGNOFF_CORNER` | the corner's name, only recorded |
+
+Every variable but `SIGNOFF_CORNER` must be set, and `SIGNOFF_CLOAD` must be a positive number.
+Before the deck is written, the length of every res_xhigh_po in the netlist is rewritten by
+`kit.correct_resistors` for the run's temperature and resistor corner, because ngspice drops the
+kit's temperature coefficient of the resistor body (design review R2). A netlist in which no
+res_xhigh_po is rewritten fails the run. The deck runs in `$SIGNOFF_DIR/run` with one ngspice
+thread, and the bench writes what it measured to `$SIGNOFF_DIR/record.json`.
+
+A run that can't give its figures prints nothing on stdout, one line on stderr that starts with
+the bench's name (`tran: SIGNOFF_CLOAD not set: run it as signoff's command bench`), and exits
+with status 1. This covers a missing or unreadable variable or netlist, any error that ngspice
+logs, and a waveform or value that ngspice was to write and did not. signoff counts such a run as
+failed, never as a figure.
+
+## tran
+
+The deck holds the header, the corrected netlist and:
+
+| Element | Value |
+|---|---|
+| `vdd` | source from `vdd` to 0 at `SIGNOFF_VDD` |
+| `ven` | EN at 0 V until 20 ns, rising to vdd in 1 ns |
+| `xdut` | `bobtau_ring` on VDD = `vdd`, VSS = 0, EN and OUT |
+| `cload` | `SIGNOFF_CLOAD` from OUT to 0 |
+| analysis | `option temp`, then `tran` to 1300 ns with a step and step limit of 0.1 ns |
+| saved | `v(out)`, `v(en)`, `v(xdut.n1)`, `v(xdut.n2)`, `v(xdut.n3)` and `i(vdd)` into `wave.txt` |
+
+The stop time is set by the specification, not by the design: 300 ns for the start row plus five
+periods at 5 MHz, half the lowest frequency allowed. The ring nodes are probed by name, so the
+bench holds after extraction as long as n1, n2 and n3 are labelled in the top cell.
+
+A full-swing edge of OUT is a passage from below 10 % of vdd to above 90 %, or back. Its time is
+OUT's last vdd/2 crossing before it reaches the far level. EN's time is its vdd/2 crossing.
+Frequency, current and duty are taken over the last whole OUT periods: up to five, ending at the
+last full-swing edge, none of them beginning before the third edge.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `freq_mhz` | MHz | the number of those periods over their length |
+| `start_ns` | ns | from EN to the third full-swing edge |
+| `first_edge_ns` | ns | from EN to the first full-swing edge |
+| `idd_ua` | µA | mean current from the vdd source over those periods, buffer included |
+| `duty_pct` | % | time of OUT above vdd/2 over those periods, from the edge times |
+
+`start_ns` is 1300 where OUT has no third full-swing edge, and `first_edge_ns` is 1300 where it
+has none.
+
+### A clock that stops
+
+A ring just short of its critical gain is kicked at full size by the defined start, so it can
+give many full edges before it dies (design review S1). The bench therefore prints
+`freq_mhz = 0` where any of these holds:
+
+- OUT has fewer than three full-swing edges, or fewer than two whole periods follow the third.
+- The last full-swing edge lies more than one period before the stop time.
+- The last full-swing edge lies less than six periods after EN, so no period five periods earlier
+  can be compared.
+- The peak-to-peak swing of n1, n2 or n3 in the last period (the period that ends at the last
+  full-swing edge) is under 0.95 of its swing in the period five periods earlier. A node that does
+  not swing in either period counts as under.
+
+The period used by these rules is the one measured for `freq_mhz`. Where `freq_mhz` is 0,
+`idd_ua` is the mean current over the last 100 ns (1200 to 1300 ns) and `duty_pct` is 0.
+`start_ns` and `first_edge_ns` keep their measured values. Such a run fails the frequency rows
+and the duty row at its point. Its current is that of a settled or dying ring, which can lie
+within `idd_active`, so the frequency row is the one that catches the run. `record.json` gives
+the rule that set the frequency to 0 (`no_clock`), the edge times and the swing ratios.
+
+A waveform file that is missing, is not six vectors over one time scale, holds a value that is
+not a number, or does not run from 0 to the stop time fails the run, and so does an EN that never
+crosses vdd/2.
+
+## off
+
+The deck holds the header, the corrected netlist, the same supply and load, and EN tied to 0 V.
+The `.op` solution is the settled state, because with EN low every ring node is held by a device
+(n1 low and n2 high by the start devices, n3 low by M3) and the headers are off. The bench prints
+`idd_na`, the current from the vdd source in nA. `record.json` also holds the voltages of n1, n2,
+n3 and OUT. A value that ngspice does not print once as a number fails the run.
+
+## Runs
+
+The figures below come from `signoff sim signoff/ring.toml tran off --corner tt`, on the
+schematic `cells/bobtau_ring.spice` written from `designs/ring.yaml`, with the work tree at commit
+1dbc83b plus the ring netlist and these benches before they were committed.
+
+| Corner | freq_mhz | start_ns | first_edge_ns | idd_ua | duty_pct | idd_na |
+|---|---|---|---|---|---|---|
+| tt, 27 °C, 1.8 V | 18.9126 | 57.23 | 0.269666 | 42.628 | 49.996 | 1.34655 |
+
+In this design OUT rises with EN. The buffer passes the inverse of n3, gated by EN, and n3
+starts low, so the first full-swing edge is the buffer's response to EN and the third edge ends
+the ring's first period.
+
+`tests/test_tran.py` runs the same deck on the same netlist at the same corner, with ngspice's own
+`meas` added, and compares the bench's figures with it. In that run at the same work tree the
+bench printed the figures of the table, and `meas` gave a period of 52.8758 ns between OUT's 10th
+and 15th rising crossings of vdd/2 (18.912 MHz), and OUT's first and third crossings 0.2697 ns and
+57.2300 ns after EN.
