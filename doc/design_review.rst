@@ -34,7 +34,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        sizes, at tt typical, ss low and ff high.
      - Covered. The test passes in CI at 22a8cc4. kit.py and ngspice agree within 0.0001 %, with
        0.35 × 10.5 µm at 77.23 kΩ and 11 × 11 µm at 248.65 fF typical (``doc/primitives.md``,
-       run D). Sizing from kit.py is open (``bobtau:ring``).
+       run D). ``bobtau ring --target`` takes R and C from kit.py.
    * - R2
      - ngspice drops the res_xhigh_po temperature coefficient. The same resistor reads 77.2 kΩ at
        -40, 27 and 125 °C, so benches on plain decks would judge freq_corners, start and
@@ -77,7 +77,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        it out into another folder and runs ``signoff run signoff/design.toml --only drawn`` on it
        comes with the ring layout.
      - Partly built. The structure is in place and the written views are tested. The
-       second-ring test is open (``bobtau:ring``).
+       second-ring test waits for the ring layout (``bobtau:layout:ring``).
    * - R5
      - CI built only the ring while the library lists every cell, so the checks of the other
        cells would fail on missing files.
@@ -94,9 +94,15 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - high
      - The stop time follows from the specification (300 ns plus five periods at 5 MHz), and the
        bench prints its figures even when they fail.
-     - A test of the tran deck on the faulted schematic at tt, expecting a frequency under
-       16 MHz, comes with the ring circuit. signoff's faults check comes with the ring layout.
-     - Open, not built (``bobtau:fault:mim_x4_freq_tt``, ``bobtau:fault:mim_x4_freq_corners``).
+     - ``tests/test_ring_circuit.py::test_the_mim_x4_fault_at_tt`` runs the tran bench on the
+       faulted schematic at tt. The two ``[[fault]]`` entries in ``signoff/ring.toml`` write the
+       faulted ``designs/ring.yaml`` into the copy and draw its views again.
+     - Open. The bench prints its figures under the fault, so the runs are not void. signoff
+       judges a fault on the extracted row, which waits for the layout. On the schematic the
+       fault leaves both rows met, because the MiM is a small part of each node of the default
+       design: 17.43 MHz at tt (the test, a listed miss) and 13.56 MHz at ss, R and C high,
+       -40 °C, 1.62 V (a working transient at 279ac65). The design is kept and the two faults
+       are listed (``ring:faults:mim_x4_freq_tt``, ``ring:faults:mim_x4_freq_corners``).
    * - R7
      - Fault copies reach back into the original. An editable install would make the Cgd fault's
        copy import the unpatched original, and an absolute build path would draw the VDD bridge
@@ -189,12 +195,12 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        peak-to-peak swing in the last whole period is under 0.95 of its swing five periods
        earlier. ``bobtau ring`` checks the loop gain per stage at every corner against its
        model's critical gain.
-     - Tests of the tran bench's measurement on the study's decaying waveform and on a sustained
-       one, with the tran bench.
-     - Open, not built (``bobtau:tran:sustained``). The study shows that the case holds. It also
-       found that with a buffer threshold near the ring's equilibrium OUT keeps toggling on a
-       decaying swing past the stop time, and that a run may reach its third edge with fewer
-       than two whole periods after it (``tran.sp``, runs a_low and c_low).
+     - ``tests/test_tran.py``: ``test_the_decaying_ring_of_review_s1``, ``test_the_swing_limit``
+       (0.951 and 0.949), ``test_a_clock_that_stops_early`` and
+       ``test_two_whole_periods_after_the_third_edge``, on waveforms the tests build.
+     - Covered. ``benches/tran.py`` applies the three rules, and the tests pass in pytest at
+       279ac65. The default design's least gain is 1.91 times its critical gain (row R8), and
+       on the schematic every one of the 99 points sustains (signoff run at 279ac65).
    * - S2
      - The Verilog-A delay was taken from, and checked against, a third-edge figure.
        ``start_ns`` runs to the third full-swing edge, so a model given 75 ns as its first-edge
@@ -205,9 +211,11 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        datasheet carries it and the model takes its delay from it. The goals compare first edge
        with first and third with third.
      - The Verilog-A bench and its two goals, with the views.
-     - Open, not built (``bobtau:veriloga:first_edge``). The case follows from the locked
-       definition of ``start_ns``. Nothing was simulated, because neither the bench nor the
-       model exists yet.
+     - Partly built. tran prints ``first_edge_ns``, held to ngspice's own measure within 0.01 ns
+       (``tests/test_tran.py::test_the_tran_bench_against_ngspice_meas``). The buffer taps n2,
+       which the start holds high, so the first edge is the ring's own first transition, 41.4 ns
+       after EN at tt in a working run at 279ac65, and not EN passing through the buffer. The
+       model and its goals are open (``bobtau:veriloga:first_edge``).
    * - T1
      - The router could not reach the MiM plates. The stage's OUT net includes the MiM's top
        plate on met4 and VSS its bottom plate on met3, while the router has met1, via1 and met2
@@ -270,12 +278,15 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - The sizing's four margins in its output and in ``designs/ring.yaml``, and the window study
        ``doc/studies/ring_window``. The schematic rows over the 99 points in CI come with the ring
        circuit.
-     - Partly covered. ``bobtau ring --target`` predicts the window on the schematic and
+     - Partly covered. The ring circuit meets freq_tt and freq_corners on the schematic at the 99
+       points in CI, from 15.03 to 23.33 MHz with 18.91 MHz at tt (signoff run at 279ac65).
+       ``bobtau ring --target`` predicts the window on the schematic and
        extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
        +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
        and 18.91 MHz (its sizing). The 99 transients of its schematic core run from 15.52 to
-       24.12 MHz, within 0.08 % of the estimate (window study at d4ef560). The rows on the ring
-       circuit are open (``*:spec:freq_corners``).
+       24.12 MHz, within 0.08 % of the estimate (window study at d4ef560). The headers and the
+       buffer slow the circuit by about 3 % against the core. The rows after extraction are open
+       (``*:spec:freq_corners``).
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
        sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
@@ -327,8 +338,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        15 µA buffer allowance: 75.76 µA at ff, R and C low, 125 °C, 1.98 V for
        ``designs/ring.yaml``. The large-signal model gives the core's current within 0.29 % of the
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
-       (window study at d4ef560). The test passes in pytest at d4ef560. The buffer itself and
-       idd_active are open (``*:spec:idd_active``).
+       (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
+       its buffer the ring draws at most 64.93 µA over the 99 points, at ff, R and C low, 125 °C,
+       1.98 V (signoff run at 279ac65). idd_active after extraction is open
+       (``*:spec:idd_active``).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
        transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency

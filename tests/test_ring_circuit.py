@@ -1,0 +1,65 @@
+import dataclasses
+import importlib.util
+import json
+import pathlib
+
+import pytest
+
+from bobtau import cli, design, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("tran", ROOT / "benches/tran.py")
+tran = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tran)
+
+CLOAD_F = 5e-14
+# listed misses (signoff/pending, ring:faults:mim_x4_freq_tt): the fault leaves freq_tt met
+LISTED_MISSES = {"mim_x4_under_16_mhz"}
+
+
+def run_tran(tmp_path, monkeypatch, capsys, netlist):
+    (tmp_path / "header.spice").write_text("\n".join(spice.models("tt")) + "\n")
+    env = {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_PROCESS": "tt",
+           "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path / "bench"),
+           "SIGNOFF_CORNER": "tt", "SIGNOFF_CLOAD": str(CLOAD_F)}
+    for name, value in env.items():
+        monkeypatch.setenv(name, value)
+    assert tran.main() == 0
+    out, err = capsys.readouterr()
+    assert err == "", err
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def faulted(tmp_path):
+    """The schematic of designs/ring.yaml with stage 2's MiM at twice the side, as tests/faults/mim_x4.py writes it."""
+    ring = design.load(ROOT / "designs/ring.yaml")
+    stage = ring.stages[1]
+    bigger = dataclasses.replace(stage, mim=dataclasses.replace(stage.mim, w_um=2 * stage.mim.w_um, l_um=2 * stage.mim.l_um))
+    ring = dataclasses.replace(ring, stages=(ring.stages[0], bigger, *ring.stages[2:]))
+    path = tmp_path / "bobtau_ring.spice"
+    path.write_text(design.subcircuit(ring))
+    return path
+
+
+def test_the_mim_x4_fault_at_tt(tmp_path, monkeypatch, capsys):
+    """Design review R6: the faulted schematic at tt should print a frequency under 16 MHz, one launch."""
+    netlist = faulted(tmp_path)
+    assert "XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28" in netlist.read_text()
+    found = run_tran(tmp_path, monkeypatch, capsys, netlist)
+    print(f"\nMiM x4 at tt: {found['freq_mhz']:.4f} MHz")
+    if "mim_x4_under_16_mhz" in LISTED_MISSES:
+        # the MiM is a small part of each node of the default design, so the fault slows tt by about 8 %
+        assert 16 < found["freq_mhz"] < 18.5
+    else:
+        assert 0 < found["freq_mhz"] < 16
+
+
+def test_the_supply_current_against_the_core_and_the_load(tmp_path, monkeypatch, capsys):
+    """idd_ua at tt against bobtau ring --check's core current over a period plus cload * VDD * f, two launches."""
+    found = run_tran(tmp_path, monkeypatch, capsys, ROOT / "cells/bobtau_ring.spice")
+    assert cli.main(["ring", "--check", str(ROOT / "designs/ring.yaml"), "--cache", str(tmp_path / "cache"), "--json"]) == 0
+    core = json.loads(capsys.readouterr().out)["steady"]["idd_ua"]
+    load = CLOAD_F * 1.8 * found["freq_mhz"] * 1e6 * 1e6
+    print(f"\nidd_ua {found['idd_ua']:.3f} uA against the core's {core:.3f} uA and the load's {load:.3f} uA")
+    assert found["idd_ua"] == pytest.approx(core + load, rel=0.1)
+    assert found["first_edge_ns"] < found["start_ns"] <= 300

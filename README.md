@@ -46,7 +46,8 @@ those values at the run's temperature (held to them at -40, 25 and 125 °C).
 `benches/stage_ac.py` is the stage's AC bench in the sign-off: on the extracted stage it fits p1
 and p2 to an ngspice sweep (`bobtau/fit.py`) and prints them beside bobtau's exact model (see
 `doc/stage.md`). `signoff sim signoff/ring.toml stage_ac --corner tt --schematic` runs it on the
-schematic.
+schematic. `benches/tran.py` and `benches/off.py` are the ring's benches: OUT's frequency, start,
+first edge, current and duty from EN rising, and the current with EN low (see `doc/benches.md`).
 
 ## Pinned versions
 
@@ -84,6 +85,9 @@ The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 o
 1 / 0.5 µm in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
 p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1) and `bobtau_cs_stage` (one ring
 stage of the three, wired by bobtau's met1/met2 router). Their figures are in
-`doc/primitives.md` and `doc/stage.md`. The findings of the design reviews, with their severity and what covers
+`doc/primitives.md` and `doc/stage.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT) exists as a
+schematic, `cells/bobtau_ring.spice`, written from `designs/ring.yaml`: three stages with pfet
+headers, the defined start and a buffer gated by EN. signoff holds the binding rows on it over
+the 99 points until the ring is drawn. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.

@@ -34,6 +34,7 @@ file (`designs/cs_stage.yaml`).
 | `stages[].res` | `{w_um, l_um}`, one of the kit's res_xhigh_po widths |
 | `stages[].mim` | `{w_um, l_um}` of the cap_mim_m3_1 |
 | `stages[].wiring_ff` | wiring capacitance from the stage's node to VSS, in fF (0), an allowance of the estimate that no view draws |
+| `enable`, `start`, `buffer` | the periphery of the ring circuit (below), all three or none |
 | `sizing` | what `bobtau ring --target` found, which `--check` does not read |
 
 A file that can't be read or breaks one of these stops the command with one line naming the
@@ -164,3 +165,24 @@ The written file holds the stages with the wiring allowance as `wiring_ff`, so `
 gives the sizing's tt estimate, and the record of the sizing under `sizing`. Its first line
 names the command that wrote it. The screening and the window run in one process a core, and
 ngspice runs one thread a launch.
+
+## Ring circuit
+
+With `enable`, `start` and `buffer` in the file, `bobtau layout` writes the ring's schematic
+netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws no layout yet. The estimates
+of `--check` and the sizing take the core alone.
+
+| Part | Devices | Sizes in `designs/ring.yaml` (W/L µm) |
+|---|---|---|
+| enable | an inverter from EN to ENB, and one pfet header a stage from VDD to the top of the stage's resistor, gate ENB | inverter 0.42/0.15 and 0.84/0.15, header 4/0.15 |
+| start | an nfet from n1 to VSS, gate ENB, and a pfet from VDD to n2, gate EN | 0.42/0.15 each |
+| buffer | an inverter from n2, a NAND of its output and EN, and an inverter to OUT | first 0.42/4 and 1.26/1, NAND 0.84/0.15, last 1/0.15 and 2/0.15 |
+
+With EN low the headers are off, n1 is held low and n2 high, n3 is pulled low by its own nfet,
+and OUT is low, so no gate sits at mid-rail and no DC path is left. With EN high the start
+devices turn off and n1 charges at once. The buffer taps n2, which starts high, so OUT's first
+edge follows the ring's first transition. Its first inverter is long to keep the crowbar
+current of the slow RC edge small, and its threshold sits high on the node's swing because the
+node spends longer above mid-swing than below it. In working transients at 279ac65 this put the
+duty at 50.0 % at tt, and the headers and buffer slowed the ring by about 3 % against its core.
+The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
