@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -64,6 +65,29 @@ def simulate(deck, run):
     """The deck's one launch in its own folder under $SIGNOFF_DIR; returns the log and the folder."""
     folder = run.folder / "run"
     return spice.run(deck, folder), folder
+
+
+def printed(log, names):
+    """{name: number} of the "name = value" lines that ngspice printed for names, each once."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
+        if name not in names:
+            continue
+        if name in found:
+            raise BenchError(f"ngspice printed {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"ngspice printed {name} = {value!r}") from None
+    if set(found) != set(names):
+        raise BenchError(f"ngspice printed {', '.join(sorted(found)) or 'none'} of {', '.join(names)}")
+    return found
+
+
+def ring_deck(title, header, corrected, vdd, en, cload, control):
+    """A deck of bobtau_ring from vdd, EN from the source card en, OUT loaded by cload, and the control lines."""
+    return "\n".join([title, f".include {header}", corrected, f"vdd vdd 0 {vdd:.9g}", en, "xdut vdd 0 en out bobtau_ring",
+                      f"cload out 0 {cload:.9g}", ".control", *control, ".endc", ".end"]) + "\n"
 
 
 def main(name, measure, errors=()):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,44 +13,17 @@ PRINTED = ("idd_na", "n1_v", "n2_v", "n3_v", "out_v")
 
 
 def deck(header, corrected, vdd, temp, cload):
-    return "\n".join([
-        "* off: bobtau_ring held by EN low, at its operating point",
-        f".include {header}",
-        corrected,
-        f"vdd vdd 0 {vdd:.9g}",
-        "ven en 0 0",
-        "xdut vdd 0 en out bobtau_ring",
-        f"cload out 0 {cload:.9g}",
-        ".control",
-        f"option temp={temp:.9g}",
-        "op",
-        "let idd_na = -i(vdd) * 1e9",
-        "let n1_v = v(xdut.n1)",
-        "let n2_v = v(xdut.n2)",
-        "let n3_v = v(xdut.n3)",
-        "let out_v = v(out)",
-        *(f"print {name}" for name in PRINTED),
-        ".endc",
-        ".end",
-    ]) + "\n"
+    control = [f"option temp={temp:.9g}", "op", "let idd_na = -i(vdd) * 1e9", "let n1_v = v(xdut.n1)", "let n2_v = v(xdut.n2)",
+               "let n3_v = v(xdut.n3)", "let out_v = v(out)", *(f"print {name}" for name in PRINTED)]
+    return bench.ring_deck("* off: bobtau_ring held by EN low, at its operating point", header, corrected, vdd, "ven en 0 0", cload, control)
 
 
 def read_log(log):
     """The values that the deck printed, each once and a number."""
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        if name not in PRINTED:
-            continue
-        if name in found:
-            raise BenchError(f"ngspice printed {name} twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise BenchError(f"ngspice printed {name} = {value!r}") from None
-        if not math.isfinite(found[name]):
+    found = bench.printed(log, PRINTED)
+    for name, value in found.items():
+        if not math.isfinite(value):
             raise BenchError(f"ngspice printed {name} = {value}")
-    if set(found) != set(PRINTED):
-        raise BenchError(f"ngspice printed {', '.join(sorted(found)) or 'none'} of {', '.join(PRINTED)}")
     return found
 
 

@@ -118,18 +118,7 @@ def stage_parts(netlist):
 
 def read_bias(log):
     """The equilibrium and the operating point that ngspice printed, each once, held to VIN = VOUT."""
-    names = ("veq", "vin_op", "vout_op", "id_op")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        if name in names:
-            if name in found:
-                raise BenchError(f"ngspice printed {name} twice")
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise BenchError(f"ngspice printed {name} = {value!r}") from None
-    if set(found) != set(names):
-        raise BenchError(f"ngspice printed {', '.join(sorted(found)) or 'none'} of {', '.join(names)}")
+    found = bench.printed(log, ("veq", "vin_op", "vout_op", "id_op"))
     if abs(found["vin_op"] - found["vout_op"]) > EQUILIBRIUM_V:
         raise BenchError(f"the bias is off equilibrium: IN {found['vin_op']:.6g} V, OUT {found['vout_op']:.6g} V")
     if not found["id_op"] > 0:

@@ -38,21 +38,9 @@ class Wave:
 
 
 def deck(header, corrected, vdd, temp, cload):
-    return "\n".join([
-        "* tran: bobtau_ring from EN rising at 20 ns, OUT loaded by cload",
-        f".include {header}",
-        corrected,
-        f"vdd vdd 0 {vdd:.9g}",
-        f"ven en 0 pwl(0 0 {EN_AT_S:.9g} 0 {EN_AT_S + EN_EDGE_S:.9g} {vdd:.9g})",
-        "xdut vdd 0 en out bobtau_ring",
-        f"cload out 0 {cload:.9g}",
-        ".control",
-        f"option temp={temp:.9g}",
-        f"tran {STEP_S:.9g} {STOP_S:.9g} 0 {STEP_S:.9g}",
-        f"wrdata wave.txt {' '.join(PROBES)}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return bench.ring_deck("* tran: bobtau_ring from EN rising at 20 ns, OUT loaded by cload", header, corrected, vdd,
+                           f"ven en 0 pwl(0 0 {EN_AT_S:.9g} 0 {EN_AT_S + EN_EDGE_S:.9g} {vdd:.9g})", cload,
+                           [f"option temp={temp:.9g}", f"tran {STEP_S:.9g} {STOP_S:.9g} 0 {STEP_S:.9g}", f"wrdata wave.txt {' '.join(PROBES)}"])
 
 
 def read_wave(path):
