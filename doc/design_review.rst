@@ -213,8 +213,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - The Verilog-A bench and its two goals, with the views.
      - Partly built. tran prints ``first_edge_ns``, held to ngspice's own measure within 0.01 ns
        (``tests/test_tran.py::test_the_tran_bench_against_ngspice_meas``). The buffer taps n2,
-       which the start holds high, so the first edge is the ring's own first transition, 41.4 ns
-       after EN at tt in a working run at 279ac65, and not EN passing through the buffer. The
+       which the start holds high, so the first edge is the ring's own first transition, 21.03 ns
+       after EN at tt (``signoff sim`` at dbcc80c), and not EN passing through the buffer. The
        model and its goals are open (``bobtau:veriloga:first_edge``).
    * - T1
      - The router could not reach the MiM plates. The stage's OUT net includes the MiM's top

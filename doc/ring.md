@@ -181,7 +181,7 @@ of `--check` and the sizing take the core alone.
 With EN low the headers are off, n1 is held low and n2 high, n3 is pulled low by its own nfet,
 and OUT is low, so no gate sits at mid-rail and no DC path is left. With EN high the start
 devices turn off and n1 charges at once. The buffer taps n2, which starts high, so OUT's first
-edge follows the ring's first transition. Its first inverter is long to keep the crowbar
+edge follows the ring's first transition (21.03 ns after EN at tt, `signoff sim` at dbcc80c). Its first inverter is long to keep the crowbar
 current of the slow RC edge small, and its threshold sits high on the node's swing because the
 node spends longer above mid-swing than below it. In working transients at 279ac65 this put the
 duty at 50.0 % at tt, and the headers and buffer slowed the ring by about 3 % against its core.
