@@ -40,6 +40,10 @@ class DoesNotStart(RingError):
     """No right-half-plane root with a non-zero imaginary part at the point."""
 
 
+class DoesNotSustain(RingError):
+    """A waveform whose swing dies or whose whole periods are too few to judge."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Point:
     corner: str
@@ -512,7 +516,7 @@ def steady(ring, point, figures, tables, guess_hz):
         try:
             found = measure_steady(solved.t, solved.y, r, vdd)
             return {**found, "periods_run": (chunk + 1) * STEADY_PERIODS}
-        except RingError:
+        except DoesNotSustain:
             if chunk == STEADY_CHUNKS - 1:
                 raise
         state = solved.y[:, -1]
@@ -529,7 +533,7 @@ def measure_steady(t, v, r, vdd, measured=MEASURED_PERIODS, supply=None, source=
     rising = np.flatnonzero((last[:-1] < middle) & (last[1:] >= middle))
     crossings = t[rising] + (middle - last[rising]) / (last[rising + 1] - last[rising]) * (t[rising + 1] - t[rising])
     if len(crossings) < measured + 1 + 5:
-        raise RingError(f"{source} gives {max(len(crossings) - 1, 0)} whole periods, "
+        raise DoesNotSustain(f"{source} gives {max(len(crossings) - 1, 0)} whole periods, "
                         f"fewer than the {measured + 5} it needs: the ring does not sustain in it")
     start, end = crossings[-measured - 1], crossings[-1]
     window = (t >= start) & (t <= end)
@@ -539,7 +543,7 @@ def measure_steady(t, v, r, vdd, measured=MEASURED_PERIODS, supply=None, source=
     swing_now = v[:, final].max(axis=1) - v[:, final].min(axis=1)
     swing_before = v[:, earlier].max(axis=1) - v[:, earlier].min(axis=1)
     if np.any(swing_now < SUSTAINED * swing_before):
-        raise RingError(f"the swing in {source} decays: the ring does not sustain in it")
+        raise DoesNotSustain(f"the swing in {source} decays: the ring does not sustain in it")
     current = ((vdd - v[:, window]) / r[:, None]).sum(axis=0) if supply is None else supply[window]
     return {
         "freq_hz": measured / (end - start),

@@ -265,13 +265,12 @@ def screen(model, request, nfet, res_l):
 
     try:
         side, tt_hz, tried = solve_side(frequency, request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap)
-    except ring.DoesNotStart:
-        return {**found, "reach": "start", "point": str(request.tt)}
+    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
+        return {**found, "reach": "start", "point": str(request.tt), "why": _why(error)}
     if tt_hz < request.target_hz * (1 - SIDE_TOLERANCE) and side <= MIM_MIN_UM:
         return {**found, "reach": "mim", "tt_hz": tt_hz}
     if tt_hz > request.target_hz * (1 + SIDE_TOLERANCE) and side >= largest:
         return {**found, "reach": "area", "tt_hz": tt_hz}
-    side = snap(side)
     layout = make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0)
     found.update(side_um=side, tt_hz=tt_hz, slope=_slope(tried))
     point = LEAST_GAIN_POINT
@@ -281,12 +280,16 @@ def screen(model, request, nfet, res_l):
         slow = model.steady(variant(layout, "extracted", request.wiring_ff), SLOW_POINT)
         point = FAST_POINT
         fast = model.steady(variant(layout, "schematic", request.wiring_ff), FAST_POINT)
-    except ring.DoesNotStart:
-        return {**found, "reach": "start", "point": str(point)}
+    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
+        return {**found, "reach": "start", "point": str(point), "why": _why(error)}
     low, high = margins(slow["freq_hz"], fast["freq_hz"])
     return {**found, "reach": "ok", "slow_hz": slow["freq_hz"], "fast_hz": fast["freq_hz"], "spread": fast["freq_hz"] / slow["freq_hz"],
             "worst": min(low, high), "start_ratio": start["least_gain"] / start["critical_gain"],
             "current_a": fast["idd_a"] + BUFFER_ALLOWANCE_A}
+
+
+def _why(error):
+    return "does not sustain" if isinstance(error, ring.DoesNotSustain) else "does not start"
 
 
 def _slope(tried):
@@ -312,17 +315,17 @@ def choose(screened, request):
     if reached:
         if all(found["start_ratio"] < START_MARGIN for found in reached):
             best = max(reached, key=lambda found: found["start_ratio"])
-            raise SizingError(f"{target}: no candidate keeps a start-up margin of {START_MARGIN:g} at {str(LEAST_GAIN_POINT)}; "
+            raise SizingError(f"{target}: no candidate keeps a start-up margin of {START_MARGIN:g} at {LEAST_GAIN_POINT}; "
                               f"the best has {best['start_ratio']:.3g}")
         least = min((found for found in reached if found["start_ratio"] >= START_MARGIN), key=lambda found: found["current_a"])
         raise SizingError(f"{target}: every candidate that starts with margin draws more than --idd-max {request.idd_max_a * 1e6:g} uA at "
-                          f"{str(FAST_POINT)} with the buffer's {BUFFER_ALLOWANCE_A * 1e6:g} uA; the least draws {least['current_a'] * 1e6:.4g} uA")
+                          f"{FAST_POINT} with the buffer's {BUFFER_ALLOWANCE_A * 1e6:g} uA; the least draws {least['current_a'] * 1e6:.4g} uA")
 
     # a pair that reaches the target at tt and then does not start elsewhere is the design's failure, not the target's
     at_tt = str(request.tt)
     weak = [found for found in screened if found["reach"] == "start" and found["point"] != at_tt]
     if weak:
-        raise ring.DoesNotStart(f"does not start at {weak[0]['point']} with any nfet and resistor tried")
+        raise ring.DoesNotStart(f"{weak[0]['why']} at {weak[0]['point']} with any nfet and resistor tried")
     reaches = {found["reach"] for found in screened}
     if reaches == {"area"}:
         raise SizingError(f"{target} is out of reach: every nfet and resistor tried needs more than the specification's "
@@ -374,8 +377,8 @@ def window_point(model, layout, point, wiring_ff):
         start = model.start(variant(layout, "as_built", wiring_ff), point)
         schematic = model.steady(variant(layout, "schematic", wiring_ff), point)
         extracted = model.steady(variant(layout, "extracted", wiring_ff), point)
-    except ring.DoesNotStart as error:
-        return {"point": str(point), "starts": False, "reason": str(error)}
+    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
+        return {"point": str(point), "starts": False, "reason": f"{_why(error)} at {point}"}
     return {"point": str(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
             "idd_a": max(schematic["idd_a"], extracted["idd_a"]), "least_gain": start["least_gain"],
             "critical_gain": start["critical_gain"], "stage": start["stage"]}
@@ -385,7 +388,7 @@ def summarize(window, request, tt_name):
     """Ends, margins, the least-gain and greatest-current points, and what misses, from the window's points."""
     stopped = [entry for entry in window if not entry["starts"]]
     running = [entry for entry in window if entry["starts"]]
-    misses = [f"does not start at {entry['point']}" for entry in stopped]
+    misses = [entry["reason"] for entry in stopped]
     if not running:
         return {"misses": misses}
     by = {entry["point"]: entry for entry in running}
@@ -541,15 +544,15 @@ def report(record, path):
     nfet = chosen["nfet"]
     lines = [f"bobtau ring: {record['stages']} stages for {mhz(record['target_hz'])} at tt, 27 C, {record['vdd_v']:g} V with "
              f"{record['wiring_ff']:g} fF of wiring a node",
-             f"screened at tt, {str(SLOW_POINT)} (extracted), {str(FAST_POINT)} (schematic) and "
-             f"{str(LEAST_GAIN_POINT)} (start-up)", ""]
+             f"screened at tt, {SLOW_POINT} (extracted), {FAST_POINT} (schematic) and "
+             f"{LEAST_GAIN_POINT} (start-up)", ""]
     rows = [("nfet W/L um", "R w x l um", "MiM side um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]
     for found in record["candidates"]:
         size = f"{found['nfet']['w_um']:g}/{found['nfet']['l_um']:g}"
         resistor = f"{RES_W_UM:g} x {found['res_l_um']:g}"
         if found["reach"] != "ok":
             why = {"mim": "needs a MiM below capm.1", "area": "needs more area than 0.01 mm2",
-                   "start": f"does not start at {found.get('point')}"}[found["reach"]]
+                   "start": f"{found.get('why', 'does not start')} at {found.get('point')}"}[found["reach"]]
             rows.append((size, resistor, why, "", "", "", "", "", ""))
             continue
         rows.append((size, resistor, f"{found['side_um']:g}", mhz(found["slow_hz"]), mhz(found["fast_hz"]), f"{found['spread']:.3g}",

@@ -104,7 +104,7 @@ def test_the_transient_secant_corrects_the_mim(bias, count):
     assert side == steps[-1]["side_um"]
 
 
-def test_a_mim_that_is_found_with_a_shorter_resistor_is_not_refused():
+def test_targets_past_the_resistor_list_try_shorter_resistors():
     """Past the list's resistors the fastest nfet is tried down to one square, and the budget then decides."""
     with pytest.raises(sizing.SizingError, match="starts with margin draws more than --idd-max"):
         sizing.size(sizing.Request(3, 2.5e9, 1.8), Fake(gain=100.0))
@@ -245,6 +245,37 @@ def test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refu
 def test_unreachable_targets_are_refused(target, model, says):
     with pytest.raises(sizing.SizingError, match=says):
         sizing.size(sizing.Request(3, target, 1.8), model)
+
+
+class DiesWhenCold(Fake):
+    """The large-signal model's swing dies at the slow end for the longest nfet only."""
+
+    def steady(self, layout, point):
+        if point == sizing.SLOW_POINT and layout.stages[0].nfet == sizing.NFETS[-1]:
+            raise ring.DoesNotSustain("the swing in the large-signal model decays: the ring does not sustain in it")
+        return super().steady(layout, point)
+
+
+def test_a_candidate_that_does_not_sustain_is_passed_over():
+    """One pair whose large-signal model dies is marked and the search goes on with the others."""
+    model = DiesWhenCold()
+    layout, record = sizing.size(REQUEST, model)
+    dead = [found for found in record["candidates"] if found["nfet"] == dataclasses.asdict(sizing.NFETS[-1]) and found["reach"] == "start"]
+    assert dead and all(found["why"] == "does not sustain" and found["point"] == str(sizing.SLOW_POINT) for found in dead)
+    assert record["chosen"]["nfet"] != dataclasses.asdict(sizing.NFETS[-1])
+
+
+def test_a_window_point_that_does_not_sustain_is_a_miss():
+    class DiesAtOnePoint(Fake):
+        def steady(self, layout, point):
+            if point == ring.Point("fs", 125.0, 1.62):
+                raise ring.DoesNotSustain("the swing in the large-signal model decays: the ring does not sustain in it")
+            return super().steady(layout, point)
+
+    layout = sizing.make_ring(3, sizing.NFETS[0], 10.5, 11.0, 1.8, 0.0)
+    entry = sizing.window_point(DiesAtOnePoint(), layout, ring.Point("fs", 125.0, 1.62), 6.7)
+    assert entry == {"point": "fs, 125 C, 1.62 V", "starts": False, "reason": "does not sustain at fs, 125 C, 1.62 V"}
+    assert sizing.summarize(window_entries((0, 1, 2)) + [entry], REQUEST, "tt, 27 C, 1.8 V")["misses"] == [entry["reason"]]
 
 
 class WeakWhenHot(Fake):

@@ -75,8 +75,10 @@ nothing gates on it. It is for comparing one change with the next on the same ma
 
 `designs/ring.yaml` is the default ring, written by
 `bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`. 18.98 MHz is the tt
-frequency as built at which the worst of the window's and the tt row's margins was largest in
-the sizing's estimate at 20 MHz. `bobtau layout` reads it and does not draw the ring yet.
+frequency as built at which the worst of the window's and the tt row's margins was largest in a
+working sizing run for 20 MHz, before commit c083ccf. The file's own record puts that frequency
+at 19.02 MHz (`centred_hz`, worst margin +18.4 %). `bobtau layout` writes the ring's schematic
+from it and draws no ring layout yet.
 
 ## State
 
