@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 
 import bench  # noqa: E402
 from bench import BenchError  # noqa: E402
+from bobtau.waves import mean, window  # noqa: E402
 
 EN_AT_S = 20e-9
 EN_EDGE_S = 1e-9
@@ -65,18 +66,6 @@ def read_wave(path):
         raise BenchError(f"the waveforms {path} run from {time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns, not from 0 to the stop time")
     values = rows[:, 1::2]
     return Wave(time, values[:, 0], values[:, 1], {node: values[:, 2 + k] for k, node in enumerate(NODES)}, -values[:, 5])
-
-
-def window(time, values, start, stop):
-    """The samples of a waveform over [start, stop], with the ends interpolated."""
-    inside = (time > start) & (time < stop)
-    return (np.concatenate(([start], time[inside], [stop])),
-            np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)])))
-
-
-def mean(time, values, start, stop):
-    t, v = window(time, values, start, stop)
-    return np.trapezoid(v, t) / (stop - start)
 
 
 def swing(time, values, start, stop):

@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+from .table import aligned
+
 
 class Refused(Exception):
     """Bad user input: one line, a non-zero exit, nothing written."""
@@ -53,8 +55,11 @@ def _parser():
     device.add_argument("--cache", default="build/op", metavar="DIR", help="cache folder (build/op)", action=_Once)
     device.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     device.add_argument("--verbose", action="store_true", help="say how many ngspice launches the call made, on stderr")
-    ring = commands.add_parser("ring", help="size a ring for a target frequency (--target), or evaluate a ring design file (--check)")
+    ring = commands.add_parser("ring", help="size a ring for a target frequency (--target), evaluate a ring design file at one point "
+                                            "(--check) or predict its window (--window)")
     ring.add_argument("--check", metavar="FILE", help="ring design file to evaluate, unchanged", action=_Once)
+    ring.add_argument("--window", metavar="FILE", help="ring design file whose window over the specification's 99 points to predict",
+                      action=_Once)
     ring.add_argument("--stages", metavar="N", help="number of stages, odd, 3 or more (with --target)", action=_Once)
     ring.add_argument("--target", metavar="HZ", help="tt frequency at 27 C with the wiring allowance, as 20MHz", action=_Once)
     ring.add_argument("--idd-max", metavar="A", help="supply current budget, buffer allowance included (150u)", action=_Once)
@@ -209,11 +214,6 @@ def stage_table(figures, stage, report):
     return "\n".join(lines + aligned([("figure", "s (rad/s)", "f (Hz)", ""), *rows]))
 
 
-def aligned(rows):
-    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
-    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-
-
 VALUE_OPTIONS = ("--gm", "--rd", "--rs", "--cgs", "--cgd", "--cl", "--cdb", "--gds",
                  "--w", "--l", "--id", "--temp", "--vdd", "--vds", "--nf", "--ad", "--as", "--pd", "--ps",
                  "--stages", "--target", "--idd-max", "--wiring-ff")
@@ -285,8 +285,13 @@ def op_table(request, points, device):
 
 def ring(args):
     given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "out") if getattr(args, option) is not None}
-    if (args.check is None) == (args.target is None):
-        raise Refused("give either --check FILE or --target with --stages and --vdd")
+    if [args.check, args.target, args.window].count(None) != 2:
+        raise Refused("give one of --check FILE, --window FILE, or --target with --stages and --vdd")
+    if args.window is not None:
+        extra = sorted(given | {option for option in ("corner", "temp", "vdd") if getattr(args, option) is not None})
+        if extra:
+            raise Refused(f"--window takes none of {', '.join('--' + option.replace('_', '-') for option in extra)}")
+        return ring_window(args)
     if args.check is not None:
         if given:
             raise Refused(f"--check takes none of {', '.join('--' + option.replace('_', '-') for option in sorted(given))}")
@@ -322,6 +327,37 @@ def ring_check(args):
     return 0
 
 
+def ring_window(args):
+    from . import design
+    from . import ring as model
+    from . import sizing
+
+    try:
+        loaded = design.load(args.window)
+        if loaded.kind != "ring":
+            raise Refused(f"{args.window}: a {loaded.kind} design, not a ring file (kind: ring)")
+        model.odd(len(loaded.stages))
+        estimates = sizing.Estimates(cache=pathlib.Path(args.cache), workers=len(os.sched_getaffinity(0)))
+        found = sizing.window(estimates, loaded, sizing.spec_points())
+        summary = sizing.summarize(found, sizing.IDD_MAX_A, str(sizing.TT))
+    except (design.DesignError, model.RingError, sizing.SizingError) as error:
+        raise Refused(str(error)) from None
+    if args.json:
+        print(json.dumps({"file": str(args.window), "cell": loaded.cell, **json.loads(json.dumps(summary, default=float)),
+                          "points": json.loads(json.dumps(found, default=float)), "launches": estimates.launches}, indent=2))
+    else:
+        lines = [f"{loaded.cell}, {len(loaded.stages)} stages ({args.window}), each node with its own wiring allowance "
+                 f"({', '.join(f'{stage.wiring_ff:g}' for stage in loaded.stages)} fF); ngspice launches: {estimates.launches}", ""]
+        if "schematic" in summary:
+            lines += sizing.window_lines(summary, sizing.IDD_MAX_A) + [""]
+        if summary["misses"]:
+            lines += ["the window misses:"] + [f"  {miss}" for miss in summary["misses"]]
+        else:
+            lines.append("the window, the tt row, the start-up margin and the current are met")
+        print("\n".join(lines))
+    return 1 if summary["misses"] else 0
+
+
 def ring_size(args):
     from . import ring as model
     from . import sizing
@@ -341,8 +377,9 @@ def ring_size(args):
         out = pathlib.Path(args.out or "ring.yaml")
         if out.exists() and out.is_dir():
             raise Refused(f"-o {out}: a folder, not a file")
-        estimates = sizing.Estimates(cache=pathlib.Path(args.cache), transients_folder=pathlib.Path(args.cache) / "transients")
-        layout, record = sizing.size(request, estimates, workers=len(os.sched_getaffinity(0)))
+        estimates = sizing.Estimates(cache=pathlib.Path(args.cache), transients_folder=pathlib.Path(args.cache) / "transients",
+                                     workers=len(os.sched_getaffinity(0)))
+        layout, record = sizing.size(request, estimates)
     except model.DoesNotStart as error:
         print(f"bobtau ring: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -46,6 +47,16 @@ def parameter(kind, corner, name, folder=None):
         raise KitError(f"no parameter file of kind {kind!r}")
 
     path = Path(folder or parameter_folder(), f"parameters_{kind}_{stem}.spice")
+    try:
+        stat = path.stat()
+    except OSError as error:
+        raise KitError(f"{path}: can't read it for {name} ({error.strerror})") from None
+    return _parameter(path, stat.st_mtime_ns, stat.st_size, name)
+
+
+# read again only when the file changes
+@functools.lru_cache(maxsize=256)
+def _parameter(path, modified_ns, size, name):
     try:
         lines = path.read_text().split("\n")
     except OSError as error:

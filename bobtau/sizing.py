@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 from . import design, ring
+from .table import aligned
 from .layout.devices import MimSize, NfetSize, ResSize
 from .layout.rules import um
 
@@ -74,11 +75,14 @@ def overlap_ff(mim):
     return OVERLAP_FF_PER_UM2 * mim.w_um * mim.l_um
 
 
-def variant(layout, name, wiring_ff):
+def variant(layout, name, wiring_ff=None):
     """The ring as the estimate sees it: schematic (no wiring), as_built (the wiring allowance) or
-    extracted (the allowance and Magic's MiM overlap)."""
-    extra = {"schematic": lambda stage: 0.0, "as_built": lambda stage: wiring_ff,
-             "extracted": lambda stage: wiring_ff + overlap_ff(stage.mim)}[name]
+    extracted (the allowance and Magic's MiM overlap). wiring_ff None takes each stage's own allowance."""
+    def allowance(stage):
+        return stage.wiring_ff if wiring_ff is None else wiring_ff
+
+    extra = {"schematic": lambda stage: 0.0, "as_built": allowance,
+             "extracted": lambda stage: allowance(stage) + overlap_ff(stage.mim)}[name]
     return dataclasses.replace(layout, stages=tuple(dataclasses.replace(stage, wiring_ff=extra(stage)) for stage in layout.stages))
 
 
@@ -96,33 +100,42 @@ def secant_step(x0, f0, x1, f1, target):
     return math.exp(math.log(x1) + (math.log(target) - math.log(f1)) / slope)
 
 
-def solve_side(frequency, target, low, high, start, grid=lambda side: side):
-    """The MiM side whose frequency(side) is target, by secant steps in log-log held inside [low, high]
-    and put on grid; it stops where a step lands on the side it left.
-
-    Returns (side, frequency there, the evaluations); a side outside the range returns the bound it passes."""
+def side_search(target, low, high, start, grid=lambda side: side):
+    """The MiM side whose frequency is target, by secant steps in log-log held inside [low, high]
+    and put on grid; it stops where a step lands on the side it left. A generator: it yields each
+    side to evaluate, takes the frequency there by send, and returns (side, frequency there, the
+    evaluations); a side outside the range returns the bound it passes."""
     tried = []
-
-    def at(side):
-        found = frequency(side)
-        tried.append((side, found))
-        return found
-
     x0 = grid(min(max(start, low), high))
-    f0 = at(x0)
+    f0 = yield x0
+    tried.append((x0, f0))
     # about f ~ 1/C ~ 1/side^2 for the first step
     x1 = grid(min(max(x0 * math.sqrt(f0 / target), low), high))
     if x1 == x0:
         return x0, f0, tried
-    f1 = at(x1)
+    f1 = yield x1
+    tried.append((x1, f1))
     for _ in range(SIDE_STEPS):
         if abs(f1 / target - 1) < SIDE_TOLERANCE:
             break
         x2 = grid(min(max(secant_step(x0, f0, x1, f1, target), low), high))
         if x2 in (x0, x1):
             break
-        x0, f0, x1, f1 = x1, f1, x2, at(x2)
+        x0, f0, x1 = x1, f1, x2
+        f1 = yield x2
+        tried.append((x2, f1))
     return x1, f1, tried
+
+
+def solve_side(frequency, target, low, high, start, grid=lambda side: side):
+    """side_search driven by frequency(side): (side, frequency there, the evaluations)."""
+    search = side_search(target, low, high, start, grid)
+    side = next(search)
+    while True:
+        try:
+            side = search.send(frequency(side))
+        except StopIteration as stop:
+            return stop.value
 
 
 def extremes(values):
@@ -155,33 +168,85 @@ def centred(tt_hz, lows, highs):
 
 # the ring's figures
 
+class Model:
+    """What the sizing asks of an estimate, one ring at a point at a time. The batch forms return
+    one answer a job, DoesNotStart or DoesNotSustain in the place of a ring that does not start
+    or sustain; a model that can step many rings together overrides them."""
+
+    def start_many(self, jobs):
+        return [_caught(self.start, layout, point) for layout, point in jobs]
+
+    def steady_many(self, jobs):
+        return [_caught(self.steady, layout, point) for layout, point in jobs]
+
+    def largest_sides(self, n, pairs):
+        return [self.largest_side(n, nfet, res_l) for nfet, res_l in pairs]
+
+
+def _caught(function, *args):
+    try:
+        return function(*args)
+    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
+        return error
+
+
+def _raised(found):
+    if isinstance(found, Exception):
+        raise found
+    return found
+
+
 @dataclasses.dataclass
-class Estimates:
-    """bobtau's estimate through ring.py, with its cache and a count of its launches and transients."""
+class Estimates(Model):
+    """bobtau's estimate through ring.py, with its cache and a count of its launches and transients.
+    Its launches run up to workers at once; the large-signal model steps every ring of a batch together."""
     cache: Path = Path("build/ring")
     transients_folder: Path = Path("build/ring/transients")
     launches: int = 0
     transients: list = dataclasses.field(default_factory=list)
+    workers: int = 1
 
-    def _figures(self, layout, point):
-        printed, tables, launches = ring.launch(layout, point, self.cache)
+    def _figures(self, jobs):
+        answers, launches = ring.launch(jobs, self.cache, self.workers)
         self.launches += launches
-        return ring.stage_figures(layout, point, printed), tables, printed
+        return [(ring.stage_figures(layout, point, printed), tables) for (layout, point), (printed, tables) in zip(jobs, answers)]
+
+    def start_many(self, jobs):
+        """Least stage gain, its stage and the nodal critical gain of each job."""
+        return [_caught(lambda: ring.estimates(figures, point)["start_margin"])
+                for (_, point), (figures, _) in zip(jobs, self._figures(jobs))]
+
+    def steady_many(self, jobs):
+        """Steady frequency and current of each job by the large-signal model, with its start-up margin."""
+        found, items, small = [None] * len(jobs), [], []
+        for index, ((layout, point), (figures, tables)) in enumerate(zip(jobs, self._figures(jobs))):
+            estimated = _caught(lambda: ring.estimates(figures, point))
+            if isinstance(estimated, Exception):
+                found[index] = estimated
+                continue
+            items.append({"figures": figures, "tables": [tables[stage.nfet] for stage in layout.stages], "vdd_v": point.vdd_v,
+                          "guess_hz": estimated["describing"]["freq_hz"], "point": point})
+            small.append((index, estimated["start_margin"]))
+        for (index, margin), large in zip(small, ring.large_signal(items)):
+            found[index] = large if isinstance(large, Exception) else {"freq_hz": float(large["freq_hz"]), "idd_a": float(large["idd_a"]),
+                                                                       "swing_v": large["swing_v"], **margin}
+        return found
 
     def start(self, layout, point):
-        """Least stage gain, its stage and the nodal critical gain; DoesNotStart where there is no growing root."""
-        figures, _, _ = self._figures(layout, point)
-        found = ring.estimates(figures, point)
-        return found["start_margin"]
+        return _raised(self.start_many([(layout, point)])[0])
 
     def steady(self, layout, point):
-        figures, tables, _ = self._figures(layout, point)
-        found = ring.estimates(figures, point)
-        large = ring.steady(layout, point, figures, tables, found["describing"]["freq_hz"])
-        return {"freq_hz": float(large["freq_hz"]), "idd_a": float(large["idd_a"]), **found["start_margin"]}
+        return _raised(self.steady_many([(layout, point)])[0])
 
     def largest_side(self, n, nfet, res_l):
         return largest_side(n, nfet, res_l)
+
+    def largest_sides(self, n, pairs):
+        """largest_side of each (nfet, resistor length) pair, drawn in up to workers processes."""
+        if self.workers <= 1 or len(pairs) <= 1:
+            return super().largest_sides(n, pairs)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(largest_side, [n] * len(pairs), *zip(*pairs)))
 
     def transient(self, layout, point, guess_hz, name):
         folder = Path(self.transients_folder) / f"{len(self.transients) + 1}_{name}"
@@ -189,13 +254,6 @@ class Estimates:
         self.launches += 1
         self.transients.append(name)
         return {"freq_hz": float(found["freq_hz"]), "idd_a": float(found["idd_a"])}
-
-
-def _in_parallel(function, items, workers):
-    if workers <= 1 or len(items) <= 1:
-        return [function(item) for item in items]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, items))
 
 
 @functools.lru_cache(maxsize=4096)
@@ -211,17 +269,38 @@ def stage_area_um2(nfet, res_l, side):
 
 
 def largest_side(n, nfet, res_l):
-    """The greatest MiM side (on the grid) for which n stages stay within the area limit, or None."""
-    if n * stage_area_um2(nfet, res_l, MIM_MIN_UM) > AREA_MAX_UM2:
+    """The greatest MiM side on the grid for which n stages stay within the area limit, or None.
+
+    The drawn area grows smoothly with the side and is at least the side squared, so the search
+    brackets the limit between capm.1 and the side whose square alone passes it, and closes the
+    bracket by false position (Illinois) to two neighbouring grid sides."""
+    def excess(side):
+        return n * stage_area_um2(nfet, res_l, side) - AREA_MAX_UM2
+
+    low = snap(MIM_MIN_UM)
+    low_excess = excess(low)
+    if low_excess > 0:
         return None
-    low, high = MIM_MIN_UM, 100.0
-    while high - low > SIDE_GRID_UM:
-        middle = (low + high) / 2
-        if n * stage_area_um2(nfet, res_l, snap(middle)) <= AREA_MAX_UM2:
-            low = middle
+    high = snap(math.sqrt(AREA_MAX_UM2 / n) + SIDE_GRID_UM)
+    high_excess = excess(high)
+    if high_excess <= 0:
+        raise SizingError(f"a drawn stage with a MiM of {high:g} um a side takes less area than the MiM itself")
+    kept = None
+    while high - low > SIDE_GRID_UM * 1.5:
+        guess = low + (high - low) * low_excess / (low_excess - high_excess)
+        middle = snap(min(max(guess, low + SIDE_GRID_UM), high - SIDE_GRID_UM))
+        found = excess(middle)
+        if found <= 0:
+            low, low_excess = middle, found
+            if kept == "low":
+                high_excess /= 2
+            kept = "low"
         else:
-            high = middle
-    return snap(low - SIDE_GRID_UM / 2)
+            high, high_excess = middle, found
+            if kept == "high":
+                low_excess /= 2
+            kept = "high"
+    return low
 
 
 @dataclasses.dataclass(frozen=True)
@@ -251,41 +330,67 @@ class Request:
         return ring.Point("tt", 27.0, self.vdd_v)
 
 
+def screen_all(model, request, pairs):
+    """Each (nfet, resistor length) pair: the MiM for the target at tt as built, and the window's
+    ends, the start-up margin and the current at the screening points. The side searches of all
+    pairs go in step, each step one batch of the estimate."""
+    found = {pair: {"nfet": dataclasses.asdict(pair[0]), "res_l_um": pair[1]} for pair in pairs}
+    searches, asked, ended = {}, {}, {}
+    for pair, largest in zip(pairs, model.largest_sides(request.n, pairs)):
+        if largest is None:
+            found[pair]["reach"] = "area"
+            continue
+        searches[pair] = (largest, side_search(request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap))
+        asked[pair] = next(searches[pair][1])
+    while asked:
+        jobs = [(variant(make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0), "as_built", request.wiring_ff), request.tt)
+                for (nfet, res_l), side in asked.items()]
+        following = {}
+        for (pair, side), answer in zip(asked.items(), model.steady_many(jobs)):
+            if isinstance(answer, Exception):
+                ended[pair] = answer
+                continue
+            try:
+                following[pair] = searches[pair][1].send(answer["freq_hz"])
+            except StopIteration as stop:
+                ended[pair] = stop.value
+
+        asked = following
+
+    ready = []
+    for pair, result in ended.items():
+        largest = searches[pair][0]
+        if isinstance(result, Exception):
+            found[pair].update(reach="start", point=str(request.tt), why=_why(result))
+            continue
+        side, tt_hz, tried = result
+        if tt_hz < request.target_hz * (1 - SIDE_TOLERANCE) and side <= MIM_MIN_UM:
+            found[pair].update(reach="mim", tt_hz=tt_hz)
+        elif tt_hz > request.target_hz * (1 + SIDE_TOLERANCE) and side >= largest:
+            found[pair].update(reach="area", tt_hz=tt_hz)
+        else:
+            found[pair].update(side_um=side, side_max_um=largest, tt_hz=tt_hz, slope=_slope(tried))
+            ready.append((pair, make_ring(request.n, *pair, side, request.vdd_v, 0.0)))
+
+    starts = model.start_many([(variant(layout, "as_built", request.wiring_ff), LEAST_GAIN_POINT) for _, layout in ready])
+    ends = model.steady_many([(variant(layout, "extracted", request.wiring_ff), SLOW_POINT) for _, layout in ready]
+                             + [(variant(layout, "schematic", request.wiring_ff), FAST_POINT) for _, layout in ready])
+    for k, (pair, _) in enumerate(ready):
+        answers = ((LEAST_GAIN_POINT, starts[k]), (SLOW_POINT, ends[k]), (FAST_POINT, ends[len(ready) + k]))
+        failed = next(((point, answer) for point, answer in answers if isinstance(answer, Exception)), None)
+        if failed:
+            found[pair].update(reach="start", point=str(failed[0]), why=_why(failed[1]))
+            continue
+        start, slow, fast = (answer for _, answer in answers)
+        low, high = margins(slow["freq_hz"], fast["freq_hz"])
+        found[pair].update(reach="ok", slow_hz=slow["freq_hz"], fast_hz=fast["freq_hz"], spread=fast["freq_hz"] / slow["freq_hz"],
+                           worst=min(low, high), start_ratio=start["least_gain"] / start["critical_gain"],
+                           current_a=fast["idd_a"] + BUFFER_ALLOWANCE_A)
+    return [found[pair] for pair in pairs]
+
+
 def screen(model, request, nfet, res_l):
-    """One nfet and resistor: the MiM for the target at tt as built, and the window's ends, the
-    start-up margin and the current at the screening points."""
-    found = {"nfet": dataclasses.asdict(nfet), "res_l_um": res_l}
-    largest = model.largest_side(request.n, nfet, res_l)
-    if largest is None:
-        return {**found, "reach": "area"}
-
-    def frequency(side):
-        layout = variant(make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0), "as_built", request.wiring_ff)
-        return model.steady(layout, request.tt)["freq_hz"]
-
-    try:
-        side, tt_hz, tried = solve_side(frequency, request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap)
-    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
-        return {**found, "reach": "start", "point": str(request.tt), "why": _why(error)}
-    if tt_hz < request.target_hz * (1 - SIDE_TOLERANCE) and side <= MIM_MIN_UM:
-        return {**found, "reach": "mim", "tt_hz": tt_hz}
-    if tt_hz > request.target_hz * (1 + SIDE_TOLERANCE) and side >= largest:
-        return {**found, "reach": "area", "tt_hz": tt_hz}
-    layout = make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0)
-    found.update(side_um=side, tt_hz=tt_hz, slope=_slope(tried))
-    point = LEAST_GAIN_POINT
-    try:
-        start = model.start(variant(layout, "as_built", request.wiring_ff), LEAST_GAIN_POINT)
-        point = SLOW_POINT
-        slow = model.steady(variant(layout, "extracted", request.wiring_ff), SLOW_POINT)
-        point = FAST_POINT
-        fast = model.steady(variant(layout, "schematic", request.wiring_ff), FAST_POINT)
-    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
-        return {**found, "reach": "start", "point": str(point), "why": _why(error)}
-    low, high = margins(slow["freq_hz"], fast["freq_hz"])
-    return {**found, "reach": "ok", "slow_hz": slow["freq_hz"], "fast_hz": fast["freq_hz"], "spread": fast["freq_hz"] / slow["freq_hz"],
-            "worst": min(low, high), "start_ratio": start["least_gain"] / start["critical_gain"],
-            "current_a": fast["idd_a"] + BUFFER_ALLOWANCE_A}
+    return screen_all(model, request, [(nfet, res_l)])[0]
 
 
 def _why(error):
@@ -363,7 +468,8 @@ def correct(model, request, chosen):
             following = math.exp(math.log(side) + (math.log(request.target_hz) - math.log(measured)) / slope)
         else:
             following = secant_step(steps[-2]["side_um"], steps[-2]["transient_hz"], side, measured, request.target_hz)
-        following = snap(min(max(following, MIM_MIN_UM), model.largest_side(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"])))
+        largest = chosen.get("side_max_um") or model.largest_side(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"])
+        following = snap(min(max(following, MIM_MIN_UM), largest))
         if following == side or k == TRANSIENTS - 1:
             break
         side = following
@@ -371,20 +477,30 @@ def correct(model, request, chosen):
     return best["side_um"], steps
 
 
-def window_point(model, layout, point, wiring_ff):
-    """The estimate at one point: schematic and extracted frequency and current, and the start-up margin as built."""
-    try:
-        start = model.start(variant(layout, "as_built", wiring_ff), point)
-        schematic = model.steady(variant(layout, "schematic", wiring_ff), point)
-        extracted = model.steady(variant(layout, "extracted", wiring_ff), point)
-    except (ring.DoesNotStart, ring.DoesNotSustain) as error:
-        return {"point": str(point), "starts": False, "reason": f"{_why(error)} at {point}"}
-    return {"point": str(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
-            "idd_a": max(schematic["idd_a"], extracted["idd_a"]), "least_gain": start["least_gain"],
-            "critical_gain": start["critical_gain"], "stage": start["stage"]}
+def window(model, layout, points, wiring_ff=None):
+    """The estimate at each point: schematic and extracted frequency and current, and the start-up
+    margin as built, from one batch of each. wiring_ff None takes each stage's own."""
+    starts = model.start_many([(variant(layout, "as_built", wiring_ff), point) for point in points])
+    steadies = model.steady_many([(variant(layout, "schematic", wiring_ff), point) for point in points]
+                                 + [(variant(layout, "extracted", wiring_ff), point) for point in points])
+    entries = []
+    for k, point in enumerate(points):
+        start, schematic, extracted = starts[k], steadies[k], steadies[len(points) + k]
+        failed = next((answer for answer in (start, schematic, extracted) if isinstance(answer, Exception)), None)
+        if failed is not None:
+            entries.append({"point": str(point), "starts": False, "reason": f"{_why(failed)} at {point}"})
+            continue
+        entries.append({"point": str(point), "starts": True, "schematic_hz": schematic["freq_hz"], "extracted_hz": extracted["freq_hz"],
+                        "idd_a": max(schematic["idd_a"], extracted["idd_a"]), "least_gain": start["least_gain"],
+                        "critical_gain": start["critical_gain"], "stage": start["stage"]})
+    return entries
 
 
-def summarize(window, request, tt_name):
+def window_point(model, layout, point, wiring_ff=None):
+    return window(model, layout, [point], wiring_ff)[0]
+
+
+def summarize(window, idd_max_a, tt_name):
     """Ends, margins, the least-gain and greatest-current points, and what misses, from the window's points."""
     stopped = [entry for entry in window if not entry["starts"]]
     running = [entry for entry in window if entry["starts"]]
@@ -414,52 +530,31 @@ def summarize(window, request, tt_name):
     summary["greatest_current"] = {"point": hungriest, "core_a": by[hungriest]["idd_a"], "with_buffer_a": current}
     if ratio < START_MARGIN:
         misses.append(f"the start-up margin at {weakest} is {ratio:.3g}, under {START_MARGIN:g}")
-    if current > request.idd_max_a:
-        misses.append(f"{current * 1e6:.4g} uA at {hungriest} with the buffer's allowance is over --idd-max {request.idd_max_a * 1e6:g} uA")
+    if current > idd_max_a:
+        misses.append(f"{current * 1e6:.4g} uA at {hungriest} with the buffer's allowance is over the budget of {idd_max_a * 1e6:g} uA")
     summary["misses"] = misses
     return summary
 
 
-def _screen_job(job):
-    cache, request, nfet, res_l = job
-    model = Estimates(cache=cache)
-    return screen(model, request, nfet, res_l), model.launches
-
-
-def _window_job(job):
-    cache, layout, point, wiring_ff = job
-    model = Estimates(cache=cache)
-    return window_point(model, layout, point, wiring_ff), model.launches
-
-
-def _spread(model, workers, job, serial, items):
-    """serial(model, *item) for each item, or job((cache, *item)) in worker processes where the model is bobtau's own, with a cache."""
-    if workers > 1 and hasattr(model, "cache"):
-        results = _in_parallel(job, [(model.cache, *item) for item in items], workers)
-        model.launches += sum(launches for _, launches in results)
-        return [found for found, _ in results]
-    return [serial(model, *item) for item in items]
-
-
-def size(request, model, workers=1):
+def size(request, model):
     """Sizes the ring: the screened candidates, the chosen one with its MiM corrected on transients,
     its window over the specification's points, and the transients that confirm the window."""
     request.check()
-    screened = _spread(model, workers, _screen_job, screen, [(request, nfet, res_l) for nfet in NFETS for res_l in RES_LENGTHS_UM])
+    screened = screen_all(model, request, [(nfet, res_l) for nfet in NFETS for res_l in RES_LENGTHS_UM])
     if all(found["reach"] == "mim" for found in screened):
-        screened += _spread(model, workers, _screen_job, screen, [(request, NFETS[0], res_l) for res_l in SHORT_LENGTHS_UM])
+        screened += screen_all(model, request, [(NFETS[0], res_l) for res_l in SHORT_LENGTHS_UM])
     chosen = choose(screened, request)
     side, steps = correct(model, request, chosen)
     nfet = NfetSize(**chosen["nfet"])
     layout = make_ring(request.n, nfet, chosen["res_l_um"], side, request.vdd_v, 0.0)
 
     points = {str(point): point for point in spec_points()}
-    window = _spread(model, workers, _window_job, window_point, [(layout, point, request.wiring_ff) for point in points.values()])
-    summary = summarize(window, request, str(TT))
+    found = window(model, layout, list(points.values()), request.wiring_ff)
+    summary = summarize(found, request.idd_max_a, str(TT))
 
     confirmed = []
     if "schematic" in summary:
-        by = {entry["point"]: entry for entry in window if entry["starts"]}
+        by = {entry["point"]: entry for entry in found if entry["starts"]}
         for name, at, key in (("extracted", summary["extracted"]["least_at"], "extracted_hz"),
                               ("schematic", summary["schematic"]["greatest_at"], "schematic_hz"),
                               ("as_built", summary["least_gain"]["point"], None)):
@@ -484,7 +579,7 @@ def size(request, model, workers=1):
         "secant": steps,
         "window": summary,
         "confirmed": confirmed,
-        "points": window,
+        "points": found,
     }
     if "schematic" in summary:
         ends = summary["schematic"], summary["extracted"]
@@ -530,15 +625,35 @@ def write(path, layout, record, command):
     staged.replace(path)
 
 
+def _mhz(hz):
+    return f"{hz / 1e6:.4g} MHz" if hz is not None else "none"
+
+
+def _pct(fraction, digits=1):
+    return f"{fraction * 100:+.{digits}f} %"
+
+
+def window_lines(window, idd_max_a):
+    """The window's table, its start-up margin and its current as text, from a summary that has ends."""
+    lines = ["window over the specification's 99 points (estimate):"]
+    rows = [("", "least", "at", "greatest", "at", "low margin", "high margin", "at tt")]
+    for name in ("schematic", "extracted"):
+        ends = window[name]
+        rows.append((name, _mhz(ends["least_hz"]), ends["least_at"], _mhz(ends["greatest_hz"]), ends["greatest_at"],
+                     _pct(ends["margin_low"]), _pct(ends["margin_high"]), _mhz(ends.get("tt_hz"))))
+    lines += aligned(rows)
+    least = window["least_gain"]
+    lines.append(f"start-up margin: least gain {least['gain']:.4g} (stage {least['stage']}) at {least['point']} against a critical "
+                 f"gain of {least['critical_gain']:.4g}, {least['ratio']:.3g} times (needed {START_MARGIN:g})")
+    current = window["greatest_current"]
+    lines.append(f"current: {current['with_buffer_a'] * 1e6:.4g} uA at {current['point']} ({current['core_a'] * 1e6:.4g} uA core and "
+                 f"{BUFFER_ALLOWANCE_A * 1e6:g} uA buffer allowance) against {idd_max_a * 1e6:g} uA")
+    return lines
+
+
 def report(record, path):
     """The sizing's table as text."""
-    def mhz(hz):
-        return f"{hz / 1e6:.4g} MHz" if hz is not None else "none"
-
-    def pct(fraction, digits=1):
-        return f"{fraction * 100:+.{digits}f} %"
-
-    from .cli import aligned
+    mhz, pct = _mhz, _pct
 
     chosen = record["chosen"]
     nfet = chosen["nfet"]
@@ -578,22 +693,10 @@ def report(record, path):
 
     window = record["window"]
     if "schematic" in window:
-        lines += ["", "window over the specification's 99 points (estimate):"]
-        rows = [("", "least", "at", "greatest", "at", "low margin", "high margin", "at tt")]
-        for name in ("schematic", "extracted"):
-            ends = window[name]
-            rows.append((name, mhz(ends["least_hz"]), ends["least_at"], mhz(ends["greatest_hz"]), ends["greatest_at"],
-                         pct(ends["margin_low"]), pct(ends["margin_high"]), mhz(ends.get("tt_hz"))))
-        lines += aligned(rows)
-        least = window["least_gain"]
-        lines.append(f"start-up margin: least gain {least['gain']:.4g} (stage {least['stage']}) at {least['point']} against a critical "
-                     f"gain of {least['critical_gain']:.4g}, {least['ratio']:.3g} times (needed {START_MARGIN:g})")
-        current = window["greatest_current"]
-        lines.append(f"current: {current['with_buffer_a'] * 1e6:.4g} uA at {current['point']} ({current['core_a'] * 1e6:.4g} uA core and "
-                     f"{BUFFER_ALLOWANCE_A * 1e6:g} uA buffer allowance) against {record['idd_max_a'] * 1e6:g} uA")
-        lines.append(f"the tt frequency as built that balances the window's two ends: {mhz(record.get('centred_window_hz'))}; with the "
-                     f"tt row's {TT_HZ[0] / 1e6:g} to {TT_HZ[1] / 1e6:g} MHz too, the worst margin is largest at {mhz(record.get('centred_hz'))} "
-                     f"({pct(record['centred_worst'])})")
+        lines += [""] + window_lines(window, record["idd_max_a"])
+        lines.append(f"the tt frequency as built that balances the window's two ends: {_mhz(record.get('centred_window_hz'))}; with the "
+                     f"tt row's {TT_HZ[0] / 1e6:g} to {TT_HZ[1] / 1e6:g} MHz too, the worst margin is largest at {_mhz(record.get('centred_hz'))} "
+                     f"({_pct(record['centred_worst'])})")
     if record["confirmed"]:
         lines += ["", "confirming transients:"]
         rows = [("point", "variant", "estimate", "transient", "difference")]

@@ -1,5 +1,6 @@
 import os
 import re
+import threading
 from pathlib import Path
 
 from spicelib.sim.simulator import SpiceSimulatorError
@@ -10,6 +11,7 @@ PASSIVES = ("typ", "low", "high")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 launches = 0
+_counting = threading.Lock()
 
 ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|could not find|can't find|cannot find|no such|singular matrix|timestep too small|"
@@ -106,7 +108,8 @@ def run(deck_text, folder):
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     if not Ngspice.is_available():
         raise SpiceError("ngspice is not on the PATH")
-    launches += 1
+    with _counting:
+        launches += 1
     try:
         code = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True)
     except (OSError, SpiceSimulatorError) as error:

@@ -283,8 +283,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        ``bobtau ring --target`` predicts the window on the schematic and
        extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
        +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
-       and 18.91 MHz (its sizing). The 99 transients of its schematic core run from 15.52 to
-       24.12 MHz, within 0.08 % of the estimate (window study at d4ef560). The headers and the
+       and 18.90 MHz (its sizing, written at f4420ac). ``bobtau ring --window`` gives the same
+       prediction for any ring file. The 99 transients of the schematic core with the MiM of
+       3.14 µm it had at d4ef560 run from 15.52 to 24.12 MHz, within 0.08 % of the estimate
+       (window study at d4ef560). The headers and the
        buffer slow the circuit by about 3 % against the core. The rows after extraction are open
        (``*:spec:freq_corners``).
    * - U2
@@ -301,8 +303,9 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
        -0.03 to +0.20 % of the steady transient at ten cases, and the sizing uses it. The sizing
        corrects the MiM on at most three tt transients and confirms the window with three more.
-       For ``designs/ring.yaml`` one tt transient read 18.98 MHz, within 0.01 % of the estimate,
-       and the confirming transients were within 0.05 % of it. The tests pass in pytest at d4ef560.
+       For ``designs/ring.yaml`` one tt transient read 18.98 MHz, 0.04 % above the estimate, and
+       the confirming transients were within 0.05 % of it (its sizing, written at f4420ac). The
+       tests pass in pytest at f4420ac.
    * - U3
      - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
        and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
@@ -335,8 +338,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_sizing.py::test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refused``.
        idd_active over the 99 points in CI comes with the ring circuit.
      - Partly covered. The sizing takes the current at the greatest point of the window with a
-       15 µA buffer allowance: 75.76 µA at ff, R and C low, 125 °C, 1.98 V for
-       ``designs/ring.yaml``. The large-signal model gives the core's current within 0.29 % of the
+       15 µA buffer allowance: 75.85 µA at ff, R and C low, 125 °C, 1.98 V for
+       ``designs/ring.yaml`` (its sizing, written at f4420ac). The large-signal model gives the core's current within 0.29 % of the
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
        its buffer the ring draws at most 64.93 µA over the 99 points, at ff, R and C low, 125 °C,

@@ -139,34 +139,39 @@ def test_printed_figures_missing_twice_or_garbled_fail():
         ring.parse(good.replace("vn2 = 1.0e-06", "vn2 = 1.0e-06x"), loaded)
 
 
-def test_a_garbled_device_table_fails(tmp_path):
-    axis = ring.TABLE_AXIS
-    vd = np.tile(axis, axis.size)
-    good = np.column_stack([vd, np.ones_like(vd)] * 3)
-    np.savetxt(tmp_path / "good.txt", good)
-    assert ring.read_table(tmp_path / "good.txt", 1)[0][0].shape == (axis.size, axis.size)
-    with pytest.raises(ring.RingError, match="columns"):
-        ring.read_table(tmp_path / "good.txt", 2)
-    np.savetxt(tmp_path / "short.txt", good[:-1])
-    with pytest.raises(ring.RingError, match="rows"):
-        ring.read_table(tmp_path / "short.txt", 1)
-    np.savetxt(tmp_path / "swept.txt", np.column_stack([vd + 0.01, np.ones_like(vd)] * 3))
-    with pytest.raises(ring.RingError, match="does not sweep VD"):
-        ring.read_table(tmp_path / "swept.txt", 1)
-    with pytest.raises(ring.RingError, match="can't read"):
-        ring.read_table(tmp_path / "missing.txt", 1)
-
-
-def test_the_tabulated_device_has_the_terminal_capacitances_at_the_operating_point():
+def table_rows(shift=0.0, still=False):
     axis = ring.TABLE_AXIS
     vg, vd = np.meshgrid(axis, axis, indexing="ij")
-    table = (1e-5 * vg**2 * np.tanh(vd), 2e-15 * vg + 0.1e-15 * vg * vd, -0.5e-15 * vg - 0.05e-15 * vd**2)
-    figures = [ring.StageFigures(gm=1e-4, gds=1e-6, cgg=3.2e-15, cgd=0.24e-15, cdg=1.15e-15, cdd=0.39e-15, r_ohm=77e3,
-                                 c_ext=250e-15, v_out=0.86)] * 3
-    devices = ring.Devices(axis, {"one": table}, [("one", [0, 1, 2])], figures)
-    found = devices.evaluate(np.full(3, 0.86), np.full(3, 0.86))
-    assert found[1:, 0] == pytest.approx([3.2e-15, -0.24e-15, -1.15e-15, 0.39e-15], rel=1e-9)
-    assert found[0, 0] == pytest.approx(1e-5 * 0.86**2 * math.tanh(0.86), rel=1e-4)
+    current, charge = 1e-5 * vg**2 * np.tanh(vd), 1e-15 * (vg + 0.3 * vd)
+    columns = []
+    for g in range(axis.size):
+        for values in (current, charge, 0.5 * charge):
+            columns += [axis + shift, values[g] if not still else np.full(axis.size, values[g, 0])]
+    return np.column_stack(columns)
+
+
+def test_a_garbled_device_table_fails(tmp_path):
+    axis = ring.TABLE_AXIS
+    np.savetxt(tmp_path / "good.txt", table_rows())
+    current, gate, _ = ring.read_table(tmp_path / "good.txt")
+    assert current.shape == (axis.size, axis.size)
+    # the vg index first, then vd
+    assert current[40, 10] == pytest.approx(1e-5 * axis[40]**2 * math.tanh(axis[10]))
+    assert gate[10, 40] == pytest.approx(1e-15 * (axis[10] + 0.3 * axis[40]))
+    np.savetxt(tmp_path / "wide.txt", np.column_stack([table_rows(), table_rows()[:, :2]]))
+    with pytest.raises(ring.RingError, match="columns"):
+        ring.read_table(tmp_path / "wide.txt")
+    np.savetxt(tmp_path / "short.txt", table_rows()[:-1])
+    with pytest.raises(ring.RingError, match="rows"):
+        ring.read_table(tmp_path / "short.txt")
+    np.savetxt(tmp_path / "swept.txt", table_rows(shift=0.01))
+    with pytest.raises(ring.RingError, match="does not sweep VD"):
+        ring.read_table(tmp_path / "swept.txt")
+    np.savetxt(tmp_path / "still.txt", table_rows(still=True))
+    with pytest.raises(ring.RingError, match="stands still"):
+        ring.read_table(tmp_path / "still.txt")
+    with pytest.raises(ring.RingError, match="can't read"):
+        ring.read_table(tmp_path / "missing.txt")
 
 
 def square(f_hz, periods, low=0.1, high=1.3, decay=1.0):
@@ -190,6 +195,18 @@ def test_too_few_periods_fail(periods, sustains):
         assert ring.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
     else:
         with pytest.raises(ring.RingError, match="whole periods"):
+            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+
+
+@pytest.mark.parametrize("swing, sustains", [(0.0101, True), (0.0099, False)])
+def test_a_swing_under_ten_millivolts_is_no_oscillation(swing, sustains):
+    """A settled ring crosses the middle of its rounding noise; the least swing is 10 mV."""
+    t, v = square(20e6, 25)
+    v = 0.9 + (v - 0.7) * swing / 1.2
+    if sustains:
+        assert ring.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
+    else:
+        with pytest.raises(ring.DoesNotSustain, match="does not oscillate"):
             ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
 
 
@@ -314,7 +331,7 @@ def pz_start_root(loaded, point, folder):
 def test_the_nodal_root_against_ngspice_pz(cache, tmp_path):
     """The second simulation: the nodal model's start-up root at the first sizing against .pz, within 2 %."""
     loaded = design.load(CASES / "ring_first.yaml")
-    printed, _, _ = ring.launch(loaded, POINT, cache)
+    ((printed, _),), _ = ring.launch([(loaded, POINT)], cache)
     nodal = ring.start_root(ring.nodal_roots(ring.stage_figures(loaded, POINT, printed)))
     pz = pz_start_root(loaded, POINT, tmp_path / "pz")
     print(f"\nnodal {nodal.real:.5g} /s, {nodal.imag / 2 / math.pi / 1e6:.4f} MHz; "

@@ -44,7 +44,8 @@ def faulted(tmp_path):
 def test_the_mim_x4_fault_at_tt(tmp_path, monkeypatch, capsys):
     """Design review R6: the faulted schematic at tt should print a frequency under 16 MHz, one launch."""
     netlist = faulted(tmp_path)
-    assert "XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28" in netlist.read_text()
+    side = 2 * design.load(ROOT / "designs/ring.yaml").stages[1].mim.w_um
+    assert f"XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" in netlist.read_text()
     found = run_tran(tmp_path, monkeypatch, capsys, netlist)
     print(f"\nMiM x4 at tt: {found['freq_mhz']:.4f} MHz")
     if "mim_x4_under_16_mhz" in LISTED_MISSES:

@@ -5,6 +5,7 @@ import pathlib
 import tomllib
 
 import pytest
+import yaml
 
 from bobtau import cli, design, ring, sizing
 
@@ -14,7 +15,7 @@ PROCESS = {"tt": 1.0, "ss": 1.2, "ff": 0.8, "sf": 1.0, "fs": 1.0}
 PASSIVE = {"typ": 1.0, "low": 0.86, "high": 1.14}
 
 
-class Fake:
+class Fake(sizing.Model):
     """A stand-in for bobtau's estimate with simple closed forms, so the search runs without ngspice.
 
     The stage delay is 2.2 R C of its node plus an nfet share that grows with L squared and slows
@@ -137,6 +138,30 @@ def test_a_transient_that_does_not_move_with_the_mim_fails():
     assert len(model.transients) == 2
 
 
+@pytest.mark.parametrize("extra_um2", [0.0, 150.0, 2500.0])
+def test_the_largest_side_is_the_greatest_grid_side_within_the_area(monkeypatch, extra_um2):
+    """A stage of (side + 9 um) by (side + 4 um) plus extra_um2: the side found keeps 3 stages within 0.01 mm2, and one grid step more does not."""
+    def area(nfet, res_l, side):
+        return (side + 9) * (side + 4) + extra_um2
+
+    monkeypatch.setattr(sizing, "stage_area_um2", area)
+    side = sizing.largest_side(3, sizing.NFETS[0], 10.5)
+    assert 3 * area(None, None, side) <= sizing.AREA_MAX_UM2 < 3 * area(None, None, sizing.snap(side + sizing.SIDE_GRID_UM))
+
+
+def test_no_side_fits_where_the_smallest_stage_is_too_large(monkeypatch):
+    monkeypatch.setattr(sizing, "stage_area_um2", lambda nfet, res_l, side: 3400.0 + side)
+    assert sizing.largest_side(3, sizing.NFETS[0], 10.5) is None
+    monkeypatch.setattr(sizing, "stage_area_um2", lambda nfet, res_l, side: 3333.0 + 100 * (side - sizing.MIM_MIN_UM))
+    assert sizing.largest_side(3, sizing.NFETS[0], 10.5) == sizing.MIM_MIN_UM
+
+
+def test_a_stage_smaller_than_its_mim_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "stage_area_um2", lambda nfet, res_l, side: 10.0)
+    with pytest.raises(sizing.SizingError, match="less area than the MiM itself"):
+        sizing.largest_side(3, sizing.NFETS[0], 10.5)
+
+
 @pytest.mark.parametrize("values, least, greatest", [({"a": 1.0, "b": 2.0, "c": 3.0}, "a", "c"), ({"c": 3.0, "b": 2.0, "a": 1.0}, "a", "c"),
                                                      ({"b": 2.0, "a": 1.0, "c": 3.0}, "a", "c"), ({"a": 2.0, "b": 2.0}, "a", "a")])
 def test_extremes_in_any_order(values, least, greatest):
@@ -188,7 +213,7 @@ def window_entries(order):
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_the_window_finds_its_points_in_any_order(order):
-    summary = sizing.summarize(window_entries(order), REQUEST, "tt, 27 C, 1.8 V")
+    summary = sizing.summarize(window_entries(order), REQUEST.idd_max_a, "tt, 27 C, 1.8 V")
     assert summary["schematic"]["least_at"] == "p2" and summary["schematic"]["greatest_at"] == "p1"
     assert summary["extracted"]["least_hz"] == 11e6 and summary["extracted"]["greatest_hz"] == 28e6
     assert summary["least_gain"]["point"] == "p2" and summary["least_gain"]["ratio"] == 1.5
@@ -201,12 +226,12 @@ def test_the_window_says_what_misses():
     entries = window_entries((0, 1, 2))
     entries[1] = dict(entries[1], extracted_hz=9.9e6, least_gain=2.4)
     entries.append({"point": "p4", "starts": False, "reason": "does not start at p4"})
-    summary = sizing.summarize(entries, sizing.Request(3, 20e6, 1.8, idd_max_a=70e-6), "tt, 27 C, 1.8 V")
+    summary = sizing.summarize(entries, 70e-6, "tt, 27 C, 1.8 V")
     assert summary["misses"] == [
         "does not start at p4",
         "extracted: the least frequency 9.9 MHz at p2 lies outside 10 to 36 MHz",
         "the start-up margin at p2 is 1.2, under 1.3",
-        "75 uA at p1 with the buffer's allowance is over --idd-max 70 uA"]
+        "75 uA at p1 with the buffer's allowance is over the budget of 70 uA"]
 
 
 # the search on the stand-in
@@ -275,7 +300,7 @@ def test_a_window_point_that_does_not_sustain_is_a_miss():
     layout = sizing.make_ring(3, sizing.NFETS[0], 10.5, 11.0, 1.8, 0.0)
     entry = sizing.window_point(DiesAtOnePoint(), layout, ring.Point("fs", 125.0, 1.62), 6.7)
     assert entry == {"point": "fs, 125 C, 1.62 V", "starts": False, "reason": "does not sustain at fs, 125 C, 1.62 V"}
-    assert sizing.summarize(window_entries((0, 1, 2)) + [entry], REQUEST, "tt, 27 C, 1.8 V")["misses"] == [entry["reason"]]
+    assert sizing.summarize(window_entries((0, 1, 2)) + [entry], REQUEST.idd_max_a, "tt, 27 C, 1.8 V")["misses"] == [entry["reason"]]
 
 
 class WeakWhenHot(Fake):
@@ -331,7 +356,7 @@ SIZE = ["--stages", "3", "--vdd", "1.8", "-o", "OUT"]
     (["--stages", "2", "--vdd", "1.8", "-o", "OUT", "--target", "20MHz"], "--stages 2 stages"),
     (["--stages", "3.5", "--vdd", "1.8", "-o", "OUT", "--target", "20MHz"], "not a whole number"),
     (SIZE + ["--target", "20MHz", "--corner", "ss"], "--corner goes with --check"),
-    (["--check", "designs/ring.yaml", "--target", "20MHz", "-o", "OUT"], "give either"), (["--vdd", "1.8", "-o", "OUT"], "give either"),
+    (["--check", "designs/ring.yaml", "--target", "20MHz", "-o", "OUT"], "give one of"), (["--vdd", "1.8", "-o", "OUT"], "give one of"),
     (["--target", "20MHz", "--vdd", "1.8", "-o", "OUT"], "--target needs --stages"),
 ], ids=["unit", "negative", "nan", "even", "fraction", "corner", "both", "neither", "no_stages"])
 def test_garbled_sizing_commands_are_refused(tmp_path, capsys, stand_in, words, says):
@@ -382,3 +407,88 @@ def test_the_default_design_reads_back_to_its_estimate(tmp_path, capsys):
     print(f"\nthe default design at tt: {found['steady']['freq_hz'] / 1e6:.4f} MHz, recorded {loaded.record['tt_as_built_hz'] / 1e6:.4f} MHz")
     assert found["steady"]["freq_hz"] == pytest.approx(loaded.record["tt_as_built_hz"], rel=1e-5)
     assert loaded.record["window"]["misses"] == []
+
+
+# the screening and the window step their rings together
+
+# two that reach the target with unequal sides, one that does not start at the least-gain point, one that needs a MiM below capm.1
+PAIRS = [(sizing.NFETS[0], 10.5), (sizing.NFETS[2], 5.0), (sizing.NFETS[6], 21.0), (sizing.NFETS[5], 10.5)]
+
+
+def test_pairs_screened_together_give_each_pair_alone_in_either_order():
+    alone = [sizing.screen(Fake(), REQUEST, nfet, res_l) for nfet, res_l in PAIRS]
+    assert [found["reach"] for found in alone] == ["ok", "start", "mim", "ok"] and alone[0]["side_um"] != alone[3]["side_um"]
+    assert sizing.screen_all(Fake(), REQUEST, PAIRS) == alone
+    assert sizing.screen_all(Fake(), REQUEST, PAIRS[::-1]) == alone[::-1]
+
+
+def test_points_in_one_window_give_each_point_alone_in_either_order():
+    layout = sizing.make_ring(3, sizing.NFETS[5], 10.5, 3.0, 1.8, 0.0)
+    points = [sizing.SLOW_POINT, REQUEST.tt, sizing.FAST_POINT, sizing.LEAST_GAIN_POINT]
+    alone = [sizing.window_point(DiesWhenCold(), layout, point, 6.7) for point in points]
+    assert sizing.window(DiesWhenCold(), layout, points, 6.7) == alone
+    assert sizing.window(DiesWhenCold(), layout, points[::-1], 6.7) == alone[::-1]
+
+
+# bobtau ring --window
+
+def window_command(tmp_path, capsys, model, *words):
+    code = cli.main(["ring", "--window", *words, "--cache", str(tmp_path / "cache")])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+@pytest.mark.parametrize("case", [case for case in yaml.safe_load((ROOT / "tests/cases/ring_refused.yaml").read_text())
+                                  if not case.get("options")], ids=lambda case: case["name"])
+def test_a_bad_file_for_the_window_is_refused_with_one_line(tmp_path, capsys, stand_in, case):
+    path = tmp_path / "ring.yaml"
+    if not case.get("missing"):
+        path.write_text(case["text"])
+    code, out, err = window_command(tmp_path, capsys, stand_in, str(path))
+    assert code == 2 and out == "" and len(err.splitlines()) == 1, err
+    assert case["says"] in err
+    assert stand_in.calls == []
+
+
+@pytest.mark.parametrize("words, says", [
+    (["designs/cs_stage.yaml"], "not a ring file"),
+    (["designs/ring.yaml", "--corner", "ss"], "--window takes none of --corner"),
+    (["designs/ring.yaml", "--vdd", "1.62"], "--window takes none of --vdd"),
+    (["designs/ring.yaml", "-o", "OUT"], "--window takes none of --out"),
+    (["designs/ring.yaml", "--target", "20MHz"], "give one of"),
+    (["designs/ring.yaml", "--check", "designs/ring.yaml"], "give one of"),
+], ids=["stage", "corner", "vdd", "out", "target", "check"])
+def test_the_window_takes_a_ring_file_and_no_point(tmp_path, capsys, stand_in, words, says):
+    code, out, err = window_command(tmp_path, capsys, stand_in, *[str(ROOT / word) if word.startswith("designs/") else word for word in words])
+    assert code == 2 and out == "" and len(err.splitlines()) == 1, err
+    assert says in err and stand_in.calls == []
+
+
+def test_the_window_of_a_sized_file_is_the_window_its_sizing_recorded(tmp_path, capsys, stand_in):
+    out = tmp_path / "ring.yaml"
+    assert cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "-o", str(out), "--json"]) == 0
+    sized = json.loads(capsys.readouterr().out)
+    code, printed, err = window_command(tmp_path, capsys, stand_in, str(out), "--json")
+    found = json.loads(printed)
+    assert code == 0 and err == ""
+    for key in ("schematic", "extracted", "least_gain", "greatest_current"):
+        for name, value in sized["window"][key].items():
+            assert found[key][name] == (pytest.approx(value, rel=1e-9) if isinstance(value, float) else value), (key, name)
+    assert found["misses"] == sized["window"]["misses"] == []
+    assert [entry["point"] for entry in found["points"]] == [str(point) for point in sizing.spec_points()]
+    code, printed, _ = window_command(tmp_path, capsys, stand_in, str(out))
+    assert code == 0
+    for words in ("window over the specification's 99 points", "schematic", "extracted", "start-up margin", "current:",
+                  "the window, the tt row, the start-up margin and the current are met"):
+        assert words in printed
+
+
+def test_a_window_that_misses_says_where_and_exits_one(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "Estimates", lambda **_: WeakWhenHot())
+    code, printed, _ = window_command(tmp_path, capsys, None, str(ROOT / "designs/ring.yaml"))
+    assert code == 1
+    assert "the window misses:" in printed and "does not start at ss_rlow_clow, 125 C, 1.62 V" in printed
+    monkeypatch.setattr(sizing, "Estimates", lambda **_: Fake(gain=1.0))
+    code, printed, _ = window_command(tmp_path, capsys, None, str(ROOT / "designs/ring.yaml"), "--json")
+    found = json.loads(printed)
+    assert code == 1 and "schematic" not in found and len(found["misses"]) == len(sizing.spec_points())

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import platform
+import shutil
 import statistics
 import subprocess
 import sys
@@ -74,28 +75,42 @@ def routing(runs):
 
 
 def window(scratch):
-    """Wall times of the estimate at the specification's 99 points and of the 99 transients it stands for,
-    on the schematic core of designs/ring.yaml, one after the other on one core, each with a cold cache."""
+    """Wall times of the estimate at the specification's 99 points, all stepped together, and of the 99
+    transients it stands for, on the schematic core of designs/ring.yaml, one after the other in this
+    process: the estimate with nothing cached, with the nfet tables cached (a new design of a known
+    nfet) and with everything cached, then the transients. Returns ({case: seconds}, launches of the cold window)."""
     from bobtau import design, ring, sizing
 
     shown = sizing.variant(design.load(ROOT / "designs/ring.yaml"), "schematic", 0.0)
-    model = sizing.Estimates(cache=scratch / "window")
-    estimates = {}
+    jobs = [(shown, point) for point in sizing.spec_points()]
+    times, cache = {}, scratch / "window"
+
+    def estimate(case):
+        model = sizing.Estimates(cache=cache)
+        started = time.perf_counter()
+        found = model.steady_many(jobs)
+        times[case] = time.perf_counter() - started
+        failed = [str(point) for (_, point), item in zip(jobs, found) if isinstance(item, Exception)]
+        if failed:
+            raise TimingError(f"the estimate does not oscillate at {failed[0]}")
+        return found, model.launches
+
+    found, launches = estimate("cold")
+    shutil.rmtree(cache / "bias")
+    estimate("tables cached")
+    estimate("all cached")
     started = time.perf_counter()
-    for point in sizing.spec_points():
-        estimates[point] = model.steady(shown, point)["freq_hz"]
-    estimated = time.perf_counter() - started
-    started = time.perf_counter()
-    for k, (point, guess) in enumerate(estimates.items()):
-        ring.transient(shown, point, guess, scratch / f"transient{k}")
-    return estimated, time.perf_counter() - started
+    for k, ((_, point), item) in enumerate(zip(jobs, found)):
+        ring.transient(shown, point, item["freq_hz"], scratch / f"transient{k}")
+    times["transients"] = time.perf_counter() - started
+    return times, launches
 
 
 def table(rows):
-    lines = [f"{'step':<34} {'runs':>4} {'min s':>8} {'median s':>9} {'max s':>8}"]
+    lines = [f"{'step':<42} {'runs':>4} {'min s':>8} {'median s':>9} {'max s':>8}"]
     for name, times in rows:
         low, middle, high = summary(times)
-        lines.append(f"{name:<34} {len(times):>4} {low:>8.3f} {middle:>9.3f} {high:>8.3f}")
+        lines.append(f"{name:<42} {len(times):>4} {low:>8.3f} {middle:>9.3f} {high:>8.3f}")
     return "\n".join(lines)
 
 
@@ -126,9 +141,11 @@ def main():
             seconds, expanded = routing(RUNS["route"])
             rows.append((f"stage routing ({expanded} nodes)", seconds))
 
-            estimated, simulated = window(scratch)
-            rows.append(("estimate, 99-point window", [estimated]))
-            rows.append(("99 transients of the same points", [simulated]))
+            windows, launches = window(scratch)
+            rows.append((f"estimate, 99 points, cold ({launches} launches)", [windows["cold"]]))
+            rows.append(("estimate, 99 points, tables cached", [windows["tables cached"]]))
+            rows.append(("estimate, 99 points, all cached", [windows["all cached"]]))
+            rows.append(("99 transients of the same points", [windows["transients"]]))
 
             views = iter(range(RUNS["views"]))
             rows.append(("make views",
@@ -138,7 +155,8 @@ def main():
         print(f"timing: {error}", file=sys.stderr)
         return 1
     print(table(rows))
-    print(f"the 99 transients take {simulated / estimated:.3g} times as long as the estimate's window")
+    for case in ("cold", "tables cached", "all cached"):
+        print(f"the 99 transients take {windows['transients'] / windows[case]:.3g} times as long as the estimate's window, {case}")
     return 0
 
 

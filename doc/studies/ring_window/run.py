@@ -1,3 +1,4 @@
+import concurrent.futures
 import datetime
 import json
 import subprocess
@@ -58,7 +59,8 @@ def main():
                                                                               text=True, cwd=ROOT).stdout.strip(),
            "tree": "clean" if not status else "with uncommitted changes", "workers": workers}
     started = time.perf_counter()
-    rows = sizing._in_parallel(one, [(layout, point, k) for k, point in enumerate(points, 1)], workers)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(one, [(layout, point, k) for k, point in enumerate(points, 1)]))
     run["seconds"] = time.perf_counter() - started
     (HERE / "window.json").write_text(json.dumps({"run": run, "rows": rows}, indent=1) + "\n")
     (HERE / "window.md").write_text(table(rows, run))

@@ -32,6 +32,7 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 | `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); see `doc/cs.md` |
 | `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`), cached in `build/op/`; see `doc/op.md` |
 | `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load and the MiM of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--json`); see `doc/ring.md` |
+| `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
 | `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing; a ring file is read and not drawn yet |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
@@ -67,9 +68,13 @@ exits 0. `tests/test_constraints.py` fails when an installed version differs fro
 
 The tests bound work by counts (modules loaded, grid nodes expanded, ngspice launches), never by
 time. `make bench` times the steps on the machine it runs on: `bobtau cs` start-up, `bobtau op`
-and `bobtau ring --check` with a cold and a warm cache, the stage's routing and `make views`, each over several runs, and
-prints the least, median and greatest time of each. It writes only into a temporary folder, and
-nothing gates on it. It is for comparing one change with the next on the same machine.
+and `bobtau ring --check` with a cold and a warm cache, the stage's routing and `make views`, each
+over several runs, and prints the least, median and greatest time of each. It also times the
+large-signal estimate of the default design's schematic core at the specification's 99 points
+(with nothing cached, with the nfet tables cached and with everything cached) against the 99
+ngspice transients it stands for, and prints each ratio. It writes only into a temporary folder,
+and nothing gates on it. It is for comparing one change with the next on the same machine; run
+it under `taskset -c N` for the one-core figures.
 
 ## Default design
 
@@ -78,7 +83,8 @@ nothing gates on it. It is for comparing one change with the next on the same ma
 frequency as built at which the worst of the window's and the tt row's margins was largest in a
 working sizing run for 20 MHz, before commit c083ccf. The file's own record puts that frequency
 at 19.02 MHz (`centred_hz`, worst margin +18.4 %). `bobtau layout` writes the ring's schematic
-from it and draws no ring layout yet.
+from it and draws no ring layout yet. The file was last written with the batch integration of
+the large-signal estimate (`doc/ring.md`) at f4420ac, which moved the MiM from 3.14 to 3.135 µm a side.
 
 ## State
 

@@ -3,7 +3,8 @@
 `bobtau ring --check FILE` evaluates a ring design file at one point (corner, temperature and
 supply) and prints each stage's operating point, two estimates of the start-up root and two of
 the steady frequency, the start-up margin and the supply current. It changes nothing and writes
-only its cache (`build/ring/`). `bobtau ring --target` sizes a ring and writes its design file
+only its cache (`build/ring/`). `bobtau ring --window FILE` predicts the same file's window over
+the specification's 99 points, and `bobtau ring --target` sizes a ring and writes its design file
 (below). The models are in `bobtau/ring.py` and the sizing in `bobtau/sizing.py`.
 `doc/study.md` holds the models against ngspice.
 
@@ -43,17 +44,27 @@ drawn yet.
 
 ## Operating point and stage figures
 
-One ngspice launch holds the ring's core (the nfets and the res_xhigh_po loads with their lengths
-corrected for the temperature by `kit.correct_resistors`) and a copy of each stage's nfet. The
-MiMs and the wiring do not move the DC operating point, so they are left out of the launch and
-added to each node in bobtau. `.op` finds the ring's own DC equilibrium. Each copy is then biased at its
-stage's gate and drain voltages, and two AC runs at 1 MHz drive every copy's gate and then every
-copy's drain. The launch fails if a copy's drain current differs from its stage's current by
-more than 0.01 % (ngspice prints these currents to six digits), or if ngspice's resistor current differs from kit.py's R by more than 1 %. The
-same launch tabulates each distinct nfet's drain current and BSIM4's gate and drain charge on a
-40 mV grid from -0.1 to 2.1 V for the large-signal model. The operating point is cached by the
-deck's text, and a table by the nfet's size, the process corner and the temperature, which are
-all it depends on, so a point whose table is cached skips the sweep.
+The operating points come from one ngspice launch a process and resistor corner. A launch holds
+one copy of the ring's core (the nfets and the res_xhigh_po loads, their lengths corrected for the
+temperature by `kit.correct_resistors`) for each ring and temperature it serves, each with its
+own supply, and two copies of each stage's nfet whose gate and drain follow the stage's nodes
+through unit-gain sources. The MiMs and the wiring do not move the DC operating point, so they are
+left out of the launch and added to each node in bobtau, and the capacitor corner is not read
+(a launch at ss, R low with the capacitors high gives the same figures as with them low, which a
+test checks). Each temperature and supply is one round: `.op` finds every copy's own DC
+equilibrium, and one AC run at 1 MHz drives the gate of one nfet copy and the drain of the other.
+The launch fails if a copy's drain current differs from its stage's current by more than 0.01 %
+(ngspice prints these currents to six digits), or if ngspice's resistor current differs from
+kit.py's R by more than 1 %.
+
+The same launches tabulate each distinct nfet's drain current and BSIM4's gate and drain charge
+on a 40 mV grid from -0.1 to 2.1 V for the large-signal model: 56 copies of each nfet, one at each
+gate voltage, swept together in drain voltage, one sweep a temperature. ngspice 45 wrote charges
+that stood still over the sweep when one `save` line named the copies of seven sizes, so each
+size has a `save` line of its own, and a table with a charge that does not move over the sweep
+fails. An operating point is cached by the process and resistor corner, the temperature and
+the corrected core, and a table by the nfet's size, the process corner and the temperature, which
+are all they depend on, so a window over 99 points takes seven launches, and none once cached.
 
 Each stage's figures are taken at the terminals:
 
@@ -90,11 +101,30 @@ start at POINT" and exits with 1.
 The tabulated charges are BSIM4's intrinsic charges, which leave out the overlap and junction
 terms. The large-signal model adds a linear charge to each device so that its capacitances at the
 operating point equal the terminal figures, so the model linearised at the equilibrium is the
-nodal model. The integration uses scipy's LSODA at a relative tolerance of 1e-5. A ring near its
-critical gain settles slowly from the full swing of the defined start, so where fewer than 10
-whole periods occur or the swing of a node in the last period is below 0.95 of its swing five
-periods earlier, the run goes on from where it stopped, four runs of 15 periods at most. After
-that the large-signal model fails rather than gives a figure.
+nodal model. Between the grid points each table is the bicubic interpolating spline that scipy's
+`RectBivariateSpline` fits, held as one polynomial a grid cell so that every device of every ring
+is evaluated at once. Past the grid's edge the current keeps its edge value and the charges go on
+along their edge capacitances, as in the earlier LSODA integration. A node can pass
+VDD for a moment after the defined start through the gate coupling, so the edge is reached.
+
+The node equations are integrated in charge form, dq/dt = (VDD - v)/R - id, by BDF2 at 200
+steps a period of the describing-function frequency, the first step by backward Euler. All rings
+of a window, or all candidates of a sizing step, are stepped together, each at its own step and
+point, and each step solves Newton's method ring by ring on the N × N node Jacobian from a cubic
+extrapolation of the last four points. A ring stops iterating once its update is within 1 mV.
+That update is still applied, so what is left is of the order of its square. Against an update
+limit of 0.1 µV the frequency moves by at most 4e-7 and the current by at most 8.2e-8 over the
+99 points of the default design (`doc/studies/window_integrator`, run at f4420ac). A ring that
+needs more than 8 iterations at a step stops the command with one line naming its point.
+
+A ring near its critical gain settles slowly from the full swing of the defined start, so where
+fewer than 10 whole periods occur or the swing of a node in the last period is below 0.95 of its
+swing five periods earlier, the ring goes on from where it stopped, four runs of 15 periods at
+most, while the rings that hold are done. A last node that swings less than 10 mV is taken as not
+oscillating, because a settled ring crosses the middle of its rounding noise at a high rate. A ring that
+does not sustain after four runs is marked as such and the other rings of the batch keep their
+figures. The current is the mean of the resistors' current over exactly the measured whole
+periods, its two end pieces interpolated between samples.
 
 The start-up margin is the least stage gain against the critical gain, that stage's gain times
 the describing-function factor. For three identical one-pole stages the critical gain is 2.
@@ -110,6 +140,30 @@ the describing-function factor. For three identical one-pole stages the critical
 | Cgd = 0, gds ≠ 0, unequal stages | chain and nodal agree within 1e-9 |
 | one-pole stages of 17.7, 17.7 and 69.9 ns, gain 7.01, the large stage first, middle and last | 34.4 MHz, 8.3e7 /s and a critical gain of 2.31 within 1 % |
 | first sizing at tt | nodal root within 2 % of ngspice's `.pz` of the same core |
+
+## Window
+
+`bobtau ring --window FILE` predicts the window of a ring design file, a hand sizing or one that
+`--target` wrote, exactly as the sizing does (step 4 below): the large-signal estimate at the
+specification's 99 points on the schematic and extracted, with each stage's own `wiring_ff` as
+its wiring allowance, and the start-up margin as built.
+
+    bobtau ring --window designs/ring.yaml
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--window FILE` | the ring design file | |
+| `--json` | the figures as JSON | |
+| `--cache DIR` | cache folder | `build/ring` |
+
+It prints the least and greatest frequency of each view with their points, the four margins
+against 10 to 36 MHz, the tt frequencies against 16 to 24 MHz, the start-up margin at the point of
+least gain and the current with a 15 µA buffer allowance at the point where it is greatest
+against 150 µA. The JSON holds the keys of the sizing's `window` record (`schematic`,
+`extracted`, `least_gain`, `greatest_current`, `misses`) and every point's figures (`points`).
+A window that misses, a start-up margin under 1.3, a current over 150 µA or a point that does not
+start or sustain is printed with its point and figure, and the command exits with 1. A file that
+is missing, garbled or not a ring file, and any point option, stop it with one line and exit 2.
 
 ## Sizing
 
@@ -134,8 +188,9 @@ The sizing takes these steps:
 1. Screening. Each nfet of a list (W/L 1/0.5, 1/1, 1/2, 2/3, 3/4, 4/5 and 5/6 µm) is combined
    with each res_xhigh_po of 0.35 µm width and 5, 7, 10.5, 15, 21 and 30 µm length. For each
    pair a secant on the large-signal estimate finds the square MiM side (on a 5 nm grid, from
-   capm.1's 1 µm up to the side at which N drawn `bobtau_cs_stage` cells fill 0.01 mm²) that
-   gives F at tt as built. The pair is then estimated at the window's slow end (ss, R and C high,
+   capm.1's 1 µm up to the greatest side at which N drawn `bobtau_cs_stage` cells stay within
+   0.01 mm², found by false position on the drawn area) that gives F at tt as built. The secants
+   of all pairs go in step, and each step is one batch of the estimate. The pair is then estimated at the window's slow end (ss, R and C high,
    -40 °C, 1.62 V, extracted), at its fast end (ff, R and C low, 125 °C, 1.98 V, schematic,
    where the current is also taken) and at the least-gain point (ss, R low, 125 °C, 1.62 V).
 2. Choice. A pair is kept if its least gain at the least-gain point is at least 1.3 times the
@@ -163,8 +218,8 @@ stop with one line, exit 2 and write nothing. Where no pair starts at a point, t
 
 The written file holds the stages with the wiring allowance as `wiring_ff`, so `--check` on it
 gives the sizing's tt estimate, and the record of the sizing under `sizing`. Its first line
-names the command that wrote it. The screening and the window run in one process a core, and
-ngspice runs one thread a launch.
+names the command that wrote it. The launches, and the drawings that bound each pair's area, run
+up to one a core; the estimate itself runs in one process, and ngspice runs one thread a launch.
 
 ## Ring circuit
 

@@ -108,18 +108,61 @@ wrote `window.md` and `window.json` beside it.
 | estimate against transient, supply current | -0.41 to -0.03 %, the largest at ff, R and C high, -40 °C, 1.98 V |
 
 Summed over the 99 points the estimate took 178.7 s and the transients 110.8 s in that run. The
-estimate includes its own ngspice launches for the operating points and for 15 nfet tables, and
-its integration in Python takes about a second a point, so it costs more than the transient it
-stands for. `make bench` times both on one core: at commit e50e734 the window's estimate took
-152.0 s and the 99 transients 110.6 s, a ratio of 0.728.
+estimate then integrated one point at a time with scipy's LSODA, about a second a point, so it
+cost more than the transient it stands for: at commit e50e734 `make bench` timed the window's
+estimate at 152.0 s and the 99 transients at 110.6 s on one core, a ratio of 0.728. The current
+figures of this table carry the measurement's old window, which dropped the two end pieces
+between the last samples and the crossings (next section).
+
+## Batch integration
+
+The large-signal estimate now steps every point of a window together (BDF2 in charge form, a
+Newton solve a ring, the tables as polynomials of their splines, `doc/ring.md`), and its
+operating points come from one launch a process and resistor corner. `doc/studies/window_integrator/run.sh`
+holds it against the LSODA integration it replaced: the default design of commit 2e7266b (MiM
+3.14 µm) at the specification's 99 points, schematic and extracted, 198 runs, by that commit's
+code point by point and by the batch code of commit f4420ac. The run at f4420ac on 2026-12-25
+wrote `comparison.md` and `comparison.json` beside the script.
+
+| Figure | Value |
+|---|---|
+| frequency, batch against LSODA | -0.060 to -0.032 % |
+| current, batch against the LSODA waveforms measured with the interpolated window | +0.001 to +0.017 % |
+| current, batch against the LSODA figures as printed | +0.025 to +0.421 % |
+| current, the LSODA waveforms measured with the interpolated window against the same printed | +0.020 to +0.405 % |
+| Newton's update limit of 1 mV against 0.1 µV | at most 4e-7 in frequency and 8.2e-8 in current |
+| time, one process each | LSODA 118.5 s with 99 launches, batch 6.0 s with 7 launches |
+
+The frequency lies within 0.1 % of the LSODA figures at every point, and BDF2's phase error
+puts it slightly low. The current does not lie within 0.1 % of the LSODA figures as printed. The
+printed figure integrated the resistors' current over the samples inside the measured periods and
+divided by the whole span from crossing to crossing, so the two end pieces, up to a sample
+interval each (1/200 of a period, over 5 periods), were lost, and the figure read 0.02 to 0.4 %
+low by where the crossings fell between samples. The same LSODA waveforms measured with the end
+pieces interpolated agree with the batch within 0.017 %, and both the estimate and the transient
+are now measured that way. The second simulation of `tests/test_ring.py` (the first sizing at tt
+against a 60-period ngspice transient) gives 19.7707 MHz and 42.698 µA against 19.7675 MHz and
+42.716 µA (pytest at f4420ac), where the old window gave -0.22 % in current (study run at c083ccf).
+
+`make bench` on one core at commit 5f665e9 timed the estimate of the default design's schematic
+core at the 99 points at 5.43 s with nothing cached (7 launches, 15 nfet tables), 3.22 s with the
+tables cached and 1.37 s with everything cached, against 62.2 s for the 99 transients, ratios of
+11.5, 19.3 and 45.6. The launches take most of the cold figure, and the integration about 1.2 s.
+
+Stepping the rings together gives each ring's own figures: ring_slow, ring_long, ring_first and
+ring_fast (5.4 to 62.5 MHz in the transients above) in one batch, slowest first and fastest first,
+agree with each ring alone within 1e-9 (`tests/test_large_signal.py`), and a ring that dies in the
+batch is marked while the others keep their figures.
 
 ## Choice for sizing
 
 Sizing takes the steady frequency and the current from the large-signal model, with an error of
--0.03 to +0.20 % in frequency and -0.12 to -0.29 % in current over these ten cases. The start-up
-margin comes from the nodal model (within 0.25 % of `.pz`). The chain, the describing function
-and the start-up root are printed beside them and are not used to size.
+-0.03 to +0.20 % in frequency and -0.12 to -0.29 % in current over these ten cases, the current
+with the old window. The start-up margin comes from the nodal model (within 0.25 % of `.pz`).
+The chain, the describing function and the start-up root are printed beside them and are not
+used to size.
 
 `bobtau ring --check` at tt took 5.8 s for ring_first and 6.4 s for ring_long with its ngspice
-launch, and 2.8 and 3.3 s from the cache (commit 5f28a6e, two cores, one run each). A window
-over 99 points therefore costs about ten minutes on one core.
+launch, and 2.8 and 3.3 s from the cache (commit 5f28a6e, two cores, one run each), so a window
+over 99 points then cost about ten minutes on one core. The batch integration above takes it to
+seconds.
