@@ -283,7 +283,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        ``bobtau ring --target`` predicts the window on the schematic and
        extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
        +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
-       and 18.90 MHz (its sizing, written at f4420ac). ``bobtau ring --window`` gives the same
+       and 18.90 MHz (its sizing, run again at bd63f0c with the same result). ``bobtau ring --window`` gives the same
        prediction for any ring file. The 99 transients of the schematic core with the MiM of
        3.14 µm it had at d4ef560 run from 15.52 to 24.12 MHz, within 0.08 % of the estimate
        (window study at d4ef560). The headers and the
@@ -304,8 +304,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        -0.03 to +0.20 % of the steady transient at ten cases, and the sizing uses it. The sizing
        corrects the MiM on at most three tt transients and confirms the window with three more.
        For ``designs/ring.yaml`` one tt transient read 18.98 MHz, 0.04 % above the estimate, and
-       the confirming transients were within 0.05 % of it (its sizing, written at f4420ac). The
-       tests pass in pytest at f4420ac.
+       the confirming transients were within 0.05 % of it (its sizing, run again at bd63f0c with the same result). The
+       tests pass in the CI run of bd63f0c.
    * - U3
      - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
        and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
@@ -339,7 +339,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        idd_active over the 99 points in CI comes with the ring circuit.
      - Partly covered. The sizing takes the current at the greatest point of the window with a
        15 µA buffer allowance: 75.85 µA at ff, R and C low, 125 °C, 1.98 V for
-       ``designs/ring.yaml`` (its sizing, written at f4420ac). The large-signal model gives the core's current within 0.29 % of the
+       ``designs/ring.yaml`` (its sizing, run again at bd63f0c with the same result). The large-signal model gives the core's current within 0.29 % of the
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
        its buffer the ring draws at most 64.93 µA over the 99 points, at ff, R and C low, 125 °C,

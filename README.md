@@ -84,7 +84,8 @@ frequency as built at which the worst of the window's and the tt row's margins w
 working sizing run for 20 MHz, before commit c083ccf. The file's own record puts that frequency
 at 19.02 MHz (`centred_hz`, worst margin +18.4 %). `bobtau layout` writes the ring's schematic
 from it and draws no ring layout yet. The file was last written with the batch integration of
-the large-signal estimate (`doc/ring.md`) at f4420ac, which moved the MiM from 3.14 to 3.135 µm a side.
+the large-signal estimate (`doc/ring.md`), which moved the MiM from 3.14 to 3.135 µm a side. The same
+command at bd63f0c writes the same file.
 
 ## State
 

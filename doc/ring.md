@@ -114,7 +114,7 @@ point, and each step solves Newton's method ring by ring on the N × N node Jaco
 extrapolation of the last four points. A ring stops iterating once its update is within 1 mV.
 That update is still applied, so what is left is of the order of its square. Against an update
 limit of 0.1 µV the frequency moves by at most 4e-7 and the current by at most 8.2e-8 over the
-99 points of the default design (`doc/studies/window_integrator`, run at f4420ac). A ring that
+99 points of the default design (`doc/studies/window_integrator`, run at bd63f0c). A ring that
 needs more than 8 iterations at a step stops the command with one line naming its point.
 
 A ring near its critical gain settles slowly from the full swing of the defined start, so where

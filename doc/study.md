@@ -121,7 +121,7 @@ Newton solve a ring, the tables as polynomials of their splines, `doc/ring.md`),
 operating points come from one launch a process and resistor corner. `doc/studies/window_integrator/run.sh`
 holds it against the LSODA integration it replaced: the default design of commit 2e7266b (MiM
 3.14 µm) at the specification's 99 points, schematic and extracted, 198 runs, by that commit's
-code point by point and by the batch code of commit f4420ac. The run at f4420ac on 2026-12-25
+code point by point and by the batch code of commit bd63f0c. The run at bd63f0c on 2026-12-25
 wrote `comparison.md` and `comparison.json` beside the script.
 
 | Figure | Value |
@@ -131,7 +131,7 @@ wrote `comparison.md` and `comparison.json` beside the script.
 | current, batch against the LSODA figures as printed | +0.025 to +0.421 % |
 | current, the LSODA waveforms measured with the interpolated window against the same printed | +0.020 to +0.405 % |
 | Newton's update limit of 1 mV against 0.1 µV | at most 4e-7 in frequency and 8.2e-8 in current |
-| time, one process each | LSODA 118.5 s with 99 launches, batch 6.0 s with 7 launches |
+| time, one process each | LSODA 209.5 s with 99 launches, batch 8.1 s with 7 launches |
 
 The frequency lies within 0.1 % of the LSODA figures at every point, and BDF2's phase error
 puts it slightly low. The current does not lie within 0.1 % of the LSODA figures as printed. The
@@ -142,12 +142,14 @@ low by where the crossings fell between samples. The same LSODA waveforms measur
 pieces interpolated agree with the batch within 0.017 %, and both the estimate and the transient
 are now measured that way. The second simulation of `tests/test_ring.py` (the first sizing at tt
 against a 60-period ngspice transient) gives 19.7707 MHz and 42.698 µA against 19.7675 MHz and
-42.716 µA (pytest at f4420ac), where the old window gave -0.22 % in current (study run at c083ccf).
+42.716 µA (pytest at bd63f0c), where the old window gave -0.22 % in current (study run at c083ccf).
 
-`make bench` on one core at commit 5f665e9 timed the estimate of the default design's schematic
-core at the 99 points at 5.43 s with nothing cached (7 launches, 15 nfet tables), 3.22 s with the
-tables cached and 1.37 s with everything cached, against 62.2 s for the 99 transients, ratios of
-11.5, 19.3 and 45.6. The launches take most of the cold figure, and the integration about 1.2 s.
+`make bench` on one core at commit bd63f0c timed the estimate of the default design's schematic
+core at the 99 points at 7.82 s with nothing cached (7 launches, 15 nfet tables), 4.59 s with the
+tables cached and 2.16 s with everything cached, against 91.1 s for the 99 transients, ratios of
+11.7, 19.8 and 42.1. The launches take most of the cold figure. The study and a sizing ran on the
+other cores during that bench, so its times are longer than on an idle machine and its ratios are
+the figures to compare.
 
 Stepping the rings together gives each ring's own figures: ring_slow, ring_long, ring_first and
 ring_fast (5.4 to 62.5 MHz in the transients above) in one batch, slowest first and fastest first,

@@ -1,10 +1,10 @@
 # Batch integration against LSODA
 
-Written by compare.py from run.sh: designs/ring.yaml of commit 2e7266b at the specification's 99 points, schematic and extracted, by the LSODA integration of that commit point by point (118.5 s, 99 launches) and by the batch integration of commit f4420ac (6.0 s, 7 launches), one process each.
+Written by compare.py from run.sh: designs/ring.yaml of commit 2e7266b at the specification's 99 points, schematic and extracted, by the LSODA integration of that commit point by point (209.5 s, 99 launches) and by the batch integration of commit bd63f0c (8.1 s, 7 launches), one process each.
 
 Frequency, batch against LSODA: -0.0599 to -0.0323 %. Current, batch against the LSODA waveforms measured by the present measure_steady: +0.0009 to +0.0165 %; against the LSODA figures as printed: +0.0250 to +0.4205 %, of which the measurement's window accounts for +0.0197 to +0.4046 %.
 
-Newton's update limit of 1 mV against 0.1 µV (3.5 s): the frequency moves by at most 4e-07 and the current by at most 8.2e-08.
+Newton's update limit of 1 mV against 0.1 µV (4.8 s): the frequency moves by at most 4e-07 and the current by at most 8.2e-08.
 
 The highest node voltage is 1.630 V (schematic, ss_rlow_clow, 125 C, 1.98 V). 0 of the 198 runs take a node above the tables' 2.1 V.
 
