@@ -64,6 +64,8 @@ def _parser():
     ring.add_argument("--target", metavar="HZ", help="tt frequency at 27 C with the wiring allowance, as 20MHz", action=_Once)
     ring.add_argument("--idd-max", metavar="A", help="supply current budget, buffer allowance included (150u)", action=_Once)
     ring.add_argument("--wiring-ff", metavar="FF", help="wiring capacitance a node in fF (6.7)", action=_Once)
+    ring.add_argument("--segments", metavar="S", help="series segments of each stage's load (2)", action=_Once)
+    ring.add_argument("--units", metavar="U", help="parallel units of each stage's MiM (2)", action=_Once)
     ring.add_argument("-o", "--out", metavar="FILE", help="ring design file to write (ring.yaml)", action=_Once)
     ring.add_argument("--corner", help="with --check: tt ss ff sf fs, or ss/ff with the passives as ss_rlow_chigh (tt)", action=_Once)
     ring.add_argument("--temp", metavar="C", help="with --check: temperature in C (27)", action=_Once)
@@ -284,7 +286,7 @@ def op_table(request, points, device):
 
 
 def ring(args):
-    given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "out") if getattr(args, option) is not None}
+    given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "segments", "units", "out") if getattr(args, option) is not None}
     if [args.check, args.target, args.window].count(None) != 2:
         raise Refused("give one of --check FILE, --window FILE, or --target with --stages and --vdd")
     if args.window is not None:
@@ -370,9 +372,16 @@ def ring_size(args):
         stages = plain(args.stages, "--stages")
         if stages != int(stages):
             raise Refused(f"--stages: {args.stages!r} is not a whole number")
+        counts = {}
+        for option, default in (("segments", sizing.SEGMENTS), ("units", sizing.UNITS)):
+            given = plain(getattr(args, option), f"--{option}") if getattr(args, option) is not None else default
+            if given != int(given):
+                raise Refused(f"--{option}: {getattr(args, option)!r} is not a whole number")
+            counts[option] = int(given)
         request = sizing.Request(int(stages), value(args.target, "Hz", "--target"), value(args.vdd, "V", "--vdd"),
                                  value(args.idd_max, "A", "--idd-max") if args.idd_max is not None else sizing.IDD_MAX_A,
-                                 plain(args.wiring_ff, "--wiring-ff", least="nonnegative") if args.wiring_ff is not None else sizing.WIRING_FF)
+                                 plain(args.wiring_ff, "--wiring-ff", least="nonnegative") if args.wiring_ff is not None else sizing.WIRING_FF,
+                                 **counts)
         request.check()
         out = pathlib.Path(args.out or "ring.yaml")
         if out.exists() and out.is_dir():

@@ -18,7 +18,7 @@ KINDS = {
     "mim": (("TOP", "BOT"), {"mim": MimSize}),
     "cs_stage": (("IN", "OUT", "VDD", "VSS"), {"nfet": NfetSize, "res": ResSize, "mim": MimSize}),
 }
-WHOLE = {"nf"}
+WHOLE = {"nf", "segments", "units"}
 
 STAGE_SECTIONS = KINDS["cs_stage"][1]
 RING_KEYS = ("cell", "kind", "vdd_v", "stages")
@@ -122,18 +122,28 @@ def _cell(source, cell):
     return cell
 
 
-def _sizes(source, where, data, sections):
-    """The checked sizes of the device sections of data; where prefixes the keys in messages."""
+def _sizes(source, where, data, sections, counts=False):
+    """The checked sizes of the device sections of data; where prefixes the keys in messages.
+
+    The counts (res.segments, mim.units) default to 1 and are keys of a ring stage only."""
     sizes = {}
     for section, sized in sections.items():
         fields = [field.name for field in dataclasses.fields(sized)]
+        optional = {field.name for field in dataclasses.fields(sized) if field.default is not dataclasses.MISSING}
+        needed = [name for name in fields if name not in optional]
         given = data.get(section)
         if not isinstance(given, dict):
-            raise DesignError(f"{source}: missing section {where}{section!r} with {', '.join(sorted(fields))}")
-        if set(given) != set(fields):
-            odd = sorted(set(given) ^ set(fields))[0]
-            raise DesignError(f"{source}: {where}{section}.{odd} is " + ("missing" if odd in fields else "not a key of it"))
-        size = sized(*(_number(source, f"{where}{section}.{key}", given[key], whole=key in WHOLE) for key in fields))
+            raise DesignError(f"{source}: missing section {where}{section!r} with {', '.join(sorted(needed))}")
+        allowed = set(fields) if counts else set(needed)
+        odd = sorted((set(needed) - set(given)) | (set(given) - allowed))
+        if odd:
+            key = odd[0]
+            if key in needed:
+                raise DesignError(f"{source}: {where}{section}.{key} is missing")
+            if key in optional:
+                raise DesignError(f"{source}: {where}{section}.{key} is a key of a ring stage; this cell draws one device")
+            raise DesignError(f"{source}: {where}{section}.{key} is not a key of it")
+        size = sized(**{key: _number(source, f"{where}{section}.{key}", given[key], whole=key in WHOLE) for key in fields if key in given})
         try:
             size.check()
         except ValueError as error:
@@ -168,7 +178,7 @@ def _ring(path, data):
         extra = sorted(set(stage) - set(STAGE_SECTIONS) - {"wiring_ff"})
         if extra:
             raise DesignError(f"{source}: {where}{extra[0]!r} is not a key of a stage (nfet, res, mim, wiring_ff)")
-        sizes = _sizes(source, where, stage, STAGE_SECTIONS)
+        sizes = _sizes(source, where, stage, STAGE_SECTIONS, counts=True)
         wiring = stage.get("wiring_ff", 0)
         if isinstance(wiring, bool) or not isinstance(wiring, (int, float)) or not math.isfinite(wiring) or wiring < 0:
             raise DesignError(f"{source}: {where}wiring_ff = {wiring!r} is not a capacitance of zero or more")
@@ -255,9 +265,10 @@ def _ring_devices(ring):
     for k, stage in enumerate(ring.stages, 1):
         gate = f"n{n if k == 1 else k - 1}"
         cards += [_mos_card(f"XMH{k}", f"r{k}", "ENB", "VDD", enable["header"], PFET_MODEL),
-                  f"XR{k} r{k} n{k} VSS {RES_MODEL} w={stage.res.w_um:g} l={stage.res.l_um:g}",
+                  *load_cards(k, stage, f"r{k}", f"n{k}", "VSS"),
                   _mos_card(f"XM{k}", f"n{k}", gate, "VSS", stage.nfet, NFET_MODEL),
-                  f"XC{k} n{k} VSS {MIM_MODEL} w={stage.mim.w_um:g} l={stage.mim.l_um:g}"]
+                  *capacitor_cards(k, stage, f"n{k}", "VSS")]
+    cards += dummy_cards(ring, "VSS")
     cards += [_mos_card("XMS1", "n1", "ENB", "VSS", start["pull_down"], NFET_MODEL),
               _mos_card("XMS2", "n2", "EN", "VDD", start["pull_up"], PFET_MODEL),
               _mos_card("XMB1N", "b1", "n2", "VSS", buffer["first"]["nfet"], NFET_MODEL),
@@ -273,15 +284,71 @@ def _ring_devices(ring):
     return about, cards
 
 
-def subcircuit(design):
-    """The cell's schematic netlist as SPICE text, written from the design file."""
-    about, cards = _ring_devices(design) if design.kind == "ring" else _devices(design)
-    lines = [
-        f"* {design.cell}: schematic netlist written by `bobtau layout` from {design.path.as_posix()}; do not edit, regenerate.",
+def load_cards(k, stage, rail, node, vss):
+    """Stage k's load: res.segments equal segments in series from rail to node, through s{k}_1 ...
+
+    A single segment keeps the name XR{k}, so that a file written before the counts gives the same netlist."""
+    size, count = stage.res, stage.res.segments
+    if count == 1:
+        return [f"XR{k} {rail} {node} {vss} {RES_MODEL} w={size.w_um:g} l={size.l_um:g}"]
+    nodes = [rail, *(f"s{k}_{j}" for j in range(1, count)), node]
+    return [f"XR{k}_{j} {nodes[j - 1]} {nodes[j]} {vss} {RES_MODEL} w={size.w_um:g} l={size.l_um:g}" for j in range(1, count + 1)]
+
+
+def capacitor_cards(k, stage, node, vss):
+    """Stage k's MiM: mim.units equal units in parallel, each its own instance (no m=)."""
+    size, count = stage.mim, stage.mim.units
+    if count == 1:
+        return [f"XC{k} {node} {vss} {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}"]
+    return [f"XC{k}_{u} {node} {vss} {MIM_MODEL} w={size.w_um:g} l={size.l_um:g}" for u in range(1, count + 1)]
+
+
+def dummy_cards(ring, vss):
+    """The resistor array's two end dummies, stage 1's segment with every terminal on vss, where the
+    loads are segmented (drawn as an array); none otherwise."""
+    if any(stage.res.segments < 2 for stage in ring.stages):
+        return []
+    size = ring.stages[0].res
+    return [f"XRD{end} {vss} {vss} {vss} {RES_MODEL} w={size.w_um:g} l={size.l_um:g}" for end in (1, 2)]
+
+
+RES_ARRAY_CELL = "bobtau_res_array"
+MIM_ARRAY_CELL = "bobtau_mim_array"
+
+
+def res_array_ports(ring):
+    return tuple(port for k in range(1, len(ring.stages) + 1) for port in (f"R{k}", f"N{k}")) + ("VSS",)
+
+
+def mim_array_ports(ring):
+    return tuple(f"N{k}" for k in range(1, len(ring.stages) + 1)) + ("VSS",)
+
+
+def array_subcircuits(ring):
+    """{cell: SPICE text} of the ring's resistor and MiM arrays."""
+    res = [card for k, stage in enumerate(ring.stages, 1) for card in load_cards(k, stage, f"R{k}", f"N{k}", "VSS")]
+    mim = [card for k, stage in enumerate(ring.stages, 1) for card in capacitor_cards(k, stage, f"N{k}", "VSS")]
+    n = len(ring.stages)
+    about = {RES_ARRAY_CELL: f"The loads of the {n} ring stages, Rk at the header's end and Nk at the ring node, "
+                             "in one common-centroid row with a dummy segment on VSS at each end.",
+             MIM_ARRAY_CELL: f"The MiMs of the {n} ring stages in two mirrored rows on one met3 bottom plate on VSS; "
+                             "Nk is stage k's top plates."}
+    cards = {RES_ARRAY_CELL: (res_array_ports(ring), res + dummy_cards(ring, "VSS")), MIM_ARRAY_CELL: (mim_array_ports(ring), mim)}
+    return {cell: _text(cell, ring.path, about[cell], ports, body) for cell, (ports, body) in cards.items()}
+
+
+def _text(cell, path, about, ports, cards):
+    return "\n".join([
+        f"* {cell}: schematic netlist written by `bobtau layout` from {path.as_posix()}; do not edit, regenerate.",
         f"* {about}",
-        f".subckt {design.cell} {' '.join(design.ports)}",
+        f".subckt {cell} {' '.join(ports)}",
         *cards,
         ".ends",
         "",
-    ]
-    return "\n".join(lines)
+    ])
+
+
+def subcircuit(design):
+    """The cell's schematic netlist as SPICE text, written from the design file."""
+    about, cards = _ring_devices(design) if design.kind == "ring" else _devices(design)
+    return _text(design.cell, design.path, about, design.ports, cards)

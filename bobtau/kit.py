@@ -84,11 +84,20 @@ def finite_positive(value, what):
     return float(value)
 
 
-def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None):
-    """Ohms between r0 and r1 at zero bias, with the model card's temperature coefficients.
+def count(value, what):
+    """A whole number of segments or units, 1 or more."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 1 or int(value) != value:
+        raise KitError(f"{what} = {value!r} is not a whole number of 1 or more")
+    return int(value)
+
+
+def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None, segments=1):
+    """Ohms between r0 and r1 at zero bias, with the model card's temperature coefficients, of
+    segments equal resistors in series, each l_um long with its two heads.
 
     ngspice 45 applies no coefficient to the body, so away from 25 C it reads otherwise.
     """
+    segments = count(segments, "res_xhigh_po segments")
     w = finite_positive(w_um, "res_xhigh_po w_um")
     l = body_length(l_um)
     if not any(math.isclose(w, listed, rel_tol=0, abs_tol=1e-6) for listed in RES_XHIGH_PO_WIDTHS_UM):
@@ -107,7 +116,7 @@ def res_xhigh_po(w_um, l_um, process="tt", res="typ", temp_c=25.0, folder=None):
     body = rs * leff / wbody
 
     dt = temp_c - TNOM_C
-    return body * factor + 2 * head * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt**2)
+    return segments * (body * factor + 2 * head * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt**2))
 
 
 def body_length(l_um):
@@ -117,13 +126,14 @@ def body_length(l_um):
     return l
 
 
-def cap_mim_m3_1(w_um, l_um, cap="typ", folder=None):
-    """Farads of the MiM capacitor drawn w by l."""
+def cap_mim_m3_1(w_um, l_um, cap="typ", folder=None, units=1):
+    """Farads of units MiM capacitors in parallel, each drawn w by l."""
+    units = count(units, "cap_mim_m3_1 units")
     w = finite_positive(w_um, "cap_mim_m3_1 w_um")
     l = finite_positive(l_um, "cap_mim_m3_1 l_um")
     ca = parameter("cap", cap, "sw_cap_mim_ca", folder)
     dw_um = parameter("cap", cap, "sw_cap_mim_dw", folder) * 1e6
-    return ca * (w + dw_um) * (l + dw_um)
+    return units * ca * (w + dw_um) * (l + dw_um)
 
 
 RES_FAMILY = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?", re.I)

@@ -19,7 +19,7 @@ FREQUENCY_HZ = 1e6
 # one table axis for every supply: -0.1 V to VDD_MAX_V + 0.12 V
 TABLE_STEP_V = 0.04
 TABLE_AXIS = np.round(-0.1 + TABLE_STEP_V * np.arange(56), 9)
-CACHE_FORMAT = 3
+CACHE_FORMAT = 4
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # each nfet copy against its stage's current, and ngspice's resistor current against kit.py's R
 SAME_CURRENT = 1e-4
@@ -245,12 +245,15 @@ def _core(ring, point, capacitors, wiring_ff, tag=""):
     core = []
     for k, stage in enumerate(ring.stages, 1):
         gate = f"n{n if k == 1 else k - 1}{tag}"
+        segments = [f"r{k}{tag}", *(f"s{k}_{j}{tag}" for j in range(1, stage.res.segments)), f"n{k}{tag}"]
         core += [_nfet(f"xm{k}{tag}", f"n{k}{tag}", gate, stage.nfet),
                  f"vr{k}{tag} vdd{tag} r{k}{tag} dc 0",
-                 f"xr{k}{tag} r{k}{tag} n{k}{tag} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}"]
+                 *(f"xr{k}_{j}{tag} {segments[j - 1]} {segments[j]} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}"
+                   for j in range(1, stage.res.segments + 1))]
         wiring = stage.wiring_ff if wiring_ff is None else wiring_ff
         if capacitors:
-            core.append(f"xc{k}{tag} n{k}{tag} 0 {design.MIM_MODEL} w={stage.mim.w_um:.9g} l={stage.mim.l_um:.9g}")
+            core += [f"xc{k}_{u}{tag} n{k}{tag} 0 {design.MIM_MODEL} w={stage.mim.w_um:.9g} l={stage.mim.l_um:.9g}"
+                     for u in range(1, stage.mim.units + 1)]
         if capacitors and wiring:
             core.append(f"cw{k}{tag} n{k}{tag} 0 {wiring * 1e-15:.9g}")
     try:
@@ -418,8 +421,8 @@ def stage_figures(ring, point, printed):
     process, res, cap = corner_parts(point.corner)
     figures = []
     for k, stage in enumerate(ring.stages, 1):
-        r = kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c)
-        c_mim = kit.cap_mim_m3_1(stage.mim.w_um, stage.mim.l_um, cap)
+        r = kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c, segments=stage.res.segments)
+        c_mim = kit.cap_mim_m3_1(stage.mim.w_um, stage.mim.l_um, cap, units=stage.mim.units)
         through, copy = printed[f"ir{k}"], printed[f"it{k}"]
         if abs(through - copy) > SAME_CURRENT * abs(through) + 1e-15:
             raise RingError(f"stage {k}: the nfet copy carries {copy:.6g} A where the ring's stage carries {through:.6g} A")
@@ -852,7 +855,8 @@ def transient(ring, point, guess_hz, folder):
     if rows.shape[1] != 2 * (n + 1) or rows.shape[0] < TRANSIENT_PERIODS * SAMPLES_PER_PERIOD // 2:
         raise RingError(f"the transient's waves in {folder} hold {rows.shape[0]} rows of {rows.shape[1]} columns")
     process, res, _ = corner_parts(point.corner)
-    r = np.array([kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c) for stage in ring.stages])
+    r = np.array([kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c, segments=stage.res.segments)
+                  for stage in ring.stages])
     return measure_steady(rows[:, 0], rows[:, 1::2][:, :n].T, r, point.vdd_v, measured=TRANSIENT_MEASURED,
                           supply=rows[:, -1], source="the transient")
 

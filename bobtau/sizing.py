@@ -7,7 +7,7 @@ from pathlib import Path
 from . import design, ring
 from .table import aligned
 from .layout.devices import MimSize, NfetSize, ResSize
-from .layout.rules import um
+from .layout.rules import RES_XHIGH_PO_MIN_L_UM, um
 
 # the specification's 99 points: the corners of signoff/ring.limits.toml at three temperatures and supplies
 SPEC_CORNERS = ("tt", "ss_rlow_clow", "ss_rlow_chigh", "ss_rhigh_clow", "ss_rhigh_chigh",
@@ -35,6 +35,10 @@ RES_LENGTHS_UM = (5.0, 7.0, 10.5, 15.0, 21.0, 30.0)
 SHORT_LENGTHS_UM = (3.5, 2.1, 1.05, RES_W_UM)
 MIM_MIN_UM = um("capm.1")
 SIDE_GRID_UM = 0.005
+# each stage's load in two series segments and its MiM in two parallel units, the least that a
+# common-centroid array can take
+SEGMENTS = 2
+UNITS = 2
 SIDE_TOLERANCE = 1e-3
 SIDE_STEPS = 12
 TRANSIENTS = 3
@@ -66,13 +70,19 @@ def spec_points():
     return [ring.Point(corner, temp, vdd) for corner in SPEC_CORNERS for temp in TEMPS_C for vdd in SUPPLIES_V]
 
 
-def make_ring(n, nfet, res_l, side, vdd, wiring_ff):
-    stage = design.StageSizes(nfet, ResSize(RES_W_UM, res_l), MimSize(side, side), wiring_ff)
+def make_ring(n, nfet, res_l, side, vdd, wiring_ff, segments=1, units=1):
+    """n equal stages: a load of res_l in all, as segments equal segments, and units MiMs of side a stage."""
+    stage = design.StageSizes(nfet, ResSize(RES_W_UM, segment_length(res_l, segments), segments), MimSize(side, side, units), wiring_ff)
     return design.Ring(None, "bobtau_ring", vdd, (stage,) * n)
 
 
+def segment_length(res_l, segments):
+    """One segment's length of a load res_l long in all, on the 5 nm grid."""
+    return round(round(res_l / segments / SIDE_GRID_UM) * SIDE_GRID_UM, 6)
+
+
 def overlap_ff(mim):
-    return OVERLAP_FF_PER_UM2 * mim.w_um * mim.l_um
+    return OVERLAP_FF_PER_UM2 * mim.w_um * mim.l_um * mim.units
 
 
 def variant(layout, name, wiring_ff=None):
@@ -179,8 +189,8 @@ class Model:
     def steady_many(self, jobs):
         return [_caught(self.steady, layout, point) for layout, point in jobs]
 
-    def largest_sides(self, n, pairs):
-        return [self.largest_side(n, nfet, res_l) for nfet, res_l in pairs]
+    def largest_sides(self, n, pairs, units=1):
+        return [self.largest_side(n, nfet, res_l, units) for nfet, res_l in pairs]
 
 
 def _caught(function, *args):
@@ -238,15 +248,15 @@ class Estimates(Model):
     def steady(self, layout, point):
         return _raised(self.steady_many([(layout, point)])[0])
 
-    def largest_side(self, n, nfet, res_l):
-        return largest_side(n, nfet, res_l)
+    def largest_side(self, n, nfet, res_l, units=1):
+        return largest_side(n, nfet, res_l, units)
 
-    def largest_sides(self, n, pairs):
+    def largest_sides(self, n, pairs, units=1):
         """largest_side of each (nfet, resistor length) pair, drawn in up to workers processes."""
         if self.workers <= 1 or len(pairs) <= 1:
-            return super().largest_sides(n, pairs)
+            return super().largest_sides(n, pairs, units)
         with concurrent.futures.ProcessPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(largest_side, [n] * len(pairs), *zip(*pairs)))
+            return list(pool.map(largest_side, [n] * len(pairs), *zip(*pairs), [units] * len(pairs)))
 
     def transient(self, layout, point, guess_hz, name):
         folder = Path(self.transients_folder) / f"{len(self.transients) + 1}_{name}"
@@ -258,7 +268,7 @@ class Estimates(Model):
 
 @functools.lru_cache(maxsize=4096)
 def stage_area_um2(nfet, res_l, side):
-    """The area of one drawn bobtau_cs_stage of these sizes."""
+    """The area of one drawn bobtau_cs_stage of these sizes (one resistor res_l long, one MiM of side)."""
     from .layout import cells
 
     stage = design.Design(None, "bobtau_cs_stage", "cs_stage", design.KINDS["cs_stage"][0],
@@ -268,20 +278,22 @@ def stage_area_um2(nfet, res_l, side):
     return box.width() * box.height()
 
 
-def largest_side(n, nfet, res_l):
-    """The greatest MiM side on the grid for which n stages stay within the area limit, or None.
+def largest_side(n, nfet, res_l, units=1):
+    """The greatest unit side on the grid for which n stages of units MiM units each stay within
+    the area limit, or None. A stage's area is that of the drawn bobtau_cs_stage with one MiM of
+    the units' whole area, until the ring is drawn.
 
     The drawn area grows smoothly with the side and is at least the side squared, so the search
     brackets the limit between capm.1 and the side whose square alone passes it, and closes the
     bracket by false position (Illinois) to two neighbouring grid sides."""
     def excess(side):
-        return n * stage_area_um2(nfet, res_l, side) - AREA_MAX_UM2
+        return n * stage_area_um2(nfet, res_l, snap(side * math.sqrt(units))) - AREA_MAX_UM2
 
     low = snap(MIM_MIN_UM)
     low_excess = excess(low)
     if low_excess > 0:
         return None
-    high = snap(math.sqrt(AREA_MAX_UM2 / n) + SIDE_GRID_UM)
+    high = snap(math.sqrt(AREA_MAX_UM2 / n / units) + SIDE_GRID_UM)
     high_excess = excess(high)
     if high_excess <= 0:
         raise SizingError(f"a drawn stage with a MiM of {high:g} um a side takes less area than the MiM itself")
@@ -310,6 +322,8 @@ class Request:
     vdd_v: float
     idd_max_a: float = IDD_MAX_A
     wiring_ff: float = WIRING_FF
+    segments: int = SEGMENTS
+    units: int = UNITS
 
     def check(self):
         try:
@@ -324,6 +338,16 @@ class Request:
             raise SizingError(f"--idd-max {self.idd_max_a:g} A leaves nothing for the core beside the buffer's {BUFFER_ALLOWANCE_A:g} A")
         if not self.wiring_ff >= 0 or not math.isfinite(self.wiring_ff):
             raise SizingError(f"--wiring-ff must be a capacitance of zero or more, not {self.wiring_ff!r}")
+        for option, value in (("--segments", self.segments), ("--units", self.units)):
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SizingError(f"{option} must be a whole number, 1 or more, not {value!r}")
+
+    def ring(self, nfet, res_l, side):
+        return make_ring(self.n, nfet, res_l, side, self.vdd_v, 0.0, self.segments, self.units)
+
+    def lengths(self, lengths):
+        """The loads of lengths whose segments the kit can draw."""
+        return [res_l for res_l in lengths if segment_length(res_l, self.segments) >= RES_XHIGH_PO_MIN_L_UM - 1e-9]
 
     @property
     def tt(self):
@@ -334,16 +358,16 @@ def screen_all(model, request, pairs):
     """Each (nfet, resistor length) pair: the MiM for the target at tt as built, and the window's
     ends, the start-up margin and the current at the screening points. The side searches of all
     pairs go in step, each step one batch of the estimate."""
-    found = {pair: {"nfet": dataclasses.asdict(pair[0]), "res_l_um": pair[1]} for pair in pairs}
+    found = {pair: {"nfet": dataclasses.asdict(pair[0]), "load_l_um": pair[1]} for pair in pairs}
     searches, asked, ended = {}, {}, {}
-    for pair, largest in zip(pairs, model.largest_sides(request.n, pairs)):
+    for pair, largest in zip(pairs, model.largest_sides(request.n, pairs, request.units)):
         if largest is None:
             found[pair]["reach"] = "area"
             continue
         searches[pair] = (largest, side_search(request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap))
         asked[pair] = next(searches[pair][1])
     while asked:
-        jobs = [(variant(make_ring(request.n, nfet, res_l, side, request.vdd_v, 0.0), "as_built", request.wiring_ff), request.tt)
+        jobs = [(variant(request.ring(nfet, res_l, side), "as_built", request.wiring_ff), request.tt)
                 for (nfet, res_l), side in asked.items()]
         following = {}
         for (pair, side), answer in zip(asked.items(), model.steady_many(jobs)):
@@ -370,7 +394,7 @@ def screen_all(model, request, pairs):
             found[pair].update(reach="area", tt_hz=tt_hz)
         else:
             found[pair].update(side_um=side, side_max_um=largest, tt_hz=tt_hz, slope=_slope(tried))
-            ready.append((pair, make_ring(request.n, *pair, side, request.vdd_v, 0.0)))
+            ready.append((pair, request.ring(*pair, side)))
 
     starts = model.start_many([(variant(layout, "as_built", request.wiring_ff), LEAST_GAIN_POINT) for _, layout in ready])
     ends = model.steady_many([(variant(layout, "extracted", request.wiring_ff), SLOW_POINT) for _, layout in ready]
@@ -438,10 +462,11 @@ def choose(screened, request):
     smallest = f"the smallest MiM the rules allow ({MIM_MIN_UM:g} x {MIM_MIN_UM:g} um, capm.1)"
     slow = [found for found in screened if found["reach"] == "mim"]
     if slow:
-        shortest = min(found["res_l_um"] for found in slow)
-        if shortest <= RES_W_UM:
-            raise SizingError(f"{target} is out of reach: even one square of res_xhigh_po ({RES_W_UM:g} x {RES_W_UM:g} um) runs below it "
-                              f"at tt with {smallest}; it needs a resistor below one square or a MiM below capm.1")
+        shortest = min(found["load_l_um"] for found in slow)
+        if shortest <= min(request.lengths(SHORT_LENGTHS_UM)):
+            segment = segment_length(shortest, request.segments)
+            raise SizingError(f"{target} is out of reach: even the shortest load tried, {request.segments} x {RES_W_UM:g} x {segment:g} um of "
+                              f"res_xhigh_po, runs below it at tt with {smallest}; it needs a shorter resistor or a MiM below capm.1")
         if "start" in reaches:
             raise SizingError(f"{target} is out of reach: every pair runs below it at tt with {smallest} down to {shortest:g} um of "
                               f"resistor, and a shorter resistor leaves too little gain to start at {at_tt}")
@@ -457,8 +482,7 @@ def correct(model, request, chosen):
     side, steps = chosen["side_um"], []
     slope = chosen.get("slope") or -2.0
     for k in range(TRANSIENTS):
-        layout = variant(make_ring(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"], side, request.vdd_v, 0.0),
-                         "as_built", request.wiring_ff)
+        layout = variant(request.ring(NfetSize(**chosen["nfet"]), chosen["load_l_um"], side), "as_built", request.wiring_ff)
         estimate = model.steady(layout, request.tt)["freq_hz"]
         measured = model.transient(layout, request.tt, estimate, f"tt_as_built_{k + 1}")["freq_hz"]
         steps.append({"side_um": side, "estimate_hz": estimate, "transient_hz": measured})
@@ -468,7 +492,7 @@ def correct(model, request, chosen):
             following = math.exp(math.log(side) + (math.log(request.target_hz) - math.log(measured)) / slope)
         else:
             following = secant_step(steps[-2]["side_um"], steps[-2]["transient_hz"], side, measured, request.target_hz)
-        largest = chosen.get("side_max_um") or model.largest_side(request.n, NfetSize(**chosen["nfet"]), chosen["res_l_um"])
+        largest = chosen.get("side_max_um") or model.largest_side(request.n, NfetSize(**chosen["nfet"]), chosen["load_l_um"], request.units)
         following = snap(min(max(following, MIM_MIN_UM), largest))
         if following == side or k == TRANSIENTS - 1:
             break
@@ -540,13 +564,13 @@ def size(request, model):
     """Sizes the ring: the screened candidates, the chosen one with its MiM corrected on transients,
     its window over the specification's points, and the transients that confirm the window."""
     request.check()
-    screened = screen_all(model, request, [(nfet, res_l) for nfet in NFETS for res_l in RES_LENGTHS_UM])
+    screened = screen_all(model, request, [(nfet, res_l) for nfet in NFETS for res_l in request.lengths(RES_LENGTHS_UM)])
     if all(found["reach"] == "mim" for found in screened):
-        screened += screen_all(model, request, [(NFETS[0], res_l) for res_l in SHORT_LENGTHS_UM])
+        screened += screen_all(model, request, [(NFETS[0], res_l) for res_l in request.lengths(SHORT_LENGTHS_UM)])
     chosen = choose(screened, request)
     side, steps = correct(model, request, chosen)
     nfet = NfetSize(**chosen["nfet"])
-    layout = make_ring(request.n, nfet, chosen["res_l_um"], side, request.vdd_v, 0.0)
+    layout = request.ring(nfet, chosen["load_l_um"], side)
 
     points = {str(point): point for point in spec_points()}
     found = window(model, layout, list(points.values()), request.wiring_ff)
@@ -572,8 +596,9 @@ def size(request, model):
     record = {
         "target_hz": request.target_hz, "stages": request.n, "vdd_v": request.vdd_v, "idd_max_a": request.idd_max_a,
         "wiring_ff": request.wiring_ff, "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
-        "start_margin_needed": START_MARGIN,
-        "chosen": {"nfet": chosen["nfet"], "res": {"w_um": RES_W_UM, "l_um": chosen["res_l_um"]}, "mim_side_um": side},
+        "start_margin_needed": START_MARGIN, "segments": request.segments, "units": request.units,
+        "chosen": {"nfet": chosen["nfet"], "load_l_um": chosen["load_l_um"], "res": dataclasses.asdict(layout.stages[0].res),
+                   "mim": dataclasses.asdict(layout.stages[0].mim)},
         "tt_as_built_hz": tt_as_built,
         "candidates": screened,
         "secant": steps,
@@ -661,10 +686,10 @@ def report(record, path):
              f"{record['wiring_ff']:g} fF of wiring a node",
              f"screened at tt, {SLOW_POINT} (extracted), {FAST_POINT} (schematic) and "
              f"{LEAST_GAIN_POINT} (start-up)", ""]
-    rows = [("nfet W/L um", "R w x l um", "MiM side um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]
+    rows = [("nfet W/L um", "load w x l um", "MiM unit um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]
     for found in record["candidates"]:
         size = f"{found['nfet']['w_um']:g}/{found['nfet']['l_um']:g}"
-        resistor = f"{RES_W_UM:g} x {found['res_l_um']:g}"
+        resistor = f"{RES_W_UM:g} x {found['load_l_um']:g}"
         if found["reach"] != "ok":
             why = {"mim": "needs a MiM below capm.1", "area": "needs more area than 0.01 mm2",
                    "start": f"{found.get('why', 'does not start')} at {found.get('point')}"}[found["reach"]]
@@ -673,11 +698,12 @@ def report(record, path):
         rows.append((size, resistor, f"{found['side_um']:g}", mhz(found["slow_hz"]), mhz(found["fast_hz"]), f"{found['spread']:.3g}",
                      pct(found["worst"]), f"{found['start_ratio']:.3g}", f"{found['current_a'] * 1e6:.4g} uA"))
     lines += aligned(rows)
-    lines += ["", f"chosen: nfet {nfet['w_um']:g}/{nfet['l_um']:g} um, res_xhigh_po {chosen['res']['w_um']:g} x {chosen['res']['l_um']:g} um, "
-                  f"MiM {chosen['mim_side_um']:g} x {chosen['mim_side_um']:g} um a stage"]
+    res, mim = chosen["res"], chosen["mim"]
+    lines += ["", f"chosen: nfet {nfet['w_um']:g}/{nfet['l_um']:g} um, res_xhigh_po {res['segments']} x {res['w_um']:g} x {res['l_um']:g} um "
+                  f"in series, MiM {mim['units']} x {mim['w_um']:g} x {mim['l_um']:g} um in parallel, a stage"]
     first = [found for found in record["candidates"] if found["reach"] == "ok" and found["nfet"]["l_um"] == NFETS[0].l_um
              and found["nfet"]["w_um"] == NFETS[0].w_um]
-    picked = [found for found in record["candidates"] if found["nfet"] == nfet and found["res_l_um"] == chosen["res"]["l_um"]][0]
+    picked = [found for found in record["candidates"] if found["nfet"] == nfet and found["load_l_um"] == chosen["load_l_um"]][0]
     if first:
         best_first = max(first, key=lambda found: found["worst"])
         lines.append(f"against the best with the first sizing's nfet {NFETS[0].w_um:g}/{NFETS[0].l_um:g} um, the choice narrows the spread "

@@ -5,7 +5,7 @@ import tempfile
 import klayout.db as db
 
 from . import design as designs
-from .layout import cells
+from .layout import arrays, cells, checks
 
 
 class ViewError(Exception):
@@ -20,24 +20,51 @@ def build(paths):
 def _views(loaded):
     seen = {}
     for one in loaded:
-        if one.cell in seen:
-            raise designs.DesignError(f"{one.path}: cell {one.cell} is also drawn by {seen[one.cell]}")
-        seen[one.cell] = one.path
+        names = [one.cell, designs.RES_ARRAY_CELL, designs.MIM_ARRAY_CELL] if one.kind == "ring" else [one.cell]
+        for name in names:
+            if name in seen:
+                raise designs.DesignError(f"{one.path}: cell {name} is also drawn by {seen[name]}")
+            seen[name] = one.path
     views = {}
     for one in loaded:
         if one.kind == "ring":
+            try:
+                drawn = cells.draw_arrays(one, designs.RES_ARRAY_CELL, designs.MIM_ARRAY_CELL)
+            except arrays.ArrayError as error:
+                raise designs.DesignError(f"{one.path}: {error}") from None
+            for (name, layout), kind in zip(drawn.items(), ("res", "mim")):
+                views[pathlib.Path("gds") / f"{name}.gds"] = _gds(layout)
+                _centred(one, name, views[pathlib.Path("gds") / f"{name}.gds"], kind)
+            for name, text in designs.array_subcircuits(one).items():
+                views[pathlib.Path("cells") / f"{name}.spice"] = text.encode()
             if one.periphery:
                 views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
             continue
-        layout = cells.draw(one)
-        with tempfile.TemporaryDirectory() as scratch:
-            gds = pathlib.Path(scratch) / "cell.gds"
-            options = db.SaveLayoutOptions()
-            options.gds2_write_timestamps = False  # the same design gives the same bytes
-            layout.write(str(gds), options)
-            views[pathlib.Path("gds") / f"{one.cell}.gds"] = gds.read_bytes()
+        views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
         views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
     return views
+
+
+def _centred(ring, name, gds, kind):
+    """Refuse an array whose drawing fails the common-centroid check, with its first finding."""
+    with tempfile.TemporaryDirectory() as scratch:
+        path = pathlib.Path(scratch) / f"{name}.gds"
+        path.write_bytes(gds)
+        try:
+            findings = checks.common_centroid(path, [getattr(stage, kind) for stage in ring.stages], kind, name)
+        except checks.CentroidError as error:
+            raise ViewError(f"{name}: the common-centroid check can't run: {error}") from None
+    if findings:
+        raise ViewError(f"{name}: the drawing fails the common-centroid check ({len(findings)} findings): {findings[0]}")
+
+
+def _gds(layout):
+    with tempfile.TemporaryDirectory() as scratch:
+        gds = pathlib.Path(scratch) / "cell.gds"
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False  # the same design gives the same bytes
+        layout.write(str(gds), options)
+        return gds.read_bytes()
 
 
 def write_views(paths, out):

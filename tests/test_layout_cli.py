@@ -36,8 +36,10 @@ def test_committed_netlists_are_the_written_ones(tmp_path):
     # the ring's netlist is written and its layout is not drawn yet
     assert "designs/ring.yaml: the ring is not drawn yet (bobtau:layout:ring on the pending list)" in run.stdout.splitlines()
     written = sorted(p.name for p in (tmp_path / "cells").iterdir())
-    assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs)
+    # the ring file also gives its two arrays
+    assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs) + 2
     assert not (tmp_path / "gds/bobtau_ring.gds").exists()
+    assert (tmp_path / "gds/bobtau_res_array.gds").is_file() and (tmp_path / "gds/bobtau_mim_array.gds").is_file()
     for name in written:
         assert (tmp_path / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
 

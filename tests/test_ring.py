@@ -303,11 +303,12 @@ def test_the_study_sizings_are_ring_files():
         assert loaded.kind == "ring" and len(loaded.stages) == 3
 
 
-def test_layout_says_the_ring_is_not_drawn(tmp_path, capsys):
+def test_layout_refuses_a_ring_of_one_segment_and_one_unit_a_stage(tmp_path, capsys):
+    """A file written before the arrays keeps its one resistor and one MiM a stage, which can't be common-centroid."""
     code = cli.main(["layout", str(CASES / "ring_first.yaml"), "-o", str(tmp_path / "build")])
     out, err = capsys.readouterr()
-    assert code == 0 and err == ""
-    assert out.strip() == f"{CASES / 'ring_first.yaml'}: the ring is not drawn yet (bobtau:layout:ring on the pending list)"
+    assert code == 2 and out == ""
+    assert err == f"bobtau: error: {CASES / 'ring_first.yaml'}: 1 segment a stage can't be common-centroid; it takes an even number, 2 or more\n"
     assert not (tmp_path / "build").exists()
 
 
@@ -370,6 +371,27 @@ def test_a_sizing_that_does_not_start_exits_non_zero(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert code == 1 and out == ""
     assert f"{path} does not start at tt, 27 C, 1.8 V" in err
+
+
+def numbers(item):
+    if isinstance(item, dict):
+        return [number for key in sorted(item) for number in numbers(item[key])]
+    if isinstance(item, list):
+        return [number for value in item for number in numbers(value)]
+    return [item]
+
+
+def test_a_file_written_before_the_counts_gives_the_same_estimate(cache, capsys):
+    """Design review V1: ring_first.yaml has no res.segments or mim.units; its figures at bd63f0c, shares the launch below."""
+    before = json.loads((CASES / "ring_first_estimate.json").read_text())
+    before.pop("written_by")
+    assert cli.main(["ring", "--check", str(CASES / "ring_first.yaml"), "--cache", str(cache), "--json"]) == 0
+    now = json.loads(capsys.readouterr().out)
+    now.pop("file"), now.pop("launches")
+    assert sorted(now) == sorted(before)
+    figures = [(a, b) for a, b in zip(numbers(now), numbers(before), strict=True) if not isinstance(b, str)]
+    assert [a for a, _ in figures] == pytest.approx([b for _, b in figures], rel=1e-9)
+    assert [a for a in numbers(now) if isinstance(a, str)] == [b for b in numbers(before) if isinstance(b, str)]
 
 
 def test_the_large_signal_model_against_an_ngspice_transient(cache, tmp_path):

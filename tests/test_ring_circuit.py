@@ -31,7 +31,7 @@ def run_tran(tmp_path, monkeypatch, capsys, netlist):
 
 
 def faulted(tmp_path):
-    """The schematic of designs/ring.yaml with stage 2's MiM at twice the side, as tests/faults/mim_x4.py writes it."""
+    """The schematic of designs/ring.yaml with stage 2's MiM units at twice the side, as tests/faults/mim_x4.py writes it."""
     ring = design.load(ROOT / "designs/ring.yaml")
     stage = ring.stages[1]
     bigger = dataclasses.replace(stage, mim=dataclasses.replace(stage.mim, w_um=2 * stage.mim.w_um, l_um=2 * stage.mim.l_um))
@@ -44,8 +44,10 @@ def faulted(tmp_path):
 def test_the_mim_x4_fault_at_tt(tmp_path, monkeypatch, capsys):
     """Design review R6: the faulted schematic at tt should print a frequency under 16 MHz, one launch."""
     netlist = faulted(tmp_path)
-    side = 2 * design.load(ROOT / "designs/ring.yaml").stages[1].mim.w_um
-    assert f"XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" in netlist.read_text()
+    mim = design.load(ROOT / "designs/ring.yaml").stages[1].mim
+    side = 2 * mim.w_um
+    cards = [line for line in netlist.read_text().splitlines() if line.startswith("XC2")]
+    assert cards == [f"XC2_{u} n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" for u in range(1, mim.units + 1)]
     found = run_tran(tmp_path, monkeypatch, capsys, netlist)
     print(f"\nMiM x4 at tt: {found['freq_mhz']:.4f} MHz")
     if "mim_x4_under_16_mhz" in LISTED_MISSES:

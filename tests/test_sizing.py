@@ -29,8 +29,8 @@ class Fake(sizing.Model):
     def _parts(self, layout, point):
         process, res, cap = ring.corner_parts(point.corner)
         stage = layout.stages[0]
-        resistance = 2000 * stage.res.l_um / stage.res.w_um * PASSIVE[res] * (1 - 0.0017 * (point.temp_c - 27))
-        node = 2e-15 * stage.mim.w_um * stage.mim.l_um * PASSIVE[cap] + 2e-15 * stage.nfet.w_um * stage.nfet.l_um + stage.wiring_ff * 1e-15
+        resistance = 2000 * stage.res.segments * stage.res.l_um / stage.res.w_um * PASSIVE[res] * (1 - 0.0017 * (point.temp_c - 27))
+        node = 2e-15 * stage.mim.units * stage.mim.w_um * stage.mim.l_um * PASSIVE[cap] + 2e-15 * stage.nfet.w_um * stage.nfet.l_um + stage.wiring_ff * 1e-15
         share = 3e-10 * stage.nfet.l_um**2 * PROCESS[process] * (1 + 0.003 * (point.temp_c - 27))
         return resistance, node, share, process, res
 
@@ -50,9 +50,9 @@ class Fake(sizing.Model):
             raise ring.DoesNotStart(f"does not start at {str(point)}: no right-half-plane root with a non-zero imaginary part")
         return {"least_gain": gain, "critical_gain": 2.0, "stage": 1}
 
-    def largest_side(self, n, nfet, res_l):
+    def largest_side(self, n, nfet, res_l, units=1):
         limit = self.area_um2 if self.area_um2 is not None else sizing.AREA_MAX_UM2
-        free = limit / n - 200 - 2 * nfet.w_um * nfet.l_um - 0.35 * res_l * 10
+        free = (limit / n - 200 - 2 * nfet.w_um * nfet.l_um - 0.35 * res_l * 10) / units
         return sizing.snap(math.sqrt(free) - 3) if free > 16 else None
 
     def transient(self, layout, point, guess_hz, name):
@@ -241,7 +241,7 @@ def test_the_search_picks_a_candidate_that_narrows_the_spread():
     layout, record = sizing.size(REQUEST, model)
     chosen = record["chosen"]
     first = [found for found in record["candidates"] if found["nfet"] == dataclasses.asdict(sizing.NFETS[0]) and found["reach"] == "ok"]
-    picked = [found for found in record["candidates"] if found["nfet"] == chosen["nfet"] and found["res_l_um"] == chosen["res"]["l_um"]][0]
+    picked = [found for found in record["candidates"] if found["nfet"] == chosen["nfet"] and found["load_l_um"] == chosen["load_l_um"]][0]
     assert picked["worst"] >= max(found["worst"] for found in first)
     assert picked["start_ratio"] >= sizing.START_MARGIN and picked["current_a"] <= sizing.IDD_MAX_A
     assert len(record["points"]) == 99 and record["transients"] == len(record["secant"]) + 3
@@ -261,15 +261,27 @@ def test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refu
         sizing.choose(screened, request)
 
 
-@pytest.mark.parametrize("target, model, says", [
-    (10e9, Fake(gain=100.0), "even one square of res_xhigh_po .* it needs a resistor below one square or a MiM below capm.1"),
-    (10e9, Fake(), "down to 1.05 um of resistor, and a shorter resistor leaves too little gain to start at tt, 27 C, 1.8 V"),
-    (2e5, Fake(), "needs more than the specification's 10000 um2"),
-    (20e6, Fake(area_um2=300.0), "needs more than the specification's 10000 um2"),
-], ids=["resistor_below_one_square", "short_resistor_too_weak", "area_slow", "area_no_room"])
-def test_unreachable_targets_are_refused(target, model, says):
+class WeakWhenShort(Fake):
+    """The stand-in, which does not start with less than 2 um of load."""
+
+    def start(self, layout, point):
+        stage = layout.stages[0]
+        if stage.res.segments * stage.res.l_um < 2.0:
+            raise ring.DoesNotStart(f"does not start at {point}: too little gain")
+        return super().start(layout, point)
+
+
+@pytest.mark.parametrize("target, model, segments, says", [
+    (10e9, Fake(gain=100.0), 1, r"even the shortest load tried, 1 x 0.35 x 1.05 um of res_xhigh_po, runs below it .* it needs a shorter "
+                                r"resistor or a MiM below capm.1"),
+    (10e9, Fake(gain=100.0), 2, r"even the shortest load tried, 2 x 0.35 x 0.525 um of res_xhigh_po, runs below it"),
+    (10e9, WeakWhenShort(gain=100.0), 2, "down to 2.1 um of resistor, and a shorter resistor leaves too little gain to start at tt, 27 C, 1.8 V"),
+    (2e5, Fake(), 2, "needs more than the specification's 10000 um2"),
+    (20e6, Fake(area_um2=300.0), 2, "needs more than the specification's 10000 um2"),
+], ids=["one_segment_at_its_least", "two_segments_at_their_least", "short_resistor_too_weak", "area_slow", "area_no_room"])
+def test_unreachable_targets_are_refused(target, model, segments, says):
     with pytest.raises(sizing.SizingError, match=says):
-        sizing.size(sizing.Request(3, target, 1.8), model)
+        sizing.size(sizing.Request(3, target, 1.8, segments=segments), model)
 
 
 class DiesWhenCold(Fake):

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from . import devices, layers, route
+from . import arrays, devices, layers, route
 
 DBU_UM = 0.001
 GAP_NM = 2000
@@ -20,6 +20,18 @@ def draw(design):
         drawing, section = single[design.kind]
         drawing(cell, design.sizes[section])
     return layout
+
+
+def draw_arrays(ring, res_cell, mim_cell):
+    """{cell: layout} of the ring's resistor and MiM arrays; ArrayError where they can't be common-centroid."""
+    drawn = {}
+    for name, drawing, sizes in ((res_cell, arrays.res_array, [stage.res for stage in ring.stages]),
+                                 (mim_cell, arrays.mim_array, [stage.mim for stage in ring.stages])):
+        layout = db.Layout()
+        layout.dbu = DBU_UM
+        drawing(layout.create_cell(name), sizes)
+        drawn[name] = layout
+    return drawn
 
 
 def place(cell, drawing, size, corner):

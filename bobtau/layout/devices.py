@@ -70,6 +70,11 @@ class NfetSize:
         to_nm(self.l_um)
 
 
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{name} = {value!r} must be a whole number, 1 or more")
+
+
 def nfet(cell, size, origin=(0, 0)):
     """An nfet_01v8 with size.nf vertical gate fingers, its diffusion's lower left corner at origin.
 
@@ -113,8 +118,8 @@ def nfet(cell, size, origin=(0, 0)):
     rect(cell, layers.LI, d_bar)
     rect(cell, layers.LI, s_bar)
     terminals = Terminals()
-    d_m1 = _bar_contacts(cell, d_bar, [s.center().x for s in drains])
-    s_m1 = _bar_contacts(cell, s_bar, [s.center().x for s in sources])
+    d_m1 = bar_contacts(cell, d_bar, [s.center().x for s in drains])
+    s_m1 = bar_contacts(cell, s_bar, [s.center().x for s in sources])
 
     # gate bar: a row of licons over the gates, under npc, with an li bar over them that reaches
     # li.5 past the row's ends and, where a short row needs it, a little above and below for li.6
@@ -139,7 +144,7 @@ def nfet(cell, size, origin=(0, 0)):
     assert min(npc.width(), npc.height()) >= nm("npc.1")  # a licon with 0.1 um on both sides is 0.37 um
     rect(cell, layers.NPC, npc)
     g_li = rect(cell, layers.LI, g_row.enlarged(nm("li.5"), g_li_grow))
-    g_m1 = _bar_contacts(cell, g_li, [one.center().x for one in g_licons])
+    g_m1 = bar_contacts(cell, g_li, [one.center().x for one in g_licons])
 
     terminals.add("D", layers.MET1, d_m1)
     terminals.add("G", layers.MET1, g_m1)
@@ -148,7 +153,7 @@ def nfet(cell, size, origin=(0, 0)):
     return terminals
 
 
-def _bar_contacts(cell, li_bar, xs):
+def bar_contacts(cell, li_bar, xs):
     """An mcon centred at each x on an li bar, and one met1 bar over them; returns the met1 box."""
     mcon = nm("ct.1")
     y = snap_down(li_bar.center().y - mcon // 2)
@@ -241,10 +246,12 @@ def nfet_guarded(cell, size):
 @dataclasses.dataclass(frozen=True)
 class ResSize:
     w_um: float  # one of the kit's fixed widths
-    l_um: float  # the body between the heads, as the poly.rs marker draws it
+    l_um: float  # one segment's body between its heads, as the poly.rs marker draws it
+    segments: int = 1  # equal segments in series
 
     def check(self):
         """Raise ValueError naming what is wrong with this size."""
+        _count("segments", self.segments)
         if not any(abs(self.w_um - width) < 1e-9 for width in RES_XHIGH_PO_WIDTHS_UM):
             offered = ", ".join(f"{width:g}" for width in RES_XHIGH_PO_WIDTHS_UM)
             raise ValueError(f"w = {self.w_um:g} um is not a width the kit offers for res_xhigh_po ({offered} um)")
@@ -309,17 +316,19 @@ def res_guarded(cell, size):
     side = db.Box(li_outer.left, li_outer.bottom, li_outer.right, li_inner.bottom)
     pitch = nm("ct.1") + nm("ct.2")
     xs = [side.center().x + k * pitch for k in (-1, 0, 1)]
-    terminals.add("SUB", layers.MET1, _bar_contacts(cell, side, xs))
+    terminals.add("SUB", layers.MET1, bar_contacts(cell, side, xs))
     return terminals
 
 
 @dataclasses.dataclass(frozen=True)
 class MimSize:
-    w_um: float  # capm side along x
-    l_um: float  # capm side along y
+    w_um: float  # one unit's capm side along x
+    l_um: float  # one unit's capm side along y
+    units: int = 1  # equal units in parallel
 
     def check(self):
         """Raise ValueError naming what is wrong with this size."""
+        _count("units", self.units)
         for name, side in (("w", self.w_um), ("l", self.l_um)):
             if side < um("capm.1") - 1e-9:
                 raise ValueError(f"{name} = {side:g} um is below capm.1, the least MiM side of {um('capm.1'):g} um")

@@ -9,6 +9,7 @@ RULES_UM = {
     # poly
     "poly.7": 0.25,       # min. diffusion extension beyond a gate
     "poly.8": 0.13,       # min. poly extension beyond diffusion (end cap)
+    "poly.2": 0.21,       # min. poly spacing
     # licon: contact from diff, tap or poly to li
     "licon.1": 0.17,      # licon is a 0.17 um square
     "licon.2": 0.17,      # min. licon spacing
@@ -78,6 +79,7 @@ RULES_UM = {
     "m4.4a": 0.240,       # min. met4 area, um^2
     # MiM capacitor cap_mim_m3_1: met3 bottom plate, capm, via3 and a met4 top plate
     "capm.1": 1.0,        # min. capm width
+    "capm.2a": 0.84,      # min. capm spacing
     "capm.3": 0.14,       # min. met3 enclosure of capm
     "capm.4": 0.14,       # min. capm enclosure of via3
     "capm.8": 0.14,       # min. spacing of via2 to capm
