@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
-S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, and U1 to U6 from the
-review of steps 5 to 7. Each row gives the failing case, its severity, the fix or the reason for
+S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, U1 to U6 from the
+review of steps 5 to 7, and V1 and V2 from the review of steps 8 and 9. Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status. "pytest at" a commit is ``.venv/bin/python
 -m pytest -q`` on it. "The study run at" a commit is ``doc/studies/ring_estimates/run.sh`` on it,
 and "the window study at" a commit ``doc/studies/ring_window/run.py``. Severity is high where the
@@ -100,8 +100,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Open. The bench prints its figures under the fault, so the runs are not void. signoff
        judges a fault on the extracted row, which waits for the layout. On the schematic the
        fault leaves both rows met, because the MiM is a small part of each node of the default
-       design: 17.43 MHz at tt (the test, a listed miss) and 13.56 MHz at ss, R and C high,
-       -40 °C, 1.62 V (a working transient at 279ac65). The design is kept and the two faults
+       design: 17.43 MHz at tt (the test, a listed miss) and 13.52 MHz at ss, R and C high,
+       -40 °C, 1.62 V (a working transient at 216bc62). The design is kept and the two faults
        are listed (``ring:faults:mim_x4_freq_tt``, ``ring:faults:mim_x4_freq_corners``).
    * - R7
      - Fault copies reach back into the original. An editable install would make the Cgd fault's
@@ -199,8 +199,9 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        (0.951 and 0.949), ``test_a_clock_that_stops_early`` and
        ``test_two_whole_periods_after_the_third_edge``, on waveforms the tests build.
      - Covered. ``benches/tran.py`` applies the three rules, and the tests pass in pytest at
-       279ac65. The default design's least gain is 1.91 times its critical gain (row R8), and
-       on the schematic every one of the 99 points sustains (signoff run at 279ac65).
+       279ac65. The default design's least gain is 1.91 times its critical gain (row R8, its
+       sizing at 216bc62), and on the schematic every one of the 99 points sustains (signoff run
+       at 216bc62).
    * - S2
      - The Verilog-A delay was taken from, and checked against, a third-edge figure.
        ``start_ns`` runs to the third full-swing edge, so a model given 75 ns as its first-edge
@@ -279,11 +280,11 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        ``doc/studies/ring_window``. The schematic rows over the 99 points in CI come with the ring
        circuit.
      - Partly covered. The ring circuit meets freq_tt and freq_corners on the schematic at the 99
-       points in CI, from 15.03 to 23.33 MHz with 18.91 MHz at tt (signoff run at 279ac65).
+       points in CI, from 14.99 to 23.37 MHz with 18.91 MHz at tt (signoff run at 216bc62).
        ``bobtau ring --target`` predicts the window on the schematic and
-       extracted and reports the four margins. For ``designs/ring.yaml`` they are +55.2 % and
-       +33.0 % on the schematic and +49.6 % and +34.9 % extracted, and the tt frequency is 19.54
-       and 18.90 MHz (its sizing, run again at bd63f0c with the same result). ``bobtau ring --window`` gives the same
+       extracted and reports the four margins. For ``designs/ring.yaml`` they are +54.7 % and
+       +32.9 % on the schematic and +49.1 % and +34.8 % extracted, and the tt frequency is 19.53
+       and 18.90 MHz (its sizing at 216bc62). ``bobtau ring --window`` gives the same
        prediction for any ring file. The 99 transients of the schematic core with the MiM of
        3.14 µm it had at d4ef560 run from 15.52 to 24.12 MHz, within 0.08 % of the estimate
        (window study at d4ef560). The headers and the
@@ -303,9 +304,9 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        gains of 3 to 10 (21.8 % at the first sizing), while the large-signal model is within
        -0.03 to +0.20 % of the steady transient at ten cases, and the sizing uses it. The sizing
        corrects the MiM on at most three tt transients and confirms the window with three more.
-       For ``designs/ring.yaml`` one tt transient read 18.98 MHz, 0.04 % above the estimate, and
-       the confirming transients were within 0.05 % of it (its sizing, run again at bd63f0c with the same result). The
-       tests pass in the CI run of bd63f0c.
+       For ``designs/ring.yaml`` one tt transient read 18.98 MHz, 0.05 % above the estimate, and
+       the confirming transients were within 0.05 % of it (its sizing at 216bc62). The tests pass
+       in pytest at 216bc62.
    * - U3
      - The chain model took RS = R and left out gds. R·gds is 0.067 to 0.105 over the corners,
        and with RS = R the chain's start-up root is 49.7 MHz where the nodal model gives 54.6.
@@ -338,12 +339,12 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_sizing.py::test_a_budget_that_holds_at_tt_but_not_at_the_greatest_current_point_is_refused``.
        idd_active over the 99 points in CI comes with the ring circuit.
      - Partly covered. The sizing takes the current at the greatest point of the window with a
-       15 µA buffer allowance: 75.85 µA at ff, R and C low, 125 °C, 1.98 V for
-       ``designs/ring.yaml`` (its sizing, run again at bd63f0c with the same result). The large-signal model gives the core's current within 0.29 % of the
+       15 µA buffer allowance: 75.97 µA at ff, R and C low, 125 °C, 1.98 V for
+       ``designs/ring.yaml`` (its sizing at 216bc62). The large-signal model gives the core's current within 0.29 % of the
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
-       its buffer the ring draws at most 64.93 µA over the 99 points, at ff, R and C low, 125 °C,
-       1.98 V (signoff run at 279ac65). idd_active after extraction is open
+       its buffer the ring draws at most 65.06 µA over the 99 points, at ff, R and C low, 125 °C,
+       1.98 V (signoff run at 216bc62). idd_active after extraction is open
        (``*:spec:idd_active``).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
@@ -359,3 +360,33 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        in pytest at 754746f. In the study run at f308f9f the nodal root is within 0.25 % of
        ``.pz`` in frequency and growth at ten cases, where Cdg is 4.8 times Cgd at the first
        sizing and 37 times at nfet 4 / 5 µm.
+   * - V1
+     - A default of two units would silently double an older file's capacitor. Every file written
+       before the arrays holds the whole MiM in ``mim.w_um`` and ``mim.l_um``, and read as one
+       unit of two the built ring runs 8.5 % slow while still inside freq_tt.
+     - high
+     - ``res.l_um`` is always one segment and ``mim.w_um``, ``mim.l_um`` one unit.
+       ``res.segments`` and ``mim.units`` default to 1, the sizing writes both, and ``bobtau
+       layout`` refuses a ring with fewer than two a stage (or an odd count), because it can't be
+       common-centroid.
+     - ``tests/test_ring.py::test_a_file_written_before_the_counts_gives_the_same_estimate``,
+       ``tests/test_arrays.py::test_a_file_without_the_counts_keeps_one_segment_and_one_unit``
+       and ``tests/test_arrays.py::test_one_segment_and_one_unit_keep_the_older_netlist``.
+     - Covered. ``bobtau ring --check`` on ``tests/cases/ring_first.yaml``, which has no count,
+       gives every figure of ``tests/cases/ring_first_estimate.json`` (written at bd63f0c, before
+       the keys) within 1e-9, and the tests pass in pytest at 216bc62.
+   * - V2
+     - The MiM ×4 array shorted two stages' top plates to VSS. With each top plate's met3 island
+       placed 1.34 µm from its own unit, the larger units of stage 2 grow the rows and the islands
+       of stages 1 and 3 land on the bottom plate. DRC sees one shape and passes, LVS finds the
+       plates shorted, and both fault runs crash.
+     - high
+     - Each island is placed from the outline of the shared bottom plate, capm.2b outside it and so
+       capm.3 + capm.2b (1.34 µm) from every capm, whatever the units' sizes
+       (``bobtau/layout/arrays.py``, ``doc/arrays.md``).
+     - ``tests/test_arrays.py::test_the_mim_x4_array_passes_drc_and_lvs`` (step 8), and the
+       fault's measured figure in ``signoff/pending`` (step 9c).
+     - Partly covered. The test draws designs/ring.yaml with stage 2's units at twice the side and
+       ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62. The fault
+       rows wait for the ring's layout, under the keys ring:faults:mim_x4_freq_tt and
+       ring:faults:mim_x4_freq_corners.

@@ -31,10 +31,10 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 |---|---|
 | `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); see `doc/cs.md` |
 | `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`), cached in `build/op/`; see `doc/op.md` |
-| `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load and the MiM of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--json`); see `doc/ring.md` |
+| `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load (two series segments a stage) and the MiM (two parallel units a stage) of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--segments`, `--units`, `--json`); see `doc/ring.md` and `doc/arrays.md` |
 | `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
-| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a bad file gets one line and writes nothing; a ring file is read and not drawn yet |
+| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file gives the ring's schematic and its two common-centroid arrays, each checked before it is written (`doc/arrays.md`), and the ring itself is not drawn yet; a bad file gets one line and writes nothing |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
@@ -82,19 +82,20 @@ it under `taskset -c N` for the one-core figures.
 `bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`. 18.98 MHz is the tt
 frequency as built at which the worst of the window's and the tt row's margins was largest in a
 working sizing run for 20 MHz, before commit c083ccf. The file's own record puts that frequency
-at 19.02 MHz (`centred_hz`, worst margin +18.4 %). `bobtau layout` writes the ring's schematic
-from it and draws no ring layout yet. The file was last written with the batch integration of
-the large-signal estimate (`doc/ring.md`), which moved the MiM from 3.14 to 3.135 µm a side. The same
-command at bd63f0c writes the same file.
+at 19.02 MHz (`centred_hz`, worst margin +18.4 %). It was last written by the sizing of 216bc62,
+with two segments of 0.35 × 5.25 µm and two MiM units of 2.2 × 2.2 µm a stage in place of one
+resistor of 10.5 µm and one MiM of 3.135 µm. `bobtau layout` writes the ring's schematic and
+draws its two arrays from it, and draws no ring layout yet.
 
 ## State
 
 Nothing is signed off yet, and the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 of 2 fingers of
 1 / 0.5 µm in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
-p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1) and `bobtau_cs_stage` (one ring
-stage of the three, wired by bobtau's met1/met2 router). Their figures are in
-`doc/primitives.md` and `doc/stage.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT) exists as a
+p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1), `bobtau_cs_stage` (one ring
+stage of the three, wired by bobtau's met1/met2 router), and the ring's two common-centroid
+arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/primitives.md`,
+`doc/stage.md` and `doc/arrays.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT) exists as a
 schematic, `cells/bobtau_ring.spice`, written from `designs/ring.yaml`: three stages with pfet
 headers, the defined start and a buffer gated by EN. signoff holds the binding rows on it over
 the 99 points until the ring is drawn. The findings of the design reviews, with their severity and what covers

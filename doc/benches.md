@@ -102,18 +102,18 @@ n3 and OUT. A value that ngspice does not print once as a number fails the run.
 ## Runs
 
 The figures below come from `signoff sim signoff/ring.toml tran --corner tt` and `signoff sim
-signoff/ring.toml off --corner tt` at commit dbcc80c, on the schematic `cells/bobtau_ring.spice`
-written from `designs/ring.yaml`.
+signoff/ring.toml off --corner tt` at commit 216bc62, on the schematic `cells/bobtau_ring.spice`
+written from `designs/ring.yaml` (two segments and two MiM units a stage).
 
 | Corner | freq_mhz | start_ns | first_edge_ns | idd_ua | duty_pct | idd_na |
 |---|---|---|---|---|---|---|
-| tt, 27 °C, 1.8 V | 18.913 | 74.762 | 21.035 | 42.629 | 49.981 | 1.3437 |
+| tt, 27 °C, 1.8 V | 18.910 | 74.767 | 21.047 | 42.722 | 49.959 | 1.3437 |
 
 The buffer taps n2, which the start holds high, so OUT's first full-swing edge is its rise when
 n2 first falls, and the third edge ends the first whole period of OUT.
 
 `tests/test_tran.py` runs the same deck on the same netlist at the same corner, with ngspice's own
-`meas` added, and compares the bench's figures with it. In that run at the same commit `meas`
-gave a period of 52.8765 ns between OUT's 10th and 15th rising crossings of vdd/2 (18.912 MHz),
-OUT's first and third crossings 21.0346 ns and 74.7622 ns after EN, and a mean supply current of
-42.494 µA, where the bench's mean over its own whole periods is 42.629 µA.
+`meas` added, and compares the bench's figures with it. In that test at the same commit `meas`
+gave a period of 52.8749 ns between OUT's 10th and 15th rising crossings of vdd/2 (18.913 MHz),
+OUT's first and third crossings 21.0470 ns and 74.7670 ns after EN, and a mean supply current of
+42.657 µA, where the bench's mean over its own whole periods is 42.722 µA.

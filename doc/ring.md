@@ -32,14 +32,16 @@ file (`designs/cs_stage.yaml`).
 | `vdd_v` | supply, at most 1.98 V |
 | `stages` | a list of an odd number of stages, 3 or more |
 | `stages[].nfet` | `{w_um, l_um, nf}`, W the total of all fingers |
-| `stages[].res` | `{w_um, l_um}`, one of the kit's res_xhigh_po widths |
-| `stages[].mim` | `{w_um, l_um}` of the cap_mim_m3_1 |
+| `stages[].res` | `{w_um, l_um, segments}`, one of the kit's res_xhigh_po widths and one segment's length; `segments` equal segments in series (1) |
+| `stages[].mim` | `{w_um, l_um, units}`, one cap_mim_m3_1 unit's sides; `units` equal units in parallel (1) |
 | `stages[].wiring_ff` | wiring capacitance from the stage's node to VSS, in fF (0), an allowance of the estimate that no view draws |
 | `enable`, `start`, `buffer` | the periphery of the ring circuit (below), all three or none |
 | `sizing` | what `bobtau ring --target` found, which `--check` does not read |
 
 A file that can't be read or breaks one of these stops the command with one line naming the
-key, and a non-zero exit. `bobtau layout` accepts a ring file and says that the ring is not
+key, and a non-zero exit. The counts default to 1, so a file written before them keeps its one
+resistor and one MiM a stage. `bobtau layout` draws a ring file's two arrays (`doc/arrays.md`),
+which takes an even count of 2 or more in every stage, and says that the ring itself is not
 drawn yet.
 
 ## Operating point and stage figures
@@ -180,16 +182,20 @@ ring design file (`ring.yaml`, or `-o FILE`) and prints the table of its choice.
 | `--vdd V` | supply of the tt point | |
 | `--idd-max I` | current budget at the greatest-current point, buffer allowance included | 150u |
 | `--wiring-ff C` | wiring allowance a node in fF | 6.7 |
+| `--segments S` | series segments of each stage's load | 2 |
+| `--units U` | parallel MiM units of each stage | 2 |
 | `-o FILE` | the design file to write | `ring.yaml` |
 | `--json` | the record as JSON | |
 
 The sizing takes these steps:
 
 1. Screening. Each nfet of a list (W/L 1/0.5, 1/1, 1/2, 2/3, 3/4, 4/5 and 5/6 µm) is combined
-   with each res_xhigh_po of 0.35 µm width and 5, 7, 10.5, 15, 21 and 30 µm length. For each
-   pair a secant on the large-signal estimate finds the square MiM side (on a 5 nm grid, from
-   capm.1's 1 µm up to the greatest side at which N drawn `bobtau_cs_stage` cells stay within
-   0.01 mm², found by false position on the drawn area) that gives F at tt as built. The secants
+   with each load of res_xhigh_po of 0.35 µm width and 5, 7, 10.5, 15, 21 and 30 µm in all,
+   split into S equal segments on the 5 nm grid. For each pair a secant on the large-signal
+   estimate finds the side of the U square MiM units (on a 5 nm grid, from capm.1's 1 µm up to
+   the greatest side at which N drawn `bobtau_cs_stage` cells, each with one MiM of the units'
+   whole area, stay within 0.01 mm², found by false position on the drawn area) that gives F at
+   tt as built. The secants
    of all pairs go in step, and each step is one batch of the estimate. The pair is then estimated at the window's slow end (ss, R and C high,
    -40 °C, 1.62 V, extracted), at its fast end (ff, R and C low, 125 °C, 1.98 V, schematic,
    where the current is also taken) and at the least-gain point (ss, R low, 125 °C, 1.62 V).
@@ -224,7 +230,9 @@ up to one a core; the estimate itself runs in one process, and ngspice runs one 
 ## Ring circuit
 
 With `enable`, `start` and `buffer` in the file, `bobtau layout` writes the ring's schematic
-netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws no layout yet. The estimates
+netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws no layout yet. Each stage's segments
+and units are instances of their own, and the resistor array's two dummies (XRD1, XRD2) have
+every terminal on VSS. The estimates
 of `--check` and the sizing take the core alone.
 
 | Part | Devices | Sizes in `designs/ring.yaml` (W/L µm) |
@@ -236,7 +244,7 @@ of `--check` and the sizing take the core alone.
 With EN low the headers are off, n1 is held low and n2 high, n3 is pulled low by its own nfet,
 and OUT is low, so no gate sits at mid-rail and no DC path is left. With EN high the start
 devices turn off and n1 charges at once. The buffer taps n2, which starts high, so OUT's first
-edge follows the ring's first transition (21.03 ns after EN at tt, `signoff sim` at dbcc80c). Its first inverter is long to keep the crowbar
+edge follows the ring's first transition (21.05 ns after EN at tt, `signoff sim` at 216bc62). Its first inverter is long to keep the crowbar
 current of the slow RC edge small, and its threshold sits high on the node's swing because the
 node spends longer above mid-swing than below it. In working transients at 279ac65 this put the
 duty at 50.0 % at tt, and the headers and buffer slowed the ring by about 3 % against its core.
