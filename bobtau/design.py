@@ -14,6 +14,8 @@ class DesignError(ValueError):
 KINDS = {
     # kind: ports in order, and the device sections with their sizes
     "nfet_gr": (("D", "G", "S"), {"nfet": NfetSize}),
+    # pfet_01v8 has nfet_01v8's least W and L, so NfetSize checks both
+    "pfet_nw": (("D", "G", "S"), {"pfet": NfetSize}),
     "res_xhp": (("A", "B", "SUB"), {"res": ResSize}),
     "mim": (("TOP", "BOT"), {"mim": MimSize}),
     "cs_stage": (("IN", "OUT", "VDD", "VSS"), {"nfet": NfetSize, "res": ResSize, "mim": MimSize}),
@@ -239,6 +241,9 @@ def _devices(design):
     if design.kind == "nfet_gr":
         return ("One nfet_01v8 inside a p-tap guard ring; the ring and the body are on the source net S.",
                 [_nfet("D G S S", sizes["nfet"])])
+    if design.kind == "pfet_nw":
+        return ("One pfet_01v8 in its n-well; the well's n-tap and the body are on the source net S.",
+                [_mos_card("XM1", "D", "G", "S", sizes["pfet"], PFET_MODEL, body="S")])
     if design.kind == "res_xhp":
         return ("One res_xhigh_po inside a p-tap guard ring; the ring is SUB, the resistor's substrate terminal.",
                 [_res("A B SUB", sizes["res"])])
@@ -248,8 +253,8 @@ def _devices(design):
             [_nfet("OUT IN VSS VSS", sizes["nfet"]), _res("VDD OUT VSS", sizes["res"]), _mim("OUT VSS", sizes["mim"])])
 
 
-def _mos_card(name, drain, gate, source, size, model):
-    body = "VDD" if model == PFET_MODEL else "VSS"
+def _mos_card(name, drain, gate, source, size, model, body=None):
+    body = body or ("VDD" if model == PFET_MODEL else "VSS")
     return f"{name} {drain} {gate} {source} {body} {model} W={size.w_um:g} L={size.l_um:g} nf={size.nf}"
 
 

@@ -1,7 +1,12 @@
+import importlib.util
+import json
+import pathlib
+
 import klayout.db as db
 import pytest
 
 from bobtau.layout import layers
+from bobtau.layout import route as router
 from bobtau.layout.devices import GRID_NM
 from bobtau.layout.route import PITCH_NM, RouteError, _Grid, route
 from bobtau.layout.rules import nm, um
@@ -280,3 +285,111 @@ def test_a_count_just_past_the_grid_is_over(expanded, over):
 def test_stats_without_a_count_fail(stats):
     with pytest.raises(ValueError, match="no count"):
         over_the_grid(stats)
+
+# the dense set of tests/cases/dense_routes.json (written by tests/cases/dense_routes.py)
+
+DENSE = json.loads((pathlib.Path(__file__).resolve().parent / "cases/dense_routes.json").read_text())["cases"]
+METALS = {"met1": MET1, "met2": MET2}
+# the fixed-order router (one pass) fails these seeds; the negotiation routes 13 and 18
+FIXED_ORDER_FAILS = {3, 7, 13, 18, 19}
+# listed misses (signoff/pending, bobtau:route:walled_pins): in each a pin is walled in by the
+# spacing of other nets' pins on its own layer, so no route on the grid reaches it
+WALLED = {3: "N12", 7: "N2", 19: "N5"}
+
+
+def dense(seed):
+    case = DENSE[seed - 1]
+    assert case["seed"] == seed
+    return {name: [(METALS[metal], db.Box(*box)) for metal, *box in pins] for name, pins in case["nets"].items()}, db.Box(*case["area_nm"])
+
+
+def routed_with(seed, passes):
+    nets, area = dense(seed)
+    stats = {}
+    cell = new_cell()
+    return router._route(cell, nets, [], area, stats, passes), stats, cell
+
+
+def test_the_dense_set_is_as_written():
+    spec = importlib.util.spec_from_file_location("dense_routes", pathlib.Path(__file__).resolve().parent / "cases/dense_routes.py")
+    written = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(written)
+    assert [written.case(seed) for seed in written.SEEDS] == DENSE
+    assert len(DENSE) >= 40
+    for case in DENSE:
+        pins = [pin for net in case["nets"].values() for pin in net]
+        assert len(case["nets"]) == 12 and all(len(net) == 3 for net in case["nets"].values())
+        assert sum(metal == "met1" for metal, *_ in pins) == sum(metal == "met2" for metal, *_ in pins) == 18
+
+
+def test_the_router_routes_nine_in_ten_of_the_dense_set_and_all_the_fixed_order_router_routes():
+    routed, fixed = set(), set()
+    for case in DENSE:
+        for passes, into in ((router.PASSES, routed), (1, fixed)):
+            try:
+                routed_with(case["seed"], passes)
+                into.add(case["seed"])
+            except RouteError:
+                pass
+    print(f"\ndense set: {len(routed)} of {len(DENSE)} routed, {len(fixed)} by the fixed-order router")
+    assert len(routed) >= 0.9 * len(DENSE)
+    assert fixed <= routed
+    assert {case["seed"] for case in DENSE} - fixed == FIXED_ORDER_FAILS
+    assert {case["seed"] for case in DENSE} - routed == set(WALLED)
+
+
+@pytest.mark.parametrize("seed", sorted(FIXED_ORDER_FAILS - set(WALLED)))
+def test_a_case_the_fixed_order_router_fails_is_routed_clean(seed):
+    nets, _ = dense(seed)
+    routed, stats, cell = routed_with(seed, router.PASSES)
+    assert stats["passes"] > 1 and stats["ripups"] > 0
+    for layer in (MET1, MET2):
+        pins = [shape for pins in nets.values() for shape in pins]
+        metal = drawn(cell, layer) + region(pins, layer)
+        assert metal.space_check(SPACE[layer]).is_empty() and metal.width_check(WIDTH[layer]).is_empty()
+        for name in nets:
+            mine = region(routed[name] + nets[name], layer)
+            for other in nets:
+                if other != name:
+                    assert mine.separation_check(region(routed[other] + nets[other], layer), SPACE[layer]).is_empty()
+    for name, pins in nets.items():
+        assert pieces(routed[name], pins) == 1
+
+
+@pytest.mark.parametrize("seed", sorted(WALLED))
+def test_a_walled_in_pin_still_fails_naming_its_net(seed):
+    """Listed misses: the negotiation can't open a wall of other nets' pins."""
+    with pytest.raises(RouteError, match=rf"^net {WALLED[seed]}: no route from its tree to pin"):
+        routed_with(seed, router.PASSES)
+
+
+def test_a_case_just_past_the_pass_limit_fails_naming_its_net():
+    seed = min(FIXED_ORDER_FAILS - set(WALLED))
+    _, stats, _ = routed_with(seed, router.PASSES)
+    needed = stats["passes"]
+    routed_with(seed, needed)
+    with pytest.raises(RouteError, match=rf"^net N\d+: still shares a met[12] track at \(\d+, \d+\) nm with net N\d+ after {needed - 1} passes$"):
+        routed_with(seed, needed - 1)
+
+
+def test_a_negotiated_case_gives_the_same_shapes_twice():
+    seed = max(FIXED_ORDER_FAILS - set(WALLED))
+    first, _, one = routed_with(seed, router.PASSES)
+    second, _, other = routed_with(seed, router.PASSES)
+    assert first == second
+    for layer in (MET1, VIA, MET2):
+        assert [s.box for s in one.each_shape(one.layout().layer(*layer))] == [s.box for s in other.each_shape(other.layout().layer(*layer))]
+
+
+def test_the_stats_count_passes_and_ripups():
+    stats = {}
+    nets, obstructions, area = several()
+    route(new_cell(), nets, obstructions, area, stats)
+    assert stats["passes"] == 1 and stats["ripups"] == 0
+
+
+@pytest.mark.parametrize("passes", [0, -1, 1.5, True])
+def test_a_pass_limit_that_is_no_count_is_refused(passes):
+    nets, obstructions, area = several()
+    with pytest.raises(RouteError, match="must be a whole number, 1 or more"):
+        router._route(new_cell(), nets, obstructions, area, None, passes)

@@ -34,3 +34,8 @@ def test_a_failing_step_stops_with_its_last_line():
 def test_table_rows():
     text = timing.table([("step a", [0.5, 0.25, 1.0])])
     assert text.splitlines()[1].split() == ["step", "a", "3", "0.250", "0.500", "1.000"]
+
+
+def test_the_dense_set_is_timed_with_the_count_it_routed():
+    times, routed, cases = timing.dense(1, 1)
+    assert len(times) == 1 and times[0] > 0 and cases == 48 and routed == 43

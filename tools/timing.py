@@ -16,7 +16,7 @@ CS = ["cs", "--gm", "2m", "--rd", "25k", "--rs", "10k", "--cgs", "40f", "--cgd",
 # the stage's nfet at its tt operating point
 OP = ["op", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--id", "12u", "--vds", "0.86", "--corner", "tt"]
 RING = ["ring", "--check", str(ROOT / "tests/cases/ring_first.yaml")]
-RUNS = {"cs": 5, "op_cold": 3, "op_warm": 5, "ring_cold": 2, "ring_warm": 3, "route": 5, "views": 3}
+RUNS = {"cs": 5, "op_cold": 3, "op_warm": 5, "ring_cold": 2, "ring_warm": 3, "route": 5, "dense": 3, "views": 3}
 
 
 class TimingError(Exception):
@@ -72,6 +72,39 @@ def routing(runs):
     if len(times) != runs:
         raise TimingError(f"drawing the stage {runs} times called the router {len(times)} times")
     return [seconds for seconds, _ in times], times[0][1]
+
+
+def dense(runs, passes):
+    """Wall times of routing every case of tests/cases/dense_routes.json with at most passes passes,
+    and how many of the cases routed."""
+    import json
+
+    import klayout.db as db
+
+    from bobtau.layout import layers, route
+
+    cases = json.loads((ROOT / "tests/cases/dense_routes.json").read_text())["cases"]
+    metals = {"met1": layers.MET1, "met2": layers.MET2}
+    problems = [({name: [(metals[metal], db.Box(*box)) for metal, *box in pins] for name, pins in case["nets"].items()},
+                 db.Box(*case["area_nm"])) for case in cases]
+    counts = []
+
+    def all_cases():
+        routed = 0
+        for nets, area in problems:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            try:
+                route._route(layout.create_cell("case"), nets, [], area, None, passes)
+                routed += 1
+            except route.RouteError:
+                pass
+        counts.append(routed)
+
+    times = timed(all_cases, runs)
+    if len(set(counts)) != 1:
+        raise TimingError(f"the dense set routed {sorted(set(counts))} cases in different runs")
+    return times, counts[0], len(problems)
 
 
 def window(scratch):
@@ -141,6 +174,12 @@ def main():
             seconds, expanded = routing(RUNS["route"])
             rows.append((f"stage routing ({expanded} nodes)", seconds))
 
+            from bobtau.layout import route
+            fixed, fixed_routed, cases = dense(RUNS["dense"], 1)
+            rows.append((f"dense set, fixed order ({fixed_routed} of {cases})", fixed))
+            negotiated, negotiated_routed, _ = dense(RUNS["dense"], route.PASSES)
+            rows.append((f"dense set, negotiated ({negotiated_routed} of {cases})", negotiated))
+
             windows, launches = window(scratch)
             rows.append((f"estimate, 99 points, cold ({launches} launches)", [windows["cold"]]))
             rows.append(("estimate, 99 points, tables cached", [windows["tables cached"]]))
@@ -155,6 +194,8 @@ def main():
         print(f"timing: {error}", file=sys.stderr)
         return 1
     print(table(rows))
+    print(f"the negotiated router takes {statistics.median(negotiated) / statistics.median(fixed):.3g} times as long as the "
+          "fixed-order router on the dense set")
     for case in ("cold", "tables cached", "all cached"):
         print(f"the 99 transients take {windows['transients'] / windows[case]:.3g} times as long as the estimate's window, {case}")
     return 0

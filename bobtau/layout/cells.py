@@ -12,8 +12,8 @@ def draw(design):
     layout = db.Layout()
     layout.dbu = DBU_UM
     cell = layout.create_cell(design.cell)
-    single = {"nfet_gr": (devices.nfet_in_guard_ring, "nfet"), "res_xhp": (devices.res_in_guard_ring, "res"),
-              "mim": (devices.mim_cell, "mim")}
+    single = {"nfet_gr": (devices.nfet_in_guard_ring, "nfet"), "pfet_nw": (devices.pfet_in_nwell, "pfet"),
+              "res_xhp": (devices.res_in_guard_ring, "res"), "mim": (devices.mim_cell, "mim")}
     if design.kind == "cs_stage":
         cs_stage(cell, design.sizes)
     else:

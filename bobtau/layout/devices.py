@@ -83,6 +83,15 @@ def nfet(cell, size, origin=(0, 0)):
     gates are joined by a poly bar above the drain bar, contacted through npc. Each bar carries
     mcons and met1, which are the terminals D, G and S.
     """
+    return _mos(cell, size, origin, layers.NSDM, "nsd.5a")
+
+
+def pfet(cell, size, origin=(0, 0)):
+    """A pfet_01v8 drawn as nfet() draws an nfet, under psdm; the n-well and its tap are the caller's (pfet_row)."""
+    return _mos(cell, size, origin, layers.PSDM, "psd.5a")
+
+
+def _mos(cell, size, origin, implant, enclosure):
     size.check()
     ox, oy = origin
     finger, gate = to_nm(size.w_um / size.nf), to_nm(size.l_um)
@@ -93,7 +102,7 @@ def nfet(cell, size, origin=(0, 0)):
     columns = size.nf + 1
     diff = db.Box(ox, oy, ox + columns * sd + size.nf * gate, oy + finger)
     rect(cell, layers.DIFF, diff)
-    rect(cell, layers.NSDM, diff.enlarged(nm("nsd.5a"), nm("nsd.5a")))
+    rect(cell, implant, diff.enlarged(nm(enclosure), nm(enclosure)))
 
     # contacts of each column, at licon.5c from the diffusion's top and bottom edges
     ys = cut_positions(diff.bottom + nm("licon.5c"), diff.top - nm("licon.5c"), contact, nm("licon.2"))
@@ -241,6 +250,62 @@ def nfet_guarded(cell, size):
     s_bar = terminals.first("S", layers.LI)
     rect(cell, layers.LI, db.Box(s_bar.left, li_inner.bottom - nm("li.1"), s_bar.left + nm("li.1"), s_bar.bottom))
     return terminals
+
+
+def pfet_row(cell, sizes, origin=(0, 0)):
+    """pfet_01v8s of sizes left to right in one n-well, their diffusions on one line at origin's y,
+    over one n-tap strip tied by li to every source bar, so the well is on the sources' net.
+
+    Returns each device's terminals (D, G, S) in order; S also holds the tap's li."""
+    ox, oy = origin
+    gap = max(nm("difftap.3"), nm("poly.2"), nm("li.3"), nm("m1.2"), nm("npc.2"))
+    placed, x = [], ox
+    for size in sizes:
+        scratch = cell.layout().create_cell(f"{cell.name}_pfet")
+        terminals = pfet(scratch, size, (0, 0))
+        extent = bbox_of(scratch, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
+        shift = db.Trans(x - extent.left, oy)
+        for index in cell.layout().layer_indexes():
+            cell.shapes(index).insert(scratch.shapes(index), shift)
+        cell.layout().delete_cell(scratch.cell_index())
+        moved = Terminals()
+        for net, shapes in terminals.shapes.items():
+            for layer, box in shapes:
+                moved.add(net, layer, box.transformed(shift))
+        placed.append(moved)
+        x += extent.width() + gap
+
+    # one psdm over the row: each device's alone would leave gaps under psdm.1 between neighbours
+    diffusion = bbox_of(cell, [layers.DIFF])
+    rect(cell, layers.PSDM, diffusion.enlarged(nm("psd.5a"), nm("psd.5a")))
+
+    # the tap keeps difftap.3 below the diffusions, and its li reaches up to every source bar
+    row = bbox_of(cell, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
+    contact, enclosure = nm("licon.1"), nm("licon.7")
+    tap = rect(cell, layers.TAP, db.Box(row.left, diffusion.bottom - nm("difftap.3") - contact - 2 * enclosure,
+                                        row.right, diffusion.bottom - nm("difftap.3")))
+    rect(cell, layers.NSDM, tap.enlarged(nm("nsd.5b"), nm("nsd.5b")))
+    licons = cuts(cell, layers.LICON, db.Box(tap.left + nm("li.5"), tap.bottom + enclosure, tap.right - nm("li.5"), tap.top - enclosure),
+                  contact, nm("licon.2"))
+    first, last = licons[0], licons[-1]
+    sources = [terminals.first("S", layers.LI) for terminals in placed]
+    tap_li = rect(cell, layers.LI, db.Box(first.left - nm("li.5"), first.bottom, last.right + nm("li.5"), min(bar.bottom for bar in sources)))
+    for bar in sources:
+        rect(cell, layers.LI, db.Box(bar.left, tap_li.top, bar.right, bar.bottom))
+    well = (diffusion + tap).enlarged(max(nm("difftap.8"), nm("difftap.10")), max(nm("difftap.8"), nm("difftap.10")))
+    short = nm("nwell.1") - min(well.width(), well.height())
+    if short > 0:
+        well = well.enlarged(-snap_down(-short // 2), -snap_down(-short // 2))
+    rect(cell, layers.NWELL, well)
+    for terminals in placed:
+        terminals.add("S", layers.LI, tap_li)
+    return placed
+
+
+def pfet_in_nwell(cell, size):
+    """One pfet_01v8 in its n-well, the well's tap on its source. Ports D, G, S on met1."""
+    terminals = pfet_row(cell, [size])[0]
+    return ports(cell, terminals, [(net, layers.MET1) for net in ("D", "G", "S")])
 
 
 @dataclasses.dataclass(frozen=True)

@@ -22,6 +22,14 @@ assert HALF_NM % GRID_NM == 0 and (CUT_NM // 2) % GRID_NM == 0 and PAD_NM % 2 ==
 STEP_COST = 1
 VIA_COST = 2
 
+# Negotiated congestion: every routing pass counts, the first included. In each pass after the
+# first, a node shared by two nets costs HISTORY_COST more for every pass it has been shared so
+# far, and each other net on it adds PRESENT_COST times PRESENT_GROWTH to the power of the pass.
+PASSES = 24
+HISTORY_COST = 1.0
+PRESENT_COST = 1.0
+PRESENT_GROWTH = 1.5
+
 
 class RouteError(ValueError):
     """A net could not be routed, or the input is not a routing problem; one line."""
@@ -166,12 +174,14 @@ def _check(nets, obstructions, area):
     return problem, [_shape(f"obstruction {k}", one, None) for k, one in enumerate(obstructions)]
 
 
-def _search(grid, sources, targets, blocked, goals, stats):
+def _search(grid, sources, targets, blocked, goals, stats, extra=None):
     """Least-cost path from any source to any target, or None; stats["expanded"] counts the nodes expanded.
 
     Equal costs go to the node that is first as a (layer, column, row) tuple. goals are the
     index boxes of the targets' pins, for the A* estimate. Every access node of the net is a
-    source, a target or blocked, so a path meets the net's metal only at its two ends.
+    source, a target or blocked, so a path meets the net's metal only at its two ends. extra,
+    where given, is {node: cost} added on entering a node; it is never negative, so the estimate
+    stays below the cost.
     """
     def estimate(node):
         _, i, j = node
@@ -195,7 +205,7 @@ def _search(grid, sources, targets, blocked, goals, stats):
         for step, price in grid.neighbours(node):
             if step in blocked:
                 continue
-            total = spent + price
+            total = spent + price + (extra.get(step, 0) if extra else 0)
             if total < cost.get(step, total + 1):
                 cost[step], before[step] = total, node
                 heapq.heappush(heap, (total + estimate(step), total, step))
@@ -207,8 +217,8 @@ def _bounds(nodes):
     return min(columns), min(rows), max(columns), max(rows)
 
 
-def _route_net(grid, name, pins, given, blocked, stats):
-    """Paths (node lists) joining all pins of one net, nearest pin first."""
+def _route_net(grid, name, pins, given, blocked, stats, extra=None):
+    """Paths (node lists) joining all pins of one net, nearest pin first, with extra ({node: cost}) on the way."""
     def describe(k):
         return f"pin {k} ({LAYER_NAMES[given[k][0]]} at {given[k][1]})"
 
@@ -244,7 +254,7 @@ def _route_net(grid, name, pins, given, blocked, stats):
         for k in remaining:
             for node in free[k]:
                 targets.setdefault(node, k)
-        path = _search(grid, tree, targets, blocked, [_bounds(free[k]) for k in remaining], stats)
+        path = _search(grid, tree, targets, blocked, [_bounds(free[k]) for k in remaining], stats, extra)
         stats["searches"] += 1
         if path is None:
             raise RouteError(f"net {name}: no route from its tree to {describe(remaining[0])}")
@@ -276,12 +286,22 @@ def _shapes(grid, path):
 def route(cell, nets, obstructions, area, stats=None):
     """Routes nets ({name: [(layer, box)]}, in order) around obstructions ([(layer, box)]) inside area; draws into cell and returns {name: [(layer, box)]}.
 
-    A dict given as stats receives the grid's node count and the searches' count and expanded nodes.
+    The first pass routes the nets in order, each kept off the nodes of the nets before it, or
+    through them where nothing else reaches its pins. Then, for at most PASSES passes in all,
+    the nets on nodes that two nets share are ripped up and routed again in order, with those
+    nodes dearer each pass (negotiated congestion). A dict given as stats receives the grid's
+    node count, the searches' count and expanded nodes, the passes and the rip-ups.
     """
+    return _route(cell, nets, obstructions, area, stats, PASSES)
+
+
+def _route(cell, nets, obstructions, area, stats, passes):
     problem, blocks = _check(nets, obstructions, area)
+    if isinstance(passes, bool) or not isinstance(passes, int) or passes < 1:
+        raise RouteError(f"passes = {passes!r} must be a whole number, 1 or more")
     grid = _Grid(area)
     stats = {} if stats is None else stats
-    stats.update(nodes=len(LAYERS) * grid.columns * grid.rows, searches=0, expanded=0)
+    stats.update(nodes=len(LAYERS) * grid.columns * grid.rows, searches=0, expanded=0, passes=0, ripups=0)
     reach = HALF_NM + SPACE_NM
 
     # obstructions and pins
@@ -289,23 +309,72 @@ def route(cell, nets, obstructions, area, stats=None):
     walls = set()
     for layer, box in blocks:
         walls.update(grid.near(layer, box, reach))
-    pin_walls = []
-    for pins in reached:
-        pin_walls.append({node for layer, box in pins for node in grid.near(layer, box, reach)})
-
-    # route all, then draw
-    used, routed = set(), {}
-    for index, (name, given) in enumerate(problem):
-        blocked = walls | used
+    pin_walls = [{node for layer, box in pins for node in grid.near(layer, box, reach)} for pins in reached]
+    hard = []
+    for index in range(len(problem)):
+        blocked = set(walls)
         for other, nodes in enumerate(pin_walls):
             if other != index:
                 blocked |= nodes
-        paths = _route_net(grid, name, reached[index], given, blocked, stats)
-        for path in paths:
-            used.update(path)
-        routed[name] = [(LAYERS[layer], box) for k, (layer, box) in enumerate(reached[index]) if (index, k) in grown]
-        routed[name] += [shape for path in paths for shape in _shapes(grid, path)]
+        hard.append(blocked)
 
+    owners, found = {}, {}
+
+    def place(index, paths):
+        found[index] = paths
+        for node in {node for path in paths for node in path}:
+            owners.setdefault(node, set()).add(index)
+
+    def lift(index):
+        for node in {node for path in found.pop(index) for node in path}:
+            owners[node].discard(index)
+
+    def others(index, present, history):
+        extra = {}
+        for node, held in owners.items():
+            count = len(held - {index})
+            if count or node in history:
+                extra[node] = history.get(node, 0.0) + present * count
+        return extra
+
+    # first pass, in order
+    stats["passes"] = 1
+    for index, (name, given) in enumerate(problem):
+        taken = {node for node, held in owners.items() if held}
+        try:
+            place(index, _route_net(grid, name, reached[index], given, hard[index] | taken, stats))
+        except RouteError as error:
+            if not str(error).startswith(f"net {name}: no route") or not taken:
+                raise
+            place(index, _route_net(grid, name, reached[index], given, hard[index], stats, others(index, PRESENT_COST, {})))
+
+    # negotiation
+    history = {}
+    while True:
+        shared = sorted(node for node, held in owners.items() if len(held) > 1)
+        if not shared:
+            break
+        if stats["passes"] >= passes:
+            node = shared[0]
+            first, second = sorted(owners[node])[:2]
+            x, y = grid.centre(node)
+            raise RouteError(f"net {problem[first][0]}: still shares a {LAYER_NAMES[node[0]]} track at ({x}, {y}) nm with net "
+                             f"{problem[second][0]} after {passes} passes")
+        for node in shared:
+            history[node] = history.get(node, 0.0) + HISTORY_COST
+        present = PRESENT_COST * PRESENT_GROWTH ** stats["passes"]
+        crossing = sorted({index for node in shared for index in owners[node]})
+        stats["passes"] += 1
+        for index in crossing:
+            name, given = problem[index]
+            lift(index)
+            stats["ripups"] += 1
+            place(index, _route_net(grid, name, reached[index], given, hard[index], stats, others(index, present, history)))
+
+    routed = {}
+    for index, (name, given) in enumerate(problem):
+        routed[name] = [(LAYERS[layer], box) for k, (layer, box) in enumerate(reached[index]) if (index, k) in grown]
+        routed[name] += [shape for path in found[index] for shape in _shapes(grid, path)]
     for shapes in routed.values():
         for layer, box in shapes:
             rect(cell, layer, box)

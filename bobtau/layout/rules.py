@@ -6,6 +6,10 @@ GRID_UM = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
 RULES_UM = {
     # diffusion and tap
     "difftap.3": 0.27,    # min. diff/tap spacing
+    "difftap.8": 0.18,    # min. nwell enclosure of p+ diffusion
+    "difftap.10": 0.18,   # min. nwell enclosure of n+ tap
+    # n-well
+    "nwell.1": 0.84,      # min. nwell width
     # poly
     "poly.7": 0.25,       # min. diffusion extension beyond a gate
     "poly.8": 0.13,       # min. poly extension beyond diffusion (end cap)
@@ -19,9 +23,11 @@ RULES_UM = {
     "licon.8a": 0.08,     # min. poly enclosure of licon in one direction
     "licon.11": 0.055,    # min. diffusion licon to gate
     "npc.1": 0.27,        # min. npc width
+    "npc.2": 0.27,        # min. npc spacing
     # implants
     "nsd.5a": 0.125,      # nsdm enclosure of n+ diffusion
     "psd.5a": 0.125,      # psdm enclosure of p+ diffusion or tap
+    "nsd.5b": 0.125,      # nsdm enclosure of n+ tap
     # li1
     "li.1": 0.17,         # min. li width
     "li.3": 0.17,         # min. li spacing
