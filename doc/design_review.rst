@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
 S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, U1 to U6 from the
-review of steps 5 to 7, and V1 and V2 from the review of steps 8 and 9. Each row gives the failing case, its severity, the fix or the reason for
+review of steps 5 to 7, and V1 to V3 from the review of steps 8 and 9. Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status. "pytest at" a commit is ``.venv/bin/python
 -m pytest -q`` on it. "The study run at" a commit is ``doc/studies/ring_estimates/run.sh`` on it,
 and "the window study at" a commit ``doc/studies/ring_window/run.py``. Severity is high where the
@@ -390,3 +390,20 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62. The fault
        rows wait for the ring's layout, under the keys ring:faults:mim_x4_freq_tt and
        ring:faults:mim_x4_freq_corners.
+   * - V3
+     - Drawing the ring and signing it off after extraction can't land apart. Once
+       ``bobtau_ring`` has a layout, signoff judges every row on its extraction, so the first
+       change that draws it also runs pex, the 144 spec runs and the MiM ×4 re-runs on the
+       extracted ring. As one step it held a new primitive, a new routing algorithm and the DRC and
+       LVS closure of about 32 devices.
+     - medium
+     - Step 9 is cut into three parts: (a) the pfet primitive and the router's rip-up and
+       reroute, (b) the ring drawn whole and signed off after extraction, (c) the measured wiring,
+       the MiM ×4 trade study, mismatch and the prediction.
+     - Step 9a: ``tests/test_devices.py`` (the pfet's fingers, a row in one well, and a row of the
+       ring's pfets through drc and lvs) and ``tests/test_route.py`` (the dense set). Steps 9b and
+       9c: the ring's rows on the pending list.
+     - Partly covered. Step 9a is built: ``bobtau_pfet_nw`` passes drc, lvs and pex in the signoff
+       run at c410710, and the negotiating router routes 45 of the 48 dense cases against the
+       fixed-order router's 43 in pytest at c410710. The ring itself is open
+       (``bobtau:cell:bobtau_ring``, ``*:spec:area``).

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc/design_review.rst"
-ROWS = [f"R{n}" for n in range(1, 14)] + ["S1", "S2", "T1", "T2", "T3", "T4"] + [f"U{n}" for n in range(1, 7)] + ["V1", "V2"]
+ROWS = [f"R{n}" for n in range(1, 14)] + ["S1", "S2", "T1", "T2", "T3", "T4"] + [f"U{n}" for n in range(1, 7)] + ["V1", "V2", "V3"]
 
 
 def rows(text):

@@ -293,7 +293,8 @@ METALS = {"met1": MET1, "met2": MET2}
 # the fixed-order router (one pass) fails these seeds; the negotiation routes 13 and 18
 FIXED_ORDER_FAILS = {3, 7, 13, 18, 19}
 # listed misses (signoff/pending, bobtau:route:walled_pins): in each a pin is walled in by the
-# spacing of other nets' pins on its own layer, so no route on the grid reaches it
+# spacing of other nets' pins on its own layer, so no route on the grid reaches it; the net is
+# the one the router names (seed 7 walls in a pin of N7 too)
 WALLED = {3: "N12", 7: "N2", 19: "N5"}
 
 
@@ -356,11 +357,43 @@ def test_a_case_the_fixed_order_router_fails_is_routed_clean(seed):
         assert pieces(routed[name], pins) == 1
 
 
+def walled_pins(seed):
+    """The pins whose free access nodes reach no access node of another pin of their net through
+    nodes that the other nets' pins leave free, whatever the paths."""
+    nets, area = dense(seed)
+    problem, blocks = router._check(nets, [], area)
+    grid = _Grid(area)
+    reached, _ = router._reach(grid, problem, blocks)
+    reach = router.HALF_NM + router.SPACE_NM
+    walled = []
+    for index, (name, _) in enumerate(problem):
+        hard = {node for other, pins in enumerate(reached) if other != index for layer, box in pins for node in grid.near(layer, box, reach)}
+        access = [[node for node in grid.near(layer, box, reach) if router._joins(grid.pad(node), box, router.WIDTH_NM[layer])]
+                  for layer, box in reached[index]]
+        for k, nodes in enumerate(access):
+            seen = {node for node in nodes if node not in hard}
+            todo = list(seen)
+            while todo:
+                for step, _ in grid.neighbours(todo.pop()):
+                    if step not in hard and step not in seen:
+                        seen.add(step)
+                        todo.append(step)
+            if not any(seen & set(others) for j, others in enumerate(access) if j != k):
+                walled.append(name)
+    return walled
+
+
 @pytest.mark.parametrize("seed", sorted(WALLED))
 def test_a_walled_in_pin_still_fails_naming_its_net(seed):
     """Listed misses: the negotiation can't open a wall of other nets' pins."""
+    assert WALLED[seed] in walled_pins(seed)
     with pytest.raises(RouteError, match=rf"^net {WALLED[seed]}: no route from its tree to pin"):
         routed_with(seed, router.PASSES)
+
+
+@pytest.mark.parametrize("seed", sorted(FIXED_ORDER_FAILS - set(WALLED)))
+def test_a_case_with_no_walled_pin_is_found_so(seed):
+    assert walled_pins(seed) == []
 
 
 def test_a_case_just_past_the_pass_limit_fails_naming_its_net():

@@ -68,8 +68,8 @@ exits 0. `tests/test_constraints.py` fails when an installed version differs fro
 
 The tests bound work by counts (modules loaded, grid nodes expanded, ngspice launches), never by
 time. `make bench` times the steps on the machine it runs on: `bobtau cs` start-up, `bobtau op`
-and `bobtau ring --check` with a cold and a warm cache, the stage's routing and `make views`, each
-over several runs, and prints the least, median and greatest time of each. It also times the
+and `bobtau ring --check` with a cold and a warm cache, the stage's routing, the router's dense
+set (`doc/stage.md`) in one pass and negotiated, and `make views`, each over several runs, and prints the least, median and greatest time of each. It also times the
 large-signal estimate of the default design's schematic core at the specification's 99 points
 (with nothing cached, with the nfet tables cached and with everything cached) against the 99
 ngspice transients it stands for, and prints each ratio. It writes only into a temporary folder,
@@ -91,7 +91,8 @@ draws its two arrays from it, and draws no ring layout yet.
 
 Nothing is signed off yet, and the verdict is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 of 2 fingers of
-1 / 0.5 µm in a p-tap guard ring), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
+1 / 0.5 µm in a p-tap guard ring), `bobtau_pfet_nw` (a pfet_01v8 of the same size in its n-well
+with an n-tap), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
 p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1), `bobtau_cs_stage` (one ring
 stage of the three, wired by bobtau's met1/met2 router), and the ring's two common-centroid
 arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/primitives.md`,

@@ -1,7 +1,8 @@
 # Primitive cells
 
-The sign-off library holds one cell for each device of the ring stage: `bobtau_nfet_gr`,
-`bobtau_res_xhp` and `bobtau_mim`. Each is drawn by bobtau's own primitives in
+The sign-off library holds one cell for each device of the ring stage, `bobtau_nfet_gr`,
+`bobtau_res_xhp` and `bobtau_mim`, and one for the pfet of the ring's headers, enable, start and
+buffer, `bobtau_pfet_nw`. Each is drawn by bobtau's own primitives in
 `bobtau/layout/devices.py` (klayout.db, every rule value from `bobtau/layout/rules.py`) from one
 file in `designs/`, and each is signed off on its own by `signoff run signoff/ring.toml`: DRC
 (the kit's KLayout deck `sky130A_mr.drc` and Magic's full rules), LVS (Magic extraction and
@@ -65,6 +66,34 @@ corners by construction.
 | 10.0 | 0.5 | 2 | 26.088 |
 
 These are working runs, not part of CI: only the default size is signed off on every change.
+
+## bobtau_pfet_nw
+
+A pfet_01v8 in its n-well; ports D G S on met1, the well's n-tap and the body on S. Design file
+`designs/pfet_nw.yaml`; schematic netlist `cells/bobtau_pfet_nw.spice` (written by `bobtau layout`
+from that file).
+
+The device is drawn as the nfet is (`devices.pfet`), under psdm in place of nsdm. `devices.pfet_row`
+places pfets left to right in one n-well, 0.27 µm apart (difftap.3 and npc.2), with their
+diffusions on one line under one psdm over the row. One n-tap strip under nsdm runs below all
+of them, difftap.3 from the diffusions, and its li reaches up to every source bar, so the well is
+on the sources' net. The well encloses every diffusion and the tap by 0.18 µm (difftap.8,
+difftap.10). Every pfet of the ring has its source and body on VDD, so one row holds them all.
+The cell is a row of one.
+
+| Figure | Value | Run |
+|---|---|---|
+| Device | pfet_01v8, W = 2 µm in 2 fingers of 1 µm, L = 0.5 µm | `designs/pfet_nw.yaml` |
+| Area (drawn extent) | 5.912 µm² (2.210 × 2.675 µm) | H |
+| Extracted wiring capacitance | 1.698 fF in all: S to substrate 0.734 fF, G to substrate 0.386 fF, G-S 0.273 fF, D-G 0.144 fF, D-S 0.126 fF | H |
+| Extracted devices | 2 × pfet_01v8 w = 1 l = 0.5 | H |
+| DRC, LVS, extraction | passed (KLayout and Magic DRC: no violation; LVS: 1 device, 3 ports match) | H |
+| A row of the ring's six pfet sizes | DRC and LVS pass | I |
+
+The cell has no p-tap, so Magic puts its substrate capacitance on a net of its own; the ring's
+p-taps tie the substrate to VSS. `tests/test_devices.py` counts the drawn fingers of the pfet as
+it does the nfet's (`bobtau:lvs:nf`), holds a row of four to one well, one tap and one psdm, and
+draws the row of the ring's pfets that run I signs off.
 
 ## bobtau_res_xhp
 
@@ -188,3 +217,9 @@ These are working runs, not part of CI: only the default sizes are signed off on
 - **Run G**: the working run `default` of `doc/stage.md` at commit 311946b, `signoff run
   signoff/design.toml -D build=build/stage_default --only drc,lvs,pex`, which signs off the
   primitive cells beside the stage.
+- **Run H**: `signoff run signoff/ring.toml --only drc,lvs,pex,rebuilt` on a fresh clone at
+  commit c410710, 2026-12-25, which wrote `build/signoff/ring/report.json` and the extracted
+  netlists in `build/signoff/ring/netlists/`.
+- **Run I**: `tests/test_devices.py::test_a_row_of_the_ring_pfets_passes_drc_and_lvs` in pytest
+  at c410710: the inverter, header, pull-up and buffer pfets of `designs/ring.yaml` in one row,
+  judged by `signoff run --only drc,lvs` on a configuration of its own under `build/`.

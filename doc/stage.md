@@ -36,6 +36,26 @@ four nets of three pins in a 40 µm square to fewer expansions in all than the g
 (15138 nodes). At commit e8932c4 the eight searches expanded 5889 nodes. A probe at the same
 commit with the estimate set to zero expanded 46676, and the stage's two nets take 975.
 
+The router negotiates congestion. Its first pass is the fixed-order routing above: the nets in
+the order given, each kept off the nodes of the nets before it, except that a net that finds no
+such route takes the cheapest one through them. Each later pass rips up every net on a node that
+two nets share and routes it again, in order. A shared node costs 1 more for each pass in which
+it has been shared, and each other net on it adds 1.5 to the power of the pass. After
+`route.PASSES` (24) passes in all, a net that still shares a node stops the routing with one
+line naming the net, the other net and the track. A problem that the fixed-order router solved
+is solved in the first pass, so it gets the same shapes, and `stats` also counts the passes and
+the rip-ups. The stage routes in its first pass.
+
+`tests/cases/dense_routes.py` writes the router's dense set, `tests/cases/dense_routes.json`: 48
+cases, one a seed, of 12 nets of 3 pins in a 12 × 12 µm area, each pin a terminal bar centred on
+a point of a 0.92 µm lattice, half on met1 and half on met2. In pytest at c410710 the fixed-order
+router (one pass) routes 43 of them and the negotiating router 45, among them every case the
+first routes. Seeds 13 and 18 route after rip-up. Seeds 3, 7 and 19 stay unrouted, because a pin
+of each is walled in by the spacing of other nets' pins on its own layer, and no route on the grid
+reaches it; they are kept as listed misses (`bobtau:route:walled_pins`). `make bench` on one core at
+c410710 routed the 48 cases in 0.538 s with either router (median of three runs), since only two
+cases need more than one pass.
+
 ## Runs
 
 Working runs, not in CI, at commit 311946b: `bobtau layout` of the primitive cells and one stage
