@@ -91,7 +91,7 @@ def layout(args):
     for path in written:
         print(f"wrote {path}")
     for path in undrawn:
-        print(f"{path}: the ring is not drawn yet (bobtau:layout:ring on the pending list)")
+        print(f"{path}: no enable, start and buffer, so only the arrays are drawn")
     return 0
 
 

@@ -5,7 +5,7 @@ import tempfile
 import klayout.db as db
 
 from . import design as designs
-from .layout import arrays, cells, checks
+from .layout import arrays, cells, checks, route
 
 
 class ViewError(Exception):
@@ -38,6 +38,10 @@ def _views(loaded):
             for name, text in designs.array_subcircuits(one).items():
                 views[pathlib.Path("cells") / f"{name}.spice"] = text.encode()
             if one.periphery:
+                try:
+                    views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
+                except route.RouteError as error:
+                    raise ViewError(f"{one.path}: the ring's routing: {error}") from None
                 views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
             continue
         views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
@@ -68,12 +72,12 @@ def _gds(layout):
 
 
 def write_views(paths, out):
-    """Write the views of paths under out; returns the paths written and the ring files not drawn yet."""
+    """Write the views of paths under out; returns the paths written and the ring files without a ring circuit, whose ring is not drawn."""
     # Every view is drawn before any file is written, and each is staged under a temporary
     # name, so a bad design or a failed write leaves out as it was.
     loaded = [designs.load(path) for path in paths]
     views = _views(loaded)
-    undrawn = [one.path for one in loaded if one.kind == "ring"]
+    undrawn = [one.path for one in loaded if one.kind == "ring" and not one.periphery]
     staged = []
     try:
         for relative, content in views.items():

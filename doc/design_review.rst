@@ -50,8 +50,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        60.25 kΩ at the two ends (run of commit e788c81). The small movement left, 0.04 %, is
        not the body's coefficient. The correction ``kit.correct_resistors`` is built, and
        ``tests/test_res_temperature.py`` holds it to kit.py at -40 and 125 °C (0.09 % at the
-       most, commit 70503a5). The stage's AC bench uses it. The tran bench that will use it is
-       open (``*:spec:freq_corners``).
+       most, commit 70503a5). The stage's AC bench and the tran bench use it, and freq_corners
+       passes on the extracted ring at the 99 points (signoff run in CI at RUN).
    * - R3
      - ``bobtau op`` read capacitances from the BSIM4 instance. At the example point (ss, W 2 µm,
        L 0.15 µm, 25 µA, 0.9 V) the instance gives a Cgd of about 1 aF where the terminals see
@@ -76,8 +76,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_layout_cli.py`` holds the written views. A test that sizes a second ring, lays
        it out into another folder and runs ``signoff run signoff/design.toml --only drawn`` on it
        comes with the ring layout.
-     - Partly built. The structure is in place and the written views are tested. The
-       second-ring test waits for the ring layout (``bobtau:layout:ring``).
+     - Covered. ``tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`` lays out the
+       MiM ×4 design, a second ring, into ``build/test_arrays_mim_x4`` and runs
+       ``signoff/design.toml``'s drc and lvs on every cell there, the ring included. It passes
+       in pytest at RUN.
    * - R5
      - CI built only the ring while the library lists every cell, so the checks of the other
        cells would fail on missing files.
@@ -288,8 +290,11 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        prediction for any ring file. The 99 transients of the schematic core with the MiM of
        3.14 µm it had at d4ef560 run from 15.52 to 24.12 MHz, within 0.08 % of the estimate
        (window study at d4ef560). The headers and the
-       buffer slow the circuit by about 3 % against the core. The rows after extraction are open
-       (``*:spec:freq_corners``).
+       buffer slow the circuit by about 3 % against the core. On the extracted ring freq_tt and
+       freq_corners pass at the 99 points, from 13.61 to 21.68 MHz with 17.34 MHz at tt (signoff
+       run in CI at RUN), 8.3 % below the schematic at tt, because the ring nodes carry 14.0 to
+       21.2 fF of extracted wiring against the sizing's 6.7 fF allowance. The sizing's extracted
+       prediction against these figures is step 9c.
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
        sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
@@ -344,8 +349,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
        its buffer the ring draws at most 65.06 µA over the 99 points, at ff, R and C low, 125 °C,
-       1.98 V (signoff run at 216bc62). idd_active after extraction is open
-       (``*:spec:idd_active``).
+       1.98 V (signoff run at 216bc62). On the extracted ring it draws at most 70.05 µA, at the
+       same point (signoff run in CI at RUN).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
        transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency
@@ -384,7 +389,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Each island is placed from the outline of the shared bottom plate, capm.2b outside it and so
        capm.3 + capm.2b (1.34 µm) from every capm, whatever the units' sizes
        (``bobtau/layout/arrays.py``, ``doc/arrays.md``).
-     - ``tests/test_arrays.py::test_the_mim_x4_array_passes_drc_and_lvs`` (step 8), and the
+     - ``tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`` (step 8), and the
        fault's measured figure in ``signoff/pending`` (step 9c).
      - Partly covered. The test draws designs/ring.yaml with stage 2's units at twice the side and
        ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62. The fault
@@ -405,5 +410,6 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        9c: the ring's rows on the pending list.
      - Partly covered. Step 9a is built: ``bobtau_pfet_nw`` passes drc, lvs and pex in the signoff
        run at c410710, and the negotiating router routes 45 of the 48 dense cases against the
-       fixed-order router's 43 in pytest at c410710. The ring itself is open
-       (``bobtau:cell:bobtau_ring``, ``*:spec:area``).
+       fixed-order router's 43 in pytest at c410710. Step 9b is built: ``bobtau_ring`` passes
+       drc, lvs and pex and every binding row on its extraction at the 99 points, in 1710 µm²
+       (signoff run in CI at RUN). Step 9c is open.

@@ -326,10 +326,12 @@ def test_layout_refuses_an_array_that_fails_its_check(tmp_path, monkeypatch):
     assert not (tmp_path / "out").exists()
 
 
-# the MiM x4 array through signoff's drc and lvs (design review V2)
+# the MiM x4 design through signoff's drc and lvs (design review R4 and V2)
 
-def test_the_mim_x4_array_passes_drc_and_lvs():
-    """Stage 2's units at twice the side grow the rows; every island must stay off the bottom plate."""
+def test_the_mim_x4_design_passes_drc_and_lvs():
+    """Stage 2's units at twice the side grow the rows, and every island must stay off the bottom
+    plate. The design is laid out into a folder of its own and judged through signoff/design.toml,
+    the ring and its arrays with every other cell."""
     folder = ROOT / "build/test_arrays_mim_x4"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -347,7 +349,7 @@ def test_the_mim_x4_array_passes_drc_and_lvs():
     report = json.loads((folder / "signoff/report.json").read_text())
     for check in ("drc", "lvs"):
         items = {item["name"]: item["status"] for item in report["checks"][check]["items"]}
-        assert items["bobtau_mim_array"] == "pass", (check, items)
+        assert items["bobtau_mim_array"] == items["bobtau_ring"] == "pass", (check, items)
         assert report["checks"][check]["status"] == "pass", check
 
 

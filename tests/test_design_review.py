@@ -28,7 +28,7 @@ def test_the_review_table_renders_without_a_warning():
 
 @pytest.mark.parametrize("broken", [
     lambda text: text.replace("   * - R5\n", "   * - R5\n     - an extra cell\n", 1),
-    lambda text: text.replace("``bobtau:layout:ring``", "``bobtau:layout:ring`", 1),
+    lambda text: text.replace("``bobtau:datasheet``", "``bobtau:datasheet`", 1),
 ], ids=["row_too_long", "open_literal"])
 def test_a_broken_table_fails(broken):
     with pytest.raises(docutils.utils.SystemMessage):

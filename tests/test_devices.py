@@ -64,7 +64,7 @@ def pfet_gates(sizes):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("t")
-    terminals = devices.pfet_row(cell, [devices.NfetSize(*size) for size in sizes])
+    terminals, _ = devices.pfet_row(cell, [devices.NfetSize(*size) for size in sizes])
 
     def region(layer):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -109,7 +109,7 @@ def test_a_row_of_the_ring_pfets_passes_drc_and_lvs():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pfet_row")
-    placed = devices.pfet_row(cell, sizes)
+    placed, _ = devices.pfet_row(cell, sizes)
     cards = []
     for k, (terminals, size) in enumerate(zip(placed, sizes)):
         devices.label(cell, layers.MET1, terminals.first("D"), f"D{k}")

@@ -33,12 +33,11 @@ def test_committed_netlists_are_the_written_ones(tmp_path):
     designs = sorted(p.relative_to(ROOT) for p in (ROOT / "designs").glob("*.yaml"))
     run = bobtau("layout", *designs, "-o", tmp_path)
     assert run.returncode == 0
-    # the ring's netlist is written and its layout is not drawn yet
-    assert "designs/ring.yaml: the ring is not drawn yet (bobtau:layout:ring on the pending list)" in run.stdout.splitlines()
+    assert not any("designs/ring.yaml:" in line for line in run.stdout.splitlines())
     written = sorted(p.name for p in (tmp_path / "cells").iterdir())
     # the ring file also gives its two arrays
     assert written == sorted(p.name for p in (ROOT / "cells").glob("*.spice")) and len(written) == len(designs) + 2
-    assert not (tmp_path / "gds/bobtau_ring.gds").exists()
+    assert (tmp_path / "gds/bobtau_ring.gds").is_file()
     assert (tmp_path / "gds/bobtau_res_array.gds").is_file() and (tmp_path / "gds/bobtau_mim_array.gds").is_file()
     for name in written:
         assert (tmp_path / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name

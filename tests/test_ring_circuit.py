@@ -13,7 +13,7 @@ tran = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tran)
 
 CLOAD_F = 5e-14
-# listed misses (signoff/pending, ring:faults:mim_x4_freq_tt): the fault leaves freq_tt met
+# listed misses (signoff/pending, bobtau:mim_x4:schematic_tt): on the schematic the fault leaves freq_tt met
 LISTED_MISSES = {"mim_x4_under_16_mhz"}
 
 

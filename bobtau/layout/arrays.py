@@ -2,7 +2,7 @@ import dataclasses
 
 import klayout.db as db
 
-from . import devices, layers
+from . import devices, layers, route
 from .devices import MimSize, ResSize, rect, snap_down, via, via_pads
 from .rules import nm, to_nm
 
@@ -69,17 +69,21 @@ def res_array(cell, sizes):
     order = [0, *mirrored(len(sizes), segments), 0]
     drawn = Drawn()
 
+    # Segments stand at a whole number of router pitch pairs, so that once one head lies on a
+    # track every head does, and each port has its own track clear of its neighbours' pads.
+    widest = max(to_nm(size.w_um) for size in sizes)
+    pitch = -(-(widest + nm("poly.2")) // (2 * route.PITCH_NM)) * 2 * route.PITCH_NM
     x, heads = 0, []
     head = nm("licon.8a") + nm("licon.1c") + nm("licon.8a")
     for stage in order:
         size = sizes[max(stage, 1) - 1]
         one = ResSize(size.w_um, size.l_um)
         bottom = -snap_down(head + to_nm(size.l_um) // 2)
+        x = len(heads) * pitch - snap_down(to_nm(size.w_um) // 2)
         terminals = devices.res_xhigh_po(cell, one, (x, bottom))
         body = db.Box(x, bottom + head, x + to_nm(size.w_um), bottom + head + to_nm(size.l_um))
         drawn.devices.append((stage, body))
         heads.append(terminals)
-        x += to_nm(size.w_um) + nm("poly.2")
 
     # one implant and marker cover over the row, so no gap opens between neighbours
     poly = devices.bbox_of(cell, [layers.POLY])

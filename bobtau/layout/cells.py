@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from . import arrays, devices, layers, route
+from . import ring as ring_layout
 
 DBU_UM = 0.001
 GAP_NM = 2000
@@ -14,7 +15,9 @@ def draw(design):
     cell = layout.create_cell(design.cell)
     single = {"nfet_gr": (devices.nfet_in_guard_ring, "nfet"), "pfet_nw": (devices.pfet_in_nwell, "pfet"),
               "res_xhp": (devices.res_in_guard_ring, "res"), "mim": (devices.mim_cell, "mim")}
-    if design.kind == "cs_stage":
+    if design.kind == "ring":
+        ring_layout.ring_cell(cell, design)
+    elif design.kind == "cs_stage":
         cs_stage(cell, design.sizes)
     else:
         drawing, section = single[design.kind]

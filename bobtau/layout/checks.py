@@ -36,7 +36,7 @@ def check(gds_path, source_label, cell_name=None):
     An nfet is n+ diffusion (diff under nsdm, outside nwell) crossed by poly. A guard ring is a
     p-tap polygon outside nwell with a hole, since a loop with a gap has no hole. The ring must be
     on the net labelled source_label, and each nfet inside it must have a source or drain on that
-    net. A missing or unreadable file, a missing cell or a cell without an nfet raises
+    net, or reach it through the channels of other nfets. A missing or unreadable file, a missing cell or a cell without an nfet raises
     GuardRingError.
     """
     layout, top = _read(gds_path, cell_name)
@@ -83,6 +83,23 @@ def check(gds_path, source_label, cell_name=None):
         if polygon.holes():
             loops.append((polygon, net.probe_net(ptap, _point_on(polygon))))
 
+    # nets that reach the ring net through nfet channels: the lower device of a stack (a NAND's
+    # series nfet) has neither terminal on the ring, but its channel leads there
+    channels = []
+    for device in devices:
+        kind = device.device_class()
+        ends = [device.net_for_terminal(kind.terminal_id(name)) for name in ("S", "D")]
+        if all(ends):
+            channels.append({one.cluster_id for one in ends})
+    tied = {ring.cluster_id for _, ring in loops if ring and ring.name == source_label}
+    grew = True
+    while grew:
+        grew = False
+        for pair in channels:
+            if pair & tied and not pair <= tied:
+                tied |= pair
+                grew = True
+
     findings = []
     for device in devices:
         where = device.trans.disp
@@ -102,8 +119,9 @@ def check(gds_path, source_label, cell_name=None):
         named = [ring for ring in around if ring and ring.name == source_label]
         if not named:
             findings.append(f"{at}: its guard ring is on {', '.join(sorted(ring.expanded_name() if ring else '?' for ring in around))}, not on {source_label}")
-        elif not any(ring.cluster_id in ends for ring in named):
-            findings.append(f"{at}: neither its source nor its drain is connected to its guard ring ({source_label})")
+        elif not ends & tied:
+            findings.append(f"{at}: neither its source nor its drain is connected to its guard ring ({source_label}), "
+                            "directly or through other nfets' channels")
     return findings
 
 

@@ -252,18 +252,19 @@ def nfet_guarded(cell, size):
     return terminals
 
 
-def pfet_row(cell, sizes, origin=(0, 0)):
-    """pfet_01v8s of sizes left to right in one n-well, their diffusions on one line at origin's y,
-    over one n-tap strip tied by li to every source bar, so the well is on the sources' net.
+ROW_EXTENT = (layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC)
 
-    Returns each device's terminals (D, G, S) in order; S also holds the tap's li."""
+
+def _row(cell, sizes, drawing, origin):
+    """Devices of sizes drawn by drawing left to right into cell, their diffusions on one line at
+    origin's y, far enough apart for every layer of ROW_EXTENT; returns their terminals in order."""
     ox, oy = origin
     gap = max(nm("difftap.3"), nm("poly.2"), nm("li.3"), nm("m1.2"), nm("npc.2"))
     placed, x = [], ox
     for size in sizes:
-        scratch = cell.layout().create_cell(f"{cell.name}_pfet")
-        terminals = pfet(scratch, size, (0, 0))
-        extent = bbox_of(scratch, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
+        scratch = cell.layout().create_cell(f"{cell.name}_device")
+        terminals = drawing(scratch, size, (0, 0))
+        extent = bbox_of(scratch, ROW_EXTENT)
         shift = db.Trans(x - extent.left, oy)
         for index in cell.layout().layer_indexes():
             cell.shapes(index).insert(scratch.shapes(index), shift)
@@ -274,22 +275,37 @@ def pfet_row(cell, sizes, origin=(0, 0)):
                 moved.add(net, layer, box.transformed(shift))
         placed.append(moved)
         x += extent.width() + gap
+    return placed
+
+
+def pfet_row(cell, sizes, origin=(0, 0)):
+    """pfet_01v8s of sizes left to right in one n-well, their diffusions on one line at origin's y,
+    over one n-tap strip tied by li to every source bar, so the well is on the sources' net.
+
+    cell must hold nothing else. Returns each device's terminals (D, G, S) in order, S also
+    holding the tap's li, and the tap's net on met1: a bar of mcons on the tap past the last device."""
+    placed = _row(cell, sizes, pfet, origin)
 
     # one psdm over the row: each device's alone would leave gaps under psdm.1 between neighbours
     diffusion = bbox_of(cell, [layers.DIFF])
     rect(cell, layers.PSDM, diffusion.enlarged(nm("psd.5a"), nm("psd.5a")))
 
     # the tap keeps difftap.3 below the diffusions, and its li reaches up to every source bar
-    row = bbox_of(cell, [layers.DIFF, layers.POLY, layers.LI, layers.MET1, layers.NPC])
+    row = bbox_of(cell, list(ROW_EXTENT))
     contact, enclosure = nm("licon.1"), nm("licon.7")
+    # past the last device the tap carries the met1 bar, m1.2 from the devices' met1
+    bar_half = (nm("ct.1") + 4 * nm("m1.5")) // 2
+    bar_x = snap_down(row.right + nm("m1.2") + bar_half + GRID_NM)
     tap = rect(cell, layers.TAP, db.Box(row.left, diffusion.bottom - nm("difftap.3") - contact - 2 * enclosure,
-                                        row.right, diffusion.bottom - nm("difftap.3")))
+                                        bar_x + bar_half + nm("li.5"), diffusion.bottom - nm("difftap.3")))
     rect(cell, layers.NSDM, tap.enlarged(nm("nsd.5b"), nm("nsd.5b")))
     licons = cuts(cell, layers.LICON, db.Box(tap.left + nm("li.5"), tap.bottom + enclosure, tap.right - nm("li.5"), tap.top - enclosure),
                   contact, nm("licon.2"))
     first, last = licons[0], licons[-1]
     sources = [terminals.first("S", layers.LI) for terminals in placed]
-    tap_li = rect(cell, layers.LI, db.Box(first.left - nm("li.5"), first.bottom, last.right + nm("li.5"), min(bar.bottom for bar in sources)))
+    # the li reaches past the outer source bars too, or its corner under them would neck below li.1
+    tap_li = rect(cell, layers.LI, db.Box(min(first.left - nm("li.5"), *(bar.left for bar in sources)), first.bottom,
+                                          max(last.right + nm("li.5"), *(bar.right for bar in sources)), min(bar.bottom for bar in sources)))
     for bar in sources:
         rect(cell, layers.LI, db.Box(bar.left, tap_li.top, bar.right, bar.bottom))
     well = (diffusion + tap).enlarged(max(nm("difftap.8"), nm("difftap.10")), max(nm("difftap.8"), nm("difftap.10")))
@@ -299,13 +315,37 @@ def pfet_row(cell, sizes, origin=(0, 0)):
     rect(cell, layers.NWELL, well)
     for terminals in placed:
         terminals.add("S", layers.LI, tap_li)
-    return placed
+    return placed, bar_contacts(cell, tap_li, [bar_x])
+
+
+def nfet_row(cell, sizes, tied, origin=(0, 0)):
+    """nfet_01v8s of sizes left to right, their diffusions on one line at origin's y, inside one
+    closed p-tap guard ring; the source bar of each device whose tied is true is joined to the ring
+    by li. cell must hold nothing else. Returns each device's terminals (D, G, S) in order, and
+    the ring's net on met1: a bar of mcons on its lower side."""
+    placed = _row(cell, sizes, nfet, origin)
+    # one nsdm over the row: each device's alone would leave gaps under nsd.2 between neighbours
+    rect(cell, layers.NSDM, bbox_of(cell, [layers.DIFF]).enlarged(nm("nsd.5a"), nm("nsd.5a")))
+    device = bbox_of(cell, list(ROW_EXTENT))
+    clear = max(nm("difftap.3"), nm("nsd.5a") + nm("psd.5a"))
+    inner = device.enlarged(clear, clear)
+    inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), -snap_down(-inner.right), -snap_down(-inner.top))
+    outer, li_outer, li_inner = ptap_ring(cell, inner)
+    for terminals, tie in zip(placed, tied):
+        if tie:
+            bar = terminals.first("S", layers.LI)
+            rect(cell, layers.LI, db.Box(bar.left, li_inner.bottom - nm("li.1"), bar.left + nm("li.1"), bar.bottom))
+    side = db.Box(li_outer.left, li_outer.bottom, li_outer.right, li_inner.bottom)
+    pitch = nm("ct.1") + nm("ct.2")
+    count = max(1, (side.width() - 2 * nm("li.5")) // (4 * pitch))
+    xs = [snap_down(side.left + (k + 1) * side.width() // (count + 1)) for k in range(count)]
+    return placed, bar_contacts(cell, side, xs)
 
 
 def pfet_in_nwell(cell, size):
     """One pfet_01v8 in its n-well, the well's tap on its source. Ports D, G, S on met1."""
-    terminals = pfet_row(cell, [size])[0]
-    return ports(cell, terminals, [(net, layers.MET1) for net in ("D", "G", "S")])
+    placed, _ = pfet_row(cell, [size])
+    return ports(cell, placed[0], [(net, layers.MET1) for net in ("D", "G", "S")])
 
 
 @dataclasses.dataclass(frozen=True)

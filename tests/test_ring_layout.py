@@ -1,0 +1,73 @@
+import pathlib
+
+import klayout.db as db
+import pytest
+
+from bobtau import design
+from bobtau.layout import cells, checks, layers, ring
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DEFAULT = design.load(ROOT / "designs/ring.yaml")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    layout = cells.draw(DEFAULT)
+    path = tmp_path_factory.mktemp("ring") / "bobtau_ring.gds"
+    layout.write(str(path))
+    return layout, path
+
+
+def test_the_ring_passes_the_guard_ring_check(drawn):
+    _, path = drawn
+    assert checks.check(path, "VSS", "bobtau_ring") == []
+
+
+def test_the_ports_are_labelled_on_metal_at_the_edge(drawn):
+    layout, _ = drawn
+    top = layout.top_cell()
+    edge = top.bbox()
+    found = {}
+    for metal in (layers.MET1, layers.MET2):
+        for shape in top.shapes(layout.layer(*layers.LABEL_OF[metal])).each():
+            found[shape.text_string] = shape.text.trans.disp
+    assert set(found) == {"VDD", "VSS", "EN", "OUT"}
+    assert found["VDD"].y > edge.top - 1000 and found["VSS"].y < edge.bottom + 1000
+    assert found["EN"].x < edge.left + 1000 and found["OUT"].x > edge.right - 1000
+
+
+def test_every_device_of_the_schematic_is_placed_once():
+    layout = db.Layout()
+    placed = ring.ring_cell(layout.create_cell("bobtau_ring"), DEFAULT)["devices"]
+    cards = [line.split()[0] for line in design.subcircuit(DEFAULT).splitlines() if line.startswith("XM")]
+    assert sorted(placed) == sorted(cards)
+
+
+def test_the_same_design_gives_the_same_ring():
+    first, second = cells.draw(DEFAULT), cells.draw(DEFAULT)
+    for layer in (layers.MET1, layers.VIA, layers.MET2):
+        assert [s.box for s in first.top_cell().each_shape(first.layer(*layer))] == [s.box for s in second.top_cell().each_shape(second.layer(*layer))]
+
+
+def test_a_ring_file_without_its_circuit_is_refused():
+    loaded = design.load(ROOT / "tests/cases/ring_first.yaml")
+    layout = db.Layout()
+    with pytest.raises(ring.RingLayoutError, match="no enable, start and buffer"):
+        ring.ring_cell(layout.create_cell("bobtau_ring"), loaded)
+
+
+def test_an_nfet_whose_channel_leads_nowhere_near_the_ring_fails(tmp_path):
+    """In a row of two, the second's source is left off the ring and joins no other nfet; the
+    ring's own NAND stack passes above through its series nfet's channel."""
+    from bobtau.layout import devices
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("row")
+    size = devices.NfetSize(0.84, 0.15, 1)
+    placed, vss = devices.nfet_row(cell, [size, size], [True, False])
+    devices.label(cell, layers.MET1, vss, "VSS")
+    path = tmp_path / "row.gds"
+    layout.write(str(path))
+    findings = checks.check(path, "VSS")
+    assert len(findings) == 1 and "through other nfets' channels" in findings[0]

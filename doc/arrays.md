@@ -79,7 +79,7 @@ the stage's two tracks and carries port Nk. Tracks and columns of different stag
 
 All figures are from `signoff run signoff/ring.toml` at 216bc62 on the default design
 (nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two units of 2.2 × 2.2 µm a stage), except the
-MiM ×4 row, which is from the drawing of `tests/test_arrays.py::test_the_mim_x4_array_passes_drc_and_lvs`
+MiM ×4 row, which is from the drawing of `tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`
 in pytest at 216bc62.
 
 | Figure | bobtau_res_array | bobtau_mim_array |
