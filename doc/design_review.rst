@@ -51,7 +51,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        not the body's coefficient. The correction ``kit.correct_resistors`` is built, and
        ``tests/test_res_temperature.py`` holds it to kit.py at -40 and 125 °C (0.09 % at the
        most, commit 70503a5). The stage's AC bench and the tran bench use it, and freq_corners
-       passes on the extracted ring at the 99 points (signoff run in CI at RUN).
+       passes on the extracted ring at the 99 points (signoff run in CI at 8624d1f).
    * - R3
      - ``bobtau op`` read capacitances from the BSIM4 instance. At the example point (ss, W 2 µm,
        L 0.15 µm, 25 µA, 0.9 V) the instance gives a Cgd of about 1 aF where the terminals see
@@ -79,7 +79,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Covered. ``tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`` lays out the
        MiM ×4 design, a second ring, into ``build/test_arrays_mim_x4`` and runs
        ``signoff/design.toml``'s drc and lvs on every cell there, the ring included. It passes
-       in pytest at RUN.
+       in pytest in CI at 8624d1f.
    * - R5
      - CI built only the ring while the library lists every cell, so the checks of the other
        cells would fail on missing files.
@@ -99,12 +99,13 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_ring_circuit.py::test_the_mim_x4_fault_at_tt`` runs the tran bench on the
        faulted schematic at tt. The two ``[[fault]]`` entries in ``signoff/ring.toml`` write the
        faulted ``designs/ring.yaml`` into the copy and draw its views again.
-     - Open. The bench prints its figures under the fault, so the runs are not void. signoff
-       judges a fault on the extracted row, which waits for the layout. On the schematic the
-       fault leaves both rows met, because the MiM is a small part of each node of the default
-       design: 17.43 MHz at tt (the test, a listed miss) and 13.52 MHz at ss, R and C high,
-       -40 °C, 1.62 V (a working transient at 216bc62). The design is kept and the two faults
-       are listed (``ring:faults:mim_x4_freq_tt``, ``ring:faults:mim_x4_freq_corners``).
+     - Partly covered. The bench prints its figures under the fault, so the runs are not void.
+       signoff judges both faults on the extracted ring. freq_tt catches the fault at 15.97 MHz
+       at tt, and freq_corners does not: the slow end stays at 12.28 MHz at ss, R and C high,
+       -40 °C, 1.62 V, inside 10 to 36 MHz (signoff run in CI at 8624d1f), because the MiM is a
+       small part of each node of the default design. That entry is listed with its figure
+       (ring:faults:mim_x4_freq_corners). On the schematic the fault leaves freq_tt met at
+       17.43 MHz (the test, a listed miss, ``bobtau:mim_x4:schematic_tt``).
    * - R7
      - Fault copies reach back into the original. An editable install would make the Cgd fault's
        copy import the unpatched original, and an absolute build path would draw the VDD bridge
@@ -292,7 +293,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        (window study at d4ef560). The headers and the
        buffer slow the circuit by about 3 % against the core. On the extracted ring freq_tt and
        freq_corners pass at the 99 points, from 13.61 to 21.68 MHz with 17.34 MHz at tt (signoff
-       run in CI at RUN), 8.3 % below the schematic at tt, because the ring nodes carry 14.0 to
+       run in CI at 8624d1f), 8.3 % below the schematic at tt, because the ring nodes carry 14.0 to
        21.2 fF of extracted wiring against the sizing's 6.7 fF allowance. The sizing's extracted
        prediction against these figures is step 9c.
    * - U2
@@ -350,7 +351,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
        its buffer the ring draws at most 65.06 µA over the 99 points, at ff, R and C low, 125 °C,
        1.98 V (signoff run at 216bc62). On the extracted ring it draws at most 70.05 µA, at the
-       same point (signoff run in CI at RUN).
+       same point (signoff run in CI at 8624d1f).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
        transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency
@@ -392,9 +393,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - ``tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`` (step 8), and the
        fault's measured figure in ``signoff/pending`` (step 9c).
      - Partly covered. The test draws designs/ring.yaml with stage 2's units at twice the side and
-       ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62. The fault
-       rows wait for the ring's layout, under the keys ring:faults:mim_x4_freq_tt and
-       ring:faults:mim_x4_freq_corners.
+       ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62, and on the
+       whole faulted ring in pytest in CI at 8624d1f. On the extracted ring the fault runs give figures:
+       15.97 MHz at tt, caught by freq_tt, and 12.28 MHz at the slow point, a listed miss
+       (signoff run in CI at 8624d1f).
    * - V3
      - Drawing the ring and signing it off after extraction can't land apart. Once
        ``bobtau_ring`` has a layout, signoff judges every row on its extraction, so the first
@@ -412,4 +414,4 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        run at c410710, and the negotiating router routes 45 of the 48 dense cases against the
        fixed-order router's 43 in pytest at c410710. Step 9b is built: ``bobtau_ring`` passes
        drc, lvs and pex and every binding row on its extraction at the 99 points, in 1710 µm²
-       (signoff run in CI at RUN). Step 9c is open.
+       (signoff run in CI at 8624d1f). Step 9c is open.

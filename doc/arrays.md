@@ -5,8 +5,8 @@ The loads and the capacitors of the ring's stages are drawn in two common-centro
 (`designs/ring.yaml`) with `bobtau/layout/arrays.py`, writes their schematic netlists beside the
 ring's (`cells/bobtau_res_array.spice`, `cells/bobtau_mim_array.spice`) and runs the
 common-centroid check on each drawing before it writes anything. Both are cells of the sign-off
-library (`signoff/ring.cells.toml`) and pass drc, lvs and pex in `signoff run`. The ring's own
-layout places them (step 9b).
+library (`signoff/ring.cells.toml`) and pass drc, lvs and pex in `signoff run`. The ring's
+layout places the same drawings, without their labels (`doc/ring.md`).
 
 | Cell | Ports, in order | Meaning |
 |---|---|---|
@@ -42,7 +42,10 @@ The segments of all stages stand in one row, each running along y, in mirrored o
 dummy segment at each end. For three stages and S = 2 the row is D 1 2 3 3 2 1 D, and for S = 4
 it is D 1 2 3 3 2 1 1 2 3 3 2 1 D. Every body is centred on one line across the row, so
 segments of unequal length keep their stage's centroid on it. Neighbours stand at w + poly.2
-(0.56 µm for w = 0.35 µm). One npc, psdm and urpm cover spans the whole row, because the shapes
+rounded up to a whole number of 0.92 µm, twice the router's track pitch (0.92 µm for
+w = 0.35 µm). Once the ring places one head on a track every head lies on one, and each port
+has a track of its own clear of its neighbours' pads. At w + poly.2 (0.56 µm), a working drawing
+of the ring stopped with a port of the array that had no free access node. One npc, psdm and urpm cover spans the whole row, because the shapes
 of each segment alone would leave gaps between neighbours narrower than their spacing rules.
 
 A stage's segments are joined in series on met1, its first and second from the left above the
@@ -77,26 +80,27 @@ the stage's two tracks and carries port Nk. Tracks and columns of different stag
 
 ## Figures
 
-All figures are from `signoff run signoff/ring.toml` at 216bc62 on the default design
-(nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two units of 2.2 × 2.2 µm a stage), except the
-MiM ×4 row, which is from the drawing of `tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`
-in pytest at 216bc62.
+All figures are from `signoff run signoff/ring.toml` in the CI run at 8624d1f on the default
+design (nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two units of 2.2 × 2.2 µm a stage),
+except the MiM ×4 row, which is from the drawing of
+`tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs` in pytest at 216bc62 (the MiM
+array has not changed since).
 
 | Figure | bobtau_res_array | bobtau_mim_array |
 |---|---|---|
 | Devices | 6 segments and 2 dummies | 6 units |
-| Extent | 6.300 × 12.245 µm, 77.14 µm² | 11.105 × 14.160 µm, 157.25 µm² |
+| Extent | 8.820 × 12.245 µm, 108.00 µm² | 11.105 × 14.160 µm, 157.25 µm² |
 | Extent with stage 2's MiM at twice the side | | 246.94 µm² |
 | DRC, LVS | no violation; 8 devices and 7 ports match | no violation; 6 devices and 4 ports match |
-| Extracted wiring, whole cell | 8.73 fF | 17.45 fF |
+| Extracted wiring, whole cell | 6.92 fF | 16.12 fF |
 
 The extracted capacitance of each ring node in the arrays, beyond the devices, in fF:
 
 | Node | res: to VSS | res: to other nodes | mim: to VSS | mim: to substrate | mim: to other nodes | Both arrays |
 |---|---|---|---|---|---|---|
-| N1 | 0.61 | 0.50 (N2) | 1.92 | 1.76 | 1.65 (N2), 0.35 (N3) | 6.80 |
-| N2 | 0.11 | 0.50 (N1), 0.50 (N3) | 1.46 | 1.29 | 1.65 (N1), 1.88 (N3) | 7.40 |
-| N3 | 0.11 | 0.50 (N2), 0.50 (R3) | 1.35 | 2.59 | 0.35 (N1), 1.88 (N2) | 7.28 |
+| N1 | 0.45 | 0.27 (N2) | 1.92 | 1.76 | 1.65 (N2), 0.35 (N3) | 6.41 |
+| N2 | 0.19 | 0.27 (N1), 0.27 (N3) | 1.46 | 1.29 | 1.65 (N1), 1.88 (N3) | 7.00 |
+| N3 | 0.19 | 0.27 (N2), 0.27 (R3) | 1.35 | 2.59 | 0.35 (N1), 1.88 (N2) | 6.90 |
 
 The MiM array has no tap of its own, so Magic puts its substrate capacitance on a net of its own
 (untied_substrate), which the ring's p-tap will tie to VSS. The node-to-VSS figures include
@@ -104,7 +108,8 @@ Magic's met4-over-met3 count over each capm, which the MiM's model already holds
 (`bobtau:pex:mim_overlap` on the pending list). Note that the arrays alone carry about 7 fF a
 node, as much as the 6.7 fF wiring allowance the sizing took from the stage, before the ring's
 own routing; the review of steps 8 and 9 measured about 3.0 fF a node for a MiM array without
-the top plates' tracks and columns. The measured wiring against the allowance is step 9c.
+the top plates' tracks and columns. The whole ring's figures are in `doc/ring.md`, and the
+measured wiring against the allowance is step 9c.
 
 ## Common-centroid check
 

@@ -230,7 +230,7 @@ up to one a core; the estimate itself runs in one process, and ngspice runs one 
 ## Ring circuit
 
 With `enable`, `start` and `buffer` in the file, `bobtau layout` writes the ring's schematic
-netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws no layout yet. Each stage's segments
+netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws the ring (below). Each stage's segments
 and units are instances of their own, and the resistor array's two dummies (XRD1, XRD2) have
 every terminal on VSS. The estimates
 of `--check` and the sizing take the core alone.
@@ -249,3 +249,62 @@ current of the slow RC edge small, and its threshold sits high on the node's swi
 node spends longer above mid-swing than below it. In working transients at 279ac65 this put the
 duty at 50.0 % at tt, and the headers and buffer slowed the ring by about 3 % against its core.
 The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
+
+## Layout
+
+`bobtau/layout/ring.py` draws `bobtau_ring` from the ring file, and `bobtau layout designs/ring.yaml
+-o build/` writes it to `build/gds/bobtau_ring.gds`. From the top:
+
+| Band | Contents |
+|---|---|
+| VDD rail | met1 across the top edge, labelled VDD |
+| pfets | the three headers, the enable inverter's pfet, the start pull-up and the four buffer pfets in one row (`devices.pfet_row`), in one n-well over one n-tap on VDD, every source tied to the tap |
+| channel | 4.6 µm for the routes |
+| arrays | `bobtau_res_array` beside `bobtau_mim_array` (`doc/arrays.md`), the resistor heads on the router's tracks |
+| channel | 4.6 µm for the routes |
+| nfets | the three ring nfets, the start pull-down, the enable inverter's nfet and the buffer's four nfets in one row inside one p-tap guard ring on VSS (`devices.nfet_row`), every source but the NAND's series nfet tied to the ring |
+| VSS rail | met1 across the bottom edge, labelled VSS |
+
+EN and OUT are met2 pads labelled at the left and right edges, half way up. Every connection
+between the blocks and the rails, fourteen nets, is drawn by the router (`doc/stage.md`); the
+other metal of the blocks, and the area of the MiM units on met1 and met2, are its
+obstructions. The ring routes in the router's first pass. The guard-ring check of `checks.py`
+passes on the ring's GDS (`tests/test_ring_layout.py`); it follows the channel of the NAND's
+series nfet, whose source and drain are both off VSS, to the ring.
+
+![bobtau_ring as drawn at 8624d1f](ring_layout.png)
+
+The picture was made by `python tools/render.py build/gds/bobtau_ring.gds doc/ring_layout.png 800`
+at 8624d1f, in the kit's KLayout layer colours.
+
+Figures of `signoff run signoff/ring.toml` in the CI run at 8624d1f, on the extracted ring at the
+specification's 99 points:
+
+| Row | Limit | Extracted | Where | Schematic |
+|---|---|---|---|---|
+| area | at most 10,000 µm² | 1710.0 µm² (36.41 × 46.97 µm) | the bounding box | |
+| freq_tt | 16 to 24 MHz | 17.34 MHz | tt, 27 °C, 1.8 V | 18.91 MHz |
+| freq_corners | 10 to 36 MHz | 13.61 to 21.68 MHz | least at ss, R and C high, -40 °C, 1.62 V | 14.99 to 23.37 MHz |
+| start | at most 300 ns | at most 108.14 ns | ss, R and C high, -40 °C, 1.62 V | 95.67 ns |
+| idd_active | at most 150 µA | at most 70.05 µA | ff, R and C low, 125 °C, 1.98 V | 65.06 µA |
+| idd_disabled | at most 50 nA | 1.34 nA | tt, 27 °C | 1.34 nA |
+
+The schematic figures are from the signoff run at 216bc62. The extracted ring runs 8.3 % below
+the schematic at tt, because the routes, the arrays and the devices' own wiring put more than
+twice the sizing's 6.7 fF allowance on each ring node:
+
+| Node | Extracted wiring | To VSS | To the other ring nodes | To EN and ENB |
+|---|---|---|---|---|
+| n1 | 14.03 fF | 8.82 fF | 4.02 fF (n2 3.04, n3 0.98) | 0.87 fF |
+| n2 | 21.19 fF | 8.20 fF | 7.59 fF (n1 3.04, n3 4.55) | 4.30 fF |
+| n3 | 15.64 fF | 7.79 fF | 5.53 fF (n1 0.98, n2 4.55) | 1.76 fF |
+
+The couplings are Magic's capacitors in the extracted netlist, each counted on both of its
+nodes. Measuring the wiring against the allowance, and sizing again with it, is step 9c. The
+stretch row duty moves the other way, to 48.48 to 62.22 % over the 99 points, because n2, which
+the buffer taps, carries the most wiring (`bobtau:stretch:duty`).
+
+One ngspice transient of the extracted ring at tt, 27 °C and 1.8 V (the tran bench's deck) took
+4.64 s, against 3.76 s for the schematic, on one core at 8624d1f; `signoff sim` of that point
+took 5.74 s in all.
+
