@@ -11,9 +11,9 @@ import klayout.db as db  # noqa: E402
 
 from bobtau import design  # noqa: E402
 from bobtau.layout import ring  # noqa: E402
+from metal_nets import MET1, metal_nets  # noqa: E402
 
 GDS = "build/gds/bobtau_ring.gds"
-MET1, MET1_LABEL, VIA, MET2, MET2_LABEL = (68, 20), (68, 5), (68, 44), (69, 20), (69, 5)
 
 layout = db.Layout()
 layout.read(GDS)
@@ -27,23 +27,7 @@ scratch.dbu = layout.dbu
 found = ring.ring_cell(scratch.create_cell("bobtau_ring"), design.load("designs/ring.yaml"))
 drain = found["devices"]["XMS2"].first("D")
 
-netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-met1, via, met2 = (netlist.make_layer(layout.layer(*layer)) for layer in (MET1, VIA, MET2))
-labels = [netlist.make_text_layer(layout.layer(*layer)) for layer in (MET1_LABEL, MET2_LABEL)]
-for metal in (met1, met2):
-    netlist.connect(metal)
-netlist.connect(met1, via)
-netlist.connect(via, met2)
-netlist.connect(met1, labels[0])
-netlist.connect(met2, labels[1])
-netlist.extract_netlist()
-
-
-def net_of(polygon):
-    # the centre of a trapezoid of the polygon lies inside it, which its bounding box's need not
-    return netlist.probe_net(met1, polygon.decompose_trapezoids()[0].bbox().center())
-
-
+netlist, met1, net_of = metal_nets(layout, top)
 node = netlist.probe_net(met1, drain.center())
 if node is None or node.name:
     sys.exit(f"{GDS}: XMS2's drain bar is on {'no net' if node is None else node.name}, not on the unlabelled n2")

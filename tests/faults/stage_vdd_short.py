@@ -5,8 +5,9 @@ import sys
 
 import klayout.db as db
 
+from metal_nets import MET1, metal_nets
+
 GDS = "build/gds/bobtau_cs_stage.gds"
-MET1, MET1_LABEL, VIA, MET2, MET2_LABEL = (68, 20), (68, 5), (68, 44), (69, 20), (69, 5)
 
 layout = db.Layout()
 layout.read(GDS)
@@ -15,22 +16,11 @@ if top is None:
     sys.exit(f"{GDS}: no cell bobtau_cs_stage")
 
 # nets of the metal, named by the port labels
-netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-met1, via, met2 = (netlist.make_layer(layout.layer(*layer)) for layer in (MET1, VIA, MET2))
-labels = [netlist.make_text_layer(layout.layer(*layer)) for layer in (MET1_LABEL, MET2_LABEL)]
-for metal in (met1, met2):
-    netlist.connect(metal)
-netlist.connect(met1, via)
-netlist.connect(via, met2)
-netlist.connect(met1, labels[0])
-netlist.connect(met2, labels[1])
-netlist.extract_netlist()
+_, met1, probe = metal_nets(layout, top)
 
 
 def net_of(polygon):
-    # the centre of a trapezoid of the polygon lies inside it, which its bounding box's need not
-    inside = polygon.decompose_trapezoids()[0].bbox().center()
-    net = netlist.probe_net(met1, inside)
+    net = probe(polygon)
     return net.name if net else None
 
 
