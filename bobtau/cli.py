@@ -63,7 +63,8 @@ def _parser():
     ring.add_argument("--stages", metavar="N", help="number of stages, odd, 3 or more (with --target)", action=_Once)
     ring.add_argument("--target", metavar="HZ", help="tt frequency at 27 C with the wiring allowance, as 20MHz", action=_Once)
     ring.add_argument("--idd-max", metavar="A", help="supply current budget, buffer allowance included (150u)", action=_Once)
-    ring.add_argument("--wiring-ff", metavar="FF", help="wiring capacitance a node in fF (6.7)", action=_Once)
+    ring.add_argument("--wiring-ff", metavar="FF", help="wiring capacitance a node in fF, or one a stage as 14,21.2,15.6 (6.7)",
+                      action=_Once)
     ring.add_argument("--segments", metavar="S", help="series segments of each stage's load (2)", action=_Once)
     ring.add_argument("--units", metavar="U", help="parallel units of each stage's MiM (2)", action=_Once)
     ring.add_argument("-o", "--out", metavar="FILE", help="ring design file to write (ring.yaml)", action=_Once)
@@ -75,6 +76,10 @@ def _parser():
     layout = commands.add_parser("layout", help="draw every cell of the design files and write its views")
     layout.add_argument("designs", nargs="+", help="design files (designs/*.yaml)")
     layout.add_argument("-o", "--out", required=True, help="build folder: gds/CELL.gds and cells/CELL.spice are written there")
+    wiring = commands.add_parser("wiring", help="each ring node's extracted wiring against the sizing's allowance")
+    wiring.add_argument("netlist", help="the ring's extracted netlist (build/signoff/ring/netlists/bobtau_ring.spice)")
+    wiring.add_argument("design", help="its ring design file (designs/ring.yaml), whose wiring_ff is the allowance")
+    wiring.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     signoff = commands.add_parser("signoff", help="hand the design in DIR to the machine's `signoff run` (its verdict is its last line)")
     signoff.add_argument("dir", help="build folder, relative, inside the project")
     return parser
@@ -93,6 +98,44 @@ def layout(args):
     for path in undrawn:
         print(f"{path}: no enable, start and buffer, so only the arrays are drawn")
     return 0
+
+
+def wiring(args):
+    """Each ring node's extracted capacitance beyond its devices beside its stage's wiring_ff; exits 1 where one differs by more than 20 %."""
+    from . import design
+    from . import wiring as extracted
+
+    try:
+        loaded = design.load(args.design)
+        if loaded.kind != "ring":
+            raise Refused(f"{args.design}: a {loaded.kind} design, not a ring file (kind: ring)")
+        nodes = [f"n{k}" for k in range(1, len(loaded.stages) + 1)]
+        found = extracted.node_wiring(extracted.read(args.netlist), loaded.cell, nodes, args.netlist)
+    except (design.DesignError, extracted.WiringError) as error:
+        raise Refused(str(error)) from None
+    rows = extracted.compare(found, [stage.wiring_ff for stage in loaded.stages])
+    beyond = [node for node, _, _, _, off in rows if off]
+    if args.json:
+        print(json.dumps({"netlist": args.netlist, "design": args.design, "tolerance": extracted.TOLERANCE,
+                          "nodes": [{"node": node, "extracted_ff": measured, "allowance_ff": allowance, "difference": difference,
+                                     "couplings_ff": {other: farads * 1e15 for other, farads in sorted(found[node][1].items())}}
+                                    for node, measured, allowance, difference, _ in rows], "beyond": beyond}, indent=2))
+        return 1 if beyond else 0
+    lines = [f"bobtau wiring: {loaded.cell} in {args.netlist} against {args.design}, each coupling counted on both of its nodes", ""]
+    table = [("node", "extracted", "allowance", "difference", "largest couplings")]
+    for node, measured, allowance, difference, _ in rows:
+        largest = sorted(found[node][1].items(), key=lambda item: -item[1])[:3]
+        table.append((node, f"{measured:.3f} fF", f"{allowance:g} fF", f"{difference:+.1%}",
+                      ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in largest)))
+    lines += aligned(table)
+    if beyond:
+        figures = ",".join(f"{measured:.3g}" for _, measured, _, _, _ in rows)
+        lines += ["", f"{', '.join(beyond)} differ from the allowance by more than {extracted.TOLERANCE:.0%}: "
+                      f"size again with --wiring-ff {figures}"]
+    else:
+        lines += ["", f"every node lies within {extracted.TOLERANCE:.0%} of its allowance"]
+    print("\n".join(lines))
+    return 1 if beyond else 0
 
 
 def signoff(args):
@@ -360,6 +403,14 @@ def ring_window(args):
     return 1 if summary["misses"] else 0
 
 
+def _wiring(text):
+    """--wiring-ff: one figure for every node, or one a stage with commas between them."""
+    from .quantities import plain
+
+    figures = tuple(plain(one, "--wiring-ff", least="nonnegative") for one in str(text).split(","))
+    return figures[0] if len(figures) == 1 else figures
+
+
 def ring_size(args):
     from . import ring as model
     from . import sizing
@@ -380,7 +431,7 @@ def ring_size(args):
             counts[option] = int(given)
         request = sizing.Request(int(stages), value(args.target, "Hz", "--target"), value(args.vdd, "V", "--vdd"),
                                  value(args.idd_max, "A", "--idd-max") if args.idd_max is not None else sizing.IDD_MAX_A,
-                                 plain(args.wiring_ff, "--wiring-ff", least="nonnegative") if args.wiring_ff is not None else sizing.WIRING_FF,
+                                 _wiring(args.wiring_ff) if args.wiring_ff is not None else sizing.WIRING_FF,
                                  **counts)
         request.check()
         out = pathlib.Path(args.out or "ring.yaml")
@@ -454,7 +505,7 @@ def main(argv=None):
         words = _joined(argv)
         args = _parser().parse_args(words)
         args.words = words
-        return {"cs": cs, "op": op, "ring": ring, "layout": layout, "signoff": signoff}[args.command](args)
+        return {"cs": cs, "op": op, "ring": ring, "layout": layout, "wiring": wiring, "signoff": signoff}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2

@@ -71,9 +71,13 @@ def spec_points():
 
 
 def make_ring(n, nfet, res_l, side, vdd, wiring_ff, segments=1, units=1):
-    """n equal stages: a load of res_l in all, as segments equal segments, and units MiMs of side a stage."""
-    stage = design.StageSizes(nfet, ResSize(RES_W_UM, segment_length(res_l, segments), segments), MimSize(side, side, units), wiring_ff)
-    return design.Ring(None, "bobtau_ring", vdd, (stage,) * n)
+    """n equal stages: a load of res_l in all, as segments equal segments, and units MiMs of side a
+    stage; wiring_ff is every stage's allowance, or a sequence of one a stage."""
+    wirings = tuple(wiring_ff) if isinstance(wiring_ff, (tuple, list)) else (wiring_ff,) * n
+    if len(wirings) != n:
+        raise SizingError(f"{len(wirings)} wiring figures for {n} stages")
+    stage = design.StageSizes(nfet, ResSize(RES_W_UM, segment_length(res_l, segments), segments), MimSize(side, side, units), 0.0)
+    return design.Ring(None, "bobtau_ring", vdd, tuple(dataclasses.replace(stage, wiring_ff=float(wiring)) for wiring in wirings))
 
 
 def segment_length(res_l, segments):
@@ -321,7 +325,7 @@ class Request:
     target_hz: float
     vdd_v: float
     idd_max_a: float = IDD_MAX_A
-    wiring_ff: float = WIRING_FF
+    wiring_ff: float | tuple = WIRING_FF  # every node's allowance, or one a stage in ring order
     segments: int = SEGMENTS
     units: int = UNITS
 
@@ -336,14 +340,18 @@ class Request:
             raise SizingError(f"--vdd {self.vdd_v:g} V is outside 0 to {design.VDD_MAX_V} V, which nfet_01v8 is rated for")
         if not self.idd_max_a > BUFFER_ALLOWANCE_A or not math.isfinite(self.idd_max_a):
             raise SizingError(f"--idd-max {self.idd_max_a:g} A leaves nothing for the core beside the buffer's {BUFFER_ALLOWANCE_A:g} A")
-        if not self.wiring_ff >= 0 or not math.isfinite(self.wiring_ff):
+        figures = self.wiring_ff if isinstance(self.wiring_ff, tuple) else (self.wiring_ff,)
+        if not all(isinstance(one, (int, float)) and not isinstance(one, bool) and math.isfinite(one) and one >= 0 for one in figures):
             raise SizingError(f"--wiring-ff must be a capacitance of zero or more, not {self.wiring_ff!r}")
+        if len(figures) not in (1, self.n):
+            raise SizingError(f"--wiring-ff gives {len(figures)} figures; give one, or one a stage ({self.n})")
         for option, value in (("--segments", self.segments), ("--units", self.units)):
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise SizingError(f"{option} must be a whole number, 1 or more, not {value!r}")
 
     def ring(self, nfet, res_l, side):
-        return make_ring(self.n, nfet, res_l, side, self.vdd_v, 0.0, self.segments, self.units)
+        """The ring of these sizes with every stage's wiring allowance."""
+        return make_ring(self.n, nfet, res_l, side, self.vdd_v, self.wiring_ff, self.segments, self.units)
 
     def lengths(self, lengths):
         """The loads of lengths whose segments the kit can draw."""
@@ -367,7 +375,7 @@ def screen_all(model, request, pairs):
         searches[pair] = (largest, side_search(request.target_hz, MIM_MIN_UM, largest, start=min(11.0, largest), grid=snap))
         asked[pair] = next(searches[pair][1])
     while asked:
-        jobs = [(variant(request.ring(nfet, res_l, side), "as_built", request.wiring_ff), request.tt)
+        jobs = [(variant(request.ring(nfet, res_l, side), "as_built"), request.tt)
                 for (nfet, res_l), side in asked.items()]
         following = {}
         for (pair, side), answer in zip(asked.items(), model.steady_many(jobs)):
@@ -396,9 +404,9 @@ def screen_all(model, request, pairs):
             found[pair].update(side_um=side, side_max_um=largest, tt_hz=tt_hz, slope=_slope(tried))
             ready.append((pair, request.ring(*pair, side)))
 
-    starts = model.start_many([(variant(layout, "as_built", request.wiring_ff), LEAST_GAIN_POINT) for _, layout in ready])
-    ends = model.steady_many([(variant(layout, "extracted", request.wiring_ff), SLOW_POINT) for _, layout in ready]
-                             + [(variant(layout, "schematic", request.wiring_ff), FAST_POINT) for _, layout in ready])
+    starts = model.start_many([(variant(layout, "as_built"), LEAST_GAIN_POINT) for _, layout in ready])
+    ends = model.steady_many([(variant(layout, "extracted"), SLOW_POINT) for _, layout in ready]
+                             + [(variant(layout, "schematic"), FAST_POINT) for _, layout in ready])
     for k, (pair, _) in enumerate(ready):
         answers = ((LEAST_GAIN_POINT, starts[k]), (SLOW_POINT, ends[k]), (FAST_POINT, ends[len(ready) + k]))
         failed = next(((point, answer) for point, answer in answers if isinstance(answer, Exception)), None)
@@ -482,7 +490,7 @@ def correct(model, request, chosen):
     side, steps = chosen["side_um"], []
     slope = chosen.get("slope") or -2.0
     for k in range(TRANSIENTS):
-        layout = variant(request.ring(NfetSize(**chosen["nfet"]), chosen["load_l_um"], side), "as_built", request.wiring_ff)
+        layout = variant(request.ring(NfetSize(**chosen["nfet"]), chosen["load_l_um"], side), "as_built")
         estimate = model.steady(layout, request.tt)["freq_hz"]
         measured = model.transient(layout, request.tt, estimate, f"tt_as_built_{k + 1}")["freq_hz"]
         steps.append({"side_um": side, "estimate_hz": estimate, "transient_hz": measured})
@@ -573,7 +581,7 @@ def size(request, model):
     layout = request.ring(nfet, chosen["load_l_um"], side)
 
     points = {str(point): point for point in spec_points()}
-    found = window(model, layout, list(points.values()), request.wiring_ff)
+    found = window(model, layout, list(points.values()))
     summary = summarize(found, request.idd_max_a, str(TT))
 
     confirmed = []
@@ -582,7 +590,7 @@ def size(request, model):
         for name, at, key in (("extracted", summary["extracted"]["least_at"], "extracted_hz"),
                               ("schematic", summary["schematic"]["greatest_at"], "schematic_hz"),
                               ("as_built", summary["least_gain"]["point"], None)):
-            shown = variant(layout, name, request.wiring_ff)
+            shown = variant(layout, name)
             estimate = by[at][key] if key else model.steady(shown, points[at])["freq_hz"]
             try:
                 measured = model.transient(shown, points[at], estimate, f"{name}_{points[at].corner}_{points[at].temp_c:g}C_{points[at].vdd_v:g}V")
@@ -595,7 +603,7 @@ def size(request, model):
     tt_as_built = steps[[step["side_um"] for step in steps].index(side)]["estimate_hz"]
     record = {
         "target_hz": request.target_hz, "stages": request.n, "vdd_v": request.vdd_v, "idd_max_a": request.idd_max_a,
-        "wiring_ff": request.wiring_ff, "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
+        "wiring_ff": list(request.wiring_ff) if isinstance(request.wiring_ff, tuple) else request.wiring_ff, "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
         "start_margin_needed": START_MARGIN, "segments": request.segments, "units": request.units,
         "chosen": {"nfet": chosen["nfet"], "load_l_um": chosen["load_l_um"], "res": dataclasses.asdict(layout.stages[0].res),
                    "mim": dataclasses.asdict(layout.stages[0].mim)},
@@ -634,7 +642,7 @@ def write(path, layout, record, command):
     import yaml
 
     stages = [{"nfet": dataclasses.asdict(stage.nfet), "res": dataclasses.asdict(stage.res), "mim": dataclasses.asdict(stage.mim),
-               "wiring_ff": record["wiring_ff"]} for stage in layout.stages]
+               "wiring_ff": stage.wiring_ff} for stage in layout.stages]
     kept = {key: value for key, value in record.items() if key != "points"}
 
     def sizes(part):
@@ -648,6 +656,10 @@ def write(path, layout, record, command):
     staged = path.with_name(f".{path.name}.partial")
     staged.write_text(text)
     staged.replace(path)
+
+
+def _wiring(figure):
+    return ", ".join(f"{one:g}" for one in figure) if isinstance(figure, list) else f"{figure:g}"
 
 
 def _mhz(hz):
@@ -683,7 +695,7 @@ def report(record, path):
     chosen = record["chosen"]
     nfet = chosen["nfet"]
     lines = [f"bobtau ring: {record['stages']} stages for {mhz(record['target_hz'])} at tt, 27 C, {record['vdd_v']:g} V with "
-             f"{record['wiring_ff']:g} fF of wiring a node",
+             f"{_wiring(record['wiring_ff'])} fF of wiring a node",
              f"screened at tt, {SLOW_POINT} (extracted), {FAST_POINT} (schematic) and "
              f"{LEAST_GAIN_POINT} (start-up)", ""]
     rows = [("nfet W/L um", "load w x l um", "MiM unit um", "slow end", "fast end", "spread", "worst margin", "start margin", "current")]

@@ -504,3 +504,35 @@ def test_a_window_that_misses_says_where_and_exits_one(tmp_path, capsys, monkeyp
     code, printed, _ = window_command(tmp_path, capsys, None, str(ROOT / "designs/ring.yaml"), "--json")
     found = json.loads(printed)
     assert code == 1 and "schematic" not in found and len(found["misses"]) == len(sizing.spec_points())
+
+
+# a wiring figure a stage
+
+def test_a_wiring_figure_a_stage_goes_to_its_stage(tmp_path):
+    request = sizing.Request(3, 20e6, 1.8, wiring_ff=(14.0, 21.2, 15.6))
+    layout, record = sizing.size(request, Fake())
+    assert [stage.wiring_ff for stage in layout.stages] == [14.0, 21.2, 15.6]
+    path = tmp_path / "ring.yaml"
+    sizing.write(path, layout, record, "bobtau ring --stages 3 --target 20MHz --vdd 1.8 --wiring-ff 14,21.2,15.6")
+    assert [stage.wiring_ff for stage in design.load(path).stages] == [14.0, 21.2, 15.6]
+    assert record["wiring_ff"] == [14.0, 21.2, 15.6]
+    assert "14, 21.2, 15.6 fF of wiring a node" in sizing.report(record, path)
+
+
+def test_one_figure_or_one_a_stage_give_the_same_sizing_when_equal():
+    one = sizing.size(sizing.Request(3, 20e6, 1.8, wiring_ff=9.0), Fake())[0]
+    each = sizing.size(sizing.Request(3, 20e6, 1.8, wiring_ff=(9.0, 9.0, 9.0)), Fake())[0]
+    assert one.stages == each.stages
+
+
+@pytest.mark.parametrize("figures, says", [((14.0, 21.2), "gives 2 figures; give one, or one a stage"),
+                                           ((14.0, -1.0, 15.6), "must be a capacitance of zero or more")])
+def test_a_wrong_wiring_list_is_refused(figures, says):
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.Request(3, 20e6, 1.8, wiring_ff=figures).check()
+
+
+def test_the_command_reads_a_wiring_list_and_refuses_a_garbled_one(capsys):
+    assert cli._wiring("14,21.2,15.6") == (14.0, 21.2, 15.6) and cli._wiring("6.7") == 6.7
+    assert cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "--wiring-ff", "14,x,15"]) == 2
+    assert "--wiring-ff: can't read 'x'" in capsys.readouterr().err
