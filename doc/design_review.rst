@@ -100,12 +100,14 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        faulted schematic at tt. The two ``[[fault]]`` entries in ``signoff/ring.toml`` write the
        faulted ``designs/ring.yaml`` into the copy and draw its views again.
      - Partly covered. The bench prints its figures under the fault, so the runs are not void.
-       signoff judges both faults on the extracted ring. freq_tt catches the fault at 15.97 MHz
-       at tt, and freq_corners does not: the slow end stays at 12.28 MHz at ss, R and C high,
-       -40 °C, 1.62 V, inside 10 to 36 MHz (signoff run in CI at 8624d1f), because the MiM is a
-       small part of each node of the default design. That entry is listed with its figure
-       (ring:faults:mim_x4_freq_corners). On the schematic the fault leaves freq_tt met at
-       17.43 MHz (the test, a listed miss, ``bobtau:mim_x4:schematic_tt``).
+       signoff judges both faults on the extracted ring. On the first drawing freq_tt caught the
+       fault at 15.97 MHz (CI run at 8624d1f). Sized again with the measured wiring, the design's
+       MiM is a smaller part of each node, and neither row catches it: 17.37 MHz at tt and
+       13.64 MHz at ss, R and C high, -40 °C, 1.62 V (signoff run at 5725bf0). Both entries are
+       listed with those figures. Over the sizing's candidates, the best that catches the fault
+       gives up 2.8 points of worst margin (``doc/study.md``, trade study at 42425e9), and the
+       design is kept. On the schematic the fault leaves freq_tt met at 18.92 MHz (the test, a
+       listed miss, ``bobtau:mim_x4:schematic_tt``).
    * - R7
      - Fault copies reach back into the original. An editable install would make the Cgd fault's
        copy import the unpatched original, and an absolute build path would draw the VDD bridge
@@ -291,11 +293,13 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        prediction for any ring file. The 99 transients of the schematic core with the MiM of
        3.14 µm it had at d4ef560 run from 15.52 to 24.12 MHz, within 0.08 % of the estimate
        (window study at d4ef560). The headers and the
-       buffer slow the circuit by about 3 % against the core. On the extracted ring freq_tt and
-       freq_corners pass at the 99 points, from 13.61 to 21.68 MHz with 17.34 MHz at tt (signoff
-       run in CI at 8624d1f), 8.3 % below the schematic at tt, because the ring nodes carry 14.0 to
-       21.2 fF of extracted wiring against the sizing's 6.7 fF allowance. The sizing's extracted
-       prediction against these figures is step 9c.
+       buffer slow the circuit by about 3 % against the core. The ring's first drawing carried
+       14.0 to 21.2 fF of extracted wiring a node against the sizing's 6.7 fF (CI run at
+       8624d1f), so ``designs/ring.yaml`` was sized again with the measured figures and drawn
+       again. On that extracted ring freq_tt and freq_corners pass at the 99 points, from 14.47 to
+       22.50 MHz with 18.21 MHz at tt, and the sizing predicted 15.07, 23.37 and 18.94 MHz, 3.9 to
+       4.1 % fast (signoff run at 5725bf0, ``doc/ring.md``). That is over the 3 % aimed at
+       (``bobtau:prediction:extracted``).
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
        sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
@@ -350,8 +354,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        steady transient at ten cases (study run at c083ccf) and within 0.41 % at the 99 points
        (window study at d4ef560). The test passes in pytest at d4ef560. On the schematic with
        its buffer the ring draws at most 65.06 µA over the 99 points, at ff, R and C low, 125 °C,
-       1.98 V (signoff run at 216bc62). On the extracted ring it draws at most 70.05 µA, at the
-       same point (signoff run in CI at 8624d1f).
+       1.98 V (signoff run at 216bc62). On the extracted ring it draws at most 70.15 µA, at the
+       same point (signoff run at 5725bf0).
    * - U6
      - The nodal model took the gate-drain coupling as reciprocal. BSIM4's forward
        transcapacitance Cdg is several times Cgd, and with Cgd both ways the start-up frequency
@@ -394,9 +398,9 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        fault's measured figure in ``signoff/pending`` (step 9c).
      - Partly covered. The test draws designs/ring.yaml with stage 2's units at twice the side and
        ``signoff run --only drc,lvs`` passes on its MiM array in pytest at 216bc62, and on the
-       whole faulted ring in pytest in CI at 8624d1f. On the extracted ring the fault runs give figures:
-       15.97 MHz at tt, caught by freq_tt, and 12.28 MHz at the slow point, a listed miss
-       (signoff run in CI at 8624d1f).
+       whole faulted ring in pytest in CI at 8624d1f. On the extracted ring the fault runs give
+       figures: 17.37 MHz at tt and 13.64 MHz at the slow point, both listed misses (signoff run
+       at 5725bf0).
    * - V3
      - Drawing the ring and signing it off after extraction can't land apart. Once
        ``bobtau_ring`` has a layout, signoff judges every row on its extraction, so the first
@@ -414,4 +418,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        run at c410710, and the negotiating router routes 45 of the 48 dense cases against the
        fixed-order router's 43 in pytest at c410710. Step 9b is built: ``bobtau_ring`` passes
        drc, lvs and pex and every binding row on its extraction at the 99 points, in 1710 µm²
-       (signoff run in CI at 8624d1f). Step 9c is open.
+       (signoff run in CI at 8624d1f). Step 9c is built: the measured wiring, the design sized
+       again with it (1664 µm²), the MiM ×4 trade study and freq_mismatch on the extracted ring
+       (signoff run at 5725bf0). Its prediction misses the 3 % aim
+       (``bobtau:prediction:extracted``).

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -258,7 +259,10 @@ def test_a_unit_moved_by_one_pitch_fails(tmp_path):
     cell.shapes(layout.layer(*layers.MET4)).insert(db.Box(plate.left, plate.bottom, plate.right + pitch, plate.top))
     findings = checks.common_centroid(saved(tmp_path, layout), sizes(DEFAULT, "mim"), "mim")
     assert [finding.split(":")[0] for finding in findings] == ["stage 1", "stage 2"]
-    assert all(f"lies {-pitch / 2:+.1f}, +0.0 nm from the array's centre" in finding for finding in findings), findings
+    # half a pitch along x, to the nm that the centre is rounded to; along y the units' odd side in
+    # nm leaves the centre half a nm off, within the grid step
+    offsets = [float(re.search(r"lies ([-+][\d.]+), ", finding)[1]) for finding in findings]
+    assert all(abs(offset + pitch / 2) <= 1 for offset in offsets), findings
 
 
 def test_a_segment_one_grid_step_short_fails(tmp_path):

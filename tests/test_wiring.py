@@ -2,6 +2,7 @@ import json
 import pathlib
 
 import pytest
+import yaml
 
 from bobtau import cli, design, wiring
 
@@ -40,10 +41,11 @@ def test_a_netlist_that_cant_be_read_fails_in_one_line(change, says):
 
 
 def ring_file(tmp_path, allowance):
-    data = (ROOT / "designs/ring.yaml").read_text()
-    loaded = design.load(ROOT / "designs/ring.yaml")
+    data = yaml.safe_load((ROOT / "designs/ring.yaml").read_text())
+    for stage in data["stages"]:
+        stage["wiring_ff"] = allowance
     path = tmp_path / "ring.yaml"
-    path.write_text(data.replace(f"wiring_ff: {loaded.stages[0].wiring_ff:g}", f"wiring_ff: {allowance:g}"))
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
     assert all(stage.wiring_ff == allowance for stage in design.load(path).stages)
     return path
 

@@ -35,6 +35,7 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 | `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
 | `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); a bad file gets one line and writes nothing |
+| `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring, every coupling counted on both of its nodes, beside its stage's `wiring_ff`; exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` list to size again with (`--json`); see `doc/ring.md` |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
@@ -76,19 +77,19 @@ ngspice transients it stands for, and prints each ratio. It writes only into a t
 and nothing gates on it. It is for comparing one change with the next on the same machine; run
 it under `taskset -c N` for the one-core figures.
 
-One ngspice transient of the extracted ring at tt takes 4.64 s on one core (`doc/ring.md`).
+One ngspice transient of the extracted ring at tt takes 4.65 s on one core (`doc/ring.md`).
 `bash .ci/run` on a fresh clone held to 2 cores took 14 min 22 s at 8624d1f, against a budget of 45 min.
 
 ## Default design
 
-`designs/ring.yaml` is the default ring, written by
-`bobtau ring --stages 3 --target 18.98MHz --vdd 1.8 -o designs/ring.yaml`. 18.98 MHz is the tt
-frequency as built at which the worst of the window's and the tt row's margins was largest in a
-working sizing run for 20 MHz, before commit c083ccf. The file's own record puts that frequency
-at 19.02 MHz (`centred_hz`, worst margin +18.4 %). It was last written by the sizing of 216bc62,
-with two segments of 0.35 × 5.25 µm and two MiM units of 2.2 × 2.2 µm a stage in place of one
-resistor of 10.5 µm and one MiM of 3.135 µm. `bobtau layout` writes the ring's schematic and
-draws the ring and its two arrays from it.
+`designs/ring.yaml` is the default ring, written by `bobtau ring --stages 3 --target 18.98MHz
+--vdd 1.8 --wiring-ff 14,21.2,15.6 -o designs/ring.yaml`. 18.98 MHz is the tt frequency as built
+at which the worst of the window's and the tt row's margins was largest in a working sizing run
+for 20 MHz, before commit c083ccf; the file's own record now puts that frequency at 18.63 MHz
+(`centred_hz`, worst margin +16.2 %). The wiring figures are those that `bobtau wiring` measured
+on the ring's first drawing, one a stage (`doc/ring.md`). The sizing of 5725bf0 wrote the file:
+nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two MiM units of 1.565 × 1.565 µm a stage.
+`bobtau layout` writes the ring's schematic and draws the ring and its two arrays from it.
 
 ## State
 
@@ -101,8 +102,8 @@ stage of the three, wired by bobtau's met1/met2 router), and the ring's two comm
 arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/primitives.md`,
 `doc/stage.md` and `doc/arrays.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT; three stages
 with pfet headers, the defined start and a buffer gated by EN) is drawn whole from
-`designs/ring.yaml` in 1710 µm² and passes drc, lvs and pex, and every binding row passes on its
-extraction at the specification's 99 points (`doc/ring.md`, the CI run at 8624d1f). What is still
+`designs/ring.yaml` in 1664 µm² and passes drc, lvs and pex, and every binding row passes on its
+extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 5725bf0). What is still
 open, the wiring against the sizing's allowance among it, is on the pending list. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.

@@ -81,7 +81,9 @@ the stage's two tracks and carries port Nk. Tracks and columns of different stag
 ## Figures
 
 All figures are from `signoff run signoff/ring.toml` in the CI run at 8624d1f on the default
-design (nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two units of 2.2 × 2.2 µm a stage),
+design as it stood then (nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two units of
+2.2 × 2.2 µm a stage; the design sized again with the ring's measured wiring has units of
+1.565 µm, `doc/ring.md`),
 except the MiM ×4 row, which is from the drawing of
 `tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs` in pytest at 216bc62 (the MiM
 array has not changed since).

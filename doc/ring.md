@@ -272,39 +272,64 @@ obstructions. The ring routes in the router's first pass. The guard-ring check o
 passes on the ring's GDS (`tests/test_ring_layout.py`); it follows the channel of the NAND's
 series nfet, whose source and drain are both off VSS, to the ring.
 
-![bobtau_ring as drawn at 8624d1f](ring_layout.png)
+![bobtau_ring as drawn at 5725bf0](ring_layout.png)
 
 The picture was made by `python tools/render.py build/gds/bobtau_ring.gds doc/ring_layout.png 800`
-at 8624d1f, in the kit's KLayout layer colours.
+at 5725bf0, in the kit's KLayout layer colours. The ring takes 36.41 × 45.70 µm.
 
-Figures of `signoff run signoff/ring.toml` in the CI run at 8624d1f, on the extracted ring at the
-specification's 99 points:
+## Extracted results
 
-| Row | Limit | Extracted | Where | Schematic |
-|---|---|---|---|---|
-| area | at most 10,000 µm² | 1710.0 µm² (36.41 × 46.97 µm) | the bounding box | |
-| freq_tt | 16 to 24 MHz | 17.34 MHz | tt, 27 °C, 1.8 V | 18.91 MHz |
-| freq_corners | 10 to 36 MHz | 13.61 to 21.68 MHz | least at ss, R and C high, -40 °C, 1.62 V | 14.99 to 23.37 MHz |
-| start | at most 300 ns | at most 108.14 ns | ss, R and C high, -40 °C, 1.62 V | 95.67 ns |
-| idd_active | at most 150 µA | at most 70.05 µA | ff, R and C low, 125 °C, 1.98 V | 65.06 µA |
-| idd_disabled | at most 50 nA | 1.34 nA | tt, 27 °C | 1.34 nA |
+Figures of `signoff run signoff/ring.toml` at 5725bf0 (six cores), on the extracted ring at the
+specification's 99 points, beside the sizing's own prediction of the extracted ring (its record in
+`designs/ring.yaml`, written at 5725bf0):
 
-The schematic figures are from the signoff run at 216bc62. The extracted ring runs 8.3 % below
-the schematic at tt, because the routes, the arrays and the devices' own wiring put more than
-twice the sizing's 6.7 fF allowance on each ring node:
+| Row | Limit | Extracted | Where | Predicted by the sizing | Prediction against extracted |
+|---|---|---|---|---|---|
+| area | at most 10,000 µm² | 1663.8 µm² | the bounding box | | |
+| freq_tt | 16 to 24 MHz | 18.207 MHz | tt, 27 °C, 1.8 V | 18.938 MHz | +4.0 % |
+| freq_corners, least | at least 10 MHz | 14.474 MHz | ss, R and C high, -40 °C, 1.62 V | 15.073 MHz | +4.1 % |
+| freq_corners, greatest | at most 36 MHz | 22.502 MHz | ff, R and C low, 125 °C, 1.98 V | 23.373 MHz | +3.9 % |
+| start | at most 300 ns | at most 101.96 ns | ss, R and C high, -40 °C, 1.62 V | | |
+| idd_active | at most 150 µA | at most 70.15 µA | ff, R and C low, 125 °C, 1.98 V | 75.98 µA with the 15 µA allowance | |
+| idd_disabled | at most 50 nA | 1.34 nA | tt, 27 °C | | |
+| freq_mismatch (stretch) | at most 0.03 | 0.0077 | tt, sigma over mean of 30 samples | | |
 
-| Node | Extracted wiring | To VSS | To the other ring nodes | To EN and ENB |
-|---|---|---|---|---|
-| n1 | 14.03 fF | 8.82 fF | 4.02 fF (n2 3.04, n3 0.98) | 0.87 fF |
-| n2 | 21.19 fF | 8.20 fF | 7.59 fF (n1 3.04, n3 4.55) | 4.30 fF |
-| n3 | 15.64 fF | 7.79 fF | 5.53 fF (n1 0.98, n2 4.55) | 1.76 fF |
+The least and greatest points are the same in both. The sizing predicts the extracted ring 3.9 to
+4.1 % fast, over the 3 % it aims at and within the stretch row's 15 %. The sizing counts every
+coupling of a ring node as a capacitor to ground, while the nodes at either end of a coupling
+between two ring nodes swing about 120° apart, so the coupling loads each node with about
+|1 - e^(j 2π/3)| = 1.7 times its value. The couplings between ring nodes are 3.9 to 7.5 fF a node
+(below), so the nodes carry about 4 fF more than the sizing counts, and at the review's 0.4 % of
+frequency per fF that makes about 1.6 of the 4 points. A second source, of the other sign and
+about 0.3 %, is that the measured wiring holds Magic's met4-over-met3 count over each capm, which
+the sizing's extracted variant adds again (`bobtau:pex:mim_overlap`). The rest of the difference
+is not explained yet; it is listed as `bobtau:prediction:extracted`.
 
-The couplings are Magic's capacitors in the extracted netlist, each counted on both of its
-nodes. Measuring the wiring against the allowance, and sizing again with it, is step 9c. The
-stretch row duty moves the other way, to 48.48 to 62.22 % over the 99 points, because n2, which
-the buffer taps, carries the most wiring (`bobtau:stretch:duty`).
+## Wiring
+
+`bobtau wiring NETLIST DESIGN` reads the ring's extracted netlist and prints each ring node's
+capacitance beyond its devices, every coupling counted on both of its nodes, beside its stage's
+`wiring_ff` in the design file. It exits with 1 where a node differs from its allowance by more
+than 20 %, and prints the `--wiring-ff` list to size again with.
+
+    bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml
+
+The first drawing of the ring (the CI run at 8624d1f, every allowance 6.7 fF) measured 14.03,
+21.19 and 15.64 fF on n1, n2 and n3, 109 to 216 % over. `designs/ring.yaml` was sized again with
+`--wiring-ff 14,21.2,15.6`, one figure a stage, which took the MiM units from 2.2 to 1.565 µm,
+and drawn again. Measured on that drawing (the signoff run at 5725bf0):
+
+| Node | Extracted wiring | Allowance | Difference | To VSS | To the other ring nodes | To EN and ENB |
+|---|---|---|---|---|---|---|
+| n1 | 13.96 fF | 14 fF | -0.3 % | 7.48 fF | 5.19 fF (n2 4.38, n3 0.81) | 1.21 fF |
+| n2 | 19.25 fF | 21.2 fF | -9.2 % | 7.24 fF | 7.47 fF (n1 4.38, n3 3.09) | 3.32 fF |
+| n3 | 12.77 fF | 15.6 fF | -18.1 % | 7.61 fF | 3.89 fF (n1 0.81, n2 3.09) | 0.79 fF |
+
+Every node now lies within 20 % of its allowance. n2 carries the most, because it also drives the
+buffer's first inverter and the start pull-up. The stretch row duty is missed at 68 of the 99
+points (48.51 to 62.11 %), because n2, which the buffer taps, is the slowest node
+(`bobtau:stretch:duty`).
 
 One ngspice transient of the extracted ring at tt, 27 °C and 1.8 V (the tran bench's deck) took
-4.64 s, against 3.76 s for the schematic, on one core at 8624d1f; `signoff sim` of that point
-took 5.74 s in all.
-
+4.65 s on one core at 5725bf0, and `signoff sim` of that point 5.66 s in all; the schematic's took
+3.76 s at 8624d1f.

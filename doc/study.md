@@ -168,3 +168,34 @@ used to size.
 launch, and 2.8 and 3.3 s from the cache (commit 5f28a6e, two cores, one run each), so a window
 over 99 points then cost about ten minutes on one core. The batch integration above takes it to
 seconds.
+
+## The MiM ×4 fault against the window margin
+
+The planted MiM ×4 fault puts stage 2's MiM units at twice the side, four times the area. The
+default design does not let freq_tt or freq_corners catch it, because its MiM is a small part of
+each node: nfet 5/6 µm, whose gate holds most of the node, and two units of 1.565 µm.
+`doc/studies/mim_x4_trade/run.py` takes the 29 candidates of the default design's sizing that
+reach the target, each with the MiM side its screening found and the design file's wiring, and
+estimates each one extracted under the fault at tt and at the slow point (ss, R and C high,
+-40 °C, 1.62 V). The run at 42425e9 wrote `trade.md` and `trade.json` beside the script. The
+candidates with the largest worst screened margins were:
+
+| nfet W/L (µm) | Load (µm) | MiM unit (µm) | Worst screened margin | Faulted tt (MHz) | Faulted slow point (MHz) | Caught by |
+|---|---|---|---|---|---|---|
+| 5/6, chosen | 10.5 | 1.565 | +30.6 % | 18.108 | 14.232 | nothing |
+| 5/6 | 7 | 4.45 | +27.8 % | 15.234 | 11.153 | freq_tt |
+| 5/6 | 5 | 6.375 | +25.6 % | 14.170 | 9.952 | freq_tt, freq_corners |
+| 4/5 | 15 | 2.425 | +25.3 % | 16.574 | 12.113 | nothing |
+| 4/5 | 10.5 | 4.2 | +24.3 % | 14.565 | 10.224 | freq_tt |
+| 3/4 | 30 | 1.375 | +16.7 % | 17.482 | 12.465 | nothing |
+
+26 of the 29 candidates catch the fault, and the three that do not have the smallest MiM units
+of their nfet. The best candidate that catches it, nfet 5/6 µm with a 7 µm load and units of
+4.45 µm, gives up 2.8 points of worst margin (+27.8 % against +30.6 %) and draws 96.95 µA
+against 75.98 µA at the greatest-current point, buffer allowance included (the sizing's screening
+in `designs/ring.yaml`).
+Candidates with a wider catch (both rows) give up five points or more. The sizing keeps the
+design with the largest worst margin, so the fault stays a listed miss with its measured figures
+(`ring:faults:mim_x4_freq_tt`, `ring:faults:mim_x4_freq_corners`). Two transients of the chosen
+design under the fault read 18.118 MHz at tt and 14.239 MHz at the slow point, 0.05 % above the
+estimates.
