@@ -181,7 +181,7 @@ ring design file (`ring.yaml`, or `-o FILE`) and prints the table of its choice.
 | `--target F` | tt frequency as built, with its unit (`20MHz`) | |
 | `--vdd V` | supply of the tt point | |
 | `--idd-max I` | current budget at the greatest-current point, buffer allowance included | 150u |
-| `--wiring-ff C` | wiring allowance a node in fF | 6.7 |
+| `--wiring-ff C` | wiring allowance a node in fF, or one a stage with commas between them (as `bobtau wiring` prints it) | 6.7 |
 | `--segments S` | series segments of each stage's load | 2 |
 | `--units U` | parallel MiM units of each stage | 2 |
 | `-o FILE` | the design file to write | `ring.yaml` |
