@@ -70,4 +70,39 @@ def test_an_nfet_whose_channel_leads_nowhere_near_the_ring_fails(tmp_path):
     path = tmp_path / "row.gds"
     layout.write(str(path))
     findings = checks.check(path, "VSS")
-    assert len(findings) == 1 and "through other nfets' channels" in findings[0]
+    assert len(findings) == 1 and "through a stack's series node" in findings[0]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_the_ring_is_reached_through_a_series_node_only(flip):
+    """A NAND stack: VSS - x2 - b2. x2 joins only the two channels, so the upper device is tied; b2
+    also reaches a gate, so a device from b2 to n1 is not, in either order of its terminals."""
+    def pair(a, b):
+        return (b, a) if flip else (a, b)
+
+    channels = [pair("VSS", "x2"), pair("x2", "b2"), pair("b2", "n1")]
+    tied = checks.stack_nets({"VSS"}, channels, outside={"b2", "n1"})
+    assert tied == {"VSS", "x2"}
+    assert checks.stack_nets({"VSS"}, channels, outside={"n1"}) == {"VSS", "x2", "b2"}
+
+
+def test_the_ring_and_the_stage_route_in_the_first_pass():
+    """doc/ring.md and doc/stage.md: the negotiation is not needed for either cell."""
+    from bobtau.layout import route
+
+    found = []
+    original = route.route
+
+    def watched(*args, **kwargs):
+        stats = {}
+        shapes = original(*args, **kwargs, stats=stats)
+        found.append(stats)
+        return shapes
+
+    route.route = watched
+    try:
+        cells.draw(DEFAULT)
+        cells.draw(design.load(ROOT / "designs/cs_stage.yaml"))
+    finally:
+        route.route = original
+    assert [stats["passes"] for stats in found] == [1, 1] and all(stats["ripups"] == 0 for stats in found)

@@ -36,7 +36,8 @@ def check(gds_path, source_label, cell_name=None):
     An nfet is n+ diffusion (diff under nsdm, outside nwell) crossed by poly. A guard ring is a
     p-tap polygon outside nwell with a hole, since a loop with a gap has no hole. The ring must be
     on the net labelled source_label, and each nfet inside it must have a source or drain on that
-    net, or reach it through the channels of other nfets. A missing or unreadable file, a missing cell or a cell without an nfet raises
+    net, or reach it through a series node of a stack (a net that only other nfets' sources and
+    drains reach). A missing or unreadable file, a missing cell or a cell without an nfet raises
     GuardRingError.
     """
     layout, top = _read(gds_path, cell_name)
@@ -83,22 +84,19 @@ def check(gds_path, source_label, cell_name=None):
         if polygon.holes():
             loops.append((polygon, net.probe_net(ptap, _point_on(polygon))))
 
-    # nets that reach the ring net through nfet channels: the lower device of a stack (a NAND's
-    # series nfet) has neither terminal on the ring, but its channel leads there
-    channels = []
+    # The series node of a stack (a NAND's) joins only nfet sources and drains, so the upper
+    # device of the stack reaches the ring through the lower one's channel.
+    channels, outside = [], set()
     for device in devices:
         kind = device.device_class()
         ends = [device.net_for_terminal(kind.terminal_id(name)) for name in ("S", "D")]
+        gate = device.net_for_terminal(kind.terminal_id("G"))
+        if gate:
+            outside.add(gate.cluster_id)
+        outside.update(one.cluster_id for one in ends if one and one.name)
         if all(ends):
-            channels.append({one.cluster_id for one in ends})
-    tied = {ring.cluster_id for _, ring in loops if ring and ring.name == source_label}
-    grew = True
-    while grew:
-        grew = False
-        for pair in channels:
-            if pair & tied and not pair <= tied:
-                tied |= pair
-                grew = True
+            channels.append(tuple(one.cluster_id for one in ends))
+    tied = stack_nets({ring.cluster_id for _, ring in loops if ring and ring.name == source_label}, channels, outside)
 
     findings = []
     for device in devices:
@@ -121,8 +119,24 @@ def check(gds_path, source_label, cell_name=None):
             findings.append(f"{at}: its guard ring is on {', '.join(sorted(ring.expanded_name() if ring else '?' for ring in around))}, not on {source_label}")
         elif not ends & tied:
             findings.append(f"{at}: neither its source nor its drain is connected to its guard ring ({source_label}), "
-                            "directly or through other nfets' channels")
+                            "directly or through a stack's series node")
     return findings
+
+
+def stack_nets(ring, channels, outside):
+    """The ring's nets and every net that a chain of nfet channels (pairs of source and drain
+    nets) leads to from them through series nodes: nets not in outside, which holds every net
+    that a gate or a label also reaches."""
+    tied = set(ring)
+    grew = True
+    while grew:
+        grew = False
+        for pair in channels:
+            for near, far in (pair, pair[::-1]):
+                if near in tied and far not in tied and far not in outside:
+                    tied.add(far)
+                    grew = True
+    return tied
 
 
 def _holes(polygon):

@@ -108,7 +108,7 @@ def ring_cell(cell, ring):
     y += extents["n"].height() + CHANNEL_NM
     left = (width - arrays_w) // 2 // 5 * 5
     # the resistor array's heads on the router's tracks
-    x0 = route._Grid(db.Box(0, 0, width, 2 * route.PITCH_NM)).x0
+    x0, _ = route.track_origin(db.Box(0, 0, width, 2 * route.PITCH_NM))
     head = r_drawn.ports["R1"][1].center().x - extents["r"].left
     left += (x0 - (left + head)) % route.PITCH_NM
     r_shift = _copy(cell, r_cell, (left, y + (arrays_h - extents["r"].height()) // 2 // 5 * 5))

@@ -35,6 +35,10 @@ class RouteError(ValueError):
     """A net could not be routed, or the input is not a routing problem; one line."""
 
 
+class NoPath(RouteError):
+    """No path joins a net's tree to one of its pins within the nodes it may use."""
+
+
 class _Grid:
     """Track crossings inside area; a node is (layer index, column, row)."""
 
@@ -80,6 +84,12 @@ class _Grid:
             steps = [(1, i, j - 1), (1, i, j + 1)]
         found = [(step, STEP_COST) for step in steps if 0 <= step[1] < self.columns and 0 <= step[2] < self.rows]
         return found + [((1 - layer, i, j), VIA_COST)]
+
+
+def track_origin(area):
+    """(x, y) of the first track crossing that route() lays in area, so that a drawing can put its pins on tracks."""
+    grid = _Grid(area)
+    return grid.x0, grid.y0
 
 
 def _joins(pad, pin, width):
@@ -257,7 +267,7 @@ def _route_net(grid, name, pins, given, blocked, stats, extra=None):
         path = _search(grid, tree, targets, blocked, [_bounds(free[k]) for k in remaining], stats, extra)
         stats["searches"] += 1
         if path is None:
-            raise RouteError(f"net {name}: no route from its tree to {describe(remaining[0])}")
+            raise NoPath(f"net {name}: no route from its tree to {describe(remaining[0])}")
         if path[-1] in through and path[-2:-1] != [through[path[-1]]]:
             path.append(through[path[-1]])
         if path[0] in through and path[1] != through[path[0]]:
@@ -343,8 +353,8 @@ def _route(cell, nets, obstructions, area, stats, passes):
         taken = {node for node, held in owners.items() if held}
         try:
             place(index, _route_net(grid, name, reached[index], given, hard[index] | taken, stats))
-        except RouteError as error:
-            if not str(error).startswith(f"net {name}: no route") or not taken:
+        except NoPath:
+            if not taken:
                 raise
             place(index, _route_net(grid, name, reached[index], given, hard[index], stats, others(index, PRESENT_COST, {})))
 

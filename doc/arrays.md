@@ -45,7 +45,7 @@ segments of unequal length keep their stage's centroid on it. Neighbours stand a
 rounded up to a whole number of 0.92 µm, twice the router's track pitch (0.92 µm for
 w = 0.35 µm). Once the ring places one head on a track every head lies on one, and each port
 has a track of its own clear of its neighbours' pads. At w + poly.2 (0.56 µm), a working drawing
-of the ring stopped with a port of the array that had no free access node. One npc, psdm and urpm cover spans the whole row, because the shapes
+of the ring before commit 8624d1f stopped with a port of the array that had no free access node. One npc, psdm and urpm cover spans the whole row, because the shapes
 of each segment alone would leave gaps between neighbours narrower than their spacing rules.
 
 A stage's segments are joined in series on met1, its first and second from the left above the

@@ -268,9 +268,11 @@ The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
 EN and OUT are met2 pads labelled at the left and right edges, half way up. Every connection
 between the blocks and the rails, fourteen nets, is drawn by the router (`doc/stage.md`); the
 other metal of the blocks, and the area of the MiM units on met1 and met2, are its
-obstructions. The ring routes in the router's first pass. The guard-ring check of `checks.py`
-passes on the ring's GDS (`tests/test_ring_layout.py`); it follows the channel of the NAND's
-series nfet, whose source and drain are both off VSS, to the ring.
+obstructions. The ring routes in the router's first pass, with no rip-up
+(`tests/test_ring_layout.py`). The guard-ring check of `checks.py` passes on the ring's GDS in the
+same tests. The NAND's upper nfet has neither its source nor its drain on VSS; the check reaches
+the ring from it through the stack's series node x2, a net that only nfet sources and drains
+reach, and through no net that a gate or a label also reaches.
 
 ![bobtau_ring as drawn at 5725bf0](ring_layout.png)
 

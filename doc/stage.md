@@ -44,7 +44,7 @@ it has been shared, and each other net on it adds 1.5 to the power of the pass. 
 `route.PASSES` (24) passes in all, a net that still shares a node stops the routing with one
 line naming the net, the other net and the track. A problem that the fixed-order router solved
 is solved in the first pass, so it gets the same shapes, and `stats` also counts the passes and
-the rip-ups. The stage routes in its first pass.
+the rip-ups. The stage and the ring route in the first pass (`tests/test_ring_layout.py`).
 
 `tests/cases/dense_routes.py` writes the router's dense set, `tests/cases/dense_routes.json`: 48
 cases, one a seed, of 12 nets of 3 pins in a 12 × 12 µm area, each pin a terminal bar centred on
