@@ -151,6 +151,13 @@ def signoff(args):
         raise Refused(f"{args.dir}: the build folder must lie inside the project, below its root")
     if not (root / folder).is_dir():
         raise Refused(f"{args.dir}: no such build folder; run `bobtau layout ... -o {args.dir}` first")
+    # signoff/design.toml judges the ring and its two arrays, under the names the limits give
+    from .design import MIM_ARRAY_CELL, RES_ARRAY_CELL
+    for cell in ("bobtau_ring", RES_ARRAY_CELL, MIM_ARRAY_CELL):
+        for view in (pathlib.Path("gds") / f"{cell}.gds", pathlib.Path("cells") / f"{cell}.spice"):
+            if not (root / folder / view).is_file():
+                raise Refused(f"{args.dir}: no {view.as_posix()}; bobtau signoff judges a ring file with cell: bobtau_ring, "
+                              f"laid out by `bobtau layout RING.yaml -o {args.dir}`")
     command = ["signoff", "run", str(config), "-D", f"build={folder.as_posix()}"]
     try:
         os.execvp(command[0], command)
@@ -437,6 +444,8 @@ def ring_size(args):
         out = pathlib.Path(args.out or "ring.yaml")
         if out.exists() and out.is_dir():
             raise Refused(f"-o {out}: a folder, not a file")
+        if not out.parent.is_dir():
+            raise Refused(f"-o {out}: no folder {out.parent}")
         estimates = sizing.Estimates(cache=pathlib.Path(args.cache), transients_folder=pathlib.Path(args.cache) / "transients",
                                      workers=len(os.sched_getaffinity(0)))
         layout, record = sizing.size(request, estimates)

@@ -740,13 +740,21 @@ def integrate(batch, start, step, count, limit=NEWTON_LIMIT):
     return waves
 
 
+def samples_per_period(n):
+    """Steps a period of the large-signal model for a ring of n stages.
+
+    A node's edge takes about a 2n-th of the period, so the count grows with n to keep the
+    steps an edge. At 200 steps a period, seven stages did not converge at the slow end."""
+    return SAMPLES_PER_PERIOD * n // 3
+
+
 def large_signal(items, limit=NEWTON_LIMIT):
     """The steady frequency, supply current and swing of each item, all stepped together: a list of
     figures, or of DoesNotSustain where a ring's swing does not hold.
 
     An item is a dict of figures (StageFigures in ring order), tables (each stage's nfet table),
-    vdd_v and guess_hz. A ring runs STEADY_PERIODS periods of its guess at SAMPLES_PER_PERIOD steps
-    a period from the defined start, and its figures come from the last MEASURED_PERIODS whole
+    vdd_v and guess_hz. A ring runs STEADY_PERIODS periods of its guess at samples_per_period(n)
+    steps a period from the defined start, and its figures come from the last MEASURED_PERIODS whole
     periods of its last node. A ring near its critical gain settles slowly from the full swing of
     the defined start, so a ring whose swing does not hold yet goes on from where it stopped,
     STEADY_CHUNKS runs at most, while the others are done."""
@@ -754,11 +762,12 @@ def large_signal(items, limit=NEWTON_LIMIT):
     groups = {}
     for index, item in enumerate(items):
         groups.setdefault(len(item["figures"]), []).append(index)
-    count = STEADY_PERIODS * SAMPLES_PER_PERIOD
     for n, members in groups.items():
+        samples = samples_per_period(n)
+        count = STEADY_PERIODS * samples
         batch = Batch([items[index] for index in members])
         state = np.array([start_state(n, items[index]["vdd_v"]) for index in members])
-        step = np.array([1 / (items[index]["guess_hz"] * SAMPLES_PER_PERIOD) for index in members])
+        step = np.array([1 / (items[index]["guess_hz"] * samples) for index in members])
         running = list(range(len(members)))
         for chunk in range(STEADY_CHUNKS):
             try:

@@ -5,7 +5,7 @@ import tempfile
 import klayout.db as db
 
 from . import design as designs
-from .layout import arrays, cells, checks, route
+from .layout import LayoutError, cells, checks
 
 
 class ViewError(Exception):
@@ -27,25 +27,28 @@ def _views(loaded):
             seen[name] = one.path
     views = {}
     for one in loaded:
+        views.update(_drawn(one))
+    return views
+
+
+def _drawn(one):
+    """{relative path: bytes} of the views of one loaded design; ViewError naming its file where it can't be drawn."""
+    views = {}
+    name = one.cell if one.kind != "ring" else None
+    try:
         if one.kind == "ring":
-            try:
-                drawn = cells.draw_arrays(one, designs.RES_ARRAY_CELL, designs.MIM_ARRAY_CELL)
-            except arrays.ArrayError as error:
-                raise designs.DesignError(f"{one.path}: {error}") from None
-            for (name, layout), kind in zip(drawn.items(), ("res", "mim")):
+            for (name, layout), kind in zip(cells.draw_arrays(one, designs.RES_ARRAY_CELL, designs.MIM_ARRAY_CELL).items(), ("res", "mim")):
                 views[pathlib.Path("gds") / f"{name}.gds"] = _gds(layout)
                 _centred(one, name, views[pathlib.Path("gds") / f"{name}.gds"], kind)
             for name, text in designs.array_subcircuits(one).items():
                 views[pathlib.Path("cells") / f"{name}.spice"] = text.encode()
-            if one.periphery:
-                try:
-                    views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
-                except route.RouteError as error:
-                    raise ViewError(f"{one.path}: the ring's routing: {error}") from None
-                views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
-            continue
+            if not one.periphery:
+                return views
+            name = one.cell
         views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
-        views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
+    except LayoutError as error:
+        raise ViewError(f"{one.path}: {name}: {error}" if name else f"{one.path}: {error}") from None
+    views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
     return views
 
 
@@ -57,9 +60,9 @@ def _centred(ring, name, gds, kind):
         try:
             findings = checks.common_centroid(path, [getattr(stage, kind) for stage in ring.stages], kind, name)
         except checks.CentroidError as error:
-            raise ViewError(f"{name}: the common-centroid check can't run: {error}") from None
+            raise ViewError(f"{ring.path}: {name}: the common-centroid check can't run: {error}") from None
     if findings:
-        raise ViewError(f"{name}: the drawing fails the common-centroid check ({len(findings)} findings): {findings[0]}")
+        raise ViewError(f"{ring.path}: {name}: the drawing fails the common-centroid check ({len(findings)} findings): {findings[0]}")
 
 
 def _gds(layout):

@@ -72,14 +72,16 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - high
      - ``bobtau layout`` is the only writer of views and writes every view of a design into its
        build folder. ``ring.toml`` and ``design.toml`` share the locked limits and one cells
-       part.
+       part, which holds what every ring file draws (the ring and its two arrays); the project's
+       primitive cells and the stage are in ``ring.toml`` alone.
      - ``tests/test_layout_cli.py`` holds the written views. A test that sizes a second ring, lays
        it out into another folder and runs ``signoff run signoff/design.toml --only drawn`` on it
        comes with the ring layout.
      - Covered. ``tests/test_arrays.py::test_the_mim_x4_design_passes_drc_and_lvs`` lays out the
-       MiM ×4 design, a second ring, into ``build/test_arrays_mim_x4`` and runs
-       ``signoff/design.toml``'s drc and lvs on every cell there, the ring included. It passes
-       in pytest in CI at 8624d1f.
+       MiM ×4 design alone into ``build/test_arrays_mim_x4`` and runs ``signoff/design.toml``'s
+       drc and lvs there, and ``tests/test_ring_layout.py`` does the same with drc, lvs and pex
+       for the five-stage ring that ``bobtau ring`` wrote (``tests/cases/ring_five.yaml``). Both
+       pass in pytest.
    * - R5
      - CI built only the ring while the library lists every cell, so the checks of the other
        cells would fail on missing files.

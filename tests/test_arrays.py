@@ -334,8 +334,8 @@ def test_layout_refuses_an_array_that_fails_its_check(tmp_path, monkeypatch):
 
 def test_the_mim_x4_design_passes_drc_and_lvs():
     """Stage 2's units at twice the side grow the rows, and every island must stay off the bottom
-    plate. The design is laid out into a folder of its own and judged through signoff/design.toml,
-    the ring and its arrays with every other cell."""
+    plate. The design alone is laid out into a folder of its own and judged through
+    signoff/design.toml, which holds the ring and its two arrays."""
     folder = ROOT / "build/test_arrays_mim_x4"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -344,8 +344,7 @@ def test_the_mim_x4_design_passes_drc_and_lvs():
     data["stages"][1]["mim"] = dict(mim, w_um=2 * mim["w_um"], l_um=2 * mim["l_um"])
     (folder / "ring.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
     relative = folder.relative_to(ROOT)
-    others = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "designs").glob("*.yaml") if path.name != "ring.yaml")
-    subprocess.run([str(ROOT / ".venv/bin/bobtau"), "layout", *others, str(relative / "ring.yaml"), "-o", str(relative)],
+    subprocess.run([str(ROOT / ".venv/bin/bobtau"), "layout", str(relative / "ring.yaml"), "-o", str(relative)],
                    cwd=ROOT, check=True, capture_output=True)
     run = subprocess.run(["signoff", "run", "signoff/design.toml", "-D", f"build={relative}", "--only", "drc,lvs",
                           "--out", str(relative / "signoff")], cwd=ROOT, capture_output=True, text=True)

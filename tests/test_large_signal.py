@@ -190,3 +190,20 @@ def test_the_capacitor_corner_moves_no_figure_and_seven_sizes_sweep_as_one(tmp_p
     assert many == one
     for a, b in zip(tables_many[(sizing.NFETS[0], -40.0)], tables_one[(sizing.NFETS[0], -40.0)]):
         assert np.abs(a - b).max() <= 1e-9 * np.abs(a).max()
+
+
+def test_seven_stages_take_more_steps_a_period_and_converge_at_the_slow_end(tmp_path, monkeypatch):
+    """A candidate of the seven-stage sizing's screen at its slow end, from one launch: at the three
+    stages' 200 steps a period Newton's method runs past its limit, at 200 * 7 / 3 it converges."""
+    loaded = design.load(CASES / "ring_seven_fast_edge.yaml")
+    point = ring.Point("ss_rhigh_chigh", -40.0, 1.62)
+    ((printed, tables),), launches = ring.launch([(loaded, point)], tmp_path)
+    assert launches == 1 and ring.samples_per_period(3) == 200 and ring.samples_per_period(7) == 466
+    figures = ring.stage_figures(loaded, point, printed)
+    item = {"figures": figures, "tables": [tables[stage.nfet] for stage in loaded.stages], "vdd_v": 1.62,
+            "guess_hz": ring.estimates(figures, point)["describing"]["freq_hz"], "point": point}
+    found = ring.large_signal([item])[0]
+    assert 10e6 < found["freq_hz"] < 12e6
+    monkeypatch.setattr(ring, "samples_per_period", lambda n: 200)
+    with pytest.raises(ring.RingError, match="did not converge within 8 iterations at ss_rhigh_chigh, -40 C, 1.62 V"):
+        ring.large_signal([item])

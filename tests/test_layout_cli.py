@@ -1,4 +1,5 @@
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -56,18 +57,53 @@ def test_passive_cells_are_written(tmp_path, design, card):
     assert card in netlist.splitlines() and f".subckt {cell} " in netlist
 
 
+def case_text(case):
+    """A refusal case's design file text, from its text or from a committed file and its changes."""
+    if "text" in case:
+        return case["text"]
+    data = yaml.safe_load((ROOT / case["base"]).read_text())
+    for path, value in case["change"].items():
+        *parents, last = [int(key) if key.isdigit() else key for key in path.split(".")]
+        held = data
+        for key in parents:
+            held = held[key]
+        if value is None:
+            del held[last]
+        else:
+            held[last] = value
+    return yaml.safe_dump(data, sort_keys=False)
+
+
 @pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])
 def test_refused_with_one_line(tmp_path, case):
-    design = tmp_path / "design.yaml"
-    if not case.get("missing"):
-        design.write_text(case["text"])
+    design = ROOT / case["file"] if "file" in case else tmp_path / "design.yaml"
+    if not case.get("missing") and "file" not in case:
+        design.write_text(case_text(case))
     out = tmp_path / "out"
     run = bobtau("layout", design, "-o", out)
-    assert run.returncode != 0
+    assert run.returncode == 2
     lines = run.stderr.strip().splitlines()
     assert len(lines) == 1 and case["says"] in lines[0], run.stderr
+    assert lines[0].startswith(f"bobtau: error: {design}: ")
     assert "Traceback" not in run.stderr and run.stdout == ""
     assert not out.exists(), "a refused design wrote into the build folder"
+
+
+def test_the_changed_cases_change_what_they_name():
+    """Each base and change case differs from its base file, so a refusal can't come from the base itself."""
+    for case in REFUSED:
+        if "base" in case:
+            assert yaml.safe_load(case_text(case)) != yaml.safe_load((ROOT / case["base"]).read_text()), case["name"]
+
+
+def test_a_build_folder_that_is_a_file_is_refused(tmp_path):
+    out = tmp_path / "out"
+    out.write_text("not a folder\n")
+    run = bobtau("layout", "designs/nfet_gr.yaml", "-o", out)
+    assert run.returncode == 2 and run.stdout == ""
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"bobtau: error: cannot write into {out}: "), run.stderr
+    assert out.read_text() == "not a folder\n"
 
 
 def test_one_bad_file_among_good_ones_writes_nothing(tmp_path):
@@ -104,8 +140,23 @@ def test_unknown_command_is_one_line():
     ("../outside", "must lie inside the project"),
     (".", "must lie inside the project"),
     ("no_such_build_folder", "no such build folder"),
+    ("tests/cases", "no gds/bobtau_ring.gds; bobtau signoff judges a ring file with cell: bobtau_ring"),
 ])
 def test_signoff_refuses_folders_outside_the_project(folder, says):
     """Design review R7: fault copies and relative paths must not reach back into the user's folders."""
     run = bobtau("signoff", folder)
     assert run.returncode != 0 and says in run.stderr and len(run.stderr.strip().splitlines()) == 1
+
+
+def test_signoff_refuses_a_folder_without_the_ring_arrays(tmp_path):
+    """A folder with the ring but not its MiM array's netlist is refused before signoff starts."""
+    folder = ROOT / "build/test_layout_cli_partial"
+    shutil.rmtree(folder, ignore_errors=True)
+    assert bobtau("layout", "designs/ring.yaml", "-o", folder.relative_to(ROOT)).returncode == 0
+    (folder / "cells/bobtau_mim_array.spice").unlink()
+    run = bobtau("signoff", folder.relative_to(ROOT))
+    shutil.rmtree(folder)
+    assert run.returncode == 2 and run.stdout == ""
+    assert run.stderr.strip().splitlines() == [f"bobtau: error: {folder.relative_to(ROOT)}: no cells/bobtau_mim_array.spice; bobtau signoff "
+                                               f"judges a ring file with cell: bobtau_ring, laid out by `bobtau layout RING.yaml -o "
+                                               f"{folder.relative_to(ROOT)}`"]

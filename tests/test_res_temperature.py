@@ -59,7 +59,7 @@ def extracted():
     relative = folder.relative_to(ROOT)
     subprocess.run([str(ROOT / ".venv/bin/bobtau"), "layout", *sorted(str(p.relative_to(ROOT)) for p in (ROOT / "designs").glob("*.yaml")),
                     "-o", str(relative)], cwd=ROOT, check=True, capture_output=True)
-    run = subprocess.run(["signoff", "extract", "signoff/design.toml", "bobtau_cs_stage", "-D", f"build={relative}",
+    run = subprocess.run(["signoff", "extract", "signoff/ring.toml", "bobtau_cs_stage", "-D", f"build={relative}",
                           "--to", str(relative / "extracted"), "--out", str(relative / "signoff")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return (folder / "extracted/bobtau_cs_stage.spice").read_text()

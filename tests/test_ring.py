@@ -297,10 +297,12 @@ def test_a_kit_that_is_not_there_is_refused(tmp_path, capsys, monkeypatch):
 
 def test_the_study_sizings_are_ring_files():
     names = sorted(path.name for path in CASES.glob("ring_*.yaml") if path.name != "ring_refused.yaml")
-    assert len(names) >= 5, names
+    assert len(names) >= 10, names
     for name in names:
         loaded = design.load(CASES / name)
-        assert loaded.kind == "ring" and len(loaded.stages) == 3
+        assert loaded.kind == "ring" and len(loaded.stages) % 2 == 1 and len(loaded.stages) >= 3
+    for name in ("first", "mim_x4", "long", "near_critical", "slow", "fast"):
+        assert len(design.load(CASES / f"ring_{name}.yaml").stages) == 3, name
 
 
 def test_layout_refuses_a_ring_of_one_segment_and_one_unit_a_stage(tmp_path, capsys):

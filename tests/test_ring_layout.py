@@ -1,4 +1,7 @@
+import json
 import pathlib
+import shutil
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -106,3 +109,63 @@ def test_the_ring_and_the_stage_route_in_the_first_pass():
     finally:
         route.route = original
     assert [stats["passes"] for stats in found] == [1, 1] and all(stats["ripups"] == 0 for stats in found)
+
+
+# rings of other stage counts
+
+FIVE = ROOT / "tests/cases/ring_five.yaml"
+SEVEN = ROOT / "tests/cases/ring_seven.yaml"
+
+
+def test_the_routing_order_follows_the_stage_count():
+    assert ring.net_order(3) == ("n2", "n1", "n3", "ENB", "EN", "b1", "b2", "x2", "OUT", "r1", "r2", "r3", "VSS", "VDD")
+    five = ring.net_order(5)
+    assert five[:5] == ("n2", "n1", "n3", "n4", "n5") and five[-7:] == ("r1", "r2", "r3", "r4", "r5", "VSS", "VDD")
+    assert len(set(ring.net_order(7))) == len(ring.net_order(7)) == 7 + 6 + 7 + 2
+
+
+@pytest.mark.parametrize("track, shift", [(1000, 0), (1125, 0), (995, 5), (1126, 460 - 126), (540, 0), (539, 1)])
+def test_the_mim_array_moves_west_to_the_nearest_track(track, shift):
+    """A pad window of [1000, 1125] nm: a track at either end needs no shift, one just past an end
+    needs the least shift that brings the next track in, on the 5 nm grid."""
+    moved = ring._west_to_track(1000, 1125, track)
+    assert moved == -(-shift // 5) * 5 and moved % 5 == 0
+    assert any(1000 - moved <= track + k * 460 <= 1125 - moved for k in range(-3, 4))
+
+
+@pytest.mark.parametrize("path, stages", [(FIVE, 5), (SEVEN, 7)])
+def test_rings_of_more_stages_are_drawn_whole(path, stages, tmp_path):
+    loaded = design.load(path)
+    assert len(loaded.stages) == stages
+    layout = cells.draw(loaded)
+    gds = tmp_path / "bobtau_ring.gds"
+    layout.write(str(gds))
+    assert checks.check(gds, "VSS", "bobtau_ring") == []
+    scratch = db.Layout()
+    placed = ring.ring_cell(scratch.create_cell("bobtau_ring"), loaded)["devices"]
+    cards = [line.split()[0] for line in design.subcircuit(loaded).splitlines() if line.startswith("XM")]
+    assert sorted(placed) == sorted(cards) and len(cards) == 2 * stages + 12
+    labels = {shape.text_string for metal in (layers.MET1, layers.MET2)
+              for shape in layout.top_cell().shapes(layout.layer(*layers.LABEL_OF[metal])).each()}
+    assert labels == {"VDD", "VSS", "EN", "OUT"}
+
+
+def test_a_five_stage_ring_laid_out_alone_passes_drc_lvs_and_pex():
+    """`bobtau layout FILE -o DIR` and then signoff/design.toml on DIR, which holds only the ring and
+    its two arrays: drc, lvs and pex pass on each of the three cells."""
+    folder = ROOT / "build/test_ring_five"
+    shutil.rmtree(folder, ignore_errors=True)
+    relative = folder.relative_to(ROOT)
+    subprocess.run([str(ROOT / ".venv/bin/bobtau"), "layout", str(FIVE.relative_to(ROOT)), "-o", str(relative)],
+                   cwd=ROOT, check=True, capture_output=True)
+    drawn = sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+    cells_drawn = ["bobtau_mim_array", "bobtau_res_array", "bobtau_ring"]
+    assert drawn == sorted([f"cells/{cell}.spice" for cell in cells_drawn] + [f"gds/{cell}.gds" for cell in cells_drawn])
+    run = subprocess.run(["signoff", "run", "signoff/design.toml", "-D", f"build={relative}", "--only", "drc,lvs,pex",
+                          "--out", str(relative / "signoff")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    report = json.loads((folder / "signoff/report.json").read_text())
+    for check in ("drc", "lvs", "pex"):
+        items = {item["name"]: item["status"] for item in report["checks"][check]["items"]}
+        assert all(items[cell] == "pass" for cell in cells_drawn), (check, items)
+        assert report["checks"][check]["status"] == "pass", check

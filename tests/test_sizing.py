@@ -380,6 +380,14 @@ def test_garbled_sizing_commands_are_refused(tmp_path, capsys, stand_in, words, 
     assert not out.exists() and stand_in.calls == []
 
 
+def test_an_output_in_a_missing_folder_is_refused_before_the_sizing(tmp_path, capsys, stand_in):
+    out = tmp_path / "nofolder/ring.yaml"
+    code = cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "-o", str(out)])
+    captured = capsys.readouterr()
+    assert code == 2 and captured.out == "" and captured.err == f"bobtau: error: -o {out}: no folder {out.parent}\n"
+    assert stand_in.calls == [] and not out.parent.exists()
+
+
 def test_the_command_writes_a_file_that_reads_back(tmp_path, capsys, stand_in):
     out = tmp_path / "ring.yaml"
     code = cli.main(["ring", "--stages", "3", "--target", "20MHz", "--vdd", "1.8", "-o", str(out)])

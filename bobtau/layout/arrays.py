@@ -2,7 +2,7 @@ import dataclasses
 
 import klayout.db as db
 
-from . import devices, layers, route
+from . import LayoutError, devices, layers, route
 from .devices import MimSize, ResSize, rect, snap_down, via, via_pads
 from .rules import nm, to_nm
 
@@ -15,7 +15,7 @@ TRACK_GAP_NM = 300
 TRACK_SPACE_NM = 500
 
 
-class ArrayError(ValueError):
+class ArrayError(LayoutError):
     """Sizes that can't be drawn as a common-centroid array; one line."""
 
 

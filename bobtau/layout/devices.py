@@ -2,11 +2,15 @@ import dataclasses
 
 import klayout.db as db
 
-from . import layers
+from . import LayoutError, layers
 from .rules import (CAPM_MAX_ASPECT, MOS_MIN_L_UM, MOS_MIN_W_UM, NPC_AROUND_POLY_LICON_UM, RES_XHIGH_PO_LICONS,
                     RES_XHIGH_PO_MIN_L_UM, RES_XHIGH_PO_WIDTHS_UM, nm, to_nm, um)
 
 GRID_NM = 5
+
+
+class DrawingError(LayoutError):
+    """Sizes that pass their checks but leave a primitive no room for a cut or put it off the grid; one line."""
 
 
 @dataclasses.dataclass
@@ -107,7 +111,7 @@ def _mos(cell, size, origin, implant, enclosure):
     # contacts of each column, at licon.5c from the diffusion's top and bottom edges
     ys = cut_positions(diff.bottom + nm("licon.5c"), diff.top - nm("licon.5c"), contact, nm("licon.2"))
     if not ys:
-        raise ValueError(f"no diffusion contact fits a finger {size.w_um / size.nf:g} um wide")
+        raise DrawingError(f"no diffusion contact fits a finger {size.w_um / size.nf:g} um wide")
     strips = []
     for k in range(columns):
         x = diff.left + k * pitch + (sd - contact) // 2
@@ -447,7 +451,7 @@ def via_row(cell, cut, box, size_nm, space_nm):
     """Cuts of one via layer inside box; returns the cuts' bounding box."""
     placed = cuts(cell, cut, box, size_nm, space_nm)
     if not placed:
-        raise ValueError(f"no cut of layer {cut[0]}/{cut[1]} fits in {box}")
+        raise DrawingError(f"no cut of layer {cut[0]}/{cut[1]} fits in {box}")
     row = db.Box()
     for one in placed:
         row += one
@@ -485,7 +489,7 @@ def via(cell, cut_layer, centre):
     _, lower_metal, _, upper_metal, _, _ = VIAS[cut_layer]
     x, y = centre
     if (x - side // 2) % GRID_NM or (x - lower // 2) % GRID_NM or (x - upper // 2) % GRID_NM:
-        raise ValueError(f"a via at ({x}, {y}) nm puts its edges off the {GRID_NM} nm grid")
+        raise DrawingError(f"a via at ({x}, {y}) nm puts its edges off the {GRID_NM} nm grid")
     rect(cell, cut_layer, db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
     return {lower_metal: rect(cell, lower_metal, db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2)),
             upper_metal: rect(cell, upper_metal, db.Box(x - upper // 2, y - upper // 2, x + upper // 2, y + upper // 2))}

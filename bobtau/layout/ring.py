@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from . import arrays, devices, layers, route
-from .rules import nm
+from . import LayoutError, arrays, devices, layers, route
+from .devices import GRID_NM
 
 # routing channels between the blocks, and the rails
 CHANNEL_NM = 4600
@@ -14,7 +14,7 @@ SKIPPED = {layers.PR_BOUNDARY, *layers.LABEL_OF.values(), *layers.PIN_OF.values(
 ROUTED = (layers.MET1, layers.MET2)
 
 
-class RingLayoutError(ValueError):
+class RingLayoutError(LayoutError):
     """The ring can't be drawn; one line."""
 
 
@@ -73,8 +73,34 @@ def _nfets(ring):
                ("XMB3N", ("OUT", "b2", "VSS"), buffer["last"]["nfet"])])
 
 
-# nets in routing order: the ring nodes first, the rails last
-NET_ORDER = ("n2", "n1", "n3", "ENB", "EN", "b1", "b2", "x2", "OUT", "r1", "r2", "r3", "VSS", "VDD")
+def net_order(stages):
+    """Nets in routing order: the ring nodes first (n2, which the buffer taps, before the rest),
+    the enable and buffer nets, the header rails, the supply rails last."""
+    nodes = [f"n{k}" for k in range(1, stages + 1)]
+    return (nodes[1], nodes[0], *nodes[2:], "ENB", "EN", "b1", "b2", "x2", "OUT", *(f"r{k}" for k in range(1, stages + 1)), "VSS", "VDD")
+
+
+def _strip_window(m_cell, m_drawn):
+    """x range, in the MiM array's own coordinates, of a met2 pad centre that joins the array's VSS
+    strip and keeps its spacing from the stage column west of it and from the units east of it.
+
+    The strip lies between the two, so only about a quarter of the router's pitch is left, and
+    the array is placed to put a track there (see _west_to_track)."""
+    _, strip = m_drawn.ports["VSS"]
+    columns = [box.right for name, (layer, box) in m_drawn.ports.items() if name != "VSS" and box.right <= strip.left]
+    units = devices.bbox_of(m_cell, [layers.CAPM])
+    low = max([strip.left - route.HALF_NM + 1] + [right + route.SPACE_NM + route.HALF_NM for right in columns])
+    high = min(strip.right + route.HALF_NM - 1, units.left - route.SPACE_NM - route.HALF_NM)
+    if low > high:
+        raise RingLayoutError(f"the MiM array's VSS strip leaves no room for a pad between {low} and {high} nm")
+    return low, high
+
+
+def _west_to_track(low, high, x0):
+    """The least westward shift, on the 5 nm grid, that brings a track of origin x0 into [low, high]."""
+    track = x0 + (high - x0) // route.PITCH_NM * route.PITCH_NM
+    shift = max(0, low - track)
+    return -(-shift // GRID_NM) * GRID_NM
 
 
 def ring_cell(cell, ring):
@@ -112,7 +138,10 @@ def ring_cell(cell, ring):
     head = r_drawn.ports["R1"][1].center().x - extents["r"].left
     left += (x0 - (left + head)) % route.PITCH_NM
     r_shift = _copy(cell, r_cell, (left, y + (arrays_h - extents["r"].height()) // 2 // 5 * 5))
-    m_shift = _copy(cell, m_cell, (left + extents["r"].width() + ARRAY_GAP_NM, y + (arrays_h - extents["m"].height()) // 2 // 5 * 5))
+    m_left = left + extents["r"].width() + ARRAY_GAP_NM
+    low, high = _strip_window(m_cell, m_drawn)
+    m_left -= _west_to_track(m_left + low - extents["m"].left, m_left + high - extents["m"].left, x0)
+    m_shift = _copy(cell, m_cell, (m_left, y + (arrays_h - extents["m"].height()) // 2 // 5 * 5))
     y += arrays_h + CHANNEL_NM
     p_shift = _copy(cell, p_cell, ((width - extents["p"].width()) // 2 // 5 * 5, y))
     y += extents["p"].height() + CHANNEL_NM
@@ -158,10 +187,11 @@ def ring_cell(cell, ring):
                 obstructions.append((layer, shape.bbox()))
     units = devices.bbox_of(cell, [layers.CAPM])
     obstructions += [(layer, units) for layer in ROUTED]
-    unknown = sorted(set(pins) - set(NET_ORDER))
+    order = net_order(len(ring.stages))
+    unknown = sorted(set(pins) - set(order))
     if unknown:
         raise RingLayoutError(f"net {unknown[0]} has no place in the routing order")
-    nets = {net: pins[net] for net in NET_ORDER if net in pins}
+    nets = {net: pins[net] for net in order if net in pins}
     routed = route.route(cell, nets, obstructions, db.Box(0, 0, width, height))
 
     for net, layer, box in (("VDD", layers.MET1, vdd_rail), ("VSS", layers.MET1, vss_rail), ("EN", layers.MET2, en_pad),

@@ -3,7 +3,7 @@ from collections.abc import Mapping, Sequence
 
 import klayout.db as db
 
-from . import layers
+from . import LayoutError, layers
 from .devices import GRID_NM, rect, snap_down, via_pads
 from .rules import nm
 
@@ -31,7 +31,7 @@ PRESENT_COST = 1.0
 PRESENT_GROWTH = 1.5
 
 
-class RouteError(ValueError):
+class RouteError(LayoutError):
     """A net could not be routed, or the input is not a routing problem; one line."""
 
 

@@ -1,6 +1,7 @@
-# Inputs that `bobtau layout` must refuse with one line, a non-zero exit and nothing written.
-# Each case: the design file's text (or `missing: true` for a path that does not exist) and a
-# piece of the one line expected.
+# Inputs that `bobtau layout` must refuse with one line naming the file, exit 2 and nothing written.
+# Each case: the design file's text, or `missing: true` for a path that does not exist, or
+# `base:` a committed file with `change:` its keys (a dotted path, list items by index; null
+# drops the key), or `file:` a committed file as it is; and a piece of the one line expected.
 - name: missing_file
   missing: true
   says: "no such design file"
@@ -89,3 +90,43 @@
 - name: stage_resistor_just_too_short
   text: "cell: bobtau_x\nkind: cs_stage\nports: [IN, OUT, VDD, VSS]\nnfet: {w_um: 1, l_um: 0.5, nf: 1}\nres: {w_um: 0.35, l_um: 0.505}\nmim: {w_um: 11, l_um: 11}\n"
   says: "res: l = 0.505 um is below the kit's 0.51 um"
+# ring files: the schema, the arrays, a rule of a stage or of the periphery, and the routing
+- name: ring_even_stages
+  base: tests/cases/ring_five.yaml
+  change: {stages.4: null}
+  says: "4 stages; a ring of inverting stages needs an odd number, 3 or more"
+- name: ring_without_buffer
+  base: tests/cases/ring_five.yaml
+  change: {buffer: null}
+  says: "enable, start without 'buffer'; the enable, start and buffer come together"
+- name: ring_supply_above_rating
+  base: tests/cases/ring_five.yaml
+  change: {vdd_v: 1.985}
+  says: "vdd_v = 1.985 is above the 1.98 V that nfet_01v8 is rated for"
+- name: ring_one_segment
+  base: tests/cases/ring_five.yaml
+  change: {stages.0.res.segments: 1, stages.1.res.segments: 1, stages.2.res.segments: 1, stages.3.res.segments: 1, stages.4.res.segments: 1}
+  says: "1 segment a stage can't be common-centroid; it takes an even number, 2 or more"
+- name: ring_odd_units
+  base: tests/cases/ring_five.yaml
+  change: {stages.0.mim.units: 3, stages.1.mim.units: 3, stages.2.mim.units: 3, stages.3.mim.units: 3, stages.4.mim.units: 3}
+  says: "3 units a stage can't be common-centroid"
+- name: ring_unequal_units
+  base: tests/cases/ring_five.yaml
+  change: {stages.2.mim.units: 4}
+  says: "every stage needs the same number of units for one array, not [2, 4]"
+- name: ring_stage_resistor_width_not_offered
+  base: tests/cases/ring_five.yaml
+  change: {stages.3.res.w_um: 0.5}
+  says: "stage 4: res: w = 0.5 um is not a width the kit offers"
+- name: ring_stage_mim_just_too_small
+  base: tests/cases/ring_five.yaml
+  change: {stages.1.mim.w_um: 0.995}
+  says: "stage 2: mim: w = 0.995 um is below capm.1"
+- name: ring_buffer_gate_just_too_short
+  base: tests/cases/ring_five.yaml
+  change: {buffer.first.nfet.l_um: 0.145}
+  says: "buffer.first.nfet: l = 0.145 um is below the kit's 0.15 um"
+- name: ring_route_walled_in
+  file: tests/cases/ring_walled_drain.yaml
+  says: "bobtau_ring: net n1: pin 0 (met1 at (8865,6935;9275,7165)) has no free access node"

@@ -13,6 +13,20 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 
 `.ci/run` installs what CI needs (apt packages too) and calls `make test`.
 
+## A ring of your own
+
+Size a ring, lay it out into a fresh folder inside the project and sign it off:
+
+    .venv/bin/bobtau ring --stages 5 --target 19.1MHz --vdd 1.8 -o ring5.yaml
+    .venv/bin/bobtau layout ring5.yaml -o build/ring5
+    .venv/bin/bobtau signoff build/ring5
+
+`bobtau layout` writes the ring (`bobtau_ring`) and its two arrays into `build/ring5/gds/` and
+`build/ring5/cells/`, and nothing else. `bobtau signoff` judges exactly those three cells against
+the locked specification (`signoff/design.toml`: drc, lvs and pex of each, and every row on the
+extracted ring). The layout draws rings of any odd stage count that the sizing writes
+(`doc/ring.md`). The file must name its cell `bobtau_ring`, which the specification's rows name.
+
 ## Tools this project needs
 
 - `signoff`, the machine's sign-off command. It judges DRC (the kit's KLayout deck and Magic's
@@ -34,9 +48,9 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 | `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load (two series segments a stage) and the MiM (two parallel units a stage) of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--segments`, `--units`, `--json`); see `doc/ring.md` and `doc/arrays.md` |
 | `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
-| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); a bad file gets one line and writes nothing |
+| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file of any odd stage count gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); a design that can't be drawn gets one line naming the file and the cause, exit 2, and nothing written |
 | `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring, every coupling counted on both of its nodes, beside its stage's `wiring_ff`; exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` list to size again with (`--json`); see `doc/ring.md` |
-| `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project |
+| `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project that holds a ring laid out by `bobtau layout` (the ring and its two arrays) |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 
 `bobtau/kit.py` gives the kit's own values of res_xhigh_po, R(w, l, process, res, T) with the

@@ -14,6 +14,9 @@ layout places the same drawings, without their labels (`doc/ring.md`).
 | bobtau_mim_array | N1 N2 N3 VSS | Nk is stage k's top plates (met4), VSS the shared bottom plate (met3) |
 
 A ring of more stages has one Rk, Nk pair (or one Nk) a stage, in the same order.
+`signoff/ring.toml` names the three-stage order above for the default design, and
+`signoff/design.toml`, which judges a ring of any stage count, takes the order of the written
+netlist.
 
 ## Segments and units
 

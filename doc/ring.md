@@ -40,9 +40,9 @@ file (`designs/cs_stage.yaml`).
 
 A file that can't be read or breaks one of these stops the command with one line naming the
 key, and a non-zero exit. The counts default to 1, so a file written before them keeps its one
-resistor and one MiM a stage. `bobtau layout` draws a ring file's two arrays (`doc/arrays.md`),
-which takes an even count of 2 or more in every stage, and says that the ring itself is not
-drawn yet.
+resistor and one MiM a stage. For a file without `enable`, `start` and `buffer`, `bobtau layout`
+draws the two arrays alone (`doc/arrays.md`), which take an even count of 2 or more in every
+stage, and says that the ring itself is not drawn.
 
 ## Operating point and stage figures
 
@@ -109,8 +109,13 @@ is evaluated at once. Past the grid's edge the current keeps its edge value and 
 along their edge capacitances, as in the earlier LSODA integration. A node can pass
 VDD for a moment after the defined start through the gate coupling, so the edge is reached.
 
-The node equations are integrated in charge form, dq/dt = (VDD - v)/R - id, by BDF2 at 200
-steps a period of the describing-function frequency, the first step by backward Euler. All rings
+The node equations are integrated in charge form, dq/dt = (VDD - v)/R - id, by BDF2 at 200·N/3
+steps a period of the describing-function frequency (200 for three stages, 333 for five, 466 for
+seven), the first step by backward Euler. A node's edge takes about a 2N-th of the period, so
+the count grows with N to keep the steps an edge the same. At 200 steps the seven-stage
+sizing stopped at a candidate of its screen (nfet 1/0.5 µm, a 30 µm load) at ss, R and C high,
+-40 °C, 1.62 V, where Newton's method ran past its limit (`tests/cases/ring_seven_fast_edge.yaml`,
+held by `tests/test_large_signal.py`). All rings
 of a window, or all candidates of a sizing step, are stepped together, each at its own step and
 point, and each step solves Newton's method ring by ring on the N × N node Jacobian from a cubic
 extrapolation of the last four points. A ring stops iterating once its update is within 1 mV.
@@ -258,17 +263,18 @@ The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
 | Band | Contents |
 |---|---|
 | VDD rail | met1 across the top edge, labelled VDD |
-| pfets | the three headers, the enable inverter's pfet, the start pull-up and the four buffer pfets in one row (`devices.pfet_row`), in one n-well over one n-tap on VDD, every source tied to the tap |
+| pfets | a header a stage, the enable inverter's pfet, the start pull-up and the four buffer pfets in one row (`devices.pfet_row`), in one n-well over one n-tap on VDD, every source tied to the tap |
 | channel | 4.6 µm for the routes |
 | arrays | `bobtau_res_array` beside `bobtau_mim_array` (`doc/arrays.md`), the resistor heads on the router's tracks |
 | channel | 4.6 µm for the routes |
-| nfets | the three ring nfets, the start pull-down, the enable inverter's nfet and the buffer's four nfets in one row inside one p-tap guard ring on VSS (`devices.nfet_row`), every source but the NAND's series nfet tied to the ring |
+| nfets | the ring nfets, the start pull-down, the enable inverter's nfet and the buffer's four nfets in one row inside one p-tap guard ring on VSS (`devices.nfet_row`), every source but the NAND's series nfet tied to the ring |
 | VSS rail | met1 across the bottom edge, labelled VSS |
 
 EN and OUT are met2 pads labelled at the left and right edges, half way up. Every connection
-between the blocks and the rails, fourteen nets, is drawn by the router (`doc/stage.md`); the
-other metal of the blocks, and the area of the MiM units on met1 and met2, are its
-obstructions. The ring routes in the router's first pass, with no rip-up
+between the blocks and the rails, 2N + 8 nets (fourteen for three stages), is drawn by the
+router (`doc/stage.md`); the other metal of the blocks, and the area of the MiM units on met1 and
+met2, are its obstructions. The nets are routed in this order: n2 (which the buffer taps), n1,
+n3 to nN, the enable and buffer nets, the header rails r1 to rN, and VSS and VDD last. The ring routes in the router's first pass, with no rip-up
 (`tests/test_ring_layout.py`). The guard-ring check of `checks.py` passes on the ring's GDS in the
 same tests. The NAND's upper nfet has neither its source nor its drain on VSS; the check reaches
 the ring from it through the stack's series node x2, a net that only nfet sources and drains
