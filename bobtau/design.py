@@ -261,8 +261,9 @@ def _mos_card(name, drain, gate, source, size, model, body=None):
 def _ring_devices(ring):
     """The ring's device cards: stage k drives node nk from its header's rail rk.
 
-    The buffer taps n2, which the start holds high, so that OUT's first edge is the ring's first
-    transition and not EN's own."""
+    With EN low the start holds n1 low and every even node high through a pfet XMSk, so the odd
+    nodes are held low by their own nfets and no node floats. The buffer taps n2, which the start
+    holds high, so that OUT's first edge is the ring's first transition and not EN's own."""
     n, parts = len(ring.stages), ring.periphery
     enable, start, buffer = parts["enable"], parts["start"], parts["buffer"]
     cards = [_mos_card("XMEN", "ENB", "EN", "VSS", enable["inverter"]["nfet"], NFET_MODEL),
@@ -275,7 +276,7 @@ def _ring_devices(ring):
                   *capacitor_cards(k, stage, f"n{k}", "VSS")]
     cards += dummy_cards(ring, "VSS")
     cards += [_mos_card("XMS1", "n1", "ENB", "VSS", start["pull_down"], NFET_MODEL),
-              _mos_card("XMS2", "n2", "EN", "VDD", start["pull_up"], PFET_MODEL),
+              *(_mos_card(f"XMS{k}", f"n{k}", "EN", "VDD", start["pull_up"], PFET_MODEL) for k in range(2, n, 2)),
               _mos_card("XMB1N", "b1", "n2", "VSS", buffer["first"]["nfet"], NFET_MODEL),
               _mos_card("XMB1P", "b1", "n2", "VDD", buffer["first"]["pfet"], PFET_MODEL),
               _mos_card("XMB2NA", "b2", "b1", "x2", buffer["gate"]["nfet"], NFET_MODEL),
@@ -284,7 +285,9 @@ def _ring_devices(ring):
               _mos_card("XMB2PB", "b2", "EN", "VDD", buffer["gate"]["pfet"], PFET_MODEL),
               _mos_card("XMB3N", "OUT", "b2", "VSS", buffer["last"]["nfet"], NFET_MODEL),
               _mos_card("XMB3P", "OUT", "b2", "VDD", buffer["last"]["pfet"], PFET_MODEL)]
-    about = (f"{n} common-source stages, each fed through a pfet header (gate ENB); with EN low n1 is held low and n2 high, "
+    evens = [f"n{k}" for k in range(2, n, 2)]
+    high = evens[0] if len(evens) == 1 else f"{', '.join(evens[:-1])} and {evens[-1]}"
+    about = (f"{n} common-source stages, each fed through a pfet header (gate ENB); with EN low n1 is held low and {high} high, "
              "and OUT is low. OUT is n2 through an inverter, a NAND with EN and an inverter.")
     return about, cards
 

@@ -67,3 +67,25 @@ def test_the_supply_current_against_the_core_and_the_load(tmp_path, monkeypatch,
     print(f"\nidd_ua {found['idd_ua']:.3f} uA against the core's {core:.3f} uA and the load's {load:.3f} uA")
     assert found["idd_ua"] == pytest.approx(core + load, rel=0.1)
     assert found["first_edge_ns"] < found["start_ns"] <= 300
+
+
+def test_every_node_of_a_five_stage_ring_is_held_with_en_low(tmp_path):
+    """With EN low the start holds n1 low and n2 and n4 high, so n3 and n5 are pulled low by their
+    own nfets and no node floats; the supply draws leakage only. One launch."""
+    ring = design.load(ROOT / "tests/cases/ring_five.yaml")
+    text = design.subcircuit(ring)
+    assert [line.split()[:2] for line in text.splitlines() if line.startswith("XMS")] == [["XMS1", "n1"], ["XMS2", "n2"], ["XMS4", "n4"]]
+    nodes = [f"n{k}" for k in range(1, 6)]
+    deck = ["* five-stage ring with EN low", *spice.models("tt"), text, "vdd VDD 0 1.8", "ven EN 0 0",
+            f"x1 VDD 0 EN OUT bobtau_ring", f"cload OUT 0 {CLOAD_F}", ".control", "op",
+            *(f"print v(x1.{node})" for node in nodes), "print i(vdd)", ".endc", ".end"]
+    log = spice.run("\n".join(deck), tmp_path)
+    found = {}
+    for line in log.splitlines():
+        parts = line.replace("(", " ").replace(")", " ").split()
+        if len(parts) == 4 and parts[0] in ("v", "i") and parts[2] == "=":
+            found[parts[1]] = float(parts[3])
+    for k, node in enumerate(nodes, 1):
+        held = 1.8 if k % 2 == 0 else 0.0
+        assert abs(found[f"x1.{node}"] - held) < 0.05, (node, found)
+    assert 0 < -found["vdd"] < 50e-9, found

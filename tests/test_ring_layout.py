@@ -144,7 +144,7 @@ def test_rings_of_more_stages_are_drawn_whole(path, stages, tmp_path):
     scratch = db.Layout()
     placed = ring.ring_cell(scratch.create_cell("bobtau_ring"), loaded)["devices"]
     cards = [line.split()[0] for line in design.subcircuit(loaded).splitlines() if line.startswith("XM")]
-    assert sorted(placed) == sorted(cards) and len(cards) == 2 * stages + 12
+    assert sorted(placed) == sorted(cards) and len(cards) == 2 * stages + 11 + (stages - 1) // 2
     labels = {shape.text_string for metal in (layers.MET1, layers.MET2)
               for shape in layout.top_cell().shapes(layout.layer(*layers.LABEL_OF[metal])).each()}
     assert labels == {"VDD", "VSS", "EN", "OUT"}

@@ -53,7 +53,7 @@ def _pfets(ring):
     n = len(ring.stages)
     return ([(f"XMH{k}", (f"r{k}", "ENB", "VDD"), enable["header"]) for k in range(1, n + 1)]
             + [("XMEP", ("ENB", "EN", "VDD"), enable["inverter"]["pfet"]),
-               ("XMS2", ("n2", "EN", "VDD"), start["pull_up"]),
+               *((f"XMS{k}", (f"n{k}", "EN", "VDD"), start["pull_up"]) for k in range(2, n, 2)),
                ("XMB1P", ("b1", "n2", "VDD"), buffer["first"]["pfet"]),
                ("XMB2PA", ("b2", "b1", "VDD"), buffer["gate"]["pfet"]),
                ("XMB2PB", ("b2", "EN", "VDD"), buffer["gate"]["pfet"]),
