@@ -96,7 +96,9 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = "with uncommitted changes" if changed else "clean"
-    (HERE / "stage_counts.json").write_text(json.dumps({"commit": commit, "state": state, "rings": found}, indent=1) + "\n")
+    # one ring a line
+    rings = ",\n".join("  " + json.dumps(one) for one in found)
+    (HERE / "stage_counts.json").write_text(f'{{"commit": "{commit}", "state": "{state}", "rings": [\n{rings}\n]}}\n')
 
     rows = ["| set | stages | rings | drawn | refused by the layout | refused by the design file | largest area (µm²) |",
             "|---|---|---|---|---|---|---|"]
