@@ -81,7 +81,7 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        MiM ×4 design alone into ``build/test_arrays_mim_x4`` and runs ``signoff/design.toml``'s
        drc and lvs there, and ``tests/test_ring_layout.py`` does the same with drc, lvs and pex
        for the five-stage ring that ``bobtau ring`` wrote (``tests/cases/ring_five.yaml``). Both
-       pass in pytest.
+       pass in pytest at e672bd3.
    * - R5
      - CI built only the ring while the library lists every cell, so the checks of the other
        cells would fail on missing files.

@@ -20,12 +20,17 @@ Size a ring, lay it out into a fresh folder inside the project and sign it off:
     .venv/bin/bobtau ring --stages 5 --target 19.1MHz --vdd 1.8 -o ring5.yaml
     .venv/bin/bobtau layout ring5.yaml -o build/ring5
     .venv/bin/bobtau signoff build/ring5
+    .venv/bin/bobtau wiring build/signoff/design/netlists/bobtau_ring.spice ring5.yaml
 
 `bobtau layout` writes the ring (`bobtau_ring`) and its two arrays into `build/ring5/gds/` and
 `build/ring5/cells/`, and nothing else. `bobtau signoff` judges exactly those three cells against
 the locked specification (`signoff/design.toml`: drc, lvs and pex of each, and every row on the
-extracted ring). The layout draws rings of any odd stage count that the sizing writes
-(`doc/ring.md`). The file must name its cell `bobtau_ring`, which the specification's rows name.
+extracted ring). `bobtau wiring` then compares each ring node's extracted wiring with the
+sizing's allowance and prints the `--wiring-ff` figures to size again with. The layout draws
+rings of any odd stage count that the sizing writes (`doc/ring.md`). The file must name its cell
+`bobtau_ring`, which the specification's rows name. These commands on the five-stage ring of
+`tests/cases/ring_five.yaml` gave SIGNOFF PASS at e672bd3, 2218.2 µm² and 16.91 MHz at tt, with
+every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
 
 ## Tools this project needs
 

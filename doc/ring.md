@@ -243,11 +243,15 @@ of `--check` and the sizing take the core alone.
 | Part | Devices | Sizes in `designs/ring.yaml` (W/L µm) |
 |---|---|---|
 | enable | an inverter from EN to ENB, and one pfet header a stage from VDD to the top of the stage's resistor, gate ENB | inverter 0.42/0.15 and 0.84/0.15, header 4/0.15 |
-| start | an nfet from n1 to VSS, gate ENB, and a pfet from VDD to n2, gate EN | 0.42/0.15 each |
+| start | an nfet from n1 to VSS, gate ENB, and a pfet XMSk from VDD to each even node (n2 in a ring of three, n2 and n4 in one of five), gate EN | 0.42/0.15 each |
 | buffer | an inverter from n2, a NAND of its output and EN, and an inverter to OUT | first 0.42/4 and 1.26/1, NAND 0.84/0.15, last 1/0.15 and 2/0.15 |
 
-With EN low the headers are off, n1 is held low and n2 high, n3 is pulled low by its own nfet,
-and OUT is low, so no gate sits at mid-rail and no DC path is left. With EN high the start
+With EN low the headers are off, n1 is held low and every even node high, each odd node from n3
+on is pulled low by its own nfet, and OUT is low, so no node floats, no gate sits at mid-rail
+and no DC path is left. A ring of five with the pull-up on n2 alone left n4 floating: ngspice
+stopped its extracted transient at tt with a time step too small before EN rose, and a `.op` of
+its schematic put n5 at 28 V. `tests/test_ring_circuit.py` holds every node of the five-stage
+schematic at its rail with EN low. With EN high the start
 devices turn off and n1 charges at once. The buffer taps n2, which starts high, so OUT's first
 edge follows the ring's first transition (21.05 ns after EN at tt, `signoff sim` at 216bc62). Its first inverter is long to keep the crowbar
 current of the slow RC edge small, and its threshold sits high on the node's swing because the
@@ -263,7 +267,7 @@ The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
 | Band | Contents |
 |---|---|
 | VDD rail | met1 across the top edge, labelled VDD |
-| pfets | a header a stage, the enable inverter's pfet, the start pull-up and the four buffer pfets in one row (`devices.pfet_row`), in one n-well over one n-tap on VDD, every source tied to the tap |
+| pfets | a header a stage, the enable inverter's pfet, the start pull-ups and the four buffer pfets in one row (`devices.pfet_row`), in one n-well over one n-tap on VDD, every source tied to the tap |
 | channel | 4.6 µm for the routes |
 | arrays | `bobtau_res_array` beside `bobtau_mim_array` (`doc/arrays.md`), the resistor heads on the router's tracks |
 | channel | 4.6 µm for the routes |
@@ -284,6 +288,62 @@ reach, and through no net that a gate or a label also reaches.
 
 The picture was made by `python tools/render.py build/gds/bobtau_ring.gds doc/ring_layout.png 800`
 at 5725bf0, in the kit's KLayout layer colours. The ring takes 36.41 × 45.70 µm.
+
+### Stage counts
+
+The layout draws a ring of any odd stage count. The pfet and nfet rows take a header, a ring nfet
+and, for every even node, a start pull-up a stage; the resistor array holds 2 + S·N segments in
+one row and the MiM array U·N units in two rows (`doc/arrays.md`); the routing order is generated
+from N. The MiM array's VSS strip lies between stage 1's met2 column and the units, where a pad
+of the router joins it and keeps its spacing only within a window of 125 nm of the 460 nm pitch,
+so the array is moved west by the least shift that puts a track in that window. The three-stage
+default needs no shift and is drawn as before, byte for byte. A ring of five first stopped there
+with the strip walled in.
+
+| Design | Stages | Sizes a stage | Area | Result |
+|---|---|---|---|---|
+| `designs/ring.yaml` | 3 | nfet 5/6 µm, 2 × 0.35 × 5.25 µm, 2 × 1.565 µm MiM | 36.41 × 45.70 µm, 1663.8 µm² | signed off (above) |
+| `tests/cases/ring_five.yaml` | 5 | nfet 4/5 µm, 2 × 0.35 × 3.5 µm, 2 × 2.05 µm MiM | 45.33 × 48.94 µm, 2218.2 µm² | SIGNOFF PASS with `signoff/design.toml` (below) |
+| `tests/cases/ring_seven.yaml` | 7 | nfet 2/3 µm, 2 × 0.35 × 7.5 µm, 2 × 1.775 µm MiM | 45.43 × 49.83 µm, 2263.5 µm² | drawn in pytest, not signed off |
+
+The five- and seven-stage files were written by `bobtau ring --stages 5 --target 19.1MHz --vdd
+1.8` and `--stages 7` with the same target; the sizing predicts each window met (its record in the
+file). The areas are the drawings' bounding boxes at e672bd3. `tests/test_ring_layout.py` draws
+both rings, holds their devices to the schematic and runs the guard-ring check, and lays the
+five-stage ring out alone into `build/test_ring_five`, where `signoff/design.toml` must pass drc,
+lvs and pex on the ring and its two arrays.
+
+The five-stage ring was laid out alone into a fresh clone's `build/ring5` and signed off there
+by `bobtau signoff build/ring5` at e672bd3 (3 min 31 s on 8 cores): drc, lvs and pex passed on
+the ring and both arrays, and every binding row on the extracted ring at the 99 points.
+
+| Row | Limit | Five-stage ring, extracted | Where |
+|---|---|---|---|
+| freq_tt | 16 to 24 MHz | 16.91 MHz | tt, 27 °C, 1.8 V |
+| freq_corners | 10 to 36 MHz | 13.39 to 21.11 MHz | ss, R and C high, -40 °C, 1.62 V; ff, R and C low, 125 °C, 1.98 V |
+| start | at most 300 ns | at most 97.53 ns | ss, R and C high, -40 °C, 1.62 V |
+| idd_active | at most 150 µA | at most 137.56 µA | ff, R and C low, 125 °C, 1.98 V |
+| idd_disabled | at most 50 nA | 1.80 nA | tt, 27 °C |
+| area | at most 10,000 µm² | 2218.2 µm² | the bounding box |
+
+The sizing took the default allowance of 6.7 fF a node and predicted 19.01 MHz at tt after
+extraction, 12 % above the 16.91 MHz measured. `bobtau wiring` on the same run's extracted
+netlist reads 17.17, 21.82, 15.69, 19.03 and 18.91 fF on n1 to n5, 134 to 226 % over the
+allowance, as the three-stage ring's first drawing was. A five-stage design meant for use is
+sized again with `--wiring-ff 17.2,21.8,15.7,19,18.9` and drawn again; the test case is kept as
+the sizing first wrote it. Its duty lies from 43.91 to 56.27 % (a stretch row).
+
+The study `doc/studies/ring_stage_counts` (run at 6707e3d) drew the sizing's whole screen (seven
+nfets, six loads and five MiM sides) at 3, 5 and 7 stages: all 630 rings were drawn. Of 150 hand
+sizings drawn at random, 134 were drawn, 8 were refused by the design file's own rules, and 8 by
+the router, each with a stage drain or start pull-up drain that has no clear access node on the
+router's grid. Seven of them have a stage nfet of two or four fingers of 0.5 µm, and the eighth
+a header of two fingers, among stages of other sizes. `tests/cases/ring_walled_drain.yaml` keeps one such
+case, which `bobtau layout` refuses with one line (`bobtau:layout:walled_drain`).
+
+A design that the layout can't draw, a route that fails or a size that breaks a rule reaches the
+user as one line naming the file and the cause, with exit 2 and nothing written. Each refusal
+of `tests/cases/layout_refused.yaml` runs as a subprocess in `tests/test_layout_cli.py`.
 
 ## Extracted results
 
