@@ -128,9 +128,41 @@ def test_the_routing_order_follows_the_stage_count():
 def test_the_mim_array_moves_west_to_the_nearest_track(track, shift):
     """A pad window of [1000, 1125] nm: a track at either end needs no shift, one just past an end
     needs the least shift that brings the next track in, on the 5 nm grid."""
+    def lands(moved):
+        return any(1000 - moved <= track + k * 460 <= 1125 - moved for k in range(-3, 4))
+
     moved = ring._west_to_track(1000, 1125, track)
-    assert moved == -(-shift // 5) * 5 and moved % 5 == 0
-    assert any(1000 - moved <= track + k * 460 <= 1125 - moved for k in range(-3, 4))
+    assert moved == -(-shift // 5) * 5 and moved % 5 == 0 and lands(moved)
+    assert moved == 0 or not lands(moved - 5)
+
+
+def test_the_five_stage_ring_is_walled_in_without_the_mim_array_shift(monkeypatch):
+    """The MiM array placed where its width puts it, as before the shift: the router finds no free
+    access node on the array's VSS strip."""
+    from bobtau.layout import route
+
+    monkeypatch.setattr(ring, "_west_to_track", lambda low, high, x0: 0)
+    with pytest.raises(route.RouteError, match=r"^net VSS: pin \d+ \(met2 at .*has no free access node"):
+        cells.draw(design.load(FIVE))
+
+
+@pytest.mark.parametrize("units_left, room", [(1600, True), (1595, False)])
+def test_a_strip_with_no_room_for_a_pad_is_refused(units_left, room):
+    """Column N1 ends at 1000 nm and the strip spans 1400 to 1500 nm: a pad centre must lie at 1300 nm
+    or more (N1 + m2.2 + half a pad) and at units_left - 300 nm or less. At 1600 one centre is left,
+    at 1595 none."""
+    from bobtau.layout import arrays, devices
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("mim")
+    devices.rect(cell, layers.CAPM, db.Box(units_left, 0, units_left + 1000, 1000))
+    drawn = arrays.Drawn(ports={"N1": (layers.MET2, db.Box(680, 0, 1000, 1000)), "VSS": (layers.MET2, db.Box(1400, 0, 1500, 1000))})
+    if room:
+        assert ring._strip_window(cell, drawn) == (1300, 1300)
+    else:
+        with pytest.raises(ring.RingLayoutError, match="leaves no room for a pad between 1300 and 1295 nm"):
+            ring._strip_window(cell, drawn)
 
 
 @pytest.mark.parametrize("path, stages", [(FIVE, 5), (SEVEN, 7)])

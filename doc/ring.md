@@ -291,14 +291,14 @@ at 5725bf0, in the kit's KLayout layer colours. The ring takes 36.41 × 45.70 µ
 
 ### Stage counts
 
-The layout draws a ring of any odd stage count. The pfet and nfet rows take a header, a ring nfet
-and, for every even node, a start pull-up a stage; the resistor array holds 2 + S·N segments in
-one row and the MiM array U·N units in two rows (`doc/arrays.md`); the routing order is generated
-from N. The MiM array's VSS strip lies between stage 1's met2 column and the units, where a pad
+The layout draws a ring of any odd stage count. The pfet row holds a header a stage and a start
+pull-up for every even node, and the nfet row a ring nfet a stage. The resistor array holds
+2 + S·N segments in one row and the MiM array U·N units in two rows (`doc/arrays.md`). The
+routing order is generated from N. The MiM array's VSS strip lies between stage 1's met2 column and the units, where a pad
 of the router joins it and keeps its spacing only within a window of 125 nm of the 460 nm pitch,
 so the array is moved west by the least shift that puts a track in that window. The three-stage
-default needs no shift and is drawn as before, byte for byte. A ring of five first stopped there
-with the strip walled in.
+default needs no shift and is drawn as before, byte for byte. Without the shift the five-stage
+ring stops with the strip walled in, which `tests/test_ring_layout.py` keeps as a case.
 
 | Design | Stages | Sizes a stage | Area | Result |
 |---|---|---|---|---|
@@ -314,7 +314,7 @@ five-stage ring out alone into `build/test_ring_five`, where `signoff/design.tom
 lvs and pex on the ring and its two arrays.
 
 The five-stage ring was laid out alone into a fresh clone's `build/ring5` and signed off there
-by `bobtau signoff build/ring5` at e672bd3 (3 min 31 s on 8 cores): drc, lvs and pex passed on
+by `bobtau signoff build/ring5` at e672bd3 (3 min 31 s on 8 cores shared with a pytest run): drc, lvs and pex passed on
 the ring and both arrays, and every binding row on the extracted ring at the 99 points.
 
 | Row | Limit | Five-stage ring, extracted | Where |
