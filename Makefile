@@ -1,8 +1,10 @@
 # bobtau: what a designer runs.
 #   make setup    the virtual environment with bobtau and its Python dependencies (.venv)
-#   make views    every cell of designs/ drawn, with its views, into build/
+#   make views    every cell of designs/ drawn, with its views, into build/ (and the symbol and LEF of
+#                 the ring and the stage into build/xschem/ and build/lef/)
 #   make signoff  signoff run signoff/ring.toml on build/ (or BUILD)
-#   make test     the tests, the views and the sign-off; prints signoff/pending
+#   make test     the tests, the views, the sign-off and the datasheet's check; prints signoff/pending
+#   make datasheet  the sign-off, then doc/datasheet.md and its plots written from its run
 #   make ring     the main job on the embedded default design: views, then bobtau signoff build
 #   make bench    times of bobtau's steps on this machine, a table; gates nothing
 SHELL := /bin/bash
@@ -14,7 +16,7 @@ DESIGNS := $(wildcard designs/*.yaml)
 # make views BUILD=DIR draws into DIR
 BUILD ?= build
 
-.PHONY: setup views signoff test ring bench clean
+.PHONY: setup views signoff test datasheet ring bench clean
 
 setup: $(VENV)/.installed
 
@@ -35,11 +37,15 @@ signoff: views
 test: setup
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory signoff
+	$(BIN)/bobtau datasheet build/signoff/ring --check doc/datasheet.md
 	@echo "---- stage_ac at each corner it ran (figures as the bench printed them) ----"
 	@ls build/signoff/ring/spec/stage_ac/*/command.log >/dev/null
 	@for log in build/signoff/ring/spec/stage_ac/*/command.log; do echo "$$log"; cat "$$log"; done
 	@echo "---- signoff/pending: what is not yet built or met ----"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+
+datasheet: signoff
+	$(BIN)/bobtau datasheet build/signoff/ring -o doc/datasheet.md
 
 ring: views
 	$(BIN)/bobtau signoff $(BUILD)

@@ -82,6 +82,11 @@ def _parser():
     wiring.add_argument("--json", action="store_true", help="the same figures as JSON, for scripts")
     signoff = commands.add_parser("signoff", help="hand the design in DIR to the machine's `signoff run` (its verdict is its last line)")
     signoff.add_argument("dir", help="build folder, relative, inside the project")
+    sheet = commands.add_parser("datasheet", help="write the datasheet of a signoff run (-o), or check a written one against the run (--check)")
+    sheet.add_argument("run", help="signoff run folder (build/signoff/ring)")
+    sheet.add_argument("-o", "--out", metavar="FILE", help="datasheet to write (doc/datasheet.md); its plots go into doc/datasheet/",
+                       action=_Once)
+    sheet.add_argument("--check", metavar="FILE", help="written datasheet whose specification table to compare with the run", action=_Once)
     return parser
 
 
@@ -138,6 +143,32 @@ def wiring(args):
     return 1 if beyond else 0
 
 
+def datasheet(args):
+    """Write the datasheet from a signoff run, or compare a written one's specification table with the run (exit 1 where they differ)."""
+    from .views import datasheet as sheet
+
+    if (args.out is None) == (args.check is None):
+        raise Refused("give one of -o FILE and --check FILE")
+    try:
+        if args.out is not None:
+            written = sheet.write(args.run, args.out, "bobtau " + " ".join(args.words), pathlib.Path.cwd())
+        else:
+            differences, agreed = sheet.check(args.run, args.check, pathlib.Path.cwd())
+    except sheet.DatasheetError as error:
+        raise Refused(str(error)) from None
+    except OSError as error:
+        raise Refused(f"{error.filename}: {error.strerror}") from None
+    if args.out is not None:
+        print(f"wrote {written[0]} and {len(written) - 1} plots in {written[1].parent}")
+        return 0
+    for line in differences:
+        print(f"bobtau datasheet: {line}")
+    if differences:
+        return 1
+    print(f"bobtau datasheet: the {agreed} rows of {args.check} agree with the run in {args.run}")
+    return 0
+
+
 def signoff(args):
     """Refuse a build folder outside the project, then become `signoff run` (exec: nothing is read back)."""
     root = pathlib.Path.cwd()
@@ -153,11 +184,12 @@ def signoff(args):
         raise Refused(f"{args.dir}: no such build folder; run `bobtau layout ... -o {args.dir}` first")
     # signoff/design.toml judges the ring and its two arrays, under the names the limits give
     from .design import MIM_ARRAY_CELL, RES_ARRAY_CELL
-    for cell in ("bobtau_ring", RES_ARRAY_CELL, MIM_ARRAY_CELL):
-        for view in (pathlib.Path("gds") / f"{cell}.gds", pathlib.Path("cells") / f"{cell}.spice"):
-            if not (root / folder / view).is_file():
-                raise Refused(f"{args.dir}: no {view.as_posix()}; bobtau signoff judges a ring file with cell: bobtau_ring, "
-                              f"laid out by `bobtau layout RING.yaml -o {args.dir}`")
+    needed = [pathlib.Path(part) / f"{cell}.{suffix}" for cell in ("bobtau_ring", RES_ARRAY_CELL, MIM_ARRAY_CELL)
+              for part, suffix in (("gds", "gds"), ("cells", "spice"))] + [pathlib.Path("lef/bobtau_ring.lef")]
+    for view in needed:
+        if not (root / folder / view).is_file():
+            raise Refused(f"{args.dir}: no {view.as_posix()}; bobtau signoff judges a ring file with cell: bobtau_ring, "
+                          f"laid out by `bobtau layout RING.yaml -o {args.dir}`")
     command = ["signoff", "run", str(config), "-D", f"build={folder.as_posix()}"]
     try:
         os.execvp(command[0], command)
@@ -514,7 +546,8 @@ def main(argv=None):
         words = _joined(argv)
         args = _parser().parse_args(words)
         args.words = words
-        return {"cs": cs, "op": op, "ring": ring, "layout": layout, "wiring": wiring, "signoff": signoff}[args.command](args)
+        return {"cs": cs, "op": op, "ring": ring, "layout": layout, "wiring": wiring, "signoff": signoff,
+                "datasheet": datasheet}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2

@@ -3,7 +3,8 @@ Design review
 
 The table holds each finding of the design reviews of the plan: R1 to R13 from the first review,
 S1 and S2 from the second, T1 to T4 from the review of steps 4a and 4b, U1 to U6 from the
-review of steps 5 to 7, and V1 to V3 from the review of steps 8 and 9. Each row gives the failing case, its severity, the fix or the reason for
+review of steps 5 to 7, V1 to V3 from the review of steps 8 and 9, and W1 to W5 from the review of
+steps 10 and 11. Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its status. "pytest at" a commit is ``.venv/bin/python
 -m pytest -q`` on it. "The study run at" a commit is ``doc/studies/ring_estimates/run.sh`` on it,
 and "the window study at" a commit ``doc/studies/ring_window/run.py``. Severity is high where the
@@ -187,8 +188,11 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - medium
      - The Verilog-A model runs as a sign-off bench at tt with a ``[[goal]]`` against tran in the
        same run, and CI compares the datasheet's tt figures with the run's.
-     - The goal in ``ring.toml`` and the datasheet comparison, with the views.
-     - Open, not built (``bobtau:veriloga``, ``bobtau:datasheet``).
+     - The goal in ``ring.toml`` (step 10b), and ``bobtau datasheet RUN --check
+       doc/datasheet.md`` in ``make test`` with ``tests/test_datasheet.py`` (step 10a).
+     - Partly covered. ``make test`` runs the datasheet check after ``signoff run``, and it
+       fails where a figure of the committed table differs from the run by more than 0.5 %. The
+       Verilog-A model and its goal are open (``bobtau:veriloga``).
    * - S1
      - The tran bench passes a ring that starts and then dies. The defined start kicks the ring
        at full size. At ss, resistor low, 125 °C and 1.62 V a ring with a gain of 1.952 per stage
@@ -424,3 +428,54 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        again with it (1664 µm²), the MiM ×4 trade study and freq_mismatch on the extracted ring
        (signoff run at 5725bf0). Its prediction misses the 3 % aim
        (``bobtau:prediction:extracted``).
+   * - W1
+     - Three recorded attempts don't let an uncaught MiM ×4 fault stand at a release. Both
+       entries are uncaught (17.37 MHz at tt, 13.64 MHz at the slow point), and signoff counts a
+       pending fault as open at a release only where its row is unmet and out of reach. freq_tt
+       and freq_corners are met, so ``signoff run --release`` would end in SIGNOFF FAIL.
+     - high
+     - An uncaught planted fault blocks the release. The two further attempts of step 11b look
+       for a design that catches the fault on both rows with no binding margin worse, and such a
+       design is adopted.
+     - The attempts in ``doc/study.md`` (step 11b) and ``signoff run --release`` (step 12).
+     - Open. Both fault entries are listed misses in ``signoff/pending``, and no release has been
+       cut.
+   * - W2
+     - The Verilog-A goals compared tt figures with worst-of-99 figures. ``spec.start`` is
+       101.95 ns at the slow point and ``spec.idd_active`` 70.15 µA at the fast point, against
+       79.91 ns and 44.32 µA at tt in the same run, so a model exact at tt would miss by 21.6 %
+       and 36.8 %. first_edge_ns is no row and has no figure, and signoff refuses a fault aimed at
+       goals.
+     - high
+     - Stretch rows of the project's own configuration at tt only, for tran's start, first edge
+       and current and for the model's four figures. The goals bound model against tran from
+       those. The enable fault is a command fault on the compiled-model test.
+     - The goals check in CI and the enable fault entry (step 10b).
+     - Open, not built (``bobtau:veriloga``).
+   * - W3
+     - The out-of-fit test held a model fitted to the extracted ring against a schematic
+       transient. At tt, 60 °C and 1.7 V the fit gives 17.824 MHz, the extracted tran
+       17.817 MHz and the schematic 19.315 MHz, so a 5 % test fails a correct model.
+     - high
+     - The reference at that point is ``signoff sim signoff/ring.toml tran --corner tt --at
+       temp=60 --at vdd=1.7`` on the extracted ring, run after ``signoff run``, within 3 %.
+     - The compiled-model test (step 10b).
+     - Open, not built (``bobtau:veriloga``).
+   * - W4
+     - The datasheet check at 0.5 % would fail on the jitter row in most CI runs. trnoise does
+       not repeat from run to run, and an rms over 200 periods spreads by about 5 %.
+     - medium
+     - The jitter row is compared within the bench's printed 90 % interval. The deterministic
+       rows keep 0.5 %.
+     - ``tests/test_datasheet.py`` and ``bobtau datasheet --check`` in ``make test`` (step 10a).
+       The interval comparison comes with the jitter bench (step 11b).
+     - Partly covered. See the status written with the datasheet.
+   * - W5
+     - The compiled model doesn't exist when its test runs, and ``[[rebuilt]]`` on ``models/``
+       can't fail. On a fresh clone pytest runs before ``make views``, and a model made from a
+       run is either the committed file again or absent.
+     - medium
+     - Each test compiles ``models/bobtau_ring.va`` into its own temporary folder, and
+       ``models/`` is not under ``[[rebuilt]]``, because the goals hold the model.
+     - The compiled-model test (step 10b).
+     - Open, not built (``bobtau:veriloga``).

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc/design_review.rst"
-ROWS = [f"R{n}" for n in range(1, 14)] + ["S1", "S2", "T1", "T2", "T3", "T4"] + [f"U{n}" for n in range(1, 7)] + ["V1", "V2", "V3"]
+ROWS = [f"R{n}" for n in range(1, 14)] + ["S1", "S2", "T1", "T2", "T3", "T4"] + [f"U{n}" for n in range(1, 7)] + ["V1", "V2", "V3"] + [f"W{n}" for n in range(1, 6)]
 
 
 def rows(text):
@@ -28,7 +28,7 @@ def test_the_review_table_renders_without_a_warning():
 
 @pytest.mark.parametrize("broken", [
     lambda text: text.replace("   * - R5\n", "   * - R5\n     - an extra cell\n", 1),
-    lambda text: text.replace("``bobtau:datasheet``", "``bobtau:datasheet`", 1),
+    lambda text: text.replace("Open, not built (``bobtau:veriloga``).", "Open, not built (``bobtau:veriloga`).", 1),
 ], ids=["row_too_long", "open_literal"])
 def test_a_broken_table_fails(broken):
     with pytest.raises(docutils.utils.SystemMessage):

@@ -148,15 +148,16 @@ def test_signoff_refuses_folders_outside_the_project(folder, says):
     assert run.returncode != 0 and says in run.stderr and len(run.stderr.strip().splitlines()) == 1
 
 
-def test_signoff_refuses_a_folder_without_the_ring_arrays(tmp_path):
-    """A folder with the ring but not its MiM array's netlist is refused before signoff starts."""
+@pytest.mark.parametrize("view", ["cells/bobtau_mim_array.spice", "lef/bobtau_ring.lef"])
+def test_signoff_refuses_a_folder_without_a_view_of_the_ring(view):
+    """A folder with the ring but not its MiM array's netlist, or not its abstract, is refused before signoff starts."""
     folder = ROOT / "build/test_layout_cli_partial"
     shutil.rmtree(folder, ignore_errors=True)
     assert bobtau("layout", "designs/ring.yaml", "-o", folder.relative_to(ROOT)).returncode == 0
-    (folder / "cells/bobtau_mim_array.spice").unlink()
+    (folder / view).unlink()
     run = bobtau("signoff", folder.relative_to(ROOT))
     shutil.rmtree(folder)
     assert run.returncode == 2 and run.stdout == ""
-    assert run.stderr.strip().splitlines() == [f"bobtau: error: {folder.relative_to(ROOT)}: no cells/bobtau_mim_array.spice; bobtau signoff "
+    assert run.stderr.strip().splitlines() == [f"bobtau: error: {folder.relative_to(ROOT)}: no {view}; bobtau signoff "
                                                f"judges a ring file with cell: bobtau_ring, laid out by `bobtau layout RING.yaml -o "
                                                f"{folder.relative_to(ROOT)}`"]

@@ -184,7 +184,7 @@ def test_rings_of_more_stages_are_drawn_whole(path, stages, tmp_path):
 
 def test_a_five_stage_ring_laid_out_alone_passes_drc_lvs_and_pex():
     """`bobtau layout FILE -o DIR` and then signoff/design.toml on DIR, which holds only the ring and
-    its two arrays: drc, lvs and pex pass on each of the three cells."""
+    its two arrays: drc, lvs and pex pass on each of the three cells, and lef on the ring."""
     folder = ROOT / "build/test_ring_five"
     shutil.rmtree(folder, ignore_errors=True)
     relative = folder.relative_to(ROOT)
@@ -192,8 +192,9 @@ def test_a_five_stage_ring_laid_out_alone_passes_drc_lvs_and_pex():
                    cwd=ROOT, check=True, capture_output=True)
     drawn = sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
     cells_drawn = ["bobtau_mim_array", "bobtau_res_array", "bobtau_ring"]
-    assert drawn == sorted([f"cells/{cell}.spice" for cell in cells_drawn] + [f"gds/{cell}.gds" for cell in cells_drawn])
-    run = subprocess.run(["signoff", "run", "signoff/design.toml", "-D", f"build={relative}", "--only", "drc,lvs,pex",
+    assert drawn == sorted([f"cells/{cell}.spice" for cell in cells_drawn] + [f"gds/{cell}.gds" for cell in cells_drawn]
+                           + ["lef/bobtau_ring.lef", "xschem/bobtau_ring.sym"])
+    run = subprocess.run(["signoff", "run", "signoff/design.toml", "-D", f"build={relative}", "--only", "drc,lvs,pex,lef",
                           "--out", str(relative / "signoff")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     report = json.loads((folder / "signoff/report.json").read_text())
@@ -201,3 +202,5 @@ def test_a_five_stage_ring_laid_out_alone_passes_drc_lvs_and_pex():
         items = {item["name"]: item["status"] for item in report["checks"][check]["items"]}
         assert all(items[cell] == "pass" for cell in cells_drawn), (check, items)
         assert report["checks"][check]["status"] == "pass", check
+    assert {item["name"]: item["status"] for item in report["checks"]["lef"]["items"]} == \
+        {"bobtau_ring/cover": "pass", "bobtau_ring/pins": "pass", "bobtau_ring/size": "pass"}

@@ -4,8 +4,13 @@ import tempfile
 
 import klayout.db as db
 
-from . import design as designs
-from .layout import LayoutError, cells, checks
+from .. import design as designs
+from ..layout import LayoutError, cells, checks
+from . import lef, symbol
+
+
+# the kinds of cell a designer places, which get a symbol and a LEF abstract
+ABSTRACTED = ("ring", "cs_stage")
 
 
 class ViewError(Exception):
@@ -45,8 +50,13 @@ def _drawn(one):
             if not one.periphery:
                 return views
             name = one.cell
-        views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(cells.draw(one))
-    except LayoutError as error:
+        layout = cells.draw(one)
+        views[pathlib.Path("gds") / f"{one.cell}.gds"] = _gds(layout)
+        if one.kind in ABSTRACTED:
+            source = pathlib.Path(one.path).as_posix()
+            views[pathlib.Path("lef") / f"{one.cell}.lef"] = lef.abstract(layout.top_cell(), list(one.ports), source).encode()
+            views[pathlib.Path("xschem") / f"{one.cell}.sym"] = symbol.symbol(one.cell, list(one.ports), source).encode()
+    except (LayoutError, lef.LefError) as error:
         raise ViewError(f"{one.path}: {name}: {error}" if name else f"{one.path}: {error}") from None
     views[pathlib.Path("cells") / f"{one.cell}.spice"] = designs.subcircuit(one).encode()
     return views

@@ -1,0 +1,236 @@
+import hashlib
+import json
+import pathlib
+import shutil
+
+import klayout.db as db
+import pytest
+
+from bobtau import cli, design
+from bobtau.views import datasheet
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests/fixtures/signoff_run"
+WRITE = ["datasheet", "run", "-o", "doc/datasheet.md"]
+CHECK = ["datasheet", "run", "--check", "doc/datasheet.md"]
+PLOTS = ["duty.png", "freq_corners.png", "freq_mismatch.png", "idd_active.png", "layout.png", "start.png"]
+
+
+def project(folder):
+    """The fixture's run in folder/run, the limits, and the two build files that its report.json names."""
+    shutil.copytree(FIXTURE, folder / "run", ignore=shutil.ignore_patterns("README.md", ".gitignore"))
+    (folder / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/ring.limits.toml", folder / "signoff")
+    (folder / "build/cells").mkdir(parents=True)
+    (folder / "build/cells/bobtau_ring.spice").write_text(design.subcircuit(design.load(ROOT / "designs/ring.yaml")))
+
+    # a few boxes on met1 stand in for the drawing
+    layout = db.Layout()
+    top = layout.create_cell("bobtau_ring")
+    for k in range(3):
+        top.shapes(layout.layer(68, 20)).insert(db.Box(k * 4000, 0, k * 4000 + 3000, 12000))
+    (folder / "build/gds").mkdir()
+    layout.write(str(folder / "build/gds/bobtau_ring.gds"))
+
+    report = json.loads((folder / "run/report.json").read_text())
+    for name in ("build/cells/bobtau_ring.spice", "build/gds/bobtau_ring.gds"):
+        report["inputs"][name] = hashlib.sha256((folder / name).read_bytes()).hexdigest()
+    (folder / "run/report.json").write_text(json.dumps(report, indent=1))
+    (folder / "doc").mkdir()
+    return folder
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = project(tmp_path_factory.mktemp("written"))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(folder)
+        assert cli.main(WRITE) == 0
+    return folder
+
+
+@pytest.fixture
+def sheet(written, tmp_path, monkeypatch):
+    folder = tmp_path / "project"
+    shutil.copytree(written, folder)
+    monkeypatch.chdir(folder)
+    return folder
+
+
+@pytest.fixture
+def fresh(tmp_path, monkeypatch):
+    monkeypatch.chdir(project(tmp_path))
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def drop(path, part):
+    lines = [line for line in path.read_text().splitlines() if part not in line]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def set_cell(folder, name, column, text):
+    """Replace one cell of the written datasheet's specification table."""
+    path = folder / "doc/datasheet.md"
+    lines = path.read_text().splitlines()
+    header = next(line for line in lines if line.startswith("| Row | Name |")).strip("|").split("|")
+    index = [cell.strip() for cell in header].index(column)
+    for k, line in enumerate(lines):
+        cells = line.strip("|").split("|")
+        if len(cells) == len(header) and cells[1].strip() == name:
+            cells[index] = f" {text} "
+            lines[k] = "|" + "|".join(cells) + "|"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def one_error(capsys):
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("bobtau: error: ") and err.count("\n") == 1, err
+    return err
+
+
+def test_writes_the_datasheet_and_its_plots(written):
+    text = (written / "doc/datasheet.md").read_text()
+    assert text.splitlines()[0] == "<!-- written by `bobtau datasheet run -o doc/datasheet.md`; do not edit, regenerate -->"
+    assert sorted(path.name for path in (written / "doc").iterdir()) == ["datasheet", "datasheet.md"]
+    assert sorted(path.name for path in (written / "doc/datasheet").iterdir()) == PLOTS
+    for name in PLOTS:
+        assert (written / "doc/datasheet" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert f"](datasheet/{name})" in text
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings == ["## Pins", "## Specification", "## Plots", "## Area and layout", "## Run"]
+    assert "| 3 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |" in text
+    assert "| Commit | no git checkout |" in text and "| signoff version | 1.6c |" in text
+
+
+def test_rows_from_the_fixture():
+    run = datasheet.load(FIXTURE, ROOT)
+    rows = {row.name: row for row in datasheet.rows(run)}
+    corners = rows["freq_corners"]
+    assert (corners.least, corners.tt, corners.greatest) == (14.4736, 18.207, 22.5024)
+    # signoff's worst is the low end, but the high end has the smaller margin: (36 - 22.5024) / 36
+    assert corners.worst == 14.4736 and corners.margin == pytest.approx(37.493333)
+    assert rows["duty"].margin == pytest.approx((55 - 62.1145) / 55 * 100)
+    assert rows["area"].tt is None and rows["freq_mismatch"].tt is None and rows["stage_p1"].tt == 0.0808457
+    assert all(getattr(rows[name], key) is None for name in ("jitter", "prediction") for key in ("least", "tt", "worst", "margin"))
+
+
+@pytest.mark.parametrize("numbers, minimum, maximum, margin", [
+    ([12, 15], 10, None, 20.0),      # least 12 over a min of 10
+    ([8, 15], 10, None, -20.0),      # least 8 under it
+    ([100, 120], None, 150, 20.0),   # greatest 120 under a max of 150
+    ([100, 180], None, 150, -20.0),  # greatest 180 over it
+    ([18, 23], 16, 24, 4.1667),      # (18 - 16) / 16 = 12.5 %, (24 - 23) / 24 = 4.17 %
+    ([-8, -5], -10, None, 20.0),     # (-8 + 10) / 10
+    ([3, 5], None, None, None),
+])
+def test_margin_in_both_orders(numbers, minimum, maximum, margin):
+    for order in (numbers, numbers[::-1]):
+        least, greatest, found = datasheet.pick(order, minimum, maximum)
+        assert (least, greatest) == (min(numbers), max(numbers))
+        assert found == (None if margin is None else pytest.approx(margin, abs=1e-4))
+
+
+def test_written_then_checked_agrees(sheet, capsys):
+    assert cli.main(CHECK) == 0
+    assert capsys.readouterr().out == "bobtau datasheet: the 11 rows of doc/datasheet.md agree with the run in run\n"
+
+
+@pytest.mark.parametrize("factor, code", [(1.006, 1), (0.994, 1), (1.004, 0), (0.996, 0)])
+@pytest.mark.parametrize("column", ["Least", "tt", "Greatest", "Worst"])
+def test_a_figure_more_than_half_a_percent_off_fails(sheet, capsys, factor, code, column):
+    start = next(row for row in datasheet.rows(datasheet.load("run", ".")) if row.name == "start")
+    set_cell(sheet, "start", column, datasheet.digits(getattr(start, column.lower()) * factor))
+    assert cli.main(CHECK) == code
+    out = capsys.readouterr().out.splitlines()
+    if code:
+        assert len(out) == 1 and out[0].startswith(f"bobtau datasheet: start {column}: ") and out[0].endswith(" in run")
+
+
+@pytest.mark.parametrize("margin, code", [("+66.6", 1), ("+65.4", 1), ("+66.4", 0), ("+65.6", 0)])
+def test_a_margin_more_than_half_a_point_off_fails(sheet, capsys, margin, code):
+    # start's margin is (300 - 101.955) / 300 = 66.015 %
+    set_cell(sheet, "start", "Margin (%)", margin)
+    assert cli.main(CHECK) == code
+    if code:
+        assert capsys.readouterr().out == f"bobtau datasheet: start Margin (%): {margin} in doc/datasheet.md, +66.0 in run\n"
+
+
+@pytest.mark.parametrize("name, column, text, says", [
+    ("jitter", "Least", "3.2", "jitter Least: 3.2 in doc/datasheet.md, empty in run"),
+    ("freq_tt", "tt", "", "freq_tt tt: empty in doc/datasheet.md, 18.207 in run"),
+])
+def test_a_figure_on_one_side_only_fails(sheet, capsys, name, column, text, says):
+    set_cell(sheet, name, column, text)
+    assert cli.main(CHECK) == 1
+    assert capsys.readouterr().out == f"bobtau datasheet: {says}\n"
+
+
+def test_a_measured_row_missing_from_the_datasheet_fails(sheet, capsys):
+    drop(sheet / "doc/datasheet.md", "| idd_active |")
+    assert cli.main(CHECK) == 1
+    assert capsys.readouterr().out == "bobtau datasheet: idd_active: missing from doc/datasheet.md, measured by run\n"
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: edit(folder / "doc/datasheet.md", "| idd_active |", "| idd_sleep |"), "row idd_sleep is not in the run run"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "## Specification", "## Figures"), "no specification table"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "| 18.207 |", "| 18.2x |"), "freq_tt Least '18.2x' is not a number"),
+    (lambda folder: edit(folder / "run/spec/table.md", "| Layout area |", "| Area |"), "row 'Area' is not in signoff/ring.limits.toml"),
+    (lambda folder: edit(folder / "run/spec/table.md", "| at most 300 |", "| at most 250 |"), "start has the limit 'at most 250'"),
+], ids=["row_the_run_lacks", "no_table", "garbled_figure", "row_the_limits_lack", "other_limit"])
+def test_check_refuses_in_one_line(sheet, capsys, change, says):
+    change(sheet)
+    assert cli.main(CHECK) == 2
+    assert says in one_error(capsys)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: (folder / "run/spec/values.csv").unlink(), "run/spec/values.csv: no such file"),
+    (lambda folder: (folder / "run/report.json").unlink(), "run/report.json: no such file"),
+    (lambda folder: shutil.rmtree(folder / "run"), "run: no such signoff run folder"),
+    (lambda folder: edit(folder / "run/spec/values.csv", "18.207,MHz,layout", "18.207,MHz"), "line 2: 4 fields, not 5"),
+    (lambda folder: edit(folder / "run/spec/values.csv", "18.207,MHz,layout", "18.2O7,MHz,layout"), "line 2: the value '18.2O7' is not a number"),
+    (lambda folder: drop(folder / "run/spec/values.csv", "freq_corners,sf cload=5e-14 temp=27 vdd=1.98,"),
+     "no freq_corners value at sf temp=27 vdd=1.98"),
+    (lambda folder: edit(folder / "run/spec/tran/tt_cload_5e-14_sample_7/command.log", "freq_mhz", "freq"), "no line freq_mhz = number"),
+    (lambda folder: edit(folder / "build/cells/bobtau_ring.spice", "W=5 L=6", "W=5 L=7"), "has changed since the run"),
+    (lambda folder: (folder / "build/gds/bobtau_ring.gds").unlink(), "build/gds/bobtau_ring.gds: no such file"),
+], ids=["no_values", "no_report", "no_run", "short_line", "garbled_value", "missing_point", "garbled_sample", "netlist_changed", "no_gds"])
+def test_write_refuses_in_one_line_and_writes_nothing(fresh, capsys, change, says):
+    change(fresh)
+    assert cli.main(WRITE) == 2
+    assert says in one_error(capsys)
+    assert list((fresh / "doc").iterdir()) == []
+
+
+def test_write_refuses_without_the_kit(fresh, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.main(WRITE) == 2
+    assert "PDK_ROOT is not set" in one_error(capsys)
+    assert list((fresh / "doc").iterdir()) == []
+
+
+def test_one_of_write_and_check(sheet, capsys):
+    assert cli.main(["datasheet", "run"]) == 2
+    assert cli.main([*WRITE, "--check", "doc/datasheet.md"]) == 2
+    assert capsys.readouterr().err == "bobtau: error: give one of -o FILE and --check FILE\n" * 2
+
+
+def test_a_failed_rewrite_leaves_the_old_datasheet(sheet, capsys):
+    before = {path: path.read_bytes() for path in (sheet / "doc").rglob("*") if path.is_file()}
+    layout = db.Layout()
+    layout.create_cell("bobtau_ring")
+    layout.write(str(sheet / "build/gds/bobtau_ring.gds"))
+    report = json.loads((sheet / "run/report.json").read_text())
+    report["inputs"]["build/gds/bobtau_ring.gds"] = hashlib.sha256((sheet / "build/gds/bobtau_ring.gds").read_bytes()).hexdigest()
+    (sheet / "run/report.json").write_text(json.dumps(report))
+    assert cli.main(WRITE) == 2
+    assert "build/gds/bobtau_ring.gds: the layout is empty" in one_error(capsys)
+    assert {path: path.read_bytes() for path in (sheet / "doc").rglob("*") if path.is_file()} == before
+    assert sorted(path.name for path in (sheet / "doc").iterdir()) == ["datasheet", "datasheet.md"]

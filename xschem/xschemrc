@@ -1,0 +1,3 @@
+# the kit's set-up, then this folder, so that schematics here find bobtau's symbols
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
