@@ -88,6 +88,21 @@ def set_cell(folder, name, column, text):
     path.write_text("\n".join(lines) + "\n")
 
 
+def inputs(folder, change):
+    """Change the inputs that the run's report.json names."""
+    report = json.loads((folder / "run/report.json").read_text())
+    change(report["inputs"])
+    (folder / "run/report.json").write_text(json.dumps(report))
+
+
+def test_the_committed_netlist_beside_the_built_one_is_not_taken(fresh):
+    """A whole run also reads the committed cells/bobtau_ring.spice, for its rebuilt check."""
+    report = json.loads((fresh / "run/report.json").read_text())
+    assert "cells/bobtau_ring.spice" in report["inputs"] and "build/cells/bobtau_ring.spice" in report["inputs"]
+    assert cli.main(WRITE) == 0
+    assert "schematic netlist build/cells/bobtau_ring.spice that the run read" in (fresh / "doc/datasheet.md").read_text()
+
+
 def one_error(capsys):
     out, err = capsys.readouterr()
     assert out == "" and err.startswith("bobtau: error: ") and err.count("\n") == 1, err
@@ -201,7 +216,12 @@ def test_check_refuses_in_one_line(sheet, capsys, change, says):
     (lambda folder: edit(folder / "run/spec/tran/tt_cload_5e-14_sample_7/command.log", "freq_mhz", "freq"), "no line freq_mhz = number"),
     (lambda folder: edit(folder / "build/cells/bobtau_ring.spice", "W=5 L=6", "W=5 L=7"), "has changed since the run"),
     (lambda folder: (folder / "build/gds/bobtau_ring.gds").unlink(), "build/gds/bobtau_ring.gds: no such file"),
-], ids=["no_values", "no_report", "no_run", "short_line", "garbled_value", "missing_point", "garbled_sample", "netlist_changed", "no_gds"])
+    (lambda folder: inputs(folder, lambda names: names.pop("build/gds/bobtau_ring.gds")), "0 inputs are a gds/bobtau_ring.gds, not one"),
+    (lambda folder: inputs(folder, lambda names: names.update({"other/gds/bobtau_ring.gds": "0" * 64})),
+     "2 inputs are a gds/bobtau_ring.gds, not one"),
+    (lambda folder: inputs(folder, lambda names: names.pop("build/cells/bobtau_ring.spice")), "the run read no build/cells/bobtau_ring.spice"),
+], ids=["no_values", "no_report", "no_run", "short_line", "garbled_value", "missing_point", "garbled_sample", "netlist_changed", "no_gds",
+        "no_gds_input", "two_gds_inputs", "no_netlist_input"])
 def test_write_refuses_in_one_line_and_writes_nothing(fresh, capsys, change, says):
     change(fresh)
     assert cli.main(WRITE) == 2

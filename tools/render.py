@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
+from bobtau.views.datasheet import DatasheetError, render
 
 
 def main(argv):
@@ -20,14 +20,12 @@ def main(argv):
     if not colours.is_file():
         print(f"render: {colours}: the kit's layer colours are missing (is PDK_ROOT set?)", file=sys.stderr)
         return 2
-    view = lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(colours))
-    view.max_hier()
-    view.zoom_fit()
-    box = view.active_cellview().cell.dbbox()
     staged = png.with_name(f".{png.name}.partial.png")
-    view.save_image(str(staged), width, round(width * box.height() / box.width()))
+    try:
+        render(gds, staged, colours, width)
+    except DatasheetError as error:
+        print(f"render: {error}", file=sys.stderr)
+        return 2
     staged.replace(png)
     return 0
 

@@ -356,19 +356,26 @@ def check(folder, path, root):
 
 # writing
 
-def _input(run, root, ending):
-    """(name in report.json, path, text) of the one build file the run read whose name ends so, held to its sha256."""
-    named = [key for key in run.report["inputs"] if key.endswith(ending)]
+def _build(run):
+    """The build folder of the run, as report.json names it: the folder of the one GDS of the ring it read."""
+    named = [key for key in run.report["inputs"] if Path(key).parts[-2:] == ("gds", f"{CELL}.gds")]
     if len(named) != 1:
-        raise DatasheetError(f"{run.folder / 'report.json'}: {len(named)} inputs end in {ending}, not one")
-    path = root / named[0]
+        raise DatasheetError(f"{run.folder / 'report.json'}: {len(named)} inputs are a gds/{CELL}.gds, not one")
+    return Path(named[0]).parent.parent
+
+
+def _input(run, root, name):
+    """(name, path, text) of a build file that the run read, held to its sha256 in report.json."""
+    if name not in run.report["inputs"]:
+        raise DatasheetError(f"{run.folder / 'report.json'}: the run read no {name}")
+    path = root / name
     try:
         data = path.read_bytes()
     except OSError:
-        raise DatasheetError(f"{named[0]}: no such file; the run read it") from None
-    if hashlib.sha256(data).hexdigest() != run.report["inputs"][named[0]]:
-        raise DatasheetError(f"{named[0]} has changed since the run in {run.folder} (its sha256 differs)")
-    return named[0], path, data.decode(errors="replace")
+        raise DatasheetError(f"{name}: no such file; the run read it") from None
+    if hashlib.sha256(data).hexdigest() != run.report["inputs"][name]:
+        raise DatasheetError(f"{name} has changed since the run in {run.folder} (its sha256 differs)")
+    return name, path, data.decode(errors="replace")
 
 
 def stages(text, source):
@@ -488,7 +495,8 @@ def _histogram(path, numbers, tt, unit):
     _save(plot, path)
 
 
-def _render(gds, png, colours):
+def render(gds, png, colours, width=LAYOUT_WIDTH):
+    """The GDS's top cell as a PNG of the given width, in the layer colours of a .lyp file."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -499,7 +507,7 @@ def _render(gds, png, colours):
     box = view.active_cellview().cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise DatasheetError(f"{gds}: the layout is empty")
-    view.save_image(str(png), LAYOUT_WIDTH, round(LAYOUT_WIDTH * box.height() / box.width()))
+    view.save_image(str(png), width, round(width * box.height() / box.width()))
 
 
 def commit(root, out, plots):
@@ -548,9 +556,10 @@ def write(folder, out, command, root):
     missing = [name for name in (*(name for name, _ in PLOTS), MISMATCH) if name not in specs]
     if missing:
         raise DatasheetError(f"{run.limits_path}: no row {missing[0]} to plot")
-    netlist_name, _, netlist = _input(run, root, f"cells/{CELL}.spice")
+    build = _build(run)
+    netlist_name, _, netlist = _input(run, root, (build / "cells" / f"{CELL}.spice").as_posix())
     cells = stages(netlist, netlist_name)
-    gds_name, gds, _ = _input(run, root, f"gds/{CELL}.gds")
+    gds_name, gds, _ = _input(run, root, (build / "gds" / f"{CELL}.gds").as_posix())
     if not os.environ.get("PDK_ROOT"):
         raise DatasheetError("PDK_ROOT is not set; the layout picture takes the kit's layer colours")
     colours = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -643,7 +652,7 @@ def write(folder, out, command, root):
         for name, label in PLOTS:
             _corner_plot(drawn / f"{name}.png", run, specs[name], label, *series[name], name in LIMIT_LINES)
         _histogram(drawn / f"{MISMATCH}.png", samples, typical[0].tt, unit_text(typical[0].unit))
-        _render(gds, drawn / "layout.png", colours)
+        render(gds, drawn / "layout.png", colours)
         (staging / out.name).write_text("\n".join(lines))
         if plots.exists():
             plots.rename(staging / "replaced")
