@@ -469,7 +469,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        rows keep 0.5 %.
      - ``tests/test_datasheet.py`` and ``bobtau datasheet --check`` in ``make test`` (step 10a).
        The interval comparison comes with the jitter bench (step 11b).
-     - Partly covered. See the status written with the datasheet.
+     - Partly covered. The check compares every measured row within 0.5 %, and its tests (a
+       figure 0.6 % off fails, 0.4 % off passes) pass in pytest at 94000e8. The jitter row is not
+       measured yet, so its interval comparison is open with the bench
+       (``bobtau:stretch:jitter``).
    * - W5
      - The compiled model doesn't exist when its test runs, and ``[[rebuilt]]`` on ``models/``
        can't fail. On a fresh clone pytest runs before ``make views``, and a model made from a

@@ -9,7 +9,7 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 ## Two commands
 
     make ring    # sets up what is missing (.venv), draws every cell of designs/ into build/, then bobtau signoff build
-    make test    # the same set-up, then the tests, the views and signoff run signoff/ring.toml; prints signoff/pending
+    make test    # the same set-up, then the tests, the views, signoff run signoff/ring.toml and the datasheet's check; prints signoff/pending
 
 `.ci/run` installs what CI needs (apt packages too) and calls `make test`.
 
@@ -23,9 +23,10 @@ Size a ring, lay it out into a fresh folder inside the project and sign it off:
     .venv/bin/bobtau wiring build/signoff/design/netlists/bobtau_ring.spice ring5.yaml
 
 `bobtau layout` writes the ring (`bobtau_ring`) and its two arrays into `build/ring5/gds/` and
-`build/ring5/cells/`, and nothing else. `bobtau signoff` judges exactly those three cells against
-the locked specification (`signoff/design.toml`: drc, lvs and pex of each, and every row on the
-extracted ring). `bobtau wiring` then compares each ring node's extracted wiring with the
+`build/ring5/cells/`, and the ring's LEF abstract and xschem symbol into `build/ring5/lef/` and
+`build/ring5/xschem/`. `bobtau signoff` judges exactly those three cells against
+the locked specification (`signoff/design.toml`: drc, lvs and pex of each, the ring's LEF, and
+every row on the extracted ring). `bobtau wiring` then compares each ring node's extracted wiring with the
 sizing's allowance and prints the `--wiring-ff` figures to size again with. The layout draws
 rings of any odd stage count that the sizing writes (`doc/ring.md`). The file must name its cell
 `bobtau_ring`, which the specification's rows name. These commands on the five-stage ring of
@@ -39,9 +40,10 @@ every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
   `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that failed is on the
   pending list, and it is not a sign-off.
 - Magic, netgen, KLayout and ngspice 45 on the PATH, and the SKY130 kit (sky130A) under
-  `$PDK_ROOT`.
+  `$PDK_ROOT`. The tests also run xschem 3.4.7, which netlists the testbenches, and OpenROAD,
+  which reads the LEF abstracts.
 - Python 3.11 or newer. `make setup` puts bobtau and its Python dependencies (numpy, scipy,
-  sympy, klayout, spicelib, quantiphy, pyyaml, and pytest and docutils for the tests) in
+  sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, and pytest and docutils for the tests) in
   `.venv`, at the versions pinned in `constraints.txt`.
 
 ## Commands
@@ -53,7 +55,8 @@ every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
 | `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load (two series segments a stage) and the MiM (two parallel units a stage) of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--segments`, `--units`, `--json`); see `doc/ring.md` and `doc/arrays.md` |
 | `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
-| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file of any odd stage count gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); a design that can't be drawn gets one line naming the file and the cause, exit 2, and nothing written |
+| `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file of any odd stage count gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); the ring and the stage also get their xschem symbol (`build/xschem/CELL.sym`) and LEF abstract (`build/lef/CELL.lef`), see `doc/views.md`; a design that can't be drawn gets one line naming the file and the cause, exit 2, and nothing written |
+| `bobtau datasheet build/signoff/ring -o doc/datasheet.md` | the datasheet of the ring from a signoff run folder: pins, every row of the specification with its least, tt and greatest value, the point of its worst value and its margin, plots in `doc/datasheet/`, the area, the layout and the run; `--check doc/datasheet.md` instead compares the committed table with the run (0.5 %) and exits with 1 where it differs; see `doc/views.md` |
 | `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring, every coupling counted on both of its nodes, beside its stage's `wiring_ff`; exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` list to size again with (`--json`); see `doc/ring.md` |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project that holds a ring laid out by `bobtau layout` (the ring and its two arrays) |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
@@ -122,7 +125,9 @@ arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/pri
 `doc/stage.md` and `doc/arrays.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT; three stages
 with pfet headers, the defined start and a buffer gated by EN) is drawn whole from
 `designs/ring.yaml` in 1664 µm² and passes drc, lvs and pex, and every binding row passes on its
-extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 5725bf0). What is still
+extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 5725bf0). The
+ring and the stage have an xschem symbol and a LEF abstract, and `doc/datasheet.md` gives the
+ring's figures from the signoff run at 94000e8 (`doc/views.md`). What is still
 open, the wiring against the sizing's allowance among it, is on the pending list. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.
