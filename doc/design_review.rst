@@ -430,9 +430,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        (``bobtau:prediction:extracted``).
    * - W1
      - Three recorded attempts don't let an uncaught MiM ×4 fault stand at a release. Both
-       entries are uncaught (17.37 MHz at tt, 13.64 MHz at the slow point), and signoff counts a
-       pending fault as open at a release only where its row is unmet and out of reach. freq_tt
-       and freq_corners are met, so ``signoff run --release`` would end in SIGNOFF FAIL.
+       entries are uncaught (17.37 MHz at tt, 13.64 MHz at the slow point, signoff run at
+       5725bf0), and signoff counts a pending fault as open at a release only where its row is
+       unmet and out of reach. freq_tt and freq_corners are met, so ``signoff run --release``
+       would end in SIGNOFF FAIL.
      - high
      - An uncaught planted fault blocks the release. The two further attempts of step 11b look
        for a design that catches the fault on both rows with no binding margin worse, and such a
@@ -443,8 +444,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
    * - W2
      - The Verilog-A goals compared tt figures with worst-of-99 figures. ``spec.start`` is
        101.95 ns at the slow point and ``spec.idd_active`` 70.15 µA at the fast point, against
-       79.91 ns and 44.32 µA at tt in the same run, so a model exact at tt would miss by 21.6 %
-       and 36.8 %. first_edge_ns is no row and has no figure, and signoff refuses a fault aimed at
+       79.91 ns and 44.32 µA at tt in the same run (signoff run at 5725bf0), so a model exact at
+       tt would miss by 21.6 % and 36.8 %. first_edge_ns is no row and has no figure, and signoff refuses a fault aimed at
        goals.
      - high
      - Stretch rows of the project's own configuration at tt only, for tran's start, first edge
@@ -455,7 +456,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
    * - W3
      - The out-of-fit test held a model fitted to the extracted ring against a schematic
        transient. At tt, 60 °C and 1.7 V the fit gives 17.824 MHz, the extracted tran
-       17.817 MHz and the schematic 19.315 MHz, so a 5 % test fails a correct model.
+       17.817 MHz and the schematic 19.315 MHz (``signoff sim`` runs of the review of steps 10 and
+       11), so a 5 % test fails a correct model.
      - high
      - The reference at that point is ``signoff sim signoff/ring.toml tran --corner tt --at
        temp=60 --at vdd=1.7`` on the extracted ring, run after ``signoff run``, within 3 %.
@@ -463,7 +465,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Open, not built (``bobtau:veriloga``).
    * - W4
      - The datasheet check at 0.5 % would fail on the jitter row in most CI runs. trnoise does
-       not repeat from run to run, and an rms over 200 periods spreads by about 5 %.
+       not repeat from run to run, and an rms over 200 periods spreads by about 5 % (20,000
+       simulated pairs in the review of steps 10 and 11).
      - medium
      - The jitter row is compared within the bench's printed 90 % interval. The deterministic
        rows keep 0.5 %.

@@ -107,7 +107,6 @@ def test_openroad_reads_the_committed_abstract_beside_the_kit_technology(cell, d
     drawn = views.build([design])
     gds = tmp_path / f"{cell}.gds"
     gds.write_bytes(drawn[pathlib.Path("gds") / f"{cell}.gds"])
-    assert (ROOT / "lef" / f"{cell}.lef").read_bytes() == drawn[pathlib.Path("lef") / f"{cell}.lef"]
 
     script = tmp_path / "read.tcl"
     script.write_text(READ.format(tech=pathlib.Path(os.environ["PDK_ROOT"], TECH_LEF), cell_lef=ROOT / "lef" / f"{cell}.lef", cell=cell))

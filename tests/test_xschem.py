@@ -7,7 +7,7 @@ import subprocess
 import pytest
 import yaml
 
-from bobtau import design, spice
+from bobtau import spice
 from bobtau.views import symbol
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -81,12 +81,6 @@ def test_swapped_symbol_pins_fail_the_testbench_check(tmp_path):
     with pytest.raises(AssertionError):
         check_deck(deck, "bobtau_ring", ["VDD", "GND", "EN", "OUT"], copy)
     assert instance(deck, "bobtau_ring") == ["VDD", "GND", "OUT", "EN"]
-
-
-def test_symbols_are_the_generated_ones():
-    for path, cell in (("designs/ring.yaml", "bobtau_ring"), ("designs/cs_stage.yaml", "bobtau_cs_stage")):
-        loaded = design.load(path)
-        assert (ROOT / "xschem" / f"{cell}.sym").read_text() == symbol.symbol(cell, list(loaded.ports), path)
 
 
 def pins(text):

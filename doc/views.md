@@ -71,6 +71,8 @@ pin shape as its `PORT`. VDD is `USE POWER` and VSS `USE GROUND`, both `DIRECTIO
 IN are `INPUT` and OUT is `OUTPUT`. Every other shape of li1, met1, met2, met3 and met4 is merged
 under `OBS`, without the pin shapes themselves, and the MiM top plates (capm) count as met4.
 
+As drawn at ecd3734, whose abstracts are the committed ones:
+
 | Cell | Size | Pins |
 |---|---|---|
 | bobtau_ring | 36.410 × 45.695 µm | VDD and VSS on met1, the whole top and bottom edge (0.6 µm rails); EN and OUT on met2, 0.23 × 0.41 µm at the west and east edge, halfway up |
@@ -97,7 +99,7 @@ fixed macro after the floorplan and its tracks exist:
 ring has no Liberty view, so `link_design` warns that the master has no liberty cell. The
 placement can't put both EN and OUT on met2 tracks at once. Their centres lie 36.18 µm apart,
 which is not a whole number of met2 pitches (0.46 µm), so `place_macro` reports that one of the
-two pins is off the track grid. A final GDS takes the ring's drawing from `build/gds/bobtau_ring.gds`
+two pins is off the track grid (MPL-0002, in a floorplan of the abstract committed at ecd3734). A final GDS takes the ring's drawing from `build/gds/bobtau_ring.gds`
 (`make views`), which is not committed.
 
 ## Datasheet
