@@ -1,9 +1,11 @@
 # bobtau: what a designer runs.
 #   make setup    the virtual environment with bobtau and its Python dependencies (.venv)
 #   make views    every cell of designs/ drawn, with its views, into build/ (and the symbol and LEF of
-#                 the ring and the stage into build/xschem/ and build/lef/)
+#                 the ring and the stage into build/xschem/ and build/lef/), and models/bobtau_ring.va
+#                 compiled by OpenVAF into build/models/bobtau_ring.osdi
 #   make signoff  signoff run signoff/ring.toml on build/ (or BUILD)
-#   make test     the tests, the views, the sign-off and the datasheet's check; prints signoff/pending
+#   make test     the tests, the views, the sign-off, the datasheet's check and the Verilog-A model against
+#                 the extracted ring at a point outside its fit; prints signoff/pending
 #   make datasheet  the sign-off, then doc/datasheet.md and its plots written from its run
 #   make ring     the main job on the embedded default design: views, then bobtau signoff build
 #   make bench    times of bobtau's steps on this machine, a table; gates nothing
@@ -28,6 +30,8 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 
 views: setup
 	$(BIN)/bobtau layout $(DESIGNS) -o $(BUILD)
+	mkdir -p $(BUILD)/models
+	openvaf models/bobtau_ring.va -o $(BUILD)/models/bobtau_ring.osdi
 
 signoff: views
 	mkdir -p build
@@ -38,6 +42,10 @@ test: setup
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory signoff
 	$(BIN)/bobtau datasheet build/signoff/ring --check doc/datasheet.md
+	@echo "---- the Verilog-A model against the extracted ring at tt, 60 C, 1.7 V, outside its fit points ----"
+	signoff sim signoff/ring.toml tran veriloga -D build=$(BUILD) --corner tt --at temp=60 --at vdd=1.7 --samples 0 \
+	    --out build/signoff/model_check | tee build/model_check.txt
+	$(BIN)/bobtau veriloga build/signoff/model_check --compare
 	@echo "---- stage_ac at each corner it ran (figures as the bench printed them) ----"
 	@ls build/signoff/ring/spec/stage_ac/*/command.log >/dev/null
 	@for log in build/signoff/ring/spec/stage_ac/*/command.log; do echo "$$log"; cat "$$log"; done

@@ -44,7 +44,8 @@ def deck(header, corrected, vdd, temp, cload):
                            [f"option temp={temp:.9g}", f"tran {STEP_S:.9g} {STOP_S:.9g} 0 {STEP_S:.9g}", f"wrdata wave.txt {' '.join(PROBES)}"])
 
 
-def read_wave(path):
+def read_columns(path, probes):
+    """(time, [values of each probe]) of a wrdata file of the probes, over one increasing time scale from 0 to the stop time."""
     try:
         with warnings.catch_warnings():
             # an empty file is only a warning to numpy
@@ -52,11 +53,11 @@ def read_wave(path):
             rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError, UserWarning) as error:
         raise BenchError(f"can't read the waveforms {path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(PROBES):
-        raise BenchError(f"the waveforms {path} are {rows.shape[0]} rows of {rows.shape[1]} columns, not time and value of {len(PROBES)} vectors")
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(probes):
+        raise BenchError(f"the waveforms {path} are {rows.shape[0]} rows of {rows.shape[1]} columns, not time and value of {len(probes)} vectors")
     time = rows[:, 0]
     # wrdata writes the time before each vector
-    if any(not np.array_equal(rows[:, 2 * k], time) for k in range(len(PROBES))):
+    if any(not np.array_equal(rows[:, 2 * k], time) for k in range(len(probes))):
         raise BenchError(f"the waveforms {path} are not over one time scale")
     if not np.isfinite(rows).all():
         raise BenchError(f"the waveforms {path} hold a value that is not a number")
@@ -65,7 +66,12 @@ def read_wave(path):
     if time[0] != 0 or abs(time[-1] - STOP_S) > STEP_S / 2:
         raise BenchError(f"the waveforms {path} run from {time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns, not from 0 to the stop time")
     values = rows[:, 1::2]
-    return Wave(time, values[:, 0], values[:, 1], {node: values[:, 2 + k] for k, node in enumerate(NODES)}, -values[:, 5])
+    return time, [values[:, k] for k in range(len(probes))]
+
+
+def read_wave(path):
+    time, values = read_columns(path, PROBES)
+    return Wave(time, values[0], values[1], {node: values[2 + k] for k, node in enumerate(NODES)}, -values[5])
 
 
 def swing(time, values, start, stop):

@@ -87,6 +87,12 @@ def _parser():
     sheet.add_argument("-o", "--out", metavar="FILE", help="datasheet to write (doc/datasheet.md); its plots go into doc/datasheet/",
                        action=_Once)
     sheet.add_argument("--check", metavar="FILE", help="written datasheet whose specification table to compare with the run", action=_Once)
+    model = commands.add_parser("veriloga", help="write the ring's Verilog-A model from a signoff run (-o), or compare the model's "
+                                "figures with tran's where one signoff sim ran both (--compare)")
+    model.add_argument("run", help="signoff run folder: of a whole run (build/signoff/ring) with -o, of `signoff sim ... tran veriloga` "
+                                   "with --compare")
+    model.add_argument("-o", "--out", metavar="FILE", help="model to write (models/bobtau_ring.va)", action=_Once)
+    model.add_argument("--compare", action="store_true", help="hold the model's figures within 3 %% of tran's at each point of the run")
     return parser
 
 
@@ -166,6 +172,39 @@ def datasheet(args):
     if differences:
         return 1
     print(f"bobtau datasheet: the {agreed} rows of {args.check} agree with the run in {args.run}")
+    return 0
+
+
+def veriloga(args):
+    """Write the Verilog-A model from a signoff run, or compare its figures with tran's (exit 1 where one differs by more than 3 %)."""
+    from .views import datasheet as sheet
+    from .views import veriloga as va
+
+    if (args.out is None) == (not args.compare):
+        raise Refused("give one of -o FILE and --compare")
+    try:
+        if args.out is not None:
+            lines = va.write(args.run, args.out, "bobtau " + " ".join(args.words), pathlib.Path.cwd())
+        else:
+            rows = va.compare(args.run)
+    except (va.ModelError, sheet.DatasheetError) as error:
+        raise Refused(str(error)) from None
+    except OSError as error:
+        raise Refused(f"{error.filename}: {error.strerror}") from None
+    if args.out is not None:
+        print("\n".join(lines))
+        print(f"wrote {args.out}")
+        return 0
+    table = [("point", "figure", "tran", "model", "difference", "")]
+    for where, name, ours, theirs, difference, within in rows:
+        table.append((where, name, f"{ours:.6g}", f"{theirs:.6g}", f"{difference:+.3f} %", "" if within else "beyond"))
+    print("\n".join(aligned(table)))
+    beyond = [row for row in rows if not row[5]]
+    if beyond:
+        print(f"bobtau veriloga: {len(beyond)} of {len(rows)} figures of the model differ from tran's by more than "
+              f"{va.COMPARE_TOLERANCE:.0%}")
+        return 1
+    print(f"bobtau veriloga: the model's {len(rows)} figures lie within {va.COMPARE_TOLERANCE:.0%} of tran's")
     return 0
 
 
@@ -547,7 +586,7 @@ def main(argv=None):
         args = _parser().parse_args(words)
         args.words = words
         return {"cs": cs, "op": op, "ring": ring, "layout": layout, "wiring": wiring, "signoff": signoff,
-                "datasheet": datasheet}[args.command](args)
+                "datasheet": datasheet, "veriloga": veriloga}[args.command](args)
     except Refused as error:
         print(f"bobtau: error: {error}", file=sys.stderr)
         return 2

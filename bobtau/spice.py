@@ -89,6 +89,24 @@ def first_error(text):
     return None
 
 
+def spiceinit(environ=os.environ):
+    """The lines of a run's .spiceinit: bobtau's, then those of the .spiceinit in $SPICE_USERINIT_DIR where signoff
+    set it, which carries its [spice] settings (the compiled Verilog-A among them). The working folder's .spiceinit
+    keeps ngspice from reading that one, so its lines are copied here."""
+    lines = list(SPICEINIT)
+    given = environ.get("SPICE_USERINIT_DIR")
+    if given:
+        path = Path(given, ".spiceinit")
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            return lines
+        except (OSError, UnicodeDecodeError) as error:
+            raise SpiceError(f"can't read {path}: {error}") from None
+        lines += [line for line in text.splitlines() if line.strip() and line not in lines]
+    return lines
+
+
 def run(deck_text, folder):
     """Run a whole deck in its own folder. Returns the log; any error in it raises SpiceError."""
     global launches
@@ -105,7 +123,7 @@ def run(deck_text, folder):
     deck.write_text(cards)
 
     # ngspice reads the .spiceinit of its working folder before the deck, and it wins over -D.
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit()) + "\n")
     if not Ngspice.is_available():
         raise SpiceError("ngspice is not on the PATH")
     with _counting:

@@ -17,10 +17,11 @@ PLOTS = ["duty.png", "freq_corners.png", "freq_mismatch.png", "idd_active.png", 
 
 
 def project(folder):
-    """The fixture's run in folder/run, the limits, and the two build files that its report.json names."""
+    """The fixture's run in folder/run, the configuration, and the two build files that its report.json names."""
     shutil.copytree(FIXTURE, folder / "run", ignore=shutil.ignore_patterns("README.md", ".gitignore"))
     (folder / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff/ring.limits.toml", folder / "signoff")
+    for name in ("ring.toml", "ring.limits.toml", "ring.cells.toml"):
+        shutil.copy(ROOT / "signoff" / name, folder / "signoff")
     (folder / "build/cells").mkdir(parents=True)
     (folder / "build/cells/bobtau_ring.spice").write_text(design.subcircuit(design.load(ROOT / "designs/ring.yaml")))
 
@@ -118,7 +119,7 @@ def test_writes_the_datasheet_and_its_plots(written):
         assert (written / "doc/datasheet" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert f"](datasheet/{name})" in text
     headings = [line for line in text.splitlines() if line.startswith("## ")]
-    assert headings == ["## Pins", "## Specification", "## Plots", "## Area and layout", "## Run"]
+    assert headings == ["## Pins", "## Specification", "## Plots", "## Area and layout", "## Verilog-A model", "## Run"]
     assert "| 3 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |" in text
     assert "| Commit | no git checkout |" in text and "| signoff version | 1.6c |" in text
 
@@ -196,7 +197,7 @@ def test_a_measured_row_missing_from_the_datasheet_fails(sheet, capsys):
     (lambda folder: edit(folder / "doc/datasheet.md", "| idd_active |", "| idd_sleep |"), "row idd_sleep is not in the run run"),
     (lambda folder: edit(folder / "doc/datasheet.md", "## Specification", "## Figures"), "no specification table"),
     (lambda folder: edit(folder / "doc/datasheet.md", "| 18.207 |", "| 18.2x |"), "freq_tt Least '18.2x' is not a number"),
-    (lambda folder: edit(folder / "run/spec/table.md", "| Layout area |", "| Area |"), "row 'Area' is not in signoff/ring.limits.toml"),
+    (lambda folder: edit(folder / "run/spec/table.md", "| Layout area |", "| Area |"), "row 'Area' is not in signoff/ring.toml"),
     (lambda folder: edit(folder / "run/spec/table.md", "| at most 300 |", "| at most 250 |"), "start has the limit 'at most 250'"),
 ], ids=["row_the_run_lacks", "no_table", "garbled_figure", "row_the_limits_lack", "other_limit"])
 def test_check_refuses_in_one_line(sheet, capsys, change, says):
@@ -254,3 +255,92 @@ def test_a_failed_rewrite_leaves_the_old_datasheet(sheet, capsys):
     assert "build/gds/bobtau_ring.gds: the layout is empty" in one_error(capsys)
     assert {path: path.read_bytes() for path in (sheet / "doc").rglob("*") if path.is_file()} == before
     assert sorted(path.name for path in (sheet / "doc").iterdir()) == ["datasheet", "datasheet.md"]
+
+
+# the Verilog-A model's section
+
+def set_fit(folder, temp, vdd, column, text):
+    """Replace one cell of the written datasheet's fit points."""
+    path = folder / "doc/datasheet.md"
+    lines = path.read_text().splitlines()
+    index = datasheet.FIT_COLUMNS.index(column)
+    for k, line in enumerate(lines):
+        cells = line.strip("|").split("|")
+        if len(cells) == len(datasheet.FIT_COLUMNS) and cells[0].strip() == temp and cells[1].strip() == vdd:
+            cells[index] = f" {text} "
+            lines[k] = "|" + "|".join(cells) + "|"
+            break
+    else:
+        raise AssertionError(f"no fit point {temp} {vdd}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_the_model_section_holds_the_fit_points_and_the_parameters(written):
+    text = (written / "doc/datasheet.md").read_text()
+    points = datasheet.parse_fit_points(text, "doc/datasheet.md")
+    assert [(point["temp"], point["vdd"]) for point in points] == [(t, v) for t in (-40, 27, 125) for v in (1.62, 1.8, 1.98)]
+    assert points[4] == {"temp": 27, "vdd": 1.8, "freq_mhz": 18.207, "first_edge_ns": 24.022, "start_ns": 79.907, "idd_ua": 44.316,
+                         "duty_pct": 56.257}
+    assert "models/bobtau_ring.va is a behavioural model of bobtau_ring" in text
+    for prefix in ("freq", "first", "start", "idd", "duty"):
+        assert f" | {prefix} | " in text
+    assert "| idd_off | 1.34365 nA | supply current with EN low |" in text
+
+
+@pytest.mark.parametrize("factor, code", [(1.006, 1), (0.994, 1), (1.004, 0), (0.996, 0)])
+@pytest.mark.parametrize("column", ["First edge (ns)", "Current (µA)"])
+def test_a_fit_point_more_than_half_a_percent_off_fails(sheet, capsys, factor, code, column):
+    value = {"First edge (ns)": 27.437, "Current (µA)": 37.509}[column]
+    set_fit(sheet, "27", "1.62", column, f"{value * factor:.6g}")
+    assert cli.main(CHECK) == code
+    out = capsys.readouterr().out.splitlines()
+    if code:
+        assert len(out) == 1 and out[0].startswith("bobtau datasheet: fit point 27 °C, 1.62 V ")
+
+
+def test_a_fit_point_missing_from_the_datasheet_fails(sheet, capsys):
+    drop(sheet / "doc/datasheet.md", "| 125 | 1.98 |")
+    assert cli.main(CHECK) == 1
+    assert capsys.readouterr().out == "bobtau datasheet: fit point 125 °C, 1.98 V: missing from doc/datasheet.md, measured by run\n"
+
+
+def test_a_fit_point_that_the_run_lacks_fails(sheet, capsys):
+    set_fit(sheet, "125", "1.98", "Supply (V)", "2.1")
+    assert cli.main(CHECK) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["bobtau datasheet: fit point 125 °C, 1.98 V: missing from doc/datasheet.md, measured by run",
+                   "bobtau datasheet: fit point 125 °C, 2.1 V: in doc/datasheet.md, not a fit point of run"]
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: edit(folder / "doc/datasheet.md", "### Fit points", "### Points"), "no heading '### Fit points'"),
+    (lambda folder: set_fit(folder, "27", "1.8", "Start (ns)", "79.9O7"), "can't read the fit point"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "| Temperature (°C) |", "| Temp (°C) |"), "the fit points' header is not"),
+    (lambda folder: set_fit(folder, "27", "1.98", "Supply (V)", "1.8"), "the fit point at 27 °C, 1.8 V is given twice"),
+], ids=["no_heading", "garbled", "other_header", "twice"])
+def test_check_refuses_garbled_fit_points_in_one_line(sheet, capsys, change, says):
+    change(sheet)
+    assert cli.main(CHECK) == 2
+    assert says in one_error(capsys)
+
+
+def test_the_rows_of_the_configuration_and_its_includes_are_read(fresh):
+    run = datasheet.load("run", ".")
+    names = [spec["name"] for spec in run.specs]
+    assert names[:2] == ["tran_first_edge_tt", "tran_start_tt"] and "freq_tt" in names and "model_idd_tt" in names
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: edit(folder / "signoff/ring.toml", 'include = ["signoff/ring.limits.toml"', 'include = ["signoff/ring.toml"'),
+     "signoff/ring.toml: includes itself"),
+    (lambda folder: edit(folder / "signoff/ring.toml", 'name = "model_idd_tt"', 'name = "model_start_tt"'),
+     "spec row model_start_tt is given twice"),
+    (lambda folder: (folder / "signoff/ring.cells.toml").unlink(), "signoff/ring.cells.toml: no such file"),
+    (lambda folder: edit(folder / "signoff/ring.toml", "[vars]", "[vars"), "signoff/ring.toml: "),
+], ids=["includes_itself", "row_twice", "include_missing", "garbled"])
+def test_a_configuration_that_cannot_be_read_is_refused(fresh, capsys, change, says):
+    change(fresh)
+    assert cli.main(WRITE) == 2
+    assert says in one_error(capsys)
+    assert list((fresh / "doc").iterdir()) == []

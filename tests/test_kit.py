@@ -372,3 +372,19 @@ def test_a_session_over_the_launch_budget_fails(pytester, count, code):
         spice.launches = saved
     assert result.ret == code
     result.stdout.fnmatch_lines([f"ngspice launches: {count}"])
+
+
+def test_a_run_keeps_the_spiceinit_lines_that_signoff_hands_over(tmp_path):
+    """Under signoff, $SPICE_USERINIT_DIR holds a .spiceinit with its [spice] settings (the compiled model among them);
+    the run folder's own .spiceinit keeps ngspice from reading it, so its lines are copied after bobtau's."""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nosdi '/x/bobtau_ring.osdi'\n\nset ngbehavior=hsa\n")
+    lines = spice.spiceinit({"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert lines == [*spice.SPICEINIT, "osdi '/x/bobtau_ring.osdi'"]
+    assert spice.spiceinit({}) == list(spice.SPICEINIT)
+    assert spice.spiceinit({"SPICE_USERINIT_DIR": str(tmp_path / "none")}) == list(spice.SPICEINIT)
+
+
+def test_an_unreadable_handed_over_spiceinit_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_bytes(b"osdi '\xff\xfe'\n")
+    with pytest.raises(spice.SpiceError, match="can't read"):
+        spice.spiceinit({"SPICE_USERINIT_DIR": str(tmp_path)})

@@ -22,6 +22,12 @@ FIGURES = {"Least": "least", "tt": "tt", "Greatest": "greatest", "Worst": "worst
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LIMIT = re.compile(rf"at least (?P<low>{NUMBER})(?:, at most (?P<high>{NUMBER}))?|at most (?P<only>{NUMBER})|no limit")
 
+MODEL_HEADING = "## Verilog-A model"
+FIT_HEADING = "### Fit points"
+FIT_COLUMNS = ["Temperature (°C)", "Supply (V)", "Frequency (MHz)", "First edge (ns)", "Start (ns)", "Current (µA)", "Duty (%)"]
+FIT_KEYS = ["temp", "vdd", "freq_mhz", "first_edge_ns", "start_ns", "idd_ua", "duty_pct"]
+MODEL_PATH = "models/bobtau_ring.va"
+
 # a figure may differ by this fraction, a margin by this many percentage points
 FIGURE_TOLERANCE = 0.005
 MARGIN_TOLERANCE = 0.5
@@ -120,7 +126,8 @@ def load(folder, root):
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such signoff run folder")
     report = _report(folder / "report.json")
-    limits_path = Path("signoff") / f"{report['name']}.limits.toml"
+    # the configuration that the run judged, whose rows are the locked limits' and the project's own stretch rows
+    limits_path = Path("signoff") / f"{report['name']}.toml"
     corners, specs = _limits(root, limits_path)
     table = _table(folder / "spec/table.md", specs, limits_path)
     values = _values(folder / "spec/values.csv", corners, specs)
@@ -142,18 +149,41 @@ def _report(path):
     return report
 
 
-def _limits(root, path):
+def _configuration(root, path, seen=()):
+    """[(path, table)] of a configuration and the files it includes, in order."""
+    if path in seen:
+        raise DatasheetError(f"{path}: includes itself")
     try:
-        limits = tomllib.loads(_read(root / path, "the run's specification is read from it"))
+        table = tomllib.loads(_read(root / path, "the run's specification is read from it"))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    corners = {corner.get("name"): corner for corner in limits.get("corner", [])}
-    specs = limits.get("spec", [])
+    included = table.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise DatasheetError(f"{path}: include is not a file or a list of files")
+    found = [(path, table)]
+    for name in included:
+        found += _configuration(root, Path(name), (*seen, path))
+    return found
+
+
+def _limits(root, path):
+    corners, specs = {}, []
+    for part, table in _configuration(root, path):
+        for corner in table.get("corner", []):
+            if corner.get("name") in corners:
+                raise DatasheetError(f"{part}: corner {corner.get('name')} is given twice")
+            corners[corner.get("name")] = corner
+        specs += table.get("spec", [])
     if not specs or any(not isinstance(corners.get("tt", {}).get(key), (int, float)) for key in ("temp", "vdd")):
         raise DatasheetError(f"{path}: no spec rows, or no tt corner with its temp and vdd")
+    names = set()
     for spec in specs:
         if not isinstance(spec.get("name"), str) or not isinstance(spec.get("about"), str):
             raise DatasheetError(f"{path}: a spec row without a name or an about text")
+        if spec["name"] in names:
+            raise DatasheetError(f"{path}: spec row {spec['name']} is given twice")
+        names.add(spec["name"])
         for key in ("min", "max"):
             if key in spec and (not isinstance(spec[key], (int, float)) or spec[key] == 0):
                 raise DatasheetError(f"{path}: {spec['name']}: {key} = {spec[key]!r} gives no margin in per cent")
@@ -319,6 +349,71 @@ def parse_specification(text, path):
     return found
 
 
+def _section_table(text, path, heading):
+    """The lines of the first table under a heading of a written datasheet."""
+    lines = text.splitlines()
+    try:
+        start = [line.strip() for line in lines].index(heading)
+    except ValueError:
+        raise DatasheetError(f"{path}: no heading {heading!r}") from None
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("#"):
+            break
+        if line.strip().startswith("|"):
+            table.append(line)
+        elif table:
+            break
+    if len(table) < 2:
+        raise DatasheetError(f"{path}: no table under {heading!r}")
+    return table
+
+
+def parse_fit_points(text, path):
+    """[{temp, vdd, figure: number}] of the Verilog-A model's fit points in a written datasheet."""
+    table = _section_table(text, path, FIT_HEADING)
+    if _cells(table[0]) != FIT_COLUMNS:
+        raise DatasheetError(f"{path}: the fit points' header is not | {' | '.join(FIT_COLUMNS)} |")
+    found = []
+    for line in table[2:]:
+        cells = _cells(line)
+        if cells is None or len(cells) != len(FIT_COLUMNS) or not all(re.fullmatch(NUMBER, cell) for cell in cells):
+            raise DatasheetError(f"{path}: can't read the fit point {line.strip()[:60]!r}")
+        point = dict(zip(FIT_KEYS, map(float, cells)))
+        if any(math.isclose(point["temp"], other["temp"]) and math.isclose(point["vdd"], other["vdd"]) for other in found):
+            raise DatasheetError(f"{path}: the fit point at {point['temp']:g} °C, {point['vdd']:g} V is given twice")
+        found.append(point)
+    if not found:
+        raise DatasheetError(f"{path}: no fit points under {FIT_HEADING!r}")
+    return found
+
+
+def fit_lines(points):
+    lines = ["| " + " | ".join(FIT_COLUMNS) + " |", "|" + "---|" * len(FIT_COLUMNS)]
+    for point in points:
+        lines.append("| " + " | ".join([f"{point.temp:g}", f"{point.vdd:g}", *(digits(point.figures[key]) for key in FIT_KEYS[2:])]) + " |")
+    return lines
+
+
+def compare_fit_points(written, points, path, folder):
+    """Lines, one a figure of the written fit points that disagrees with the run's, or a point missing on either side."""
+    differences = []
+    for point in points:
+        given = [row for row in written if math.isclose(row["temp"], point.temp) and math.isclose(row["vdd"], point.vdd)]
+        place = f"fit point {point.temp:g} °C, {point.vdd:g} V"
+        if not given:
+            differences.append(f"{place}: missing from {path}, measured by {folder}")
+            continue
+        for key in FIT_KEYS[2:]:
+            theirs, ours = given[0][key], point.figures[key]
+            if abs(theirs - ours) > FIGURE_TOLERANCE * abs(ours):
+                differences.append(f"{place} {key}: {theirs:g} in {path}, {digits(ours)} in {folder}")
+    for row in written:
+        if not any(math.isclose(row["temp"], point.temp) and math.isclose(row["vdd"], point.vdd) for point in points):
+            differences.append(f"fit point {row['temp']:g} °C, {row['vdd']:g} V: in {path}, not a fit point of {folder}")
+    return differences
+
+
 def compare(written, found, path, folder):
     """Lines, one a figure or margin of the written table that disagrees with the run's rows."""
     differences = []
@@ -351,7 +446,12 @@ def check(folder, path, root):
     strange = [name for name in written if name not in names]
     if strange:
         raise DatasheetError(f"{path}: row {strange[0]} is not in the run {folder}")
-    return compare(written, found, path, folder), sum(row.name in written for row in found)
+    from . import veriloga
+
+    points = veriloga.read(folder, root)[1]["points"]
+    fitted = parse_fit_points(_read(Path(path), "no datasheet to check"), path)
+    differences = compare(written, found, path, folder) + compare_fit_points(fitted, points, path, folder)
+    return differences, sum(row.name in written for row in found) + len(points)
 
 
 # writing
@@ -510,6 +610,53 @@ def render(gds, png, colours, width=LAYOUT_WIDTH):
     view.save_image(str(png), width, round(width * box.height() / box.width()))
 
 
+def model_lines(fitted, place):
+    """The datasheet's section on the Verilog-A model: its fit points and its parameters."""
+    from . import veriloga
+
+    lines = [MODEL_HEADING,
+             "",
+             f"{MODEL_PATH} is a behavioural model of {CELL} for simulating a system around it: `bobtau veriloga RUN -o "
+             f"{MODEL_PATH}` writes it from a signoff run, and doc/views.md says how to include it in an ngspice deck. With "
+             "EN above half the supply, OUT starts after the first-edge delay, its third edge comes at the start time, and it "
+             "then runs at the fitted frequency and duty. With EN low, OUT is held low. Each figure is a quadratic in "
+             f"dv = V(VDD, VSS) - {fitted.vdd0:g} V and dt = T - {fitted.temp0:g} °C, fitted by least squares to the tran "
+             f"figures of the run in {place} at the {len(fitted.points)} points of the typical corner below, with "
+             f"{fitted.cload * 1e15:g} fF on OUT. Outside {min(fitted.vdds):g} to {max(fitted.vdds):g} V and "
+             f"{min(fitted.temps):g} to {max(fitted.temps):g} °C, each quadratic keeps its value at the edge of that box. "
+             f"The model's supply current with EN low is the off bench's {fitted.off_na:.5g} nA. With EN high it is the "
+             "fitted current, less the fitted load's charge, plus the charge of the load that OUT drives. The model knows "
+             "no process corner and no mismatch. The run's goals hold the model's frequency, first-edge delay and start "
+             "within 2 % of tran's at the typical corner, and its current within 5 %.",
+             "",
+             FIT_HEADING,
+             "",
+             "The tran bench's figures at the points that the model is fitted to.",
+             "",
+             *fit_lines(fitted.points),
+             "",
+             "### Parameters",
+             "",
+             "Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with dv in V and dt in °C. The "
+             "greatest residual is the largest (fit - tran) / tran over the fit points.",
+             "",
+             "| Figure | Parameter X | Unit | X_0 | X_v | X_t | X_vv | X_vt | X_tt | Greatest residual (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, what, unit, prefix in veriloga.FITTED:
+        residual, _ = veriloga.greatest(fitted.fits[name], fitted.points)
+        lines.append(f"| {what} | {prefix} | {unit} | " + " | ".join(f"{c:.6g}" for c in fitted.fits[name].coefficients)
+                     + f" | {residual:+.3f} |")
+    lines += ["",
+              "| Parameter | Value | Meaning |",
+              "|---|---|---|",
+              f"| idd_off | {fitted.off_na:.6g} nA | supply current with EN low |",
+              f"| cload_fit | {fitted.cload * 1e15:g} fF | the load on OUT in the fitted runs |",
+              f"| rout | {veriloga.ROUT_OHM:g} Ω | OUT's drive resistance |",
+              f"| edge_time | {veriloga.EDGE_S * 1e9:g} ns | OUT's 10 to 90 % edge before rout |",
+              ""]
+    return lines
+
+
 def commit(root, out, plots):
     """The checkout's short commit, noting tracked changes other than the datasheet and its plots."""
     def git(*words):
@@ -568,6 +715,9 @@ def write(folder, out, command, root):
     area = run.report["figures"].get(f"{CELL}.area_um2")
     if not isinstance(area, (int, float)):
         raise DatasheetError(f"{run.folder / 'report.json'}: no figure {CELL}.area_um2")
+    from . import veriloga
+
+    fitted = veriloga.model(folder, root)[1]
     series = {name: _series(run, specs[name]) for name, _ in PLOTS}
     samples = _samples(run, specs[MISMATCH])
     typical = [row for row in found if specs[row.name]["figure"] == specs[MISMATCH]["figure"] and row.tt is not None and row.unit]
@@ -631,6 +781,7 @@ def write(folder, out, command, root):
               "",
               f"![layout of {CELL}]({plots.name}/layout.png)",
               "",
+              *model_lines(fitted, place),
               "## Run",
               "",
               "| Item | Value |",
