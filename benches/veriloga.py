@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The Verilog-A model of bobtau_ring (models/bobtau_ring.va, compiled by make views) under tran's stimulus and
-load, with tran's figures: EN rising at 20 ns, cload on OUT, the same stop time, step and measurement."""
 import json
 import re
 import sys

@@ -159,7 +159,7 @@ def datasheet(args):
         if args.out is not None:
             written = sheet.write(args.run, args.out, "bobtau " + " ".join(args.words), pathlib.Path.cwd())
         else:
-            differences, agreed = sheet.check(args.run, args.check, pathlib.Path.cwd())
+            differences, agreed, points = sheet.check(args.run, args.check, pathlib.Path.cwd())
     except sheet.DatasheetError as error:
         raise Refused(str(error)) from None
     except OSError as error:
@@ -171,7 +171,7 @@ def datasheet(args):
         print(f"bobtau datasheet: {line}")
     if differences:
         return 1
-    print(f"bobtau datasheet: the {agreed} rows of {args.check} agree with the run in {args.run}")
+    print(f"bobtau datasheet: the {agreed} rows and {points} fit points of {args.check} agree with the run in {args.run}")
     return 0
 
 

@@ -1,4 +1,4 @@
-// written by `bobtau veriloga build/signoff/partial -o models/bobtau_ring.va` from a signoff run at commit 730c4d7 and uncommitted changes; do not edit, regenerate
+// written by `bobtau veriloga /work/r1/build/signoff/ring -o models/bobtau_ring.va` from a signoff run at commit 09916b5 and uncommitted changes; do not edit, regenerate
 // bobtau_ring: the behaviour of the ring at the typical corner, fitted to the run's tran figures at 9 points
 // (-40, 27, 125 C at 1.62, 1.8, 1.98 V, 50 fF on OUT). Each figure is a quadratic in dv = V(VDD, VSS) - 1.8 V and
 // dt = T - 27 C, both held to the fitted box; the disabled current is the off bench's figure.
@@ -64,9 +64,13 @@ module bobtau_ring(VDD, VSS, EN, OUT);
         duty = 1e-2 * (duty_0 + duty_v * dv + duty_t * dt + duty_vv * dv * dv + duty_vt * dv * dt + duty_tt * dt * dt);
         en = 0.5 * (1 + tanh((V(EN, VSS) - vdd / 2) / en_width));
 
-        // The time since EN rose runs while EN is high and is held at zero while it is low; it leaks with a time
-        // constant of 1 s, so that it has an operating point with EN high.
-        I(since) <+ 1e-9 * ddt(V(since)) - en * 1e-3 + (1 - en) * 10 * V(since) + 1e-9 * V(since);
+        // The time since EN rose runs while EN is high and is held at zero while it is low. At the operating
+        // point both states are held at zero, so that EN high there counts as EN rising at time zero.
+        I(since) <+ 1e-9 * ddt(V(since));
+        if ($abstime > 0)
+            I(since) <+ -en * 1e-3 + (1 - en) * 10 * V(since);
+        else
+            I(since) <+ V(since);
         elapsed = 1e-6 * V(since);
 
         // OUT's phase in periods: from -1/4 (OUT low) it reaches 0, the first rising edge, at the first-edge
@@ -76,7 +80,11 @@ module bobtau_ring(VDD, VSS, EN, OUT);
             rate = 0;
         else
             rate = freq;
-        I(phase) <+ 1e-9 * ddt(V(phase)) - en * 1e-9 * rate + (1 - en) * 10 * V(phase) + 1e-9 * V(phase);
+        I(phase) <+ 1e-9 * ddt(V(phase));
+        if ($abstime > 0)
+            I(phase) <+ -en * 1e-9 * rate + (1 - en) * 10 * V(phase);
+        else
+            I(phase) <+ V(phase);
         cycles = min(max((elapsed - first) / (start - first), -0.25), 1) + V(phase);
 
         // OUT is high while the phase lies within the duty's part of its period, with edges of about edge_time seconds.

@@ -154,7 +154,7 @@ def test_margin_in_both_orders(numbers, minimum, maximum, margin):
 
 def test_written_then_checked_agrees(sheet, capsys):
     assert cli.main(CHECK) == 0
-    assert capsys.readouterr().out == "bobtau datasheet: the 11 rows of doc/datasheet.md agree with the run in run\n"
+    assert capsys.readouterr().out == "bobtau datasheet: the 18 rows and 9 fit points of doc/datasheet.md agree with the run in run\n"
 
 
 @pytest.mark.parametrize("factor, code", [(1.006, 1), (0.994, 1), (1.004, 0), (0.996, 0)])

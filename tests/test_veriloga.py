@@ -1,5 +1,3 @@
-"""bobtau veriloga: the Verilog-A model written from a signoff run (the fit, its residuals, the refusals), and
---compare, which holds the model's figures to tran's where one signoff sim ran both."""
 import hashlib
 import json
 import math

@@ -1,11 +1,3 @@
-"""The compiled Verilog-A model of bobtau_ring in ngspice: at the 9 fit points against the run's figures that
-doc/datasheet.md holds, with EN low for the whole run, and with EN toggled off and on again.
-
-Each session compiles models/bobtau_ring.va with OpenVAF into its own temporary folder (design review W5),
-and runs every case in one ngspice launch: one instance a supply, each at the three temperatures, and an
-instance held off and one toggled, beside them. This file is also the command of the planted fault
-veriloga_enable_sense (signoff/ring.toml), which must fail it.
-"""
 import importlib.util
 import math
 import pathlib
@@ -63,6 +55,10 @@ def probes(names):
     return [probe for name in names for probe in (f"v(out_{name})", f"v(en_{name})", f"i(vdd_{name})")]
 
 
+# Each session compiles models/bobtau_ring.va into its own folder, because pytest runs before make views on a
+# fresh clone. One launch runs every case: an instance a supply at each temperature, and instances with EN held
+# low, toggled, and tied high from the operating point on.
+# The fault veriloga_enable_sense runs this file.
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """{temp: {instance: Wave}} and the supplies, from one ngspice launch of the compiled model."""
@@ -74,10 +70,10 @@ def runs(tmp_path_factory):
     step = f"pwl(0 0 {tran.EN_AT_S:.9g} 0 {tran.EN_AT_S + tran.EN_EDGE_S:.9g} {{vdd:.9g}})"
     toggle = (f"pwl(0 0 {tran.EN_AT_S:.9g} 0 {tran.EN_AT_S + tran.EN_EDGE_S:.9g} {TOGGLED_VDD:.9g} {OFF_S:.9g} {TOGGLED_VDD:.9g} "
               f"{OFF_S + tran.EN_EDGE_S:.9g} 0 {AGAIN_S:.9g} 0 {AGAIN_S + tran.EN_EDGE_S:.9g} {TOGGLED_VDD:.9g})")
-    names = {f"s{k}": vdd for k, vdd in enumerate(vdds)} | {"off": TOGGLED_VDD, "toggled": TOGGLED_VDD}
+    names = {f"s{k}": vdd for k, vdd in enumerate(vdds)} | {"off": TOGGLED_VDD, "toggled": TOGGLED_VDD, "tied": TOGGLED_VDD}
     cards = ["* the compiled Verilog-A model of bobtau_ring at the fit points, held off, and toggled", ".model model bobtau_ring"]
     for name, vdd in names.items():
-        en = "0" if name == "off" else toggle if name == "toggled" else step.format(vdd=vdd)
+        en = {"off": "0", "toggled": toggle, "tied": f"{vdd:.9g}"}.get(name, step.format(vdd=vdd))
         cards += instance(name, vdd, en)
     cards += [".control", f"pre_osdi {osdi}"]
     for k, temp in enumerate(temps):
@@ -152,3 +148,18 @@ def test_en_low_then_high_first_edge_rises(runs):
         for vdd, name in by_supply.items():
             edges = tran.edges(found[name].time, found[name].out, vdd)
             assert edges and edges[0][1], f"the model's first edge at {temp:g} C, {vdd:g} V is not a rising one"
+
+
+def test_en_high_at_the_operating_point_starts_at_time_zero(runs):
+    """EN tied high counts as EN rising at time zero: the model has an operating point there and starts after the
+    first-edge delay, where a state integrated since EN rose would have none."""
+    waves, supplies, _ = runs
+    points, _ = sheet()
+    vdd = supplies["tied"]
+    for temp, found in waves.items():
+        wave = found["tied"]
+        first = [point["first_edge_ns"] for point in points if point["temp"] == temp and math.isclose(point["vdd"], vdd)]
+        edges = tran.edges(wave.time, wave.out, vdd)
+        assert edges and edges[0][1], f"no rising OUT edge with EN tied high at {temp:g} C"
+        assert math.isclose(edges[0][0] * 1e9, first[0], rel_tol=TOLERANCE), \
+            f"with EN tied high at {temp:g} C the first edge came at {edges[0][0] * 1e9:.6g} ns, not {first[0]:.6g} ns"

@@ -438,7 +438,7 @@ def compare(written, found, path, folder):
 
 
 def check(folder, path, root):
-    """(difference lines, rows compared) of a written datasheet's specification table against the run."""
+    """(difference lines, rows compared, fit points compared) of a written datasheet against the run."""
     run = load(folder, root)
     found = rows(run)
     written = parse_specification(_read(Path(path), "no datasheet to check"), path)
@@ -451,7 +451,7 @@ def check(folder, path, root):
     points = veriloga.read(folder, root)[1]["points"]
     fitted = parse_fit_points(_read(Path(path), "no datasheet to check"), path)
     differences = compare(written, found, path, folder) + compare_fit_points(fitted, points, path, folder)
-    return differences, sum(row.name in written for row in found) + len(points)
+    return differences, sum(row.name in written for row in found), len(points)
 
 
 # writing

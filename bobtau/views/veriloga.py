@@ -1,11 +1,3 @@
-"""The Verilog-A model of bobtau_ring, fitted to a signoff run's transients at the typical corner.
-
-`bobtau veriloga RUN -o models/bobtau_ring.va` reads the tran bench's figures at the 9 points of the
-typical corner (-40, 27 and 125 C at 1.62, 1.8 and 1.98 V) and the off bench's current, fits the
-frequency, the first-edge delay, the third-edge time (start), the active current and the duty each as
-a quadratic in supply and temperature, and writes the model. `bobtau veriloga --compare RUN` holds
-the model's figures against tran's at each point that one `signoff sim` ran both benches.
-"""
 import dataclasses
 import math
 import os
@@ -238,9 +230,13 @@ def text(found, command, commit):
                      f"+ {prefix}_vt * dv * dt + {prefix}_tt * dt * dt);")
     lines += ["        en = 0.5 * (1 + tanh((V(EN, VSS) - vdd / 2) / en_width));",
               "",
-              "        // The time since EN rose runs while EN is high and is held at zero while it is low; it leaks with a time",
-              "        // constant of 1 s, so that it has an operating point with EN high.",
-              "        I(since) <+ 1e-9 * ddt(V(since)) - en * 1e-3 + (1 - en) * 10 * V(since) + 1e-9 * V(since);",
+              "        // The time since EN rose runs while EN is high and is held at zero while it is low. At the operating",
+              "        // point both states are held at zero, so that EN high there counts as EN rising at time zero.",
+              "        I(since) <+ 1e-9 * ddt(V(since));",
+              "        if ($abstime > 0)",
+              "            I(since) <+ -en * 1e-3 + (1 - en) * 10 * V(since);",
+              "        else",
+              "            I(since) <+ V(since);",
               "        elapsed = 1e-6 * V(since);",
               "",
               "        // OUT's phase in periods: from -1/4 (OUT low) it reaches 0, the first rising edge, at the first-edge",
@@ -250,7 +246,11 @@ def text(found, command, commit):
               "            rate = 0;",
               "        else",
               "            rate = freq;",
-              "        I(phase) <+ 1e-9 * ddt(V(phase)) - en * 1e-9 * rate + (1 - en) * 10 * V(phase) + 1e-9 * V(phase);",
+              "        I(phase) <+ 1e-9 * ddt(V(phase));",
+              "        if ($abstime > 0)",
+              "            I(phase) <+ -en * 1e-9 * rate + (1 - en) * 10 * V(phase);",
+              "        else",
+              "            I(phase) <+ V(phase);",
               "        cycles = min(max((elapsed - first) / (start - first), -0.25), 1) + V(phase);",
               "",
               "        // OUT is high while the phase lies within the duty's part of its period, with edges of about edge_time seconds.",

@@ -24,6 +24,13 @@ The figures are from the signoff run in build/signoff/ring (see Run). Least and 
 
 | Row | Name | Limit | Least | tt | Greatest | Worst | Unit | Worst at | Margin (%) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
+| Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.022 | 24.022 | 24.022 | 24.022 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 79.907 | 79.907 | 79.907 | 79.907 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, active supply current, typical corner | tran_idd_tt | none | 44.316 | 44.316 | 44.316 | 44.316 | µA | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.023 | 24.023 | 24.023 | 24.023 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 79.908 | 79.908 | 79.908 | 79.908 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, active supply current, typical corner | model_idd_tt | none | 44.322 | 44.322 | 44.322 | 44.322 | µA | tt cload=5e-14 |  | measured (stretch) |
 | Frequency, typical corner, 27 C, 1.8 V | freq_tt | 16 to 24 | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 | +13.8 | met |
 | Frequency over process, resistor and capacitor corners, -40 to 125 C, 1.62 to 1.98 V | freq_corners | 10 to 36 | 14.474 | 18.207 | 22.502 | 14.474 | MHz | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +37.5 | met |
 | EN rising to the third full-swing output edge | start | at most 300 | 64.269 | 79.907 | 101.95 | 101.95 | ns | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +66.0 | met |
@@ -66,6 +73,45 @@ The layout of bobtau_ring (build/gds/bobtau_ring.gds) covers 1663.8 µm² (its b
 
 ![layout of bobtau_ring](datasheet/layout.png)
 
+## Verilog-A model
+
+models/bobtau_ring.va is a behavioural model of bobtau_ring for simulating a system around it: `bobtau veriloga RUN -o models/bobtau_ring.va` writes it from a signoff run, and doc/views.md says how to include it in an ngspice deck. With EN above half the supply, OUT starts after the first-edge delay, its third edge comes at the start time, and it then runs at the fitted frequency and duty. With EN low, OUT is held low. Each figure is a quadratic in dv = V(VDD, VSS) - 1.8 V and dt = T - 27 °C, fitted by least squares to the tran figures of the run in build/signoff/ring at the 9 points of the typical corner below, with 50 fF on OUT. Outside 1.62 to 1.98 V and -40 to 125 °C, each quadratic keeps its value at the edge of that box. The model's supply current with EN low is the off bench's 1.3437 nA. With EN high it is the fitted current, less the fitted load's charge, plus the charge of the load that OUT drives. The model knows no process corner and no mismatch. The run's goals hold the model's frequency, first-edge delay and start within 2 % of tran's at the typical corner, and its current within 5 %.
+
+### Fit points
+
+The tran bench's figures at the points that the model is fitted to.
+
+| Temperature (°C) | Supply (V) | Frequency (MHz) | First edge (ns) | Start (ns) | Current (µA) | Duty (%) |
+|---|---|---|---|---|---|---|
+| -40 | 1.62 | 16.505 | 27.702 | 89.513 | 33.662 | 56.592 |
+| -40 | 1.8 | 17.913 | 24.099 | 81.069 | 39.506 | 58.51 |
+| -40 | 1.98 | 19.219 | 21.613 | 74.695 | 45.809 | 60.317 |
+| 27 | 1.62 | 16.954 | 27.437 | 87.469 | 37.509 | 53.66 |
+| 27 | 1.8 | 18.207 | 24.022 | 79.907 | 44.316 | 56.257 |
+| 27 | 1.98 | 19.372 | 21.576 | 74.062 | 51.562 | 58.767 |
+| 125 | 1.62 | 18.172 | 26.52 | 82.624 | 44.014 | 50.751 |
+| 125 | 1.8 | 19.2 | 23.395 | 76.409 | 52.251 | 54.184 |
+| 125 | 1.98 | 20.158 | 21.127 | 71.555 | 60.847 | 57.3 |
+
+### Parameters
+
+Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with dv in V and dt in °C. The greatest residual is the largest (fit - tran) / tran over the fit points.
+
+| Figure | Parameter X | Unit | X_0 | X_v | X_t | X_vv | X_vt | X_tt | Greatest residual (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| frequency | freq | MHz | 18.2069 | 6.71799 | 0.00678862 | -1.34568 | -0.0122428 | 3.47302e-05 | -0.029 |
+| first-edge delay | first | ns | 24.0181 | -16.1813 | -0.00387363 | 15.1337 | 0.0118241 | -2.96353e-05 | +0.188 |
+| third-edge time (start) | start | ns | 79.9074 | -37.0386 | -0.0263275 | 26.4841 | 0.0633527 | -0.000107925 | -0.155 |
+| active current | idd | µA | 44.3228 | 39.0296 | 0.0753475 | 6.46142 | 0.0788785 | 5.45893e-05 | -0.039 |
+| duty | duty | % | 56.2854 | 13.7557 | -0.0288054 | -2.6466 | 0.0470712 | 7.0068e-05 | -0.156 |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| idd_off | 1.34365 nA | supply current with EN low |
+| cload_fit | 50 fF | the load on OUT in the fitted runs |
+| rout | 100 Ω | OUT's drive resistance |
+| edge_time | 0.7 ns | OUT's 10 to 90 % edge before rout |
+
 ## Run
 
 | Item | Value |
@@ -73,6 +119,6 @@ The layout of bobtau_ring (build/gds/bobtau_ring.gds) covers 1663.8 µm² (its b
 | Command | `signoff run signoff/ring.toml` |
 | Run folder | build/signoff/ring |
 | signoff version | 1.6c |
-| Verdict | OPEN |
-| Commit | 94000e8 |
+| Verdict | FAIL |
+| Commit | 09916b5 |
 | Date | 2026-12-26 |
