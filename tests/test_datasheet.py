@@ -195,7 +195,7 @@ def test_a_measured_row_missing_from_the_datasheet_fails(sheet, capsys):
 
 @pytest.mark.parametrize("change, says", [
     (lambda folder: edit(folder / "doc/datasheet.md", "| idd_active |", "| idd_sleep |"), "row idd_sleep is not in the run run"),
-    (lambda folder: edit(folder / "doc/datasheet.md", "## Specification", "## Figures"), "no specification table"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "## Specification", "## Figures"), "no table under a heading '## Specification'"),
     (lambda folder: edit(folder / "doc/datasheet.md", "| 18.207 |", "| 18.2x |"), "freq_tt Least '18.2x' is not a number"),
     (lambda folder: edit(folder / "run/spec/table.md", "| Layout area |", "| Area |"), "row 'Area' is not in signoff/ring.toml"),
     (lambda folder: edit(folder / "run/spec/table.md", "| at most 300 |", "| at most 250 |"), "start has the limit 'at most 250'"),
@@ -313,7 +313,7 @@ def test_a_fit_point_that_the_run_lacks_fails(sheet, capsys):
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda folder: edit(folder / "doc/datasheet.md", "### Fit points", "### Points"), "no heading '### Fit points'"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "### Fit points", "### Points"), "no table under a heading '### Fit points'"),
     (lambda folder: set_fit(folder, "27", "1.8", "Start (ns)", "79.9O7"), "can't read the fit point"),
     (lambda folder: edit(folder / "doc/datasheet.md", "| Temperature (°C) |", "| Temp (°C) |"), "the fit points' header is not"),
     (lambda folder: set_fit(folder, "27", "1.98", "Supply (V)", "1.8"), "the fit point at 27 °C, 1.8 V is given twice"),
@@ -327,7 +327,10 @@ def test_check_refuses_garbled_fit_points_in_one_line(sheet, capsys, change, say
 def test_the_rows_of_the_configuration_and_its_includes_are_read(fresh):
     run = datasheet.load("run", ".")
     names = [spec["name"] for spec in run.specs]
-    assert names[:2] == ["tran_first_edge_tt", "tran_start_tt"] and "freq_tt" in names and "model_idd_tt" in names
+    # the locked rows first, then the configuration's own
+    assert names[:2] == ["freq_tt", "freq_corners"] and names[-7:] == ["tran_first_edge_tt", "tran_start_tt", "tran_idd_tt",
+                                                                      "model_freq_tt", "model_first_edge_tt", "model_start_tt",
+                                                                      "model_idd_tt"]
     assert len(names) == len(set(names))
 
 

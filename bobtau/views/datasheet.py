@@ -150,7 +150,7 @@ def _report(path):
 
 
 def _configuration(root, path, seen=()):
-    """[(path, table)] of a configuration and the files it includes, in order."""
+    """[(path, table)] of the files that a configuration includes, in order, and then of the configuration."""
     if path in seen:
         raise DatasheetError(f"{path}: includes itself")
     try:
@@ -161,10 +161,10 @@ def _configuration(root, path, seen=()):
     included = [included] if isinstance(included, str) else included
     if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
         raise DatasheetError(f"{path}: include is not a file or a list of files")
-    found = [(path, table)]
+    found = []
     for name in included:
         found += _configuration(root, Path(name), (*seen, path))
-    return found
+    return found + [(path, table)]
 
 
 def _limits(root, path):
@@ -314,13 +314,13 @@ def specification_lines(found):
     return lines
 
 
-def parse_specification(text, path):
-    """{name: {column: text}} of the specification table under its heading in a written datasheet."""
+def _section_table(text, path, heading):
+    """The lines of the first table under a heading of a written datasheet."""
     lines = text.splitlines()
     try:
-        start = [line.strip() for line in lines].index(HEADING)
+        start = [line.strip() for line in lines].index(heading)
     except ValueError:
-        raise DatasheetError(f"{path}: no specification table (no heading {HEADING!r})") from None
+        raise DatasheetError(f"{path}: no table under a heading {heading!r}") from None
     table = []
     for line in lines[start + 1:]:
         if line.startswith("#"):
@@ -330,7 +330,13 @@ def parse_specification(text, path):
         elif table:
             break
     if len(table) < 2:
-        raise DatasheetError(f"{path}: no table under {HEADING!r}")
+        raise DatasheetError(f"{path}: no table under {heading!r}")
+    return table
+
+
+def parse_specification(text, path):
+    """{name: {column: text}} of the specification table under its heading in a written datasheet."""
+    table = _section_table(text, path, HEADING)
     header = _cells(table[0])
     if header is None or "Name" not in header or any(column not in header for column in (*FIGURES, "Margin (%)")):
         raise DatasheetError(f"{path}: the specification table has no Name, {', '.join(FIGURES)} and Margin (%) columns")
@@ -347,26 +353,6 @@ def parse_specification(text, path):
             raise DatasheetError(f"{path}: the specification row name {row['Name']!r} is empty or given twice")
         found[row["Name"]] = row
     return found
-
-
-def _section_table(text, path, heading):
-    """The lines of the first table under a heading of a written datasheet."""
-    lines = text.splitlines()
-    try:
-        start = [line.strip() for line in lines].index(heading)
-    except ValueError:
-        raise DatasheetError(f"{path}: no heading {heading!r}") from None
-    table = []
-    for line in lines[start + 1:]:
-        if line.startswith("#"):
-            break
-        if line.strip().startswith("|"):
-            table.append(line)
-        elif table:
-            break
-    if len(table) < 2:
-        raise DatasheetError(f"{path}: no table under {heading!r}")
-    return table
 
 
 def parse_fit_points(text, path):
