@@ -188,11 +188,14 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - medium
      - The Verilog-A model runs as a sign-off bench at tt with a ``[[goal]]`` against tran in the
        same run, and CI compares the datasheet's tt figures with the run's.
-     - The goal in ``ring.toml`` (step 10b), and ``bobtau datasheet RUN --check
-       doc/datasheet.md`` in ``make test`` with ``tests/test_datasheet.py`` (step 10a).
-     - Partly covered. ``make test`` runs the datasheet check after ``signoff run``, and it
-       fails where a figure of the committed table differs from the run by more than 0.5 %. The
-       Verilog-A model and its goal are open (``bobtau:veriloga``).
+     - The four goals of ``signoff/ring.toml`` on the ``veriloga`` bench, and ``bobtau datasheet
+       RUN --check doc/datasheet.md`` in ``make test`` with ``tests/test_datasheet.py``.
+     - Covered. ``make test`` runs the datasheet check after ``signoff run``, and it fails where
+       a figure of the committed table or of the model's fit points differs from the run by more
+       than 0.5 %. Every signoff run runs the compiled model at tt, and its goals fail where the
+       model's frequency, first edge or start is more than 2 %, or its current more than 5 %,
+       from tran's in the same run. In the whole run at a9808d4 the model was within 0.015 % of
+       tran on all four.
    * - S1
      - The tran bench passes a ring that starts and then dies. The defined start kicks the ring
        at full size. At ss, resistor low, 125 °C and 1.62 V a ring with a gain of 1.952 per stage
@@ -222,12 +225,16 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - tran also prints ``first_edge_ns`` (EN at vdd/2 to the first full-swing OUT edge), the
        datasheet carries it and the model takes its delay from it. The goals compare first edge
        with first and third with third.
-     - The Verilog-A bench and its two goals, with the views.
-     - Partly built. tran prints ``first_edge_ns``, held to ngspice's own measure within 0.01 ns
+     - The goals ``model_first_edge_ratio`` and ``model_start_ratio`` on the ``veriloga`` bench,
+       and ``tests/test_veriloga_model.py``, which holds the compiled model's first edge and start
+       to the datasheet's at the 9 fit points and after EN is toggled.
+     - Covered. tran prints ``first_edge_ns``, held to ngspice's own measure within 0.01 ns
        (``tests/test_tran.py::test_the_tran_bench_against_ngspice_meas``). The buffer taps n2,
-       which the start holds high, so the first edge is the ring's own first transition, 21.03 ns
-       after EN at tt (``signoff sim`` at dbcc80c), and not EN passing through the buffer. The
-       model and its goals are open (``bobtau:veriloga:first_edge``).
+       which the start holds high, so the first edge is the ring's own first transition and not
+       EN passing through the buffer. The model's delay is fitted to ``first_edge_ns`` (24.018 ns
+       at tt against tran's 24.022 ns) and its start to ``start_ns``. In the whole run at a9808d4
+       the model gave 24.023 ns and 79.908 ns against tran's 24.022 ns and 79.907 ns, and both
+       goals passed.
    * - T1
      - The router could not reach the MiM plates. The stage's OUT net includes the MiM's top
        plate on met4 and VSS its bottom plate on met3, while the router has met1, via1 and met2
@@ -451,8 +458,12 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Stretch rows of the project's own configuration at tt only, for tran's start, first edge
        and current and for the model's four figures. The goals bound model against tran from
        those. The enable fault is a command fault on the compiled-model test.
-     - The goals check in CI and the enable fault entry (step 10b).
-     - Open, not built (``bobtau:veriloga``).
+     - The goals check and the fault ``veriloga_enable_sense`` in every signoff run.
+     - Covered. ``signoff/ring.toml`` adds stretch rows at tt only for tran's first edge, start
+       and current and for the model's four figures, and the goals divide model by tran
+       (frequency by ``freq_tt``). In the whole run at a9808d4 the eight bounds passed, and the
+       fault, whose patch swaps the model's EN sense, failed
+       ``tests/test_veriloga_model.py`` with "OUT ran with EN low".
    * - W3
      - The out-of-fit test held a model fitted to the extracted ring against a schematic
        transient. At tt, 60 °C and 1.7 V the fit gives 17.824 MHz, the extracted tran
@@ -461,8 +472,12 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - high
      - The reference at that point is ``signoff sim signoff/ring.toml tran --corner tt --at
        temp=60 --at vdd=1.7`` on the extracted ring, run after ``signoff run``, within 3 %.
-     - The compiled-model test (step 10b).
-     - Open, not built (``bobtau:veriloga``).
+     - ``bobtau veriloga build/signoff/model_check --compare`` in ``make test``, after ``signoff
+       sim signoff/ring.toml tran veriloga --corner tt --at temp=60 --at vdd=1.7 --samples 0``, and
+       the cases of ``tests/test_veriloga.py`` just past 3 % in both directions.
+     - Covered. Run after the whole run at a9808d4, in its fresh clone, the model gave 17.824 MHz,
+       25.594 ns, 82.693 ns and 42.770 µA against the extracted tran's 17.817 MHz, 25.532 ns,
+       82.629 ns and 42.799 µA (+0.04, +0.24, +0.08 and -0.07 %).
    * - W4
      - The datasheet check at 0.5 % would fail on the jitter row in most CI runs. trnoise does
        not repeat from run to run, and an rms over 200 periods spreads by about 5 % (20,000
@@ -483,5 +498,9 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - medium
      - Each test compiles ``models/bobtau_ring.va`` into its own temporary folder, and
        ``models/`` is not under ``[[rebuilt]]``, because the goals hold the model.
-     - The compiled-model test (step 10b).
-     - Open, not built (``bobtau:veriloga``).
+     - ``tests/test_veriloga_model.py`` and ``tests/test_veriloga.py``.
+     - Covered. Each test session compiles ``models/bobtau_ring.va`` with OpenVAF into its own
+       temporary folder before it runs the model, and ``models/`` is under no ``[[rebuilt]]``
+       entry. The goals fail a model that was not written again after the ring moved. In the
+       whole run at a9808d4 the fault's clean run of ``tests/test_veriloga_model.py`` passed its 5
+       tests.

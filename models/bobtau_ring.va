@@ -1,4 +1,4 @@
-// written by `bobtau veriloga /work/r1/build/signoff/ring -o models/bobtau_ring.va` from a signoff run at commit 09916b5 and uncommitted changes; do not edit, regenerate
+// written by `bobtau veriloga build/signoff/ring -o models/bobtau_ring.va` from a signoff run at commit a9808d4; do not edit, regenerate
 // bobtau_ring: the behaviour of the ring at the typical corner, fitted to the run's tran figures at 9 points
 // (-40, 27, 125 C at 1.62, 1.8, 1.98 V, 50 fF on OUT). Each figure is a quadratic in dv = V(VDD, VSS) - 1.8 V and
 // dt = T - 27 C, both held to the fitted box; the disabled current is the off bench's figure.

@@ -28,7 +28,7 @@ def test_the_review_table_renders_without_a_warning():
 
 @pytest.mark.parametrize("broken", [
     lambda text: text.replace("   * - R5\n", "   * - R5\n     - an extra cell\n", 1),
-    lambda text: text.replace("Open, not built (``bobtau:veriloga``).", "Open, not built (``bobtau:veriloga`).", 1),
+    lambda text: text.replace("(``bobtau:stretch:jitter``).", "(``bobtau:stretch:jitter`).", 1),
 ], ids=["row_too_long", "open_literal"])
 def test_a_broken_table_fails(broken):
     with pytest.raises(docutils.utils.SystemMessage):

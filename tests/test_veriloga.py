@@ -71,15 +71,15 @@ def test_writes_a_model_that_openvaf_compiles(fresh, capsys):
 
 
 def test_the_fit_reproduces_the_run_within_its_printed_residuals(fresh, capsys):
-    """The quadratics evaluated by hand at each point agree with the run's figures as closely as the residuals say."""
+    """The quadratics, summed term by term here at each point, agree with the run's figures as closely as the residuals say."""
     run, found = veriloga.model("run", fresh)
     for name, *_ in veriloga.FITTED:
         fit = found.fits[name]
         for point, residual in zip(found.points, fit.residuals()):
             dv, dt = point.vdd - 1.8, point.temp - 27
             c0, cv, ct, cvv, cvt, ctt = fit.coefficients
-            by_hand = c0 + cv * dv + ct * dt + cvv * dv * dv + cvt * dv * dt + ctt * dt * dt
-            assert math.isclose((by_hand / point.figures[name] - 1) * 100, residual, abs_tol=1e-9)
+            summed = c0 + cv * dv + ct * dt + cvv * dv * dv + cvt * dv * dt + ctt * dt * dt
+            assert math.isclose((summed / point.figures[name] - 1) * 100, residual, abs_tol=1e-9)
             assert abs(residual) < 0.5, f"{name} at {point.temp:g} C, {point.vdd:g} V: residual {residual:+.3f} %"
     assert math.isclose(found.off_na, 1.34365)
     assert found.points[4].figures == {"freq_mhz": 18.207, "first_edge_ns": 24.0219, "start_ns": 79.9066, "idd_ua": 44.3161,

@@ -46,6 +46,13 @@ def sheet():
     return datasheet.parse_fit_points(text, SHEET), datasheet.parse_specification(text, SHEET)
 
 
+def first_edge_ns(points, temp, vdd):
+    """The datasheet's first-edge delay at a fit point."""
+    found = [point["first_edge_ns"] for point in points if point["temp"] == temp and math.isclose(point["vdd"], vdd)]
+    assert len(found) == 1, f"the datasheet has {len(found)} fit points at {temp:g} C, {vdd:g} V"
+    return found[0]
+
+
 def instance(name, vdd, en):
     return [f"vdd_{name} vdd_{name} 0 {vdd:.9g}", f"ven_{name} en_{name} 0 {en}", f"n{name} vdd_{name} 0 en_{name} out_{name} model",
             f"cload_{name} out_{name} 0 {CLOAD:.9g}"]
@@ -126,8 +133,7 @@ def test_en_toggled_restarts_with_the_first_edge_delay(runs):
     vdd = supplies["toggled"]
     for temp, found in waves.items():
         wave = found["toggled"]
-        first = [point["first_edge_ns"] for point in points if point["temp"] == temp and math.isclose(point["vdd"], vdd)]
-        assert len(first) == 1
+        first = first_edge_ns(points, temp, vdd)
         held = (wave.time > OFF_S + 5e-9) & (wave.time < AGAIN_S)
         assert wave.out[held].max() < tran.LOW * vdd, f"OUT ran with EN low after the toggle at {temp:g} C"
         again = wave.time >= AGAIN_S - 1e-9
@@ -137,8 +143,8 @@ def test_en_toggled_restarts_with_the_first_edge_delay(runs):
         assert en is not None and edges, f"no OUT edge after EN rose again at {temp:g} C"
         delay_ns = (edges[0][0] - en) * 1e9
         assert edges[0][1], "the first edge after EN rose again is a falling one"
-        assert math.isclose(delay_ns, first[0], rel_tol=TOLERANCE), \
-            f"after EN rose again at {temp:g} C the first edge came {delay_ns:.6g} ns later, not {first[0]:.6g} ns"
+        assert math.isclose(delay_ns, first, rel_tol=TOLERANCE), \
+            f"after EN rose again at {temp:g} C the first edge came {delay_ns:.6g} ns later, not {first:.6g} ns"
 
 
 def test_en_low_then_high_first_edge_rises(runs):
@@ -158,8 +164,8 @@ def test_en_high_at_the_operating_point_starts_at_time_zero(runs):
     vdd = supplies["tied"]
     for temp, found in waves.items():
         wave = found["tied"]
-        first = [point["first_edge_ns"] for point in points if point["temp"] == temp and math.isclose(point["vdd"], vdd)]
+        first = first_edge_ns(points, temp, vdd)
         edges = tran.edges(wave.time, wave.out, vdd)
         assert edges and edges[0][1], f"no rising OUT edge with EN tied high at {temp:g} C"
-        assert math.isclose(edges[0][0] * 1e9, first[0], rel_tol=TOLERANCE), \
-            f"with EN tied high at {temp:g} C the first edge came at {edges[0][0] * 1e9:.6g} ns, not {first[0]:.6g} ns"
+        assert math.isclose(edges[0][0] * 1e9, first, rel_tol=TOLERANCE), \
+            f"with EN tied high at {temp:g} C the first edge came at {edges[0][0] * 1e9:.6g} ns, not {first:.6g} ns"

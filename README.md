@@ -9,7 +9,7 @@ yet built or met is listed in `signoff/pending`, each row with its reason.
 ## Two commands
 
     make ring    # sets up what is missing (.venv), draws every cell of designs/ into build/, then bobtau signoff build
-    make test    # the same set-up, then the tests, the views, signoff run signoff/ring.toml and the datasheet's check; prints signoff/pending
+    make test    # the same set-up, then the tests, the views, signoff run signoff/ring.toml, the datasheet's check and the model's; prints signoff/pending
 
 `.ci/run` installs what CI needs (apt packages too) and calls `make test`.
 
@@ -41,7 +41,7 @@ every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
   pending list, and it is not a sign-off.
 - Magic, netgen, KLayout and ngspice 45 on the PATH, and the SKY130 kit (sky130A) under
   `$PDK_ROOT`. The tests also run xschem 3.4.7, which netlists the testbenches, and OpenROAD,
-  which reads the LEF abstracts.
+  which reads the LEF abstracts. OpenVAF compiles the Verilog-A model for ngspice.
 - Python 3.11 or newer. `make setup` puts bobtau and its Python dependencies (numpy, scipy,
   sympy, klayout, spicelib, quantiphy, pyyaml, matplotlib, and pytest and docutils for the tests) in
   `.venv`, at the versions pinned in `constraints.txt`.
@@ -57,6 +57,7 @@ every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
 | `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file of any odd stage count gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); the ring and the stage also get their xschem symbol (`build/xschem/CELL.sym`) and LEF abstract (`build/lef/CELL.lef`), see `doc/views.md`; a design that can't be drawn gets one line naming the file and the cause, exit 2, and nothing written |
 | `bobtau datasheet build/signoff/ring -o doc/datasheet.md` | the datasheet of the ring from a signoff run folder: pins, every row of the specification with its least, tt and greatest value, the point of its worst value and its margin, plots in `doc/datasheet/`, the area, the layout and the run; `--check doc/datasheet.md` instead compares the committed table with the run (0.5 %) and exits with 1 where it differs; see `doc/views.md` |
+| `bobtau veriloga build/signoff/ring -o models/bobtau_ring.va` | the ring's Verilog-A model from a signoff run folder: frequency, first-edge delay, start, active current and duty fitted as quadratics in supply and temperature to tran's figures at the 9 typical points, each fit's greatest residual printed; `--compare` instead holds the model's figures within 3 % of tran's in a folder where `signoff sim ... tran veriloga` ran both, and exits with 1 where one differs; see `doc/views.md` |
 | `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring, every coupling counted on both of its nodes, beside its stage's `wiring_ff`; exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` list to size again with (`--json`); see `doc/ring.md` |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project that holds a ring laid out by `bobtau layout` (the ring and its two arrays) |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
@@ -72,6 +73,7 @@ and p2 to an ngspice sweep (`bobtau/fit.py`) and prints them beside bobtau's exa
 `doc/stage.md`). `signoff sim signoff/ring.toml stage_ac --corner tt --schematic` runs it on the
 schematic. `benches/tran.py` and `benches/off.py` are the ring's benches: OUT's frequency, start,
 first edge, current and duty from EN rising, and the current with EN low (see `doc/benches.md`).
+`benches/veriloga.py` measures the compiled Verilog-A model the same way as tran.
 
 ## Pinned versions
 
@@ -127,8 +129,10 @@ arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/pri
 with pfet headers, the defined start and a buffer gated by EN) is drawn whole from
 `designs/ring.yaml` in 1664 µm² and passes drc, lvs and pex, and every binding row passes on its
 extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 5725bf0). The
-ring and the stage have an xschem symbol and a LEF abstract, and `doc/datasheet.md` gives the
-ring's figures from the signoff run at 94000e8 (`doc/views.md`). What is still
+ring and the stage have an xschem symbol and a LEF abstract. `doc/datasheet.md` gives the
+ring's figures, and `models/bobtau_ring.va` is its Verilog-A model, both written from the whole
+signoff run at a9808d4. The goals of every signoff run hold the compiled model to tran at tt, and
+in that run it lay within 0.015 % of tran (`doc/views.md`). What is still
 open, the wiring against the sizing's allowance among it, is on the pending list. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.

@@ -1,9 +1,10 @@
 # Ring benches
 
-The ring's figures come from two command benches, `benches/tran.py` and `benches/off.py`.
-signoff runs each of them once for every corner and every combination of its row's `at` values,
-from the project's root, and judges the `name = value` lines that the bench prints on stdout.
-Both share `benches/bench.py` with the stage's AC bench, `benches/stage_ac.py`.
+The ring's figures come from two command benches, `benches/tran.py` and `benches/off.py`, and
+those of its Verilog-A model from a third, `benches/veriloga.py`. signoff runs each of them once
+for every corner and every combination of its row's `at` values, from the project's root, and
+judges the `name = value` lines that the bench prints on stdout. They share `benches/bench.py`
+with the stage's AC bench, `benches/stage_ac.py`.
 
 ## Running a bench
 
@@ -16,7 +17,7 @@ A bench takes its run from signoff's environment:
 | `SIGNOFF_PROCESS`, `SIGNOFF_RES`, `SIGNOFF_CAP` | the process, resistor and capacitor corners |
 | `SIGNOFF_TEMP` | temperature in °C |
 | `SIGNOFF_VDD` | supply in V |
-| `SIGNOFF_CLOAD` | load on OUT in F, from the row's `at` (tran and off only) |
+| `SIGNOFF_CLOAD` | load on OUT in F, from the row's `at` (tran, off and veriloga) |
 | `SIGNOFF_DIR` | the run's own folder |
 | `SIGNOFF_CORNER` | the corner's name, only recorded |
 
@@ -25,7 +26,10 @@ Before the deck is written, the length of every res_xhigh_po in the netlist is r
 `kit.correct_resistors` for the run's temperature and resistor corner, because ngspice drops the
 kit's temperature coefficient of the resistor body (design review R2). A netlist in which no
 res_xhigh_po is rewritten fails the run. The deck runs in `$SIGNOFF_DIR/run` with one ngspice
-thread, and the bench writes what it measured to `$SIGNOFF_DIR/record.json`.
+thread, and the bench writes what it measured to `$SIGNOFF_DIR/record.json`. signoff hands its
+`[spice]` settings (the compiled model of `[spice] osdi` among them) to ngspice in a `.spiceinit`
+in `$SPICE_USERINIT_DIR`. ngspice reads the run folder's own `.spiceinit` in its place, so
+`bobtau.spice` copies those lines into it after bobtau's own.
 
 A run that can't give its figures prints nothing on stdout, one line on stderr that starts with
 the bench's name (`tran: SIGNOFF_CLOAD not set: run it as signoff's command bench`), and exits
@@ -98,6 +102,19 @@ The `.op` solution is the settled state, because with EN low every ring node is 
 (n1 low and n2 high by the start devices, n3 low by M3) and the headers are off. The bench prints
 `idd_na`, the current from the vdd source in nA. `record.json` also holds the voltages of n1, n2,
 n3 and OUT. A value that ngspice does not print once as a number fails the run.
+
+## veriloga
+
+The deck holds the header, the compiled model as `.model bobtau_ring_va bobtau_ring`, the same
+supply, EN step, load, stop time and step as tran, and the model's instance `ndut vdd 0 en out
+bobtau_ring_va`. `make views` compiles `models/bobtau_ring.va` with OpenVAF into
+`build/models/bobtau_ring.osdi`, which `[spice] osdi` of `signoff/ring.toml` loads. The bench
+measures OUT as tran does and prints the same five figures. OUT also stands for the ring nodes
+in the sustained-swing rule, because the model has no others. The ring's netlist is read only to
+compare its `.subckt bobtau_ring` ports with the model's (VDD VSS EN OUT, in that order), and a
+run whose ring has other ports or another order fails, because a deck that puts the model in the
+ring's place connects it by position. The bench runs at tt only, for the stretch rows that the
+goals compare with tran's (`doc/views.md`).
 
 ## Runs
 

@@ -24,13 +24,6 @@ The figures are from the signoff run in build/signoff/ring (see Run). Least and 
 
 | Row | Name | Limit | Least | tt | Greatest | Worst | Unit | Worst at | Margin (%) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.022 | 24.022 | 24.022 | 24.022 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 79.907 | 79.907 | 79.907 | 79.907 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Ring, active supply current, typical corner | tran_idd_tt | none | 44.316 | 44.316 | 44.316 | 44.316 | µA | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.023 | 24.023 | 24.023 | 24.023 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 79.908 | 79.908 | 79.908 | 79.908 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, active supply current, typical corner | model_idd_tt | none | 44.322 | 44.322 | 44.322 | 44.322 | µA | tt cload=5e-14 |  | measured (stretch) |
 | Frequency, typical corner, 27 C, 1.8 V | freq_tt | 16 to 24 | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 | +13.8 | met |
 | Frequency over process, resistor and capacitor corners, -40 to 125 C, 1.62 to 1.98 V | freq_corners | 10 to 36 | 14.474 | 18.207 | 22.502 | 14.474 | MHz | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +37.5 | met |
 | EN rising to the third full-swing output edge | start | at most 300 | 64.269 | 79.907 | 101.95 | 101.95 | ns | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +66.0 | met |
@@ -42,6 +35,13 @@ The figures are from the signoff run in build/signoff/ring (see Run). Least and 
 | RMS period jitter, noise sources sized against .noise, typical corner | jitter | none |  |  |  |  | ps |  |  | not measured (stretch) |
 | bobtau's predicted frequency against the extracted transient | prediction | at most 15 |  |  |  |  | % |  |  | not measured (stretch) |
 | Single stage: exact-model p1 against the p1 fitted to ngspice's AC sweep | stage_p1 | at most 10 | 0.080846 | 0.080846 | 0.080846 | 0.080846 | % | tt | +99.2 | met (stretch) |
+| Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.022 | 24.022 | 24.022 | 24.022 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 79.907 | 79.907 | 79.907 | 79.907 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, active supply current, typical corner | tran_idd_tt | none | 44.316 | 44.316 | 44.316 | 44.316 | µA | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.023 | 24.023 | 24.023 | 24.023 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 79.908 | 79.908 | 79.908 | 79.908 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, active supply current, typical corner | model_idd_tt | none | 44.322 | 44.322 | 44.322 | 44.322 | µA | tt cload=5e-14 |  | measured (stretch) |
 
 ## Plots
 
@@ -119,6 +119,6 @@ Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with 
 | Command | `signoff run signoff/ring.toml` |
 | Run folder | build/signoff/ring |
 | signoff version | 1.6c |
-| Verdict | FAIL |
-| Commit | 09916b5 |
+| Verdict | OPEN |
+| Commit | a9808d4 |
 | Date | 2026-12-26 |

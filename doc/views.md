@@ -4,13 +4,16 @@
 are written by `bobtau layout` (`make views`) beside the cell's GDS and schematic netlist, into
 `build/xschem/` and `build/lef/`. The committed copies in `xschem/` and `lef/` are compared with
 the ones just built by the `rebuilt` check of `signoff/ring.toml` in every CI run, so a view can't
-describe an older drawing. The datasheet, `doc/datasheet.md`, is written from a whole signoff run
-by `bobtau datasheet` and compared with the run by `make test`.
+describe an older drawing. The ring's Verilog-A model, `models/bobtau_ring.va`, and its datasheet,
+`doc/datasheet.md`, are written from a whole signoff run, by `bobtau veriloga` and `bobtau
+datasheet`. The run's goals hold the model to the extracted ring, and `make test` compares the
+datasheet with the run.
 
 | View | Committed files | Written by | Held by |
 |---|---|---|---|
 | xschem symbol | `xschem/bobtau_ring.sym`, `xschem/bobtau_cs_stage.sym` | `bobtau layout` | `rebuilt`; `tests/test_xschem.py` netlists the testbenches with xschem in batch mode and runs the ring's in ngspice |
 | LEF abstract | `lef/bobtau_ring.lef`, `lef/bobtau_cs_stage.lef` | `bobtau layout` | signoff's `lef` check; `rebuilt`; `tests/test_lef.py` reads each into OpenROAD beside the kit's technology LEF |
+| Verilog-A model | `models/bobtau_ring.va` | `bobtau veriloga RUN -o models/bobtau_ring.va` | the `veriloga` bench and four goals in every signoff run; `tests/test_veriloga_model.py` compiles and runs it; `bobtau veriloga --compare` at a point outside the fit in `make test` |
 | Datasheet | `doc/datasheet.md`, `doc/datasheet/*.png` | `bobtau datasheet RUN -o doc/datasheet.md` (`make datasheet`) | `bobtau datasheet RUN --check doc/datasheet.md` after `signoff run` in `make test` |
 
 ## Symbol
@@ -102,21 +105,120 @@ which is not a whole number of met2 pitches (0.46 µm), so `place_macro` reports
 two pins is off the track grid (MPL-0002, in a floorplan of the abstract committed at ecd3734). A final GDS takes the ring's drawing from `build/gds/bobtau_ring.gds`
 (`make views`), which is not committed.
 
+## Verilog-A model
+
+`models/bobtau_ring.va` is a behavioural model of the ring at the typical corner, for simulating
+a system that the ring clocks. Its module, `bobtau_ring`, has the cell's ports in the cell's
+order (VDD VSS EN OUT), so it can take the subcircuit's place in a deck.
+
+| EN | OUT | Current from VDD |
+|---|---|---|
+| below half the supply | held low | the off bench's figure, `idd_off` |
+| rises above half the supply | rises after the first-edge delay, gives its third edge at the start time, then runs at the fitted frequency and duty | the fitted active current, less the charge of the fitted load, plus the charge of the load on OUT |
+
+The frequency, the first-edge delay, the start time, the active current and the duty are each a
+quadratic in dv = V(VDD, VSS) - 1.8 V and dt = T - 27 °C. `bobtau veriloga RUN -o
+models/bobtau_ring.va` fits them by least squares to tran's figures at the 9 points of the
+typical corner (-40, 27 and 125 °C at 1.62, 1.8 and 1.98 V, 50 fF on OUT) in a whole signoff
+run, and prints each fit's greatest residual. The model's first line names the command and the
+commit. The temperature is the circuit's (`$temperature`, in kelvin). Outside 1.62 to 1.98 V and
+-40 to 125 °C each quadratic keeps its value at the edge of that box. The datasheet lists the
+fit points and the parameters.
+
+| Figure | Greatest residual | At |
+|---|---|---|
+| frequency | -0.029 % | -40 °C, 1.8 V |
+| first-edge delay | +0.188 % | -40 °C, 1.8 V |
+| start | -0.155 % | 125 °C, 1.8 V |
+| active current | -0.039 % | 125 °C, 1.8 V |
+| duty | -0.156 % | 27 °C, 1.98 V |
+
+These residuals are those that `bobtau veriloga` printed for the committed model, written from the
+whole run at a9808d4.
+
+Two internal nodes carry the timing, each driven through `ddt`: the time since EN rose, and the
+periods run since the start. The delays are straight functions of the first, so the first edge
+and the start come at the fitted times, and the second integrates the frequency, so a supply
+that moves during a run moves the frequency from then on. An event's latched time is not used,
+because an `@(cross())` body ran on every step under OpenVAF and ngspice 45 (design review of
+steps 10 and 11). At the operating point both nodes are held at zero, so EN high there counts as
+EN rising at time zero. OUT is driven from a source with 0.7 ns edges (10 to 90 %) through
+100 Ω (`edge_time`, `rout`). The model knows no process corner, no mismatch and no noise, and
+its delays do not depend on the load.
+
+### Using the model in ngspice
+
+Compile the model with OpenVAF (`make views` does this), load it before the circuit is read, and
+place it as a device whose name starts with N, ngspice's letter for a compiled model:
+
+    openvaf models/bobtau_ring.va -o build/models/bobtau_ring.osdi
+
+    * a sensor front end clocked by bobtau_ring's model
+    .model clock bobtau_ring
+    vdd vdd 0 1.8
+    ven en 0 pwl(0 0 20n 0 21n 1.8)
+    nclock vdd 0 en clk clock
+    cclk clk 0 50f
+    .control
+    pre_osdi build/models/bobtau_ring.osdi
+    option temp=60
+    tran 0.1n 1.3u
+    .endc
+    .end
+
+`pre_osdi` in `.control`, or `osdi` in a `.spiceinit`, loads the model. A parameter such as
+`rout` can be given on the `.model` line. The deck needs no kit models unless the rest of the
+circuit does.
+
+### How the model is held to the ring
+
+In every signoff run the `veriloga` bench (`doc/benches.md`) runs the compiled model with tran's
+stimulus and load at tt. Stretch rows at tt only record tran's first edge, start and current and
+the model's four figures, and four goals bound the model's figure over tran's: frequency, first
+edge and start within 2 %, current within 5 %. A binding row's figure is its worst over its
+points, so the goals use these rows. A model not written again after the ring moved fails the
+goals.
+
+| Goal | Model | tran | Ratio |
+|---|---|---|---|
+| `model_freq_ratio` | 18.2069 MHz | 18.207 MHz | 0.99999 |
+| `model_first_edge_ratio` | 24.0229 ns | 24.0219 ns | 1.00004 |
+| `model_start_ratio` | 79.9079 ns | 79.9066 ns | 1.00002 |
+| `model_idd_ratio` | 44.3225 µA | 44.3161 µA | 1.00014 |
+
+The figures are from the whole run at a9808d4.
+
+`make test` also runs both benches at tt, 60 °C and 1.7 V, a point outside the fit, on the
+extracted ring, and `bobtau veriloga build/signoff/model_check --compare` fails where the model's
+frequency, first edge, start or current differs from tran's by more than 3 %. Run so after the
+whole run at a9808d4, in its fresh clone, the model gave 17.824 MHz, 25.594 ns, 82.693 ns and
+42.770 µA, and the extracted ring 17.817 MHz, 25.532 ns, 82.629 ns and 42.799 µA.
+
+`tests/test_veriloga_model.py` compiles the committed model into a temporary folder and runs it
+in one ngspice launch: at the 9 fit points against the datasheet's figures within 1 %, with EN
+low for the whole run (OUT low, the disabled current), with EN toggled off and on (the restart
+comes after the first-edge delay), and with EN tied high. The planted fault
+`tests/faults/veriloga_enable_sense.patch` swaps the model's EN sense in a copy, and signoff
+expects that test to fail.
+
 ## Datasheet
 
 `bobtau datasheet RUN -o doc/datasheet.md` writes the datasheet from a signoff run folder
 (`build/signoff/ring` after `make signoff`). `make datasheet` runs the sign-off and then this
-command. The datasheet holds the pin table, every row of the specification with its limit, its
-least, tt and greatest value, the point of its worst value and its margin, the plots in
-`doc/datasheet/`, the area and a picture of the layout, and the run that made them. Its first
-line names the command. The committed datasheet was written from the whole signoff run at
-94000e8 (`make datasheet` in a fresh clone), whose figures are the same as those of the run at
-5725bf0 that `doc/ring.md` reports.
+command. The datasheet holds the pin table, every row of the specification and of the
+configuration's own stretch rows with its limit, its least, tt and greatest value, the point of
+its worst value and its margin, the plots in `doc/datasheet/`, the area and a picture of the
+layout, the Verilog-A model's fit points and parameters, and the run that made them. Its first
+line names the command. The committed datasheet was written from the whole signoff run at a9808d4
+in a fresh clone, whose figures are the same as those of the run at 5725bf0 that `doc/ring.md`
+reports.
 
-`bobtau datasheet RUN --check doc/datasheet.md` rebuilds the specification table from the run and
-compares it with the committed one. It fails where a least, tt, greatest or worst value differs by
-more than 0.5 %, where a margin differs by more than 0.5 percentage points, where the run lacks
-a row that the datasheet holds, and where the run measured a row that the datasheet leaves empty.
+`bobtau datasheet RUN --check doc/datasheet.md` rebuilds the specification table and the fit
+points from the run and compares them with the committed ones. It fails where a least, tt,
+greatest or worst value or a fit point's figure differs by more than 0.5 %, where a margin
+differs by more than 0.5 percentage points, where the run lacks a row or fit point that the
+datasheet holds, and where the run measured a row or fit point that the datasheet lacks or
+leaves empty.
 A missing or unreadable run folder fails with one line. `make test` runs the check after
 `signoff run`, so the committed datasheet must be written again whenever the design moves a
 figure by more than that. The jitter row differs from run to run, and it will be compared within
