@@ -231,10 +231,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
      - Covered. tran prints ``first_edge_ns``, held to ngspice's own measure within 0.01 ns
        (``tests/test_tran.py::test_the_tran_bench_against_ngspice_meas``). The buffer taps n2,
        which the start holds high, so the first edge is the ring's own first transition and not
-       EN passing through the buffer. The model's delay is fitted to ``first_edge_ns`` (24.018 ns
-       at tt against tran's 24.022 ns) and its start to ``start_ns``. In the whole run at a9808d4
-       the model gave 24.023 ns and 79.908 ns against tran's 24.022 ns and 79.907 ns, and both
-       goals passed.
+       EN passing through the buffer. The model's delay is fitted to ``first_edge_ns`` and its
+       start to ``start_ns``. Written from the whole run at a9808d4, its delay is 24.018 ns at tt
+       against tran's 24.022 ns, and in that run the model gave 24.023 ns and 79.908 ns against
+       tran's 24.022 ns and 79.907 ns, and both goals passed.
    * - T1
      - The router could not reach the MiM plates. The stage's OUT net includes the MiM's top
        plate on met4 and VSS its bottom plate on met3, while the router has met1, via1 and met2

@@ -214,7 +214,7 @@ def test_check_refuses_in_one_line(sheet, capsys, change, says):
     (lambda folder: edit(folder / "run/spec/values.csv", "18.207,MHz,layout", "18.2O7,MHz,layout"), "line 2: the value '18.2O7' is not a number"),
     (lambda folder: drop(folder / "run/spec/values.csv", "freq_corners,sf cload=5e-14 temp=27 vdd=1.98,"),
      "no freq_corners value at sf temp=27 vdd=1.98"),
-    (lambda folder: edit(folder / "run/spec/tran/tt_cload_5e-14_sample_7/command.log", "freq_mhz", "freq"), "no line freq_mhz = number"),
+    (lambda folder: edit(folder / "run/spec/tran/tt_cload_5e-14_sample_7/command.log", "freq_mhz", "freq"), "0 lines freq_mhz = number, not one"),
     (lambda folder: edit(folder / "build/cells/bobtau_ring.spice", "W=5 L=6", "W=5 L=7"), "has changed since the run"),
     (lambda folder: (folder / "build/gds/bobtau_ring.gds").unlink(), "build/gds/bobtau_ring.gds: no such file"),
     (lambda folder: inputs(folder, lambda names: names.pop("build/gds/bobtau_ring.gds")), "0 inputs are a gds/bobtau_ring.gds, not one"),

@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from bobtau import cli, design
-from bobtau.views import veriloga
+from bobtau.views import datasheet, veriloga
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests/fixtures/signoff_run"
@@ -72,7 +72,7 @@ def test_writes_a_model_that_openvaf_compiles(fresh, capsys):
 
 def test_the_fit_reproduces_the_run_within_its_printed_residuals(fresh, capsys):
     """The quadratics, summed term by term here at each point, agree with the run's figures as closely as the residuals say."""
-    run, found = veriloga.model("run", fresh)
+    found = veriloga.model(datasheet.load("run", fresh))
     for name, *_ in veriloga.FITTED:
         fit = found.fits[name]
         for point, residual in zip(found.points, fit.residuals()):
@@ -144,6 +144,26 @@ def test_a_garbled_figure_writes_nothing(fresh, capsys, old, new, says):
     edit(fresh / tran_log("27", "1.8"), old, new)
     assert cli.main(WRITE) == 2
     assert says in one_error(capsys)
+    assert list((fresh / "models").iterdir()) == []
+
+
+@pytest.mark.parametrize("row", ["freq_corners", "start", "idd_active", "duty", "idd_disabled"])
+def test_a_configuration_without_a_row_that_holds_the_figures_writes_nothing(fresh, capsys, row):
+    """values.csv holds each fitted figure but the first edge under its row, and each is held to the log's."""
+    # the row dropped from the limits and from the run alike, so that the run still reads
+    path = fresh / "signoff/ring.limits.toml"
+    blocks = path.read_text().split("\n[[spec]]\n")
+    dropped = [block for block in blocks if block.startswith(f'name = "{row}"\n')]
+    kept = [block for block in blocks if block not in dropped]
+    assert len(dropped) == 1
+    about = next(line for line in dropped[0].splitlines() if line.startswith("about = ")).split('"')[1]
+    path.write_text("\n[[spec]]\n".join(kept))
+    table = fresh / "run/spec/table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(True) if not line.startswith(f"| {about} |")))
+    values = fresh / "run/spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith(f"{row},")))
+    assert cli.main(WRITE) == 2
+    assert f"signoff/ring.toml: no row {row}" in one_error(capsys)
     assert list((fresh / "models").iterdir()) == []
 
 

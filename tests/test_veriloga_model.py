@@ -78,7 +78,7 @@ def runs(tmp_path_factory):
     toggle = (f"pwl(0 0 {tran.EN_AT_S:.9g} 0 {tran.EN_AT_S + tran.EN_EDGE_S:.9g} {TOGGLED_VDD:.9g} {OFF_S:.9g} {TOGGLED_VDD:.9g} "
               f"{OFF_S + tran.EN_EDGE_S:.9g} 0 {AGAIN_S:.9g} 0 {AGAIN_S + tran.EN_EDGE_S:.9g} {TOGGLED_VDD:.9g})")
     names = {f"s{k}": vdd for k, vdd in enumerate(vdds)} | {"off": TOGGLED_VDD, "toggled": TOGGLED_VDD, "tied": TOGGLED_VDD}
-    cards = ["* the compiled Verilog-A model of bobtau_ring at the fit points, held off, and toggled", ".model model bobtau_ring"]
+    cards = ["* the compiled Verilog-A model of bobtau_ring at the fit points, held off, toggled and tied on", ".model model bobtau_ring"]
     for name, vdd in names.items():
         en = {"off": "0", "toggled": toggle, "tied": f"{vdd:.9g}"}.get(name, step.format(vdd=vdd))
         cards += instance(name, vdd, en)
@@ -93,10 +93,7 @@ def runs(tmp_path_factory):
         time, values = tran.read_columns(folder / f"wave{k}.txt", probes(names))
         waves[temp] = {name: tran.Wave(time, values[3 * j], values[3 * j + 1], {"out": values[3 * j]}, -values[3 * j + 2])
                        for j, name in enumerate(names)}
-    return waves, {name: vdd for name, vdd in names.items()}, {vdd: name for name, vdd in names.items() if name.startswith("s")}
-
-
-FIGURES = ("freq_mhz", "first_edge_ns", "start_ns", "idd_ua", "duty_pct")
+    return waves, names, {vdd: name for name, vdd in names.items() if name.startswith("s")}
 
 
 def test_model_at_the_fit_points(runs):
@@ -107,7 +104,7 @@ def test_model_at_the_fit_points(runs):
     for point in points:
         found = tran.measure(waves[point["temp"]][by_supply[point["vdd"]]], point["vdd"])
         assert found["no_clock"] is None, f"the model runs no clock at {point['temp']:g} C, {point['vdd']:g} V: {found['no_clock']}"
-        for name in FIGURES:
+        for name in tran.FIGURES:
             difference = found["figures"][name] / point[name] - 1
             if abs(difference) > TOLERANCE:
                 misses.append(f"{name} at {point['temp']:g} C, {point['vdd']:g} V: model {found['figures'][name]:.6g}, "

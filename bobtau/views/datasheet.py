@@ -427,15 +427,16 @@ def check(folder, path, root):
     """(difference lines, rows compared, fit points compared) of a written datasheet against the run."""
     run = load(folder, root)
     found = rows(run)
-    written = parse_specification(_read(Path(path), "no datasheet to check"), path)
+    text = _read(Path(path), "no datasheet to check")
+    written = parse_specification(text, path)
     names = {row.name for row in found}
     strange = [name for name in written if name not in names]
     if strange:
         raise DatasheetError(f"{path}: row {strange[0]} is not in the run {folder}")
     from . import veriloga
 
-    points = veriloga.read(folder, root)[1]["points"]
-    fitted = parse_fit_points(_read(Path(path), "no datasheet to check"), path)
+    points = veriloga.read(run)["points"]
+    fitted = parse_fit_points(text, path)
     differences = compare(written, found, path, folder) + compare_fit_points(fitted, points, path, folder)
     return differences, sum(row.name in written for row in found), len(points)
 
@@ -515,6 +516,20 @@ def _series(run, spec):
     return corners, table
 
 
+def figures(log, names):
+    """{name: number} of the "name = number" lines that a bench printed into its command.log, each once."""
+    text = _read(log, "the bench's figures are read from it")
+    found = {}
+    for name in names:
+        given = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(given) != 1:
+            raise DatasheetError(f"{log}: {len(given)} lines {name} = number, not one")
+        if not re.fullmatch(NUMBER, given[0]) or not math.isfinite(float(given[0])):
+            raise DatasheetError(f"{log}: {name} = {given[0]!r} is not a number")
+        found[name] = float(given[0])
+    return found
+
+
 def _samples(run, spec):
     """The mismatch samples' figures, from their logs."""
     bench, _, key = spec["figure"].partition(".")
@@ -525,11 +540,7 @@ def _samples(run, spec):
         folders = sorted((run.folder / "spec" / bench).glob(f"*_sample_{k}"))
         if len(folders) != 1:
             raise DatasheetError(f"{run.folder / 'spec' / bench}: {len(folders)} folders of sample {k}, not one")
-        log = folders[0] / "command.log"
-        given = re.findall(rf"^\s*{re.escape(key)}\s*=\s*(\S+)\s*$", _read(log, "the sample's figures are read from it"), re.M)
-        if len(given) != 1 or not re.fullmatch(NUMBER, given[0]):
-            raise DatasheetError(f"{log}: no line {key} = number")
-        numbers.append(float(given[0]))
+        numbers.append(figures(folders[0] / "command.log", [key])[key])
     return numbers
 
 
@@ -703,7 +714,7 @@ def write(folder, out, command, root):
         raise DatasheetError(f"{run.folder / 'report.json'}: no figure {CELL}.area_um2")
     from . import veriloga
 
-    fitted = veriloga.model(folder, root)[1]
+    fitted = veriloga.model(run)
     series = {name: _series(run, specs[name]) for name, _ in PLOTS}
     samples = _samples(run, specs[MISMATCH])
     typical = [row for row in found if specs[row.name]["figure"] == specs[MISMATCH]["figure"] and row.tt is not None and row.unit]

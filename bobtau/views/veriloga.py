@@ -28,7 +28,6 @@ COMPARE_TOLERANCE = 0.03
 # what the model's drive is: a source with edges of EDGE_S (10 to 90 %) through ROUT_OHM
 EDGE_S = 0.7e-9
 ROUT_OHM = 100.0
-NUMBER = datasheet.NUMBER
 
 
 class ModelError(ValueError):
@@ -67,20 +66,6 @@ class Model:
     off_na: float
 
 
-def _figures(log, names):
-    """{name: number} of the "name = number" lines of a bench's command.log, each once."""
-    text = datasheet._read(log, "the bench's figures are read from it")
-    found = {}
-    for name in names:
-        given = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(given) != 1:
-            raise ModelError(f"{log}: {len(given)} lines {name} = number, not one")
-        if not re.fullmatch(NUMBER, given[0]) or not math.isfinite(float(given[0])):
-            raise ModelError(f"{log}: {name} = {given[0]!r} is not a number")
-        found[name] = float(given[0])
-    return found
-
-
 def _folder(run, bench, where):
     """The run folder of one point of a bench: its name is the point's where, its header's first line names it."""
     folder = run.folder / "spec" / bench / where.replace(" ", "_").replace("=", "_")
@@ -102,11 +87,10 @@ def _where(run, row, corner, settings):
     return found[0]
 
 
-def read(folder, root):
-    """(run, Model data without fits) of a signoff run: the 9 typical points and the disabled current."""
-    run = datasheet.load(folder, root)
+def read(run):
+    """The Model's data without fits from a loaded signoff run: the 9 typical points and the disabled current."""
     specs = {spec["name"]: spec for spec in run.specs}
-    for name in (ROW, OFF_ROW):
+    for name in (ROW, OFF_ROW, *HELD.values()):
         if name not in specs:
             raise ModelError(f"{run.limits_path}: no row {name}")
     at = specs[ROW].get("at", {})
@@ -119,12 +103,11 @@ def read(folder, root):
         for vdd in vdds:
             value = _where(run, ROW, "tt", {"temp": temp, "vdd": vdd})
             folder_ = _folder(run, "tran", value.where)
-            figures = _figures(folder_ / "command.log", [name for name, *_ in FITTED])
+            figures = datasheet.figures(folder_ / "command.log", [name for name, *_ in FITTED])
             for name, row in HELD.items():
-                if row in specs:
-                    held = _where(run, row, "tt", {"temp": temp, "vdd": vdd}).value
-                    if not math.isclose(held, figures[name], rel_tol=1e-5):
-                        raise ModelError(f"{folder_ / 'command.log'}: {name} = {figures[name]:g}, but values.csv holds {held:g} for {row} there")
+                held = _where(run, row, "tt", {"temp": temp, "vdd": vdd}).value
+                if not math.isclose(held, figures[name], rel_tol=1e-5):
+                    raise ModelError(f"{folder_ / 'command.log'}: {name} = {figures[name]:g}, but values.csv holds {held:g} for {row} there")
             points.append(Point(float(temp), float(vdd), folder_, figures))
     for point in points:
         f = point.figures
@@ -132,10 +115,10 @@ def read(folder, root):
             raise ModelError(f"{point.folder / 'command.log'}: no running clock (freq_mhz {f['freq_mhz']:g}, first_edge_ns "
                              f"{f['first_edge_ns']:g}, start_ns {f['start_ns']:g}, duty_pct {f['duty_pct']:g})")
     off = _where(run, OFF_ROW, "tt", {})
-    off_na = _figures(_folder(run, "off", off.where) / "command.log", [OFF_FIGURE])[OFF_FIGURE]
+    off_na = datasheet.figures(_folder(run, "off", off.where) / "command.log", [OFF_FIGURE])[OFF_FIGURE]
     if not math.isclose(off_na, off.value, rel_tol=1e-5) or off_na < 0:
         raise ModelError(f"{run.folder / 'spec/off'}: {OFF_FIGURE} = {off_na:g}, values.csv holds {off.value:g}")
-    return run, dict(vdd0=float(tt["vdd"]), temp0=float(tt["temp"]), vdds=tuple(map(float, vdds)), temps=tuple(map(float, temps)),
+    return dict(vdd0=float(tt["vdd"]), temp0=float(tt["temp"]), vdds=tuple(map(float, vdds)), temps=tuple(map(float, temps)),
                      cload=float(at["cload"]), points=tuple(points), off_na=off_na)
 
 
@@ -161,11 +144,11 @@ def greatest(fit_, points):
     return residuals[k], points[k]
 
 
-def model(folder, root):
-    """(run, Model) of a signoff run."""
-    run, data = read(folder, root)
+def model(run):
+    """The Model of a loaded signoff run."""
+    data = read(run)
     fits = {name: fit(data["points"], name, data["vdd0"], data["temp0"]) for name, *_ in FITTED}
-    return run, Model(fits=fits, **data)
+    return Model(fits=fits, **data)
 
 
 def _real(number):
@@ -286,7 +269,8 @@ def write(folder, out, command, root):
         raise ModelError(f"-o {out}: a folder, not a file")
     if not out.parent.is_dir():
         raise ModelError(f"-o {out}: no folder {out.parent}")
-    run, found = model(folder, root)
+    run = datasheet.load(folder, root)
+    found = model(run)
     build = datasheet._build(run)
     datasheet._input(run, Path(root), (build / "cells" / f"{datasheet.CELL}.spice").as_posix())
     source = text(found, command, datasheet.commit(root, out, out))
@@ -330,7 +314,7 @@ def compare(folder, tolerance=COMPARE_TOLERANCE):
         raise ModelError(f"{folder}: the point {alone!r} was run by one of tran and veriloga only")
     rows = []
     for where in sorted(transient):
-        ours, theirs = _figures(transient[where], COMPARED), _figures(modelled[where], COMPARED)
+        ours, theirs = datasheet.figures(transient[where], COMPARED), datasheet.figures(modelled[where], COMPARED)
         for name in COMPARED:
             if ours[name] <= 0:
                 raise ModelError(f"{transient[where]}: {name} = {ours[name]:g} is no figure to compare with")
