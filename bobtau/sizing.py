@@ -4,7 +4,7 @@ import functools
 import math
 from pathlib import Path
 
-from . import design, ring
+from . import design, large_signal, launch, ring
 from .table import aligned
 from .layout.devices import MimSize, NfetSize, ResSize
 from .layout.rules import RES_XHIGH_PO_MIN_L_UM, um
@@ -212,8 +212,9 @@ def _raised(found):
 
 @dataclasses.dataclass
 class Estimates(Model):
-    """bobtau's estimate through ring.py, with its cache and a count of its launches and transients.
-    Its launches run up to workers at once; the large-signal model steps every ring of a batch together."""
+    """bobtau's estimate through ring.py, launch.py and large_signal.py, with its cache and a count of its
+    launches and transients. Its launches run up to workers at once; the large-signal model steps every
+    ring of a batch together."""
     cache: Path = Path("build/ring")
     transients_folder: Path = Path("build/ring/transients")
     launches: int = 0
@@ -221,9 +222,9 @@ class Estimates(Model):
     workers: int = 1
 
     def _figures(self, jobs):
-        answers, launches = ring.launch(jobs, self.cache, self.workers)
+        answers, launches = launch.launch(jobs, self.cache, self.workers)
         self.launches += launches
-        return [(ring.stage_figures(layout, point, printed), tables) for (layout, point), (printed, tables) in zip(jobs, answers)]
+        return [(launch.stage_figures(layout, point, printed), tables) for (layout, point), (printed, tables) in zip(jobs, answers)]
 
     def start_many(self, jobs):
         """Least stage gain, its stage and the nodal critical gain of each job."""
@@ -241,7 +242,7 @@ class Estimates(Model):
             items.append({"figures": figures, "tables": [tables[stage.nfet] for stage in layout.stages], "vdd_v": point.vdd_v,
                           "guess_hz": estimated["describing"]["freq_hz"], "point": point})
             small.append((index, estimated["start_margin"]))
-        for (index, margin), large in zip(small, ring.large_signal(items)):
+        for (index, margin), large in zip(small, large_signal.large_signal(items)):
             found[index] = large if isinstance(large, Exception) else {"freq_hz": float(large["freq_hz"]), "idd_a": float(large["idd_a"]),
                                                                        "swing_v": large["swing_v"], **margin}
         return found
@@ -264,7 +265,7 @@ class Estimates(Model):
 
     def transient(self, layout, point, guess_hz, name):
         folder = Path(self.transients_folder) / f"{len(self.transients) + 1}_{name}"
-        found = ring.transient(layout, point, guess_hz, folder)
+        found = launch.transient(layout, point, guess_hz, folder)
         self.launches += 1
         self.transients.append(name)
         return {"freq_hz": float(found["freq_hz"]), "idd_a": float(found["idd_a"])}

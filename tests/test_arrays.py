@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from bobtau import cli, design, kit, ring, sizing, views
+from bobtau import cli, design, kit, launch, ring, sizing, views
 from bobtau.layout import arrays, cells, checks, layers
 from bobtau.layout.devices import MimSize, ResSize
 
@@ -112,7 +112,7 @@ def test_the_kit_refuses_a_count_that_is_no_whole_number_of_one_or_more(value):
 
 
 def test_the_estimate_deck_holds_every_segment_and_unit():
-    deck = "\n".join(ring.core_deck(DEFAULT, ring.Point("tt", 27.0, 1.8)))
+    deck = "\n".join(launch.core_deck(DEFAULT, ring.Point("tt", 27.0, 1.8)))
     for k in (1, 2, 3):
         assert f"xr{k}_1 r{k} s{k}_1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=" in deck
         assert f"xr{k}_2 s{k}_1 n{k} 0 sky130_fd_pr__res_xhigh_po w=0.35 l=" in deck

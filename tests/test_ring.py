@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import yaml
 
-from bobtau import cli, design, ring, spice
+from bobtau import cli, design, large_signal, launch, ring, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -130,17 +130,17 @@ def test_printed_figures_missing_twice_or_garbled_fail():
     good = "\n".join(f"{name} = 1.0e-06" for name in
                      ["idd"] + [f"{kind}{k}" for kind in ("vn", "ir", "it") for k in (1, 2, 3)]
                      + [f"y{a}{b}{k}_{part}" for k in (1, 2, 3) for a in "gd" for b in "gd" for part in ("re", "im")])
-    assert len(ring.parse(good, loaded)) == 1 + 9 + 24
+    assert len(launch.parse(good, loaded)) == 1 + 9 + 24
     with pytest.raises(ring.RingError, match="printed no ydd3_im"):
-        ring.parse(good.replace("ydd3_im = 1.0e-06", ""), loaded)
+        launch.parse(good.replace("ydd3_im = 1.0e-06", ""), loaded)
     with pytest.raises(ring.RingError, match="printed idd twice"):
-        ring.parse(good + "\nidd = 2.0e-06", loaded)
+        launch.parse(good + "\nidd = 2.0e-06", loaded)
     with pytest.raises(ring.RingError, match="printed no vn2"):
-        ring.parse(good.replace("vn2 = 1.0e-06", "vn2 = 1.0e-06x"), loaded)
+        launch.parse(good.replace("vn2 = 1.0e-06", "vn2 = 1.0e-06x"), loaded)
 
 
 def table_rows(shift=0.0, still=False):
-    axis = ring.TABLE_AXIS
+    axis = launch.TABLE_AXIS
     vg, vd = np.meshgrid(axis, axis, indexing="ij")
     current, charge = 1e-5 * vg**2 * np.tanh(vd), 1e-15 * (vg + 0.3 * vd)
     columns = []
@@ -151,31 +151,31 @@ def table_rows(shift=0.0, still=False):
 
 
 def test_a_garbled_device_table_fails(tmp_path):
-    axis = ring.TABLE_AXIS
+    axis = launch.TABLE_AXIS
     np.savetxt(tmp_path / "good.txt", table_rows())
-    current, gate, _ = ring.read_table(tmp_path / "good.txt")
+    current, gate, _ = launch.read_table(tmp_path / "good.txt")
     assert current.shape == (axis.size, axis.size)
     # the vg index first, then vd
     assert current[40, 10] == pytest.approx(1e-5 * axis[40]**2 * math.tanh(axis[10]))
     assert gate[10, 40] == pytest.approx(1e-15 * (axis[10] + 0.3 * axis[40]))
     np.savetxt(tmp_path / "wide.txt", np.column_stack([table_rows(), table_rows()[:, :2]]))
     with pytest.raises(ring.RingError, match="columns"):
-        ring.read_table(tmp_path / "wide.txt")
+        launch.read_table(tmp_path / "wide.txt")
     np.savetxt(tmp_path / "short.txt", table_rows()[:-1])
     with pytest.raises(ring.RingError, match="rows"):
-        ring.read_table(tmp_path / "short.txt")
+        launch.read_table(tmp_path / "short.txt")
     np.savetxt(tmp_path / "swept.txt", table_rows(shift=0.01))
     with pytest.raises(ring.RingError, match="does not sweep VD"):
-        ring.read_table(tmp_path / "swept.txt")
+        launch.read_table(tmp_path / "swept.txt")
     np.savetxt(tmp_path / "still.txt", table_rows(still=True))
     with pytest.raises(ring.RingError, match="stands still"):
-        ring.read_table(tmp_path / "still.txt")
+        launch.read_table(tmp_path / "still.txt")
     with pytest.raises(ring.RingError, match="can't read"):
-        ring.read_table(tmp_path / "missing.txt")
+        launch.read_table(tmp_path / "missing.txt")
 
 
 def square(f_hz, periods, low=0.1, high=1.3, decay=1.0):
-    t = np.linspace(0, periods / f_hz, periods * ring.SAMPLES_PER_PERIOD + 1)
+    t = np.linspace(0, periods / f_hz, periods * large_signal.SAMPLES_PER_PERIOD + 1)
     envelope = decay ** (t * f_hz)
     wave = 0.7 + 0.6 * envelope * np.tanh(5 * np.sin(2 * np.pi * f_hz * t))
     return t, np.vstack([wave, np.roll(wave, 50), np.roll(wave, 100)])
@@ -183,19 +183,19 @@ def square(f_hz, periods, low=0.1, high=1.3, decay=1.0):
 
 def test_steady_figures_of_a_known_wave():
     t, v = square(20e6, 25)
-    found = ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+    found = large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)
     assert found["freq_hz"] == pytest.approx(20e6, rel=1e-4)
     assert found["idd_a"] == pytest.approx(3 * (1.8 - 0.7) / 77e3, rel=1e-3)
 
 
-@pytest.mark.parametrize("periods, sustains", [(ring.MEASURED_PERIODS + 6, True), (ring.MEASURED_PERIODS + 5, False)])
+@pytest.mark.parametrize("periods, sustains", [(large_signal.MEASURED_PERIODS + 6, True), (large_signal.MEASURED_PERIODS + 5, False)])
 def test_too_few_periods_fail(periods, sustains):
     t, v = square(20e6, periods)
     if sustains:
-        assert ring.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
+        assert large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
     else:
         with pytest.raises(ring.RingError, match="whole periods"):
-            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+            large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)
 
 
 @pytest.mark.parametrize("swing, sustains", [(0.0101, True), (0.0099, False)])
@@ -204,15 +204,15 @@ def test_a_swing_under_ten_millivolts_is_no_oscillation(swing, sustains):
     t, v = square(20e6, 25)
     v = 0.9 + (v - 0.7) * swing / 1.2
     if sustains:
-        assert ring.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
+        assert large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)["freq_hz"] == pytest.approx(20e6, rel=1e-4)
     else:
         with pytest.raises(ring.DoesNotSustain, match="does not oscillate"):
-            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+            large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)
 
 
 def stepped(ratio, f_hz=20e6, periods=25):
     """A steady wave whose last whole period has ratio times the swing of the periods before."""
-    t = np.linspace(0, (periods + 0.25) / f_hz, int((periods + 0.25) * ring.SAMPLES_PER_PERIOD) + 1)
+    t = np.linspace(0, (periods + 0.25) / f_hz, int((periods + 0.25) * large_signal.SAMPLES_PER_PERIOD) + 1)
     amplitude = np.where((t >= (periods - 1) / f_hz) & (t <= periods / f_hz), ratio, 1.0)
     wave = 0.7 + 0.6 * amplitude * np.tanh(5 * np.sin(2 * np.pi * f_hz * t))
     return t, np.vstack([wave, wave, wave])
@@ -223,10 +223,10 @@ def test_a_decaying_swing_fails(ratio, sustains):
     """The last period's swing against the one five periods before: 0.95 is the limit."""
     t, v = stepped(ratio)
     if sustains:
-        ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+        large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)
     else:
         with pytest.raises(ring.RingError, match="decays"):
-            ring.measure_steady(t, v, np.full(3, 77e3), 1.8)
+            large_signal.measure_steady(t, v, np.full(3, 77e3), 1.8)
 
 
 def printed_point(loaded, through=12.25e-6, copy=12.25e-6, v_out=0.8585):
@@ -241,28 +241,28 @@ def printed_point(loaded, through=12.25e-6, copy=12.25e-6, v_out=0.8585):
 @pytest.mark.parametrize("share, passes", [(0.99e-4, True), (1.01e-4, False), (-1.01e-4, False)])
 def test_the_copy_must_carry_its_stage_current(share, passes):
     loaded = design.load(CASES / "ring_first.yaml")
-    r = ring.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
+    r = launch.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
     through = (1.8 - 0.8585) / r
     printed = printed_point(loaded, through=through, copy=through * (1 + share))
     if passes:
-        assert len(ring.stage_figures(loaded, POINT, printed)) == 3
+        assert len(launch.stage_figures(loaded, POINT, printed)) == 3
     else:
         with pytest.raises(ring.RingError, match="the nfet copy carries"):
-            ring.stage_figures(loaded, POINT, printed)
+            launch.stage_figures(loaded, POINT, printed)
 
 
 @pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_the_resistor_current_must_agree_with_kit_r(share, passes):
     loaded = design.load(CASES / "ring_first.yaml")
-    r = ring.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
+    r = launch.kit.res_xhigh_po(0.35, 10.5, "tt", "typ", 27.0)
     through = (1.8 - 0.8585) / r * (1 + share)
     printed = printed_point(loaded, through=through, copy=through)
     if passes:
-        figures = ring.stage_figures(loaded, POINT, printed)
+        figures = launch.stage_figures(loaded, POINT, printed)
         assert figures[0].gm == 9.9e-5 and figures[0].cdg == pytest.approx(1.15e-15) and figures[0].cgd == pytest.approx(0.24e-15)
     else:
         with pytest.raises(ring.RingError, match="kit.py's R"):
-            ring.stage_figures(loaded, POINT, printed)
+            launch.stage_figures(loaded, POINT, printed)
 
 
 @pytest.mark.parametrize("share, complex_root", [(2e-9, True), (0.5e-9, False)])
@@ -323,7 +323,7 @@ def cache(tmp_path_factory):
 
 def pz_start_root(loaded, point, folder):
     """ngspice's .pz of the ring core, linearised at its operating point: the growing pair's upper pole."""
-    text = "\n".join(ring.core_deck(loaded, point) + [".control", f"option temp={point.temp_c:g}", "pz n1 0 n1 0 cur pol",
+    text = "\n".join(launch.core_deck(loaded, point) + [".control", f"option temp={point.temp_c:g}", "pz n1 0 n1 0 cur pol",
                                                         "print all", ".endc", ".end"])
     log = spice.run(text, folder)
     poles = [complex(float(re_), float(im)) for re_, im in re.findall(r"^pole\(\d+\) = (\S+?),(\S+)$", log, re.M)]
@@ -334,8 +334,8 @@ def pz_start_root(loaded, point, folder):
 def test_the_nodal_root_against_ngspice_pz(cache, tmp_path):
     """The second simulation: the nodal model's start-up root at the first sizing against .pz, within 2 %."""
     loaded = design.load(CASES / "ring_first.yaml")
-    ((printed, _),), _ = ring.launch([(loaded, POINT)], cache)
-    nodal = ring.start_root(ring.nodal_roots(ring.stage_figures(loaded, POINT, printed)))
+    ((printed, _),), _ = launch.launch([(loaded, POINT)], cache)
+    nodal = ring.start_root(ring.nodal_roots(launch.stage_figures(loaded, POINT, printed)))
     pz = pz_start_root(loaded, POINT, tmp_path / "pz")
     print(f"\nnodal {nodal.real:.5g} /s, {nodal.imag / 2 / math.pi / 1e6:.4f} MHz; "
           f".pz {pz.real:.5g} /s, {pz.imag / 2 / math.pi / 1e6:.4f} MHz")
@@ -400,7 +400,7 @@ def test_the_large_signal_model_against_an_ngspice_transient(cache, tmp_path):
     """The second simulation of the steady figures: the first sizing at tt from the defined start, 60 periods."""
     loaded = design.load(CASES / "ring_first.yaml")
     found = ring.check(loaded, POINT, cache=cache)
-    text = "\n".join(ring.core_deck(loaded, POINT) + [
+    text = "\n".join(launch.core_deck(loaded, POINT) + [
         ".ic v(n1)=0 v(n2)=1.8 v(n3)=0", ".control", "option temp=27", "tran 0.25n 3000n 0 0.25n",
         "let idd = -i(vdd)", "wrdata wave.txt v(n3) idd", ".endc", ".end"])
     spice.run(text, tmp_path / "tran")

@@ -112,7 +112,7 @@ def window(scratch):
     transients it stands for, on the schematic core of designs/ring.yaml, one after the other in this
     process: the estimate with nothing cached, with the nfet tables cached (a new design of a known
     nfet) and with everything cached, then the transients. Returns ({case: seconds}, launches of the cold window)."""
-    from bobtau import design, ring, sizing
+    from bobtau import design, launch, sizing
 
     shown = sizing.variant(design.load(ROOT / "designs/ring.yaml"), "schematic", 0.0)
     jobs = [(shown, point) for point in sizing.spec_points()]
@@ -134,7 +134,7 @@ def window(scratch):
     estimate("all cached")
     started = time.perf_counter()
     for k, ((_, point), item) in enumerate(zip(jobs, found)):
-        ring.transient(shown, point, item["freq_hz"], scratch / f"transient{k}")
+        launch.transient(shown, point, item["freq_hz"], scratch / f"transient{k}")
     times["transients"] = time.perf_counter() - started
     return times, launches
 

@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bobtau import design, ring, sizing  # noqa: E402
+from bobtau import design, launch, ring, sizing  # noqa: E402
 from bobtau.layout.devices import NfetSize  # noqa: E402
 from bobtau.table import aligned  # noqa: E402
 
@@ -60,7 +60,7 @@ def main():
     for point in (request.tt, sizing.SLOW_POINT):
         shown = sizing.variant(faulted(layouts[chosen]), "extracted")
         estimate = rows[chosen]["faulted_tt_hz" if point == request.tt else "faulted_slow_hz"]
-        measured = ring.transient(shown, point, estimate, ROOT / "build/mim_x4_trade" / str(point).replace(" ", "").replace(",", "_"))
+        measured = launch.transient(shown, point, estimate, ROOT / "build/mim_x4_trade" / str(point).replace(" ", "").replace(",", "_"))
         checks.append({"point": str(point), "estimate_hz": estimate, "transient_hz": float(measured["freq_hz"]),
                        "difference": estimate / float(measured["freq_hz"]) - 1})
 

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bobtau import design, ring, sizing  # noqa: E402
+from bobtau import design, launch, ring, sizing  # noqa: E402
 
 RUNS = HERE / "runs"
 
@@ -24,7 +24,7 @@ def one(job):
     estimate = model.steady(shown, point)
     estimated = time.perf_counter() - started
     started = time.perf_counter()
-    measured = ring.transient(shown, point, estimate["freq_hz"], RUNS / f"{index:02d}_{point.corner}_{point.temp_c:g}_{point.vdd_v:g}")
+    measured = launch.transient(shown, point, estimate["freq_hz"], RUNS / f"{index:02d}_{point.corner}_{point.temp_c:g}_{point.vdd_v:g}")
     simulated = time.perf_counter() - started
     return {"point": str(point), "estimate_hz": estimate["freq_hz"], "transient_hz": float(measured["freq_hz"]),
             "estimate_idd_a": estimate["idd_a"], "transient_idd_a": float(measured["idd_a"]),
@@ -38,7 +38,7 @@ def table(rows, run):
     lines = ["# Window of the default design: estimate against transient", "",
              f"Written by run.py (run of {run['date']}, commit {run['commit']}, {run['tree']}). The schematic core of "
              "designs/ring.yaml (no wiring) at the specification's 99 points; the transient is ngspice from the defined start, "
-             f"{ring.TRANSIENT_PERIODS} periods, the last {ring.TRANSIENT_MEASURED} measured.", "",
+             f"{launch.TRANSIENT_PERIODS} periods, the last {launch.TRANSIENT_MEASURED} measured.", "",
              f"Largest frequency error: {worst['error'] * 100:+.3f} % at {worst['point']}. Largest current error: "
              f"{worst_idd['idd_error'] * 100:+.3f} % at {worst_idd['point']}.", "",
              "| point | estimate (MHz) | transient (MHz) | error | estimate idd (µA) | transient idd (µA) | error |",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobtau import ring
+from bobtau import large_signal, launch
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
     if present["mode"] != "--each" or batch["mode"] != "--batch" or tight["mode"] != "--batch-tight" or "present" not in present["bobtau"]:
         raise SystemExit("compare.py: give the present tree's --each figures, then the batch and the tight batch figures")
     waves = np.load(Path(sys.argv[1]).with_suffix(".npz"))
-    remeasured = [ring.measure_steady(t, v, r, vdd) for t, v, r, vdd in zip(waves["t"], waves["v"], waves["r"], waves["vdd"])]
+    remeasured = [large_signal.measure_steady(t, v, r, vdd) for t, v, r, vdd in zip(waves["t"], waves["v"], waves["r"], waves["vdd"])]
     rows = []
     for old, again, new, close in zip(present["rows"], remeasured, batch["rows"], tight["rows"]):
         if not (old["variant"], old["point"]) == (new["variant"], new["point"]) == (close["variant"], close["point"]):
@@ -40,7 +40,7 @@ def main():
         return max(abs(row[key]) for row in rows)
 
     peak = max(rows, key=lambda row: row["peak_v"])
-    above = sum(row["peak_v"] > ring.TABLE_AXIS[-1] for row in rows)
+    above = sum(row["peak_v"] > launch.TABLE_AXIS[-1] for row in rows)
 
     lines = ["# Batch integration against LSODA", "",
              f"Written by compare.py from run.sh: {run['design']} of commit {run['present']} at the specification's 99 points, "
@@ -50,10 +50,10 @@ def main():
              f"Frequency, batch against LSODA: {span('freq_error')}. Current, batch against the LSODA waveforms measured by the "
              f"present measure_steady: {span('idd_error')}; against the LSODA figures as printed: {span('idd_error_printed')}, "
              f"of which the measurement's window accounts for {span('window_shift')}.", "",
-             f"Newton's update limit of {ring.NEWTON_TOLERANCE_V * 1e3:g} mV against 0.1 µV ({run['tight_seconds']:.1f} s): the "
+             f"Newton's update limit of {large_signal.NEWTON_TOLERANCE_V * 1e3:g} mV against 0.1 µV ({run['tight_seconds']:.1f} s): the "
              f"frequency moves by at most {largest('tight_freq'):.2g} and the current by at most {largest('tight_idd'):.2g}.", "",
              f"The highest node voltage is {peak['peak_v']:.3f} V ({peak['variant']}, {peak['point']}). {above} of the "
-             f"{len(rows)} runs take a node above the tables' {ring.TABLE_AXIS[-1]:g} V.", "",
+             f"{len(rows)} runs take a node above the tables' {launch.TABLE_AXIS[-1]:g} V.", "",
              "| variant | point | LSODA (MHz) | batch (MHz) | error | LSODA idd, remeasured (µA) | batch idd (µA) | error |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobtau import design, ring, sizing
+from bobtau import design, large_signal, sizing
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     jobs = [(variant, point) for variant in ("schematic", "extracted") for point in sizing.spec_points()]
     shown = {variant: sizing.variant(layout, variant, layout.stages[0].wiring_ff) for variant in ("schematic", "extracted")}
     read = []
-    measure = ring.measure_steady
+    measure = large_signal.measure_steady
 
     def kept(t, v, r, vdd, **options):
         read.append((t, v, r, vdd))
@@ -27,14 +27,14 @@ def main():
 
     started = time.perf_counter()
     if mode == "--each":
-        ring.measure_steady = kept
+        large_signal.measure_steady = kept
         found, waves = [], []
         for variant, point in jobs:
             found.append(model.steady(shown[variant], point))
             waves.append(read[-1])
     elif mode in ("--batch", "--batch-tight"):
         if mode == "--batch-tight":
-            ring.NEWTON_TOLERANCE_V = 1e-7
+            large_signal.NEWTON_TOLERANCE_V = 1e-7
         found = model.steady_many([(shown[variant], point) for variant, point in jobs])
     else:
         raise SystemExit(f"figures.py: {mode}: give --each, --batch or --batch-tight")
@@ -42,7 +42,7 @@ def main():
     rows = [{"variant": variant, "point": str(point), "freq_hz": item["freq_hz"], "idd_a": item["idd_a"],
              "peak_v": max(high for _, high in item["swing_v"]) if "swing_v" in item else None}
             for (variant, point), item in zip(jobs, found)]
-    out.write_text(json.dumps({"mode": mode, "design": str(path), "bobtau": ring.__file__, "seconds": seconds, "launches": model.launches,
+    out.write_text(json.dumps({"mode": mode, "design": str(path), "bobtau": large_signal.__file__, "seconds": seconds, "launches": model.launches,
                                "rows": rows}, indent=1) + "\n")
     if mode == "--each":
         np.savez_compressed(out.with_suffix(".npz"), t=np.array([t for t, _, _, _ in waves]), v=np.array([v for _, v, _, _ in waves]),

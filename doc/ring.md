@@ -5,8 +5,9 @@ supply) and prints each stage's operating point, two estimates of the start-up r
 the steady frequency, the start-up margin and the supply current. It changes nothing and writes
 only its cache (`build/ring/`). `bobtau ring --window FILE` predicts the same file's window over
 the specification's 99 points, and `bobtau ring --target` sizes a ring and writes its design file
-(below). The models are in `bobtau/ring.py` and the sizing in `bobtau/sizing.py`.
-`doc/study.md` holds the models against ngspice.
+(below). The models are in `bobtau/ring.py`, the ngspice launch with its tables and cache in
+`bobtau/launch.py`, the large-signal model's integration in `bobtau/large_signal.py` and the
+sizing in `bobtau/sizing.py`. `doc/study.md` holds the models against ngspice.
 
     bobtau ring --check tests/cases/ring_first.yaml --corner ss_rhigh_chigh --temp -40 --vdd 1.62
 

@@ -14,6 +14,6 @@ schematic and extracted:
 | `--batch-tight` | the same with Newton's update limit at 0.1 µV | `runs/tight.json` |
 
 `compare.py` then measures the LSODA waveforms once more with the working tree's
-`ring.measure_steady`, whose current window interpolates its two end pieces, and writes
+`large_signal.measure_steady`, whose current window interpolates its two end pieces, and writes
 `comparison.md` (a row a run) and `comparison.json` beside the scripts. The LSODA run has a cache
 of its own and the two batch runs share one; each runs in one process.
