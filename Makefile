@@ -46,6 +46,8 @@ test: setup
 	signoff sim signoff/ring.toml tran veriloga -D build=$(BUILD) --corner tt --at temp=60 --at vdd=1.7 --samples 0 \
 	    --out build/signoff/model_check | tee build/model_check.txt
 	$(BIN)/bobtau veriloga build/signoff/model_check --compare
+	@echo "---- bobtau's estimate of designs/ring.yaml as drawn against the extracted ring at each corner ----"
+	$(BIN)/python benches/predict.py --summary build/signoff/ring/spec/predict
 	@echo "---- stage_ac at each corner it ran (figures as the bench printed them) ----"
 	@ls build/signoff/ring/spec/stage_ac/*/command.log >/dev/null
 	@for log in build/signoff/ring/spec/stage_ac/*/command.log; do echo "$$log"; cat "$$log"; done

@@ -65,6 +65,8 @@ def _parser():
     ring.add_argument("--idd-max", metavar="A", help="supply current budget, buffer allowance included (150u)", action=_Once)
     ring.add_argument("--wiring-ff", metavar="FF", help="wiring capacitance a node in fF, or one a stage as 14,21.2,15.6 (6.7)",
                       action=_Once)
+    ring.add_argument("--couplings-ff", metavar="PAIRS", help="couplings between ring nodes in fF, as n1-n2=4.38,n2-n3=3.09 "
+                                                             "(with them, --wiring-ff leaves them out)", action=_Once)
     ring.add_argument("--segments", metavar="S", help="series segments of each stage's load (2)", action=_Once)
     ring.add_argument("--units", metavar="U", help="parallel units of each stage's MiM (2)", action=_Once)
     ring.add_argument("-o", "--out", metavar="FILE", help="ring design file to write (ring.yaml)", action=_Once)
@@ -124,27 +126,45 @@ def wiring(args):
         found = extracted.node_wiring(extracted.read(args.netlist), loaded.cell, nodes, args.netlist)
     except (design.DesignError, extracted.WiringError) as error:
         raise Refused(str(error)) from None
-    rows = extracted.compare(found, [stage.wiring_ff for stage in loaded.stages])
-    beyond = [node for node, _, _, _, off in rows if off]
+    pairs = extracted.couplings(found, nodes)
+    # a file with couplings holds each node's wiring without them
+    apart = bool(loaded.couplings_ff)
+    grounded = extracted.apart(found, pairs) if apart else found
+    rows = extracted.compare(grounded, [stage.wiring_ff for stage in loaded.stages])
+    held = dict(loaded.couplings_ff)
+    coupled = extracted.compare_couplings(pairs, held) if apart else []
+    beyond = [node for node, _, _, _, off in rows if off] + [name for name, _, _, _, off in coupled if off]
+    keys = {pair: design.coupling_key(pair) for pair in pairs}
     if args.json:
-        print(json.dumps({"netlist": args.netlist, "design": args.design, "tolerance": extracted.TOLERANCE,
+        print(json.dumps({"netlist": args.netlist, "design": args.design, "tolerance": extracted.TOLERANCE, "couplings_apart": apart,
                           "nodes": [{"node": node, "extracted_ff": measured, "allowance_ff": allowance, "difference": difference,
                                      "couplings_ff": {other: farads * 1e15 for other, farads in sorted(found[node][1].items())}}
-                                    for node, measured, allowance, difference, _ in rows], "beyond": beyond}, indent=2))
+                                    for node, measured, allowance, difference, _ in rows],
+                          "ring_couplings_ff": {keys[pair]: farads * 1e15 for pair, farads in pairs.items()},
+                          "beyond": beyond}, indent=2))
         return 1 if beyond else 0
-    lines = [f"bobtau wiring: {loaded.cell} in {args.netlist} against {args.design}, each coupling counted on both of its nodes", ""]
+    counted = "each node without its couplings to the other ring nodes" if apart else "each coupling counted on both of its nodes"
+    lines = [f"bobtau wiring: {loaded.cell} in {args.netlist} against {args.design}, {counted}", ""]
     table = [("node", "extracted", "allowance", "difference", "largest couplings")]
     for node, measured, allowance, difference, _ in rows:
         largest = sorted(found[node][1].items(), key=lambda item: -item[1])[:3]
         table.append((node, f"{measured:.3f} fF", f"{allowance:g} fF", f"{difference:+.1%}",
                       ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in largest)))
     lines += aligned(table)
+    lines += ["", "couplings between ring nodes:"]
+    table = [("pair", "extracted", "in the file", "difference")]
+    for pair, farads in pairs.items():
+        given = held.get(pair)
+        table.append((keys[pair], f"{farads * 1e15:.3f} fF", f"{given:g} fF" if given is not None else "none",
+                      f"{farads * 1e15 / given - 1:+.1%}" if given else ""))
+    lines += aligned(table)
+    figures = ",".join(f"{measured:.3g}" for _, measured, _, _, _ in extracted.compare(extracted.apart(found, pairs), [0] * len(nodes)))
+    again = f"--wiring-ff {figures} --couplings-ff {','.join(f'{keys[pair]}={farads * 1e15:.3g}' for pair, farads in pairs.items())}"
     if beyond:
-        figures = ",".join(f"{measured:.3g}" for _, measured, _, _, _ in rows)
-        lines += ["", f"{', '.join(beyond)} differ from the allowance by more than {extracted.TOLERANCE:.0%}: "
-                      f"size again with --wiring-ff {figures}"]
+        lines += ["", f"{', '.join(beyond)} differ from the file by more than {extracted.TOLERANCE:.0%}: size again with {again}"]
     else:
-        lines += ["", f"every node lies within {extracted.TOLERANCE:.0%} of its allowance"]
+        what = "node and coupling" if apart else "node"
+        lines += ["", f"every {what} lies within {extracted.TOLERANCE:.0%} of the file; with the couplings apart, a sizing takes {again}"]
     print("\n".join(lines))
     return 1 if beyond else 0
 
@@ -407,7 +427,8 @@ def op_table(request, points, device):
 
 
 def ring(args):
-    given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "segments", "units", "out") if getattr(args, option) is not None}
+    given = {option for option in ("stages", "target", "idd_max", "wiring_ff", "couplings_ff", "segments", "units", "out")
+             if getattr(args, option) is not None}
     if [args.check, args.target, args.window].count(None) != 2:
         raise Refused("give one of --check FILE, --window FILE, or --target with --stages and --vdd")
     if args.window is not None:
@@ -489,6 +510,25 @@ def _wiring(text):
     return figures[0] if len(figures) == 1 else figures
 
 
+def _couplings(text, n):
+    """--couplings-ff: nJ-nK=fF pairs with commas between them, as design.Ring holds them."""
+    from . import design
+    from .quantities import plain
+
+    pairs = {}
+    for part in str(text).split(","):
+        key, equals, figure = part.partition("=")
+        if not equals:
+            raise Refused(f"--couplings-ff: {part!r} is not a pair and its capacitance, as n1-n2=4.38")
+        if key.strip() in pairs:
+            raise Refused(f"--couplings-ff: {key.strip()} is given twice")
+        pairs[key.strip()] = plain(figure, f"--couplings-ff {key.strip()}", least="nonnegative")
+    try:
+        return design.couplings_of(None, pairs, n, "--couplings-ff")
+    except design.DesignError as error:
+        raise Refused(str(error)) from None
+
+
 def ring_size(args):
     from . import ring as model
     from . import sizing
@@ -510,7 +550,7 @@ def ring_size(args):
         request = sizing.Request(int(stages), value(args.target, "Hz", "--target"), value(args.vdd, "V", "--vdd"),
                                  value(args.idd_max, "A", "--idd-max") if args.idd_max is not None else sizing.IDD_MAX_A,
                                  _wiring(args.wiring_ff) if args.wiring_ff is not None else sizing.WIRING_FF,
-                                 **counts)
+                                 **counts, couplings_ff=_couplings(args.couplings_ff, int(stages)) if args.couplings_ff is not None else ())
         request.check()
         out = pathlib.Path(args.out or "ring.yaml")
         if out.exists() and out.is_dir():

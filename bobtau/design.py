@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import pathlib
+import re
 
 import yaml
 
@@ -32,6 +33,8 @@ PERIPHERY = {
 }
 # written by bobtau ring --target: what the sizing found, which --check does not read
 RING_RECORD = "sizing"
+# the extracted capacitance between two ring nodes, as "n1-n2: fF"; each node's wiring_ff then leaves it out
+COUPLINGS = "couplings_ff"
 RING_PORTS = ("VDD", "VSS", "EN", "OUT")
 VDD_MAX_V = 1.98
 
@@ -68,6 +71,7 @@ class Ring:
     ports: tuple = RING_PORTS
     record: dict | None = dataclasses.field(default=None, compare=False)
     periphery: dict | None = None
+    couplings_ff: tuple = ()  # ((j, k), fF) with node indices from 0 and j < k, in that order
 
 
 def _number(source, key, value, whole=False):
@@ -156,7 +160,7 @@ def _sizes(source, where, data, sections, counts=False):
 
 def _ring(path, data):
     source = str(path)
-    unknown = sorted(set(data) - set(RING_KEYS) - {RING_RECORD} - set(PERIPHERY))
+    unknown = sorted(set(data) - set(RING_KEYS) - {RING_RECORD, COUPLINGS} - set(PERIPHERY))
     if unknown:
         raise DesignError(f"{source}: {unknown[0]!r} is not a key of a ring file (keys: {', '.join(RING_KEYS)})")
     for key in RING_KEYS:
@@ -190,7 +194,38 @@ def _ring(path, data):
         missing = [key for key in PERIPHERY if key not in data][0]
         raise DesignError(f"{source}: {', '.join(given)} without {missing!r}; the enable, start and buffer come together")
     periphery = _periphery(source, data) if given else None
-    return Ring(path, cell, vdd, tuple(checked), record=data.get(RING_RECORD), periphery=periphery)
+    couplings = couplings_of(source, data.get(COUPLINGS, {}), len(checked))
+    return Ring(path, cell, vdd, tuple(checked), record=data.get(RING_RECORD), periphery=periphery, couplings_ff=couplings)
+
+
+def couplings_of(source, given, n, name=COUPLINGS):
+    """The checked couplings between ring nodes of {"nJ-nK": fF}: ((j, k), fF) pairs in order, a
+    pair named in either order once, with no pair of a node to itself. A message names source, if
+    any, and then name."""
+    where = f"{source}: {name}" if source else name
+    if not isinstance(given, dict):
+        raise DesignError(f"{where} is a mapping of node pairs to capacitances, as n1-n2: 3.2")
+    found = {}
+    for key, value in given.items():
+        match = re.fullmatch(r"n(\d+)-n(\d+)", key) if isinstance(key, str) else None
+        if not match:
+            raise DesignError(f"{where}: {key!r} is not a pair of ring nodes, as n1-n2")
+        j, k = int(match[1]) - 1, int(match[2]) - 1
+        if not (0 <= j < n and 0 <= k < n):
+            raise DesignError(f"{where}: {key} names a node beyond n{n}")
+        if j == k:
+            raise DesignError(f"{where}: {key} couples a node to itself")
+        pair = (min(j, k), max(j, k))
+        if pair in found:
+            raise DesignError(f"{where}: n{pair[0] + 1}-n{pair[1] + 1} is given twice")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DesignError(f"{where}: {key} = {value!r} is not a capacitance of zero or more")
+        found[pair] = float(value)
+    return tuple(sorted(found.items()))
+
+
+def coupling_key(pair):
+    return f"n{pair[0] + 1}-n{pair[1] + 1}"
 
 
 def _periphery(source, data):
@@ -290,6 +325,36 @@ def _ring_devices(ring):
     about = (f"{n} common-source stages, each fed through a pfet header (gate ENB); with EN low n1 is held low and {high} high, "
              "and OUT is low. OUT is n2 through an inverter, a NAND with EN and an inverter.")
     return about, cards
+
+
+# the devices of the ring's own stages and their supply, against what the enable, start and buffer add
+_CORE_CARD = re.compile(r"XM\d+$|XMH\d+$|XR\d+(_\d+)?$|XRD\d+$|XC\d+(_\d+)?$|XMEN$|XMEP$")
+
+
+def periphery_cards(ring, behind=False):
+    """{node index from 0: [(name, drain, gate, source, body, model, size words)]} of the start and
+    buffer devices on ring node k, and with behind every device behind them (the buffer's later
+    gates) up to a supply, EN, ENB or another ring node; empty for a ring without its periphery."""
+    if ring.periphery is None:
+        return {}
+    n = len(ring.stages)
+    nodes = {f"n{k}" for k in range(1, n + 1)}
+    stops = nodes | {"VDD", "VSS", "EN", "ENB"}
+    cards = [card.split() for card in _ring_devices(ring)[1] if not _CORE_CARD.match(card.split()[0])]
+    found = {}
+    for k in range(n):
+        node, reached, nets = f"n{k + 1}", [], set()
+        while True:
+            more = [card for card in cards if card not in reached and (node in card[1:5] or nets & set(card[1:5]))]
+            if not more:
+                break
+            reached += more
+            if not behind:
+                break
+            nets |= {net for card in more for net in card[1:5] if net not in stops}
+        if reached:
+            found[k] = [(card[0], *card[1:5], card[5], " ".join(card[6:])) for card in reached]
+    return found
 
 
 def load_cards(k, stage, rail, node, vss):

@@ -88,7 +88,9 @@ class Batch:
 
     Node k holds device k's drain and device k+1's gate. The tables hold BSIM4's intrinsic charges,
     which leave out the overlap and junction terms, so a linear charge is added to each device
-    that makes its capacitances at the operating point equal its terminal figures."""
+    that makes its capacitances at the operating point equal its terminal figures. A coupling
+    between two ring nodes is a linear capacitor between them, and the start and buffer devices
+    on a node hold the charge of their capacitance over TABLE_AXIS, taken as linear in each cell."""
 
     def __init__(self, items):
         n = len(items[0]["figures"])
@@ -111,6 +113,24 @@ class Batch:
         self.a_dg = -np.array([[f.cdg for f in stages] for stages in figures]) - by_gate[..., 2]
         self.a_dd = np.array([[f.cdd for f in stages] for stages in figures]) - by_drain[..., 2]
         self.conductance = 1 / self.r
+        self.coupling = np.zeros((len(items), n, n))
+        for ring, stages in enumerate(figures):
+            for k, f in enumerate(stages):
+                for j, farads in enumerate(f.couplings):
+                    if j != k:
+                        self.coupling[ring, k, k] += farads
+                        self.coupling[ring, k, j] -= farads
+        self.periphery = np.zeros((len(items), n, TABLE_AXIS.size))
+        for ring, stages in enumerate(figures):
+            for k, f in enumerate(stages):
+                if f.periphery_c:
+                    if len(f.periphery_c) != TABLE_AXIS.size:
+                        raise RingError(f"stage {k + 1}'s periphery holds {len(f.periphery_c)} capacitances, not one a point of the table axis")
+                    self.periphery[ring, k] = f.periphery_c
+        # the charge at each axis point, from zero at the axis' first point
+        steps = np.diff(TABLE_AXIS)
+        self.periphery_q = np.concatenate([np.zeros((len(items), n, 1)),
+                                           np.cumsum((self.periphery[..., 1:] + self.periphery[..., :-1]) / 2 * steps, axis=-1)], axis=-1)
         rows = np.arange(n)
         self.diagonal, self.lower, self.upper = rows * n + rows, rows * n + self.before, rows * n + self.after
         self.rest = np.setdiff1d(np.arange(n * n), np.concatenate([self.diagonal, self.lower, self.upper]))
@@ -118,9 +138,23 @@ class Batch:
     def subset(self, keep):
         part = object.__new__(Batch)
         part.__dict__.update(self.__dict__)
-        for name in ("index", "c_ext", "r", "conductance", "vdd", "a_gg", "a_gd", "a_dg", "a_dd"):
+        for name in ("index", "c_ext", "r", "conductance", "vdd", "a_gg", "a_gd", "a_dg", "a_dd", "coupling", "periphery", "periphery_q"):
             setattr(part, name, getattr(self, name)[keep])
         return part
+
+    def periphery_charge(self, v):
+        """The start and buffer devices' charge and capacitance at node voltages v (rings, n); outside
+        the axis the capacitance stays at its edge value."""
+        axis = TABLE_AXIS
+        inside = np.clip(v, axis[0], axis[-1])
+        cell = np.clip(np.searchsorted(axis, inside, side="right") - 1, 0, axis.size - 2)[..., None]
+        low, high = np.take_along_axis(self.periphery, cell, -1)[..., 0], np.take_along_axis(self.periphery, cell + 1, -1)[..., 0]
+        start = np.take_along_axis(self.periphery_q, cell, -1)[..., 0]
+        u = inside - axis[cell[..., 0]]
+        slope = (high - low) / (axis[cell[..., 0] + 1] - axis[cell[..., 0]])
+        capacitance = low + slope * u
+        charge = start + low * u + slope * u * u / 2 + capacitance * (v - inside)
+        return charge, capacitance
 
     def evaluate(self, v, weight):
         """Node charge q, node current f, dq/dv and the Newton matrix dq/dv - weight df/dv at node voltages v (rings, n)."""
@@ -128,7 +162,8 @@ class Batch:
         value, by_gate, by_drain = self.surfaces.evaluate(self.index, gate, v)
         q_gate = value[..., 1] + self.a_gg * gate + self.a_gd * v
         q_drain = value[..., 2] + self.a_dg * gate + self.a_dd * v
-        q = self.c_ext * v + q_drain + q_gate[:, self.after]
+        q_periphery, c_periphery = self.periphery_charge(v)
+        q = self.c_ext * v + q_drain + q_gate[:, self.after] + q_periphery + np.einsum("rkj,rj->rk", self.coupling, v)
         f = (self.vdd - v) * self.conductance - value[..., 0]
         rings = v.shape[0]
         dq = np.empty((rings, self.n * self.n))
@@ -136,6 +171,8 @@ class Batch:
         dq[:, self.lower] = by_gate[..., 2] + self.a_dg
         dq[:, self.upper] = (by_drain[..., 1] + self.a_gd)[:, self.after]
         dq[:, self.rest] = 0.0
+        dq[:, self.diagonal] += c_periphery
+        dq += self.coupling.reshape(rings, self.n * self.n)
         newton = dq.copy()
         newton[:, self.diagonal] += weight * (self.conductance + by_drain[..., 0])
         newton[:, self.lower] += weight * by_gate[..., 0]

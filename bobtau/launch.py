@@ -18,7 +18,7 @@ FREQUENCY_HZ = 1e6
 # one table axis for every supply: -0.1 V to VDD_MAX_V + 0.12 V
 TABLE_STEP_V = 0.04
 TABLE_AXIS = np.round(-0.1 + TABLE_STEP_V * np.arange(56), 9)
-CACHE_FORMAT = 4
+CACHE_FORMAT = 5
 # each nfet copy against its stage's current, and ngspice's resistor current against kit.py's R
 SAME_CURRENT = 1e-4
 RESISTOR_AGREES = 0.01
@@ -41,24 +41,48 @@ def nfet_sizes(ring):
     return sizes
 
 
+def _mos(name, drain, gate, source, body, model, size):
+    return f"{name} {drain} {gate} {source} {body} {model} w={size.w_um:.9g} l={size.l_um:.9g} nf={size.nf}"
+
+
+def _periphery_card(card, nets, suffix):
+    """A start or buffer device of design.periphery_cards with its nets renamed: nets maps the
+    ring's nets, and every other net takes suffix."""
+    name, *terminals, model, size = card
+    return " ".join([f"{name.lower()}{suffix}", *(nets.get(net, f"{net.lower()}{suffix}") for net in terminals), model, size])
+
+
 def _core(ring, point, capacitors, wiring_ff, tag=""):
-    """One copy of the ring's core, its names ending in tag, with its supply and its resistors corrected for point's temperature."""
+    """One copy of the ring's core, its names ending in tag, with its supply and its resistors corrected for point's temperature.
+
+    A ring with its periphery feeds each load through its header, held on, and with capacitors the
+    copy also holds the start and buffer devices with EN high, and the couplings between ring nodes."""
     _, res, _ = corner_parts(point.corner)
     n = len(ring.stages)
     core = []
+    header = ring.periphery["enable"]["header"] if ring.periphery else None
     for k, stage in enumerate(ring.stages, 1):
         gate = f"n{n if k == 1 else k - 1}{tag}"
         segments = [f"r{k}{tag}", *(f"s{k}_{j}{tag}" for j in range(1, stage.res.segments)), f"n{k}{tag}"]
-        core += [_nfet(f"xm{k}{tag}", f"n{k}{tag}", gate, stage.nfet),
-                 f"vr{k}{tag} vdd{tag} r{k}{tag} dc 0",
-                 *(f"xr{k}_{j}{tag} {segments[j - 1]} {segments[j]} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}"
-                   for j in range(1, stage.res.segments + 1))]
+        core.append(_nfet(f"xm{k}{tag}", f"n{k}{tag}", gate, stage.nfet))
+        if header:
+            core += [_mos(f"xmh{k}{tag}", f"h{k}{tag}", "0", f"vdd{tag}", f"vdd{tag}", design.PFET_MODEL, header),
+                     f"vr{k}{tag} h{k}{tag} r{k}{tag} dc 0"]
+        else:
+            core.append(f"vr{k}{tag} vdd{tag} r{k}{tag} dc 0")
+        core += [f"xr{k}_{j}{tag} {segments[j - 1]} {segments[j]} 0 {design.RES_MODEL} w={stage.res.w_um:.9g} l={stage.res.l_um:.9g}"
+                 for j in range(1, stage.res.segments + 1)]
         wiring = stage.wiring_ff if wiring_ff is None else wiring_ff
         if capacitors:
             core += [f"xc{k}_{u}{tag} n{k}{tag} 0 {design.MIM_MODEL} w={stage.mim.w_um:.9g} l={stage.mim.l_um:.9g}"
                      for u in range(1, stage.mim.units + 1)]
         if capacitors and wiring:
             core.append(f"cw{k}{tag} n{k}{tag} 0 {wiring * 1e-15:.9g}")
+    if capacitors:
+        core += [f"cc{j + 1}_{k + 1}{tag} n{j + 1}{tag} n{k + 1}{tag} {farads * 1e-15:.9g}" for (j, k), farads in ring.couplings_ff if farads]
+        nets = {"VDD": f"vdd{tag}", "EN": f"vdd{tag}", "VSS": "0", "ENB": "0", **{f"n{k}": f"n{k}{tag}" for k in range(1, n + 1)}}
+        cards = dict.fromkeys(card for cards in design.periphery_cards(ring, behind=True).values() for card in cards)
+        core += [_periphery_card(card, nets, tag) for card in cards]
     try:
         corrected, _ = kit.correct_resistors("\n".join(core), point.temp_c, res)
     except kit.KitError as error:
@@ -84,7 +108,38 @@ def core_deck(ring, point, capacitors=True, wiring_ff=None):
 
 
 def _copy_key(ring, point):
-    return tuple((stage.nfet, stage.res) for stage in ring.stages), point.temp_c
+    header = ring.periphery["enable"]["header"] if ring.periphery else None
+    return tuple((stage.nfet, stage.res) for stage in ring.stages), header, point.temp_c
+
+
+def _probe_key(ring, point):
+    return repr(design.periphery_cards(ring)), point.temp_c, point.vdd_v
+
+
+def probe_sets(jobs):
+    """{probe key: (index, ring, point)} of the jobs with their periphery, one set a periphery, temperature and supply."""
+    found = {}
+    for ring, point in jobs:
+        if ring.periphery:
+            found.setdefault(_probe_key(ring, point), (len(found), ring, point))
+    return found
+
+
+def _probes(index, ring, point):
+    """The start and buffer devices on each ring node that has them, one copy at each voltage of
+    TABLE_AXIS, driven by an AC source there, with their own supply at point's and EN high. Another
+    ring node that a device reaches is held at ground. The buffer's first inverter is taken without
+    the gates behind it: they draw no DC current, so its output's level is its own, and a chain of
+    gains in every copy made the operating point slow to converge."""
+    n = len(ring.stages)
+    lines = [f"vddp{index} vddp{index} 0 {point.vdd_v:.9g}"]
+    for k, cards in design.periphery_cards(ring).items():
+        for g, volts in enumerate(TABLE_AXIS):
+            node = f"p{index}_{k}_{g}"
+            nets = {"VDD": f"vddp{index}", "EN": f"vddp{index}", "VSS": "0", "ENB": "0",
+                    **{f"n{j}": "0" for j in range(1, n + 1)}, f"n{k + 1}": node}
+            lines += [f"v{node} {node} 0 dc {volts:.9g} ac 1", *(_periphery_card(card, nets, f"_{node}") for card in cards)]
+    return lines
 
 
 def deck(corner, jobs, tabulated=()):
@@ -96,7 +151,7 @@ def deck(corner, jobs, tabulated=()):
 
     Each ring and temperature is one copy of the core with its own supply. One op solves every
     copy, so a copy's supplies take a round each. Figures print as j<job>_<name>."""
-    copies, turns, rounds = {}, {}, {}
+    copies, turns, rounds, probes = {}, {}, {}, probe_sets(jobs)
     for index, (ring, point) in enumerate(jobs):
         if corner_parts(point.corner)[:2] != corner_parts(corner)[:2]:
             raise RingError(f"a launch at {corner} can't hold a point at {point.corner}")
@@ -121,6 +176,8 @@ def deck(corner, jobs, tabulated=()):
                 lines += [f"eg{name} bg{name} 0 n{n if k == 1 else k - 1}{tag} 0 1", f"vg{name} g{name} bg{name} dc 0 ac {int(drive == 'g')}",
                           f"ed{name} bd{name} 0 n{k}{tag} 0 1", f"vd{name} d{name} bd{name} dc 0 ac {int(drive == 'd')}",
                           _nfet(f"xt{name}", f"d{name}", f"g{name}", stage.nfet)]
+    for probe, ring, point in probes.values():
+        lines += _probes(probe, ring, point)
     sizes = list(dict.fromkeys(size for size, _ in tabulated))
     if tabulated:
         lines.append("vdtab dtab 0 dc 0")
@@ -132,6 +189,7 @@ def deck(corner, jobs, tabulated=()):
     omega = 2 * math.pi * FREQUENCY_HZ
     rings = {copy: ring for copy, ring, _ in copies.values()}
     control = [".control"]
+    probed = set()
     for (temp, _), members in rounds.items():
         control.append(f"option temp={temp:.9g}")
         for index, copy in members:
@@ -144,6 +202,8 @@ def deck(corner, jobs, tabulated=()):
                 control += [f"let j{index}_vn{k} = v(n{k}_{copy})", f"let j{index}_ir{k} = i(vr{k}_{copy})",
                             f"let j{index}_it{k} = -i(vdg{k}_{copy})", f"print j{index}_vn{k}", f"print j{index}_ir{k}",
                             f"print j{index}_it{k}"]
+                if rings[copy].periphery:
+                    control += [f"let j{index}_vr{k} = v(r{k}_{copy})", f"print j{index}_vr{k}"]
         control.append(f"ac lin 1 {FREQUENCY_HZ:.9g} {FREQUENCY_HZ:.9g}")
         for index, copy in members:
             for k in range(1, len(rings[copy].stages) + 1):
@@ -153,6 +213,13 @@ def deck(corner, jobs, tabulated=()):
                         control += [f"let {name}_re = real(-i(v{terminal}{drive}{k}_{copy}))",
                                     f"let {name}_im = imag(-i(v{terminal}{drive}{k}_{copy}))/{omega:.12g}",
                                     f"print {name}_re", f"print {name}_im"]
+        for probe, ring, point in probes.values():
+            if point.temp_c == temp and probe not in probed:
+                probed.add(probe)
+                for k in design.periphery_cards(ring):
+                    for g in range(TABLE_AXIS.size):
+                        name = f"p{probe}_cp{k + 1}_{g}"
+                        control += [f"let {name} = imag(-i(vp{probe}_{k}_{g}))/{omega:.12g}", f"print {name}"]
 
     # A save limits every analysis after it, so the tables come last. ngspice 45 wrote charges that
     # stood still over the sweep when one save line named the copies of seven sizes, so each size
@@ -181,11 +248,25 @@ def read_printed(text):
     return read
 
 
-def figures_of(read, ring, prefix=""):
-    """The figures of one ring from read, {name: number} without prefix; a missing or garbled one fails."""
+def figure_names(ring):
+    """The names of one ring's printed figures: its operating point, its nfets' AC figures and, with
+    its periphery, each rail's voltage behind its header and the periphery's capacitance over TABLE_AXIS."""
     n = len(ring.stages)
     names = ["idd"] + [f"vn{k}" for k in range(1, n + 1)] + [f"ir{k}" for k in range(1, n + 1)] + [f"it{k}" for k in range(1, n + 1)]
     names += [f"y{a}{b}{k}_{part}" for k in range(1, n + 1) for a in "gd" for b in "gd" for part in ("re", "im")]
+    if ring.periphery:
+        names += [f"vr{k}" for k in range(1, n + 1)]
+        names += [f"cp{k + 1}_{g}" for k in design.periphery_cards(ring) for g in range(TABLE_AXIS.size)]
+    return names
+
+
+def figures_of(read, ring, prefix="", probe=None):
+    """The figures of one ring from read, {name: number} without prefix; a missing or garbled one fails.
+
+    The periphery's capacitances are read under probe's prefix where it is given."""
+    names = figure_names(ring)
+    if probe is not None:
+        read = {**read, **{prefix + name[len(probe):]: value for name, value in read.items() if name.startswith(probe + "cp")}}
     missing = [name for name in names if prefix + name not in read]
     if missing:
         raise RingError(f"ngspice printed no {', '.join(prefix + name for name in missing[:4])}{' and more' if len(missing) > 4 else ''}")
@@ -221,7 +302,13 @@ def read_table(path):
 
 
 def stage_figures(ring, point, printed):
+    """Each stage's figures at the operating point. A header's channel, nearly linear at the few tens
+    of millivolts that it drops, adds its resistance there to the load's."""
     process, res, cap = corner_parts(point.corner)
+    n = len(ring.stages)
+    couplings = [[0.0] * n for _ in range(n)]
+    for (j, k), farads in ring.couplings_ff:
+        couplings[j][k] = couplings[k][j] = farads * 1e-15
     figures = []
     for k, stage in enumerate(ring.stages, 1):
         r = kit.res_xhigh_po(stage.res.w_um, stage.res.l_um, process, res, point.temp_c, segments=stage.res.segments)
@@ -229,13 +316,22 @@ def stage_figures(ring, point, printed):
         through, copy = printed[f"ir{k}"], printed[f"it{k}"]
         if abs(through - copy) > SAME_CURRENT * abs(through) + 1e-15:
             raise RingError(f"stage {k}: the nfet copy carries {copy:.6g} A where the ring's stage carries {through:.6g} A")
-        drop = point.vdd_v - printed[f"vn{k}"]
+        rail = printed.get(f"vr{k}", point.vdd_v)
+        drop = rail - printed[f"vn{k}"]
         if abs(through - drop / r) > RESISTOR_AGREES * abs(drop / r):
             raise RingError(f"stage {k}: ngspice's resistor carries {through:.6g} A, where kit.py's R gives {drop / r:.6g} A")
+        if ring.periphery:
+            if not through > 0:
+                raise RingError(f"stage {k}: its header carries {through:.6g} A, so its channel's resistance can't be read")
+            r += (point.vdd_v - rail) / through
+        probed = [printed.get(f"cp{k}_{g}") for g in range(TABLE_AXIS.size)]
+        periphery = tuple(probed) if probed[0] is not None else ()
+        c_periphery = float(np.interp(printed[f"vn{k}"], TABLE_AXIS, periphery)) if periphery else 0.0
         y = {name: complex(printed[f"y{name}{k}_re"], printed[f"y{name}{k}_im"]) for name in ("gg", "gd", "dg", "dd")}
         figures.append(StageFigures(gm=y["dg"].real, gds=y["dd"].real, cgg=y["gg"].imag, cgd=-y["gd"].imag, cdg=-y["dg"].imag,
                                     cdd=y["dd"].imag, r_ohm=r, c_ext=c_mim + stage.wiring_ff * 1e-15, v_out=printed[f"vn{k}"],
-                                    ggg=y["gg"].real, ggd=y["gd"].real))
+                                    ggg=y["gg"].real, ggd=y["gd"].real, c_periphery=c_periphery, periphery_c=periphery,
+                                    couplings=tuple(couplings[k - 1]) if ring.couplings_ff else ()))
     return figures
 
 
@@ -246,7 +342,8 @@ def _key(*parts):
 
 def _bias_key(ring, point):
     process, res, _ = corner_parts(point.corner)
-    return _key("bias", process, res, point.temp_c, _core(ring, point, capacitors=False, wiring_ff=None))
+    probes = _probes(0, ring, point) if ring.periphery else []
+    return _key("bias", process, res, point.temp_c, point.vdd_v, _core(ring, point, capacitors=False, wiring_ff=None), probes)
 
 
 def _table_key(size, process, temp_c):
@@ -292,7 +389,9 @@ def _run(corner, jobs, tabulated, cache):
     text = deck(corner, jobs, tabulated)
     try:
         read = read_printed(spice.run(text, folder))
-        printed = [figures_of(read, ring, f"j{index}_") for index, (ring, _) in enumerate(jobs)]
+        probes = probe_sets(jobs)
+        printed = [figures_of(read, ring, f"j{index}_", f"p{probes[_probe_key(ring, point)][0]}_" if ring.periphery else None)
+                   for index, (ring, point) in enumerate(jobs)]
         sizes = list(dict.fromkeys(size for size, _ in tabulated))
         tables = {}
         for t, temp in enumerate(dict.fromkeys(temp for _, temp in tabulated)):

@@ -74,6 +74,9 @@ class StageFigures:
     v_out: float = math.nan
     ggg: float = 0.0  # gate conductances, which the AC run finds near zero
     ggd: float = 0.0
+    c_periphery: float = 0.0  # the start and buffer devices on the node, at v_out
+    periphery_c: tuple = ()  # the same over launch.TABLE_AXIS, for the large-signal model
+    couplings: tuple = ()  # the capacitance to each ring node by index, zero at its own; empty for none
 
     @property
     def gain(self):
@@ -82,10 +85,19 @@ class StageFigures:
 
 # node k is stage k's drain and stage k+1's gate
 
+def coupling(stages, j, k):
+    """The capacitance between ring nodes j and k."""
+    return stages[j].couplings[k] if stages[j].couplings else 0.0
+
+
 def node_capacitance(stages, k):
-    """Node k's capacitance to ground, the couplings to its neighbours left out (the chain's Cgs)."""
-    this, following = stages[k], stages[(k + 1) % len(stages)]
-    return this.c_ext + (this.cdd - this.cgd) + (following.cgg - following.cgd)
+    """Node k's capacitance to ground, the couplings to its neighbours left out (the chain's Cgs).
+
+    A coupling to a node that is not a neighbour counts to ground here."""
+    n = len(stages)
+    this, following = stages[k], stages[(k + 1) % n]
+    distant = sum(coupling(stages, k, j) for j in range(n) if j != k and j not in ((k - 1) % n, (k + 1) % n))
+    return this.c_ext + this.c_periphery + distant + (this.cdd - this.cgd) + (following.cgg - following.cgd)
 
 
 def nodal_matrices(stages, scale=1.0):
@@ -98,9 +110,13 @@ def nodal_matrices(stages, scale=1.0):
         g[k, k] += 1 / stage.r_ohm + stage.gds + following.ggg
         g[k, before] += scale * stage.gm
         g[k, after] += following.ggd
-        c[k, k] += stage.c_ext + stage.cdd + following.cgg
+        c[k, k] += stage.c_ext + stage.c_periphery + stage.cdd + following.cgg
         c[k, before] -= stage.cdg
         c[k, after] -= following.cgd
+        for j in range(n):
+            if j != k:
+                c[k, k] += coupling(stages, k, j)
+                c[k, j] -= coupling(stages, k, j)
     return g, c
 
 
@@ -124,14 +140,16 @@ def circulant_roots(stage, n):
 
 
 def chain_stages(stages):
-    """The user's chain: stage k driven from R || 1/gds of stage k-1, node k-1 whole in its Cgs, CL = 0."""
+    """The user's chain: stage k driven from R || 1/gds of stage k-1, node k-1 whole in its Cgs, CL = 0.
+
+    The coupling between stage k's gate and drain nodes adds to its Cgd."""
     n = len(stages)
     chain = []
     for k, stage in enumerate(stages):
         before = stages[(k - 1) % n]
         source = 1 / (1 / before.r_ohm + before.gds)
         chain.append(cs.Stage.of(gm=stage.gm, rd=stage.r_ohm, rs=source, cgs=node_capacitance(stages, (k - 1) % n),
-                                 cgd=stage.cgd, cl=0.0, gds=stage.gds))
+                                 cgd=stage.cgd + coupling(stages, (k - 1) % n, k), cl=0.0, gds=stage.gds))
     return chain
 
 
@@ -208,14 +226,14 @@ def check(ring, point, cache=Path("build/ring")):
     figures = launch.stage_figures(ring, point, printed)
     found = estimates(figures, point)
     large = large_signal.steady(ring, point, figures, tables, found["describing"]["freq_hz"])
-    identical = all(stage == ring.stages[0] for stage in ring.stages)
+    identical = all(stage == ring.stages[0] for stage in ring.stages) and not ring.couplings_ff and ring.periphery is None
     circulant = None
     if identical:
         circulant = start_root(circulant_roots(figures[0], len(figures)))
     return {
         "point": {"corner": point.corner, "temp_c": point.temp_c, "vdd_v": point.vdd_v},
         "stages": [{"v_eq_v": f.v_out, "gm_s": f.gm, "gds_s": f.gds, "r_ohm": f.r_ohm, "c_node_f": node_capacitance(figures, k),
-                    "c_ext_f": f.c_ext, "cgg_f": f.cgg, "cdd_f": f.cdd, "cgd_f": f.cgd, "cdg_f": f.cdg, "gain": f.gain}
+                    "c_ext_f": f.c_ext, **({"c_periphery_f": f.c_periphery} if ring.periphery else {}), "cgg_f": f.cgg, "cdd_f": f.cdd, "cgd_f": f.cgd, "cdg_f": f.cdg, "gain": f.gain}
                    for k, f in enumerate(figures)],
         **found,
         "circulant": ({"growth_per_s": circulant.real, "freq_hz": circulant.imag / (2 * math.pi)} if circulant else None),

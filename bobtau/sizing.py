@@ -70,14 +70,16 @@ def spec_points():
     return [ring.Point(corner, temp, vdd) for corner in SPEC_CORNERS for temp in TEMPS_C for vdd in SUPPLIES_V]
 
 
-def make_ring(n, nfet, res_l, side, vdd, wiring_ff, segments=1, units=1):
+def make_ring(n, nfet, res_l, side, vdd, wiring_ff, segments=1, units=1, couplings_ff=()):
     """n equal stages: a load of res_l in all, as segments equal segments, and units MiMs of side a
-    stage; wiring_ff is every stage's allowance, or a sequence of one a stage."""
+    stage, with the sizing's enable, start and buffer; wiring_ff is every stage's allowance, or a
+    sequence of one a stage, and couplings_ff the couplings between ring nodes as design.Ring holds them."""
     wirings = tuple(wiring_ff) if isinstance(wiring_ff, (tuple, list)) else (wiring_ff,) * n
     if len(wirings) != n:
         raise SizingError(f"{len(wirings)} wiring figures for {n} stages")
     stage = design.StageSizes(nfet, ResSize(RES_W_UM, segment_length(res_l, segments), segments), MimSize(side, side, units), 0.0)
-    return design.Ring(None, "bobtau_ring", vdd, tuple(dataclasses.replace(stage, wiring_ff=float(wiring)) for wiring in wirings))
+    return design.Ring(None, "bobtau_ring", vdd, tuple(dataclasses.replace(stage, wiring_ff=float(wiring)) for wiring in wirings),
+                       periphery=PERIPHERY, couplings_ff=tuple(couplings_ff))
 
 
 def segment_length(res_l, segments):
@@ -90,14 +92,16 @@ def overlap_ff(mim):
 
 
 def variant(layout, name, wiring_ff=None):
-    """The ring as the estimate sees it: schematic (no wiring), as_built (the wiring allowance) or
-    extracted (the allowance and Magic's MiM overlap). wiring_ff None takes each stage's own allowance."""
+    """The ring as the estimate sees it: schematic (no wiring and no couplings), as_built (the wiring
+    allowance and the couplings) or extracted (those and Magic's MiM overlap). wiring_ff None takes
+    each stage's own allowance."""
     def allowance(stage):
         return stage.wiring_ff if wiring_ff is None else wiring_ff
 
     extra = {"schematic": lambda stage: 0.0, "as_built": allowance,
              "extracted": lambda stage: allowance(stage) + overlap_ff(stage.mim)}[name]
-    return dataclasses.replace(layout, stages=tuple(dataclasses.replace(stage, wiring_ff=extra(stage)) for stage in layout.stages))
+    return dataclasses.replace(layout, stages=tuple(dataclasses.replace(stage, wiring_ff=extra(stage)) for stage in layout.stages),
+                               couplings_ff=() if name == "schematic" else layout.couplings_ff)
 
 
 def snap(side):
@@ -329,6 +333,7 @@ class Request:
     wiring_ff: float | tuple = WIRING_FF  # every node's allowance, or one a stage in ring order
     segments: int = SEGMENTS
     units: int = UNITS
+    couplings_ff: tuple = ()  # ((j, k), fF) between ring nodes, as design.Ring holds them
 
     def check(self):
         try:
@@ -352,7 +357,7 @@ class Request:
 
     def ring(self, nfet, res_l, side):
         """The ring of these sizes with every stage's wiring allowance."""
-        return make_ring(self.n, nfet, res_l, side, self.vdd_v, self.wiring_ff, self.segments, self.units)
+        return make_ring(self.n, nfet, res_l, side, self.vdd_v, self.wiring_ff, self.segments, self.units, self.couplings_ff)
 
     def lengths(self, lengths):
         """The loads of lengths whose segments the kit can draw."""
@@ -604,7 +609,9 @@ def size(request, model):
     tt_as_built = steps[[step["side_um"] for step in steps].index(side)]["estimate_hz"]
     record = {
         "target_hz": request.target_hz, "stages": request.n, "vdd_v": request.vdd_v, "idd_max_a": request.idd_max_a,
-        "wiring_ff": list(request.wiring_ff) if isinstance(request.wiring_ff, tuple) else request.wiring_ff, "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
+        "wiring_ff": list(request.wiring_ff) if isinstance(request.wiring_ff, tuple) else request.wiring_ff,
+        **({"couplings_ff": {design.coupling_key(pair): farads for pair, farads in request.couplings_ff}} if request.couplings_ff else {}),
+        "overlap_ff_per_um2": OVERLAP_FF_PER_UM2, "buffer_allowance_a": BUFFER_ALLOWANCE_A,
         "start_margin_needed": START_MARGIN, "segments": request.segments, "units": request.units,
         "chosen": {"nfet": chosen["nfet"], "load_l_um": chosen["load_l_um"], "res": dataclasses.asdict(layout.stages[0].res),
                    "mim": dataclasses.asdict(layout.stages[0].mim)},
@@ -649,7 +656,8 @@ def write(path, layout, record, command):
     def sizes(part):
         return dataclasses.asdict(part) if isinstance(part, NfetSize) else {key: sizes(value) for key, value in part.items()}
 
-    body = yaml.safe_dump({"cell": layout.cell, "kind": "ring", "vdd_v": layout.vdd_v, "stages": stages,
+    couplings = {design.COUPLINGS: {design.coupling_key(pair): farads for pair, farads in layout.couplings_ff}} if layout.couplings_ff else {}
+    body = yaml.safe_dump({"cell": layout.cell, "kind": "ring", "vdd_v": layout.vdd_v, "stages": stages, **couplings,
                            **{section: sizes(parts) for section, parts in PERIPHERY.items()}, "sizing": _rounded(kept)},
                           sort_keys=False, default_flow_style=None, width=120)
     text = f"# written by `{command}`; do not edit, regenerate\n{body}"

@@ -61,6 +61,35 @@ def node_wiring(text, cell, nodes, source="the netlist"):
     return wiring
 
 
+def couplings(wiring, nodes):
+    """{(j, k): farads} between ring nodes j < k (indices into nodes), from node_wiring's figures."""
+    found = {}
+    for j, node in enumerate(nodes):
+        for k in range(j + 1, len(nodes)):
+            found[(j, k)] = wiring[node][1].get(nodes[k], 0.0)
+    return found
+
+
+def apart(wiring, pairs):
+    """node_wiring's figures with the couplings between ring nodes taken out of each node's sum."""
+    nodes = list(wiring)
+    found = {}
+    for j, (node, (total, others)) in enumerate(wiring.items()):
+        ring = sum(farads for (a, b), farads in pairs.items() if j in (a, b))
+        found[node] = (max(total - ring, 0.0), {other: farads for other, farads in others.items() if other not in nodes})
+    return found
+
+
+def compare_couplings(pairs, held):
+    """[(pair name, extracted fF, file's fF, difference as a fraction, beyond TOLERANCE)] of each coupling that the file holds or the netlist has."""
+    rows = []
+    for pair in sorted(set(pairs) | set(held)):
+        measured, given = pairs.get(pair, 0.0) * 1e15, held.get(pair, 0.0)
+        difference = measured / given - 1 if given > 0 else (0.0 if measured == 0 else math.inf)
+        rows.append((f"n{pair[0] + 1}-n{pair[1] + 1}", measured, given, difference, abs(difference) > TOLERANCE))
+    return rows
+
+
 def compare(wiring, allowances):
     """[(node, extracted fF, allowance fF, difference as a fraction, beyond TOLERANCE)] in ring order."""
     rows = []

@@ -416,17 +416,38 @@ def test_a_missed_window_writes_the_file_and_says_so(tmp_path, capsys, monkeypat
 
 # the default design, against bobtau's own estimate
 
-def test_the_default_design_reads_back_to_its_estimate(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def default_cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("default")
+
+
+def test_the_default_design_reads_back_to_its_estimate(default_cache, capsys):
     """designs/ring.yaml at tt through --check (one launch) gives the tt frequency its sizing recorded."""
     path = ROOT / "designs/ring.yaml"
     assert path.read_text().splitlines()[0].startswith("# written by `bobtau ring --stages 3 --target ")
     loaded = design.load(path)
-    assert cli.main(["ring", "--check", str(path), "--cache", str(tmp_path / "cache"), "--json"]) == 0
+    assert cli.main(["ring", "--check", str(path), "--cache", str(default_cache), "--json"]) == 0
     found = json.loads(capsys.readouterr().out)
     assert found["launches"] == 1
     print(f"\nthe default design at tt: {found['steady']['freq_hz'] / 1e6:.4f} MHz, recorded {loaded.record['tt_as_built_hz'] / 1e6:.4f} MHz")
     assert found["steady"]["freq_hz"] == pytest.approx(loaded.record["tt_as_built_hz"], rel=1e-5)
     assert loaded.record["window"]["misses"] == []
+
+
+def test_the_couplings_and_the_periphery_against_an_ngspice_transient(default_cache, tmp_path):
+    """designs/ring.yaml at tt, its couplings, headers, start and buffer devices explicit in the
+    transient's deck: the large-signal estimate within 0.5 %. The launch is the one above, cached."""
+    loaded = design.load(ROOT / "designs/ring.yaml")
+    assert loaded.couplings_ff and loaded.periphery
+    model = sizing.Estimates(cache=default_cache, transients_folder=tmp_path)
+    estimate = model.steady(loaded, sizing.TT)["freq_hz"]
+    measured = model.transient(loaded, sizing.TT, estimate, "tt")["freq_hz"]
+    deck = (tmp_path / "1_tt/deck.sp").read_text()
+    assert all(f"cc{j + 1}_{k + 1} n{j + 1} n{k + 1}" in deck for (j, k), _ in loaded.couplings_ff)
+    assert all(f"xmh{k} h{k} 0 vdd vdd" in deck for k in (1, 2, 3)) and "xmb1n b1 n2 0 0" in deck
+    print(f"\nestimate {estimate / 1e6:.4f} MHz, transient {measured / 1e6:.4f} MHz")
+    assert model.launches == 1
+    assert estimate == pytest.approx(measured, rel=0.005)
 
 
 # the screening and the window step their rings together

@@ -40,20 +40,23 @@ def test_a_netlist_that_cant_be_read_fails_in_one_line(change, says):
     assert "\n" not in str(failure.value)
 
 
-def ring_file(tmp_path, allowance):
+def ring_file(tmp_path, allowance, couplings=None):
     data = yaml.safe_load((ROOT / "designs/ring.yaml").read_text())
-    for stage in data["stages"]:
-        stage["wiring_ff"] = allowance
+    for stage, figure in zip(data["stages"], allowance if isinstance(allowance, list) else [allowance] * 3):
+        stage["wiring_ff"] = figure
+    data.pop("couplings_ff", None)
+    if couplings is not None:
+        data["couplings_ff"] = couplings
     path = tmp_path / "ring.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
-    assert all(stage.wiring_ff == allowance for stage in design.load(path).stages)
     return path
 
 
 def test_the_command_says_which_nodes_to_size_again(tmp_path, capsys):
     assert cli.main(["wiring", str(NETLIST), str(ring_file(tmp_path, 5.8))]) == 1
     out = capsys.readouterr().out
-    assert "n1, n2 differ from the allowance by more than 20%: size again with --wiring-ff 7.5,7,6.7" in out
+    assert ("n1, n2 differ from the file by more than 20%: size again with --wiring-ff 5.5,5,6.7 "
+            "--couplings-ff n1-n2=2,n1-n3=0,n2-n3=0") in out
 
 
 def test_the_command_passes_nodes_within_twenty_percent(tmp_path, capsys):
@@ -72,3 +75,37 @@ def test_the_command_refuses_a_missing_or_wrong_file(args, says, capsys, monkeyp
     assert cli.main(args) == 2
     out, err = capsys.readouterr()
     assert out == "" and err == f"bobtau: error: {says} (kind: ring)\n" if "ring file" in says else err == f"bobtau: error: {says}\n"
+
+
+def test_couplings_between_ring_nodes_are_read_apart_from_each_node():
+    found = wiring.node_wiring(TEXT, "bobtau_ring", NODES)
+    pairs = wiring.couplings(found, NODES)
+    assert pairs == {(0, 1): pytest.approx(2e-15), (0, 2): 0.0, (1, 2): 0.0}
+    apart = wiring.apart(found, pairs)
+    assert [apart[node][0] for node in NODES] == pytest.approx([5.5e-15, 5e-15, 6.7e-15])
+    assert apart["n2"][1] == {"VSS": pytest.approx(4.5e-15), "EN": pytest.approx(0.5e-15)}
+
+
+def test_a_file_with_couplings_is_compared_without_them(tmp_path, capsys):
+    path = ring_file(tmp_path, [5.5, 5.0, 6.7], {"n2-n1": 2.0})
+    assert cli.main(["wiring", str(NETLIST), str(path), "--json"]) == 0
+    found = json.loads(capsys.readouterr().out)
+    assert found["couplings_apart"] is True and found["beyond"] == []
+    assert [node["extracted_ff"] for node in found["nodes"]] == pytest.approx([5.5, 5.0, 6.7])
+    assert found["ring_couplings_ff"] == {"n1-n2": pytest.approx(2.0), "n1-n3": 0.0, "n2-n3": 0.0}
+
+
+@pytest.mark.parametrize("ratio, beyond", [(1.1999, False), (1.2001, True), (0.8001, False), (0.7999, True)])
+def test_a_coupling_just_past_twenty_percent_either_way_is_beyond(tmp_path, capsys, ratio, beyond):
+    """The netlist's n1-n2 is 2 fF; the file holds 2 / ratio, so that the netlist reads ratio - 1 off it."""
+    path = ring_file(tmp_path, [5.5, 5.0, 6.7], {"n1-n2": 2.0 / ratio})
+    assert cli.main(["wiring", str(NETLIST), str(path), "--json"]) == (1 if beyond else 0)
+    assert json.loads(capsys.readouterr().out)["beyond"] == (["n1-n2"] if beyond else [])
+
+
+def test_a_coupling_that_the_netlist_lacks_is_beyond(tmp_path, capsys):
+    path = ring_file(tmp_path, [5.5, 5.0, 6.7], {"n1-n2": 2.0, "n1-n3": 0.5})
+    assert cli.main(["wiring", str(NETLIST), str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "n1-n3 differ from the file by more than 20%" in out
+    assert "n1-n3  0.000 fF   0.5 fF" in out

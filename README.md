@@ -26,8 +26,8 @@ Size a ring, lay it out into a fresh folder inside the project and sign it off:
 `build/ring5/cells/`, and the ring's LEF abstract and xschem symbol into `build/ring5/lef/` and
 `build/ring5/xschem/`. `bobtau signoff` judges exactly those three cells against
 the locked specification (`signoff/design.toml`: drc, lvs and pex of each, the ring's LEF, and
-every row on the extracted ring). `bobtau wiring` then compares each ring node's extracted wiring with the
-sizing's allowance and prints the `--wiring-ff` figures to size again with. The layout draws
+every row on the extracted ring). `bobtau wiring` then compares each ring node's extracted wiring and each coupling between ring nodes with the
+sizing's figures and prints the `--wiring-ff` and `--couplings-ff` figures to size again with. The layout draws
 rings of any odd stage count that the sizing writes (`doc/ring.md`). The file must name its cell
 `bobtau_ring`, which the specification's rows name. These commands on the five-stage ring of
 `tests/cases/ring_five.yaml` gave SIGNOFF PASS at e672bd3, 2218.2 µm² and 16.91 MHz at tt, with
@@ -52,13 +52,13 @@ every node's wiring well over the allowance of 6.7 fF (`doc/ring.md`).
 |---|---|
 | `bobtau cs --gm 2m --rd 25k --rs 10k --cgs 40f --cgd 8f --cl 100f` | the exact common-source transfer function: A, B, the right-half-plane zero, both poles, the estimate -1/A and the Miller poles, in rad/s and Hz (`--cdb`, `--gds`, `--json`); see `doc/cs.md` |
 | `bobtau op --dev nfet_01v8 --w 2 --l 0.15 --id 25u --corner ss` | the bias (VGS for the asked ID) and gm, gds, Cgs, Cgd, Cdb as an AC run sees them at the terminals, for nfet_01v8 and pfet_01v8, in one ngspice launch (`--temp -40,27,125`, `--vds`, `--nf`, `--json`), cached in `build/op/`; see `doc/op.md` |
-| `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load (two series segments a stage) and the MiM (two parallel units a stage) of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--segments`, `--units`, `--json`); see `doc/ring.md` and `doc/arrays.md` |
+| `bobtau ring --stages 3 --target 20MHz --vdd 1.8` | sizes the nfet, the res_xhigh_po load (two series segments a stage) and the MiM (two parallel units a stage) of each stage for a tt frequency as built, checks the start-up margin and the current, predicts the window over the specification's 99 points on the schematic and extracted, confirms it with ngspice transients and writes `ring.yaml` (`-o`, `--idd-max`, `--wiring-ff`, `--couplings-ff`, `--segments`, `--units`, `--json`); see `doc/ring.md` and `doc/arrays.md` |
 | `bobtau ring --window designs/ring.yaml` | a ring design file's window as the sizing predicts it: the large-signal estimate at the specification's 99 points on the schematic and extracted, the four margins, the tt frequencies, the start-up margin at the least-gain point and the current at the greatest-current point; exits with 1 where it misses (`--json`, `--cache`); see `doc/ring.md` |
 | `bobtau ring --check tests/cases/ring_first.yaml` | a ring design file at one point (`--corner`, `--temp`, `--vdd`): each stage's operating point, the start-up root by the chain of common-source stages and by the nodal model, the steady frequency by the describing function and by a large-signal model, the start-up margin and the supply current, from one ngspice launch (`--json`), cached in `build/ring/`; see `doc/ring.md` and `doc/study.md` |
 | `bobtau layout designs/*.yaml -o build/` | draws each cell's GDS (`build/gds/CELL.gds`) and writes its schematic netlist from the same yaml (`build/cells/CELL.spice`); a ring file of any odd stage count gives the ring (`doc/ring.md`) and its two common-centroid arrays, each array checked before it is written (`doc/arrays.md`); the ring and the stage also get their xschem symbol (`build/xschem/CELL.sym`) and LEF abstract (`build/lef/CELL.lef`), see `doc/views.md`; a design that can't be drawn gets one line naming the file and the cause, exit 2, and nothing written |
 | `bobtau datasheet build/signoff/ring -o doc/datasheet.md` | the datasheet of the ring from a signoff run folder: pins, every row of the specification with its least, tt and greatest value, the point of its worst value and its margin, plots in `doc/datasheet/`, the area, the layout and the run; `--check doc/datasheet.md` instead compares the committed table with the run (0.5 %) and exits with 1 where it differs; see `doc/views.md` |
 | `bobtau veriloga build/signoff/ring -o models/bobtau_ring.va` | the ring's Verilog-A model from a signoff run folder: frequency, first-edge delay, start, active current and duty fitted as quadratics in supply and temperature to tran's figures at the 9 typical points, each fit's greatest residual printed; `--compare` instead holds the model's figures within 3 % of tran's in a folder where `signoff sim ... tran veriloga` ran both, and exits with 1 where one differs; see `doc/views.md` |
-| `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring, every coupling counted on both of its nodes, beside its stage's `wiring_ff`; exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` list to size again with (`--json`); see `doc/ring.md` |
+| `bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml` | each ring node's extracted wiring beside its stage's `wiring_ff`, and each coupling between two ring nodes beside the file's `couplings_ff` (where the file holds couplings, each node's wiring is compared without them); exits with 1 where one differs by more than 20 % and prints the `--wiring-ff` and `--couplings-ff` lists to size again with (`--json`); see `doc/ring.md` |
 | `bobtau signoff DIR` | `signoff run signoff/design.toml -D build=DIR`, by exec; DIR must be a relative folder inside the project that holds a ring laid out by `bobtau layout` (the ring and its two arrays) |
 | `python -m bobtau.layout.checks GDS NET` | the guard-ring check: every nfet inside a closed p-tap loop on NET |
 

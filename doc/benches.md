@@ -1,7 +1,8 @@
 # Ring benches
 
-The ring's figures come from two command benches, `benches/tran.py` and `benches/off.py`, and
-those of its Verilog-A model from a third, `benches/veriloga.py`. signoff runs each of them once
+The ring's figures come from two command benches, `benches/tran.py` and `benches/off.py`, those
+of its Verilog-A model from a third, `benches/veriloga.py`, and bobtau's estimate against the
+extracted ring from a fourth, `benches/predict.py`. signoff runs each of them once
 for every corner and every combination of its row's `at` values, from the project's root, and
 judges the `name = value` lines that the bench prints on stdout. They share `benches/bench.py`
 with the stage's AC bench, `benches/stage_ac.py`.
@@ -102,6 +103,27 @@ The `.op` solution is the settled state, because with EN low every ring node is 
 (n1 low and n2 high by the start devices, n3 low by M3) and the headers are off. The bench prints
 `idd_na`, the current from the vdd source in nA. `record.json` also holds the voltages of n1, n2,
 n3 and OUT. A value that ngspice does not print once as a number fails the run.
+
+## predict
+
+The bench runs once a corner, at each of the 11 process and passive corners at 27 °C and 1.8 V,
+and takes the ring's design file as its argument (`designs/ring.yaml` in `signoff/ring.toml`). It
+reads each ring node's wiring and each coupling between two ring nodes from the netlist that
+signoff hands it, as `bobtau wiring` does, and sets them in the design file's ring in place of its
+own figures. bobtau's large-signal estimate of that ring at the corner (`doc/ring.md`, with its
+own cache in `$SIGNOFF_DIR/estimate`) is the prediction. The tran deck on the same netlist, with
+the tran rows' 50 fF on OUT, is the transient, and its `freq_mhz` the frequency it is held to.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `f_pred_mhz` | MHz | bobtau's estimate of the design as drawn |
+| `f_sim_mhz` | MHz | the extracted ring's frequency, as tran measures it |
+| `err_pct` | % | \|f_pred - f_sim\| / f_sim |
+
+A run whose transient has no running clock, or whose design file, netlist or estimate can't be
+read, fails. `.venv/bin/python benches/predict.py --summary RUN/spec/predict` prints each corner's
+figures of a run and the greatest error. The estimate's launch at each corner is bobtau's own and
+takes the kit's models from `PDK_ROOT`, as `bobtau ring` does.
 
 ## veriloga
 

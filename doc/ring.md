@@ -36,11 +36,13 @@ file (`designs/cs_stage.yaml`).
 | `stages[].res` | `{w_um, l_um, segments}`, one of the kit's res_xhigh_po widths and one segment's length; `segments` equal segments in series (1) |
 | `stages[].mim` | `{w_um, l_um, units}`, one cap_mim_m3_1 unit's sides; `units` equal units in parallel (1) |
 | `stages[].wiring_ff` | wiring capacitance from the stage's node to VSS, in fF (0), an allowance of the estimate that no view draws |
+| `couplings_ff` | capacitance between two ring nodes in fF, as `n1-n2: 4.38`, a pair once in either order (none); with it, each stage's `wiring_ff` leaves out its node's couplings to the other ring nodes |
 | `enable`, `start`, `buffer` | the periphery of the ring circuit (below), all three or none |
 | `sizing` | what `bobtau ring --target` found, which `--check` does not read |
 
 A file that can't be read or breaks one of these stops the command with one line naming the
-key, and a non-zero exit. The counts default to 1, so a file written before them keeps its one
+key, and a non-zero exit. A pair given twice, a node beyond the ring's or a node coupled to
+itself is refused the same way. The counts default to 1, so a file written before them keeps its one
 resistor and one MiM a stage. For a file without `enable`, `start` and `buffer`, `bobtau layout`
 draws the two arrays alone (`doc/arrays.md`), which take an even count of 2 or more in every
 stage, and says that the ring itself is not drawn.
@@ -49,8 +51,8 @@ stage, and says that the ring itself is not drawn.
 
 The operating points come from one ngspice launch a process and resistor corner. A launch holds
 one copy of the ring's core (the nfets and the res_xhigh_po loads, their lengths corrected for the
-temperature by `kit.correct_resistors`) for each ring and temperature it serves, each with its
-own supply, and two copies of each stage's nfet whose gate and drain follow the stage's nodes
+temperature by `kit.correct_resistors`, each load fed through its pfet header, held on, where the
+file holds the enable) for each ring and temperature it serves, each with its own supply, and two copies of each stage's nfet whose gate and drain follow the stage's nodes
 through unit-gain sources. The MiMs and the wiring do not move the DC operating point, so they are
 left out of the launch and added to each node in bobtau, and the capacitor corner is not read
 (a launch at ss, R low with the capacitors high gives the same figures as with them low, which a
@@ -69,6 +71,20 @@ fails. An operating point is cached by the process and resistor corner, the temp
 the corrected core, and a table by the nfet's size, the process corner and the temperature, which
 are all they depend on, so a window over 99 points takes seven launches, and none once cached.
 
+Where the file holds the enable, start and buffer, the same launches also measure what these
+devices put on the ring nodes. For each node that they touch (the start pull-down on n1, the start
+pull-up and the buffer's first inverter on n2), 56 copies of those devices, one at each voltage of
+the same grid and with their own supply and EN high, are driven by a source with an AC part, and
+the imaginary part of its current over ω gives the node's capacitance to them at that voltage,
+the inverter's Miller share through its output included. The gates behind the first inverter are
+left out, because they draw no DC current, and a chain of gains in every copy made the operating
+point converge slowly. The large-signal model takes this capacitance as linear between grid
+points and integrates it into a charge. A header's channel drops a few tens of millivolts and is
+nearly linear there, so its resistance at the operating point, from the rail's voltage behind it,
+is added to the load's. A coupling between two ring nodes is a capacitor between them in the
+nodal and large-signal models. In the chain it adds to the Cgd of the stage whose gate and drain
+it joins, and a coupling between nodes that are not neighbours counts to ground there.
+
 Each stage's figures are taken at the terminals:
 
 | Figure | Definition |
@@ -77,8 +93,8 @@ Each stage's figures are taken at the terminals:
 | Cgg, Cdd | imaginary part of the gate current with the gate driven, of the drain current with the drain driven, over ω |
 | Cgd | minus the imaginary part of the gate current with the drain driven, over ω |
 | Cdg | minus the imaginary part of the drain current with the gate driven, over ω |
-| R | kit.py's R(w, l, corner, T) |
-| C node | MiM + wiring + (Cdd - Cgd) of the stage + (Cgg - Cgd) of the next stage |
+| R | kit.py's R(w, l, corner, T), and the header's channel where there is one |
+| C node | MiM + wiring + the start and buffer devices + (Cdd - Cgd) of the stage + (Cgg - Cgd) of the next stage |
 | gain | gm · (R ∥ 1/gds) |
 
 BSIM4's capacitances are not reciprocal. At the first sizing at tt Cdg is 1.154 fF and Cgd
