@@ -1,19 +1,19 @@
-// written by `bobtau veriloga build/signoff/ring -o models/bobtau_ring.va` from a signoff run at commit a9808d4; do not edit, regenerate
+// written by `bobtau veriloga build/signoff/ring -o models/bobtau_ring.va` from a signoff run at commit 935a81c; do not edit, regenerate
 // bobtau_ring: the behaviour of the ring at the typical corner, fitted to the run's tran figures at 9 points
 // (-40, 27, 125 C at 1.62, 1.8, 1.98 V, 50 fF on OUT). Each figure is a quadratic in dv = V(VDD, VSS) - 1.8 V and
 // dt = T - 27 C, both held to the fitted box; the disabled current is the off bench's figure.
 //
 // fit residuals, (fit - tran) / tran in per cent:
 // temp_c   vdd_v        freq_mhz  first_edge_ns       start_ns         idd_ua       duty_pct
-//    -40    1.62         +0.0154        -0.0433        -0.0415        -0.0222        -0.0990
-//    -40     1.8         -0.0288        +0.1882        +0.1454        +0.0345        +0.0345
-//    -40    1.98         +0.0136        -0.1543        -0.1080        -0.0134        +0.0595
-//     27    1.62         +0.0008        -0.0587        -0.0423        -0.0059        +0.1179
-//     27     1.8         -0.0007        -0.0156        +0.0010        +0.0150        +0.0501
-//     27    1.98         +0.0000        +0.0920        +0.0489        -0.0086        -0.1556
-//    125    1.62         -0.0147        +0.1059        +0.0898        +0.0220        -0.0143
-//    125     1.8         +0.0276        -0.1778        -0.1552        -0.0389        -0.0892
-//    125    1.98         -0.0130        +0.0639        +0.0621        +0.0174        +0.0970
+//    -40    1.62         -0.0071        -0.0092        -0.0353        +0.0255        -0.0734
+//    -40     1.8         -0.0323        +0.1318        +0.1366        +0.0052        +0.1536
+//    -40    1.98         +0.0363        -0.1359        -0.1059        -0.0233        -0.0805
+//     27    1.62         +0.0505        -0.0730        -0.0453        -0.0520        -0.0633
+//     27     1.8         -0.0195        -0.0159        +0.0000        +0.0133        +0.0948
+//     27    1.98         -0.0261        +0.1126        +0.0537        +0.0264        -0.0337
+//    125    1.62         -0.0396        +0.0838        +0.0869        +0.0254        +0.1589
+//    125     1.8         +0.0473        -0.1166        -0.1460        -0.0160        -0.2762
+//    125    1.98         -0.0092        +0.0227        +0.0553        -0.0046        +0.1236
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -32,17 +32,17 @@ module bobtau_ring(VDD, VSS, EN, OUT);
     parameter real temp_min = -40;
     parameter real temp_max = 125;
     // frequency in MHz: freq_0 + freq_v dv + freq_t dt + freq_vv dv^2 + freq_vt dv dt + freq_tt dt^2
-    parameter real freq_0 = 18.20686667, freq_v = 6.717990565, freq_t = 0.006788615888, freq_vv = -1.345679012, freq_vt = -0.01224281454, freq_tt = 3.473021411e-05;
+    parameter real freq_0 = 18.79893333, freq_v = 6.634251093, freq_t = 0.01006739764, freq_vv = -1.132716049, freq_vt = -0.01535763267, freq_tt = 5.329671986e-05;
     // first-edge delay in ns: first_0 + first_v dv + first_t dt + first_vv dv^2 + first_vt dv dt + first_tt dt^2
-    parameter real first_0 = 24.01814444, first_v = -16.18125683, first_t = -0.003873627626, first_vv = 15.13374486, first_vt = 0.01182413772, first_tt = -2.963534215e-05;
+    parameter real first_0 = 24.59187778, first_v = -17.97873259, first_t = -0.0005610722515, first_vv = 18.5149177, first_vt = 0.008273405188, first_tt = -2.965586416e-05;
     // third-edge time (start) in ns: start_0 + start_v dv + start_t dt + start_vv dv^2 + start_vt dv dt + start_tt dt^2
-    parameter real start_0 = 79.90737778, start_v = -37.03862628, start_t = -0.02632746773, start_vv = 26.4840535, start_vt = 0.06335272225, start_tt = -0.0001079246316;
+    parameter real start_0 = 78.73353333, start_v = -37.57344216, start_t = -0.02847516911, start_vv = 29.03549383, start_vt = 0.06614852418, start_tt = -0.0001315667181;
     // active current in uA: idd_0 + idd_v dv + idd_t dt + idd_vv dv^2 + idd_vt dv dt + idd_tt dt^2
-    parameter real idd_0 = 44.32276667, idd_v = 39.02964465, idd_t = 0.07534753068, idd_vv = 6.461419753, idd_vt = 0.07887847508, idd_tt = 5.458926765e-05;
+    parameter real idd_0 = 59.70595556, idd_v = 52.19744808, idd_t = 0.08033912325, idd_vv = 5.04372428, idd_vt = 0.09380430778, idd_tt = 1.798201325e-05;
     // duty in %: duty_0 + duty_v dv + duty_t dt + duty_vv dv^2 + duty_vt dv dt + duty_tt dt^2
-    parameter real duty_0 = 56.28536667, duty_v = 13.75572745, duty_t = -0.02880544218, duty_vv = -2.646604938, duty_vt = 0.04707117829, duty_tt = 7.006802721e-05;
+    parameter real duty_0 = 51.58936667, duty_v = 16.70436492, duty_t = -0.04133417172, duty_vv = -10.73611111, duty_vt = 0.06571558132, duty_tt = 2.911795383e-05;
     // current from VDD with EN low, in nA
-    parameter real idd_off = 1.34365;
+    parameter real idd_off = 1.34367;
     // the load on OUT in the fitted runs, whose charge the active current holds
     parameter real cload_fit = 5e-14;
     // OUT's drive: a source with edges of edge_time seconds (10 to 90 %) through rout

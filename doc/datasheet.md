@@ -5,9 +5,9 @@ bobtau_ring is a ring oscillator of 3 resistor-loaded common-source stages in SK
 
 | Stage | nfet W × L (µm) | Load segments in series | Segment w × l (µm) | MiM units in parallel | Unit w × l (µm) |
 |---|---|---|---|---|---|
-| 1 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |
-| 2 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |
-| 3 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |
+| 1 | 5 × 6 | 2 | 0.35 × 3.5 | 2 | 4.03 × 4.03 |
+| 2 | 5 × 6 | 2 | 0.35 × 3.5 | 2 | 4.03 × 4.03 |
+| 3 | 5 × 6 | 2 | 0.35 × 3.5 | 2 | 4.03 × 4.03 |
 
 ## Pins
 
@@ -24,20 +24,20 @@ The figures are from the signoff run in build/signoff/ring (see Run). Least and 
 
 | Row | Name | Limit | Least | tt | Greatest | Worst | Unit | Worst at | Margin (%) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Frequency, typical corner, 27 C, 1.8 V | freq_tt | 16 to 24 | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 | +13.8 | met |
-| Frequency over process, resistor and capacitor corners, -40 to 125 C, 1.62 to 1.98 V | freq_corners | 10 to 36 | 14.474 | 18.207 | 22.502 | 14.474 | MHz | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +37.5 | met |
-| EN rising to the third full-swing output edge | start | at most 300 | 64.269 | 79.907 | 101.95 | 101.95 | ns | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +66.0 | met |
-| Active supply current, output buffer included | idd_active | at most 150 | 29.3 | 44.316 | 70.155 | 70.155 | µA | ff_rlow_clow cload=5e-14 temp=125 vdd=1.98 | +53.2 | met |
+| Frequency, typical corner, 27 C, 1.8 V | freq_tt | 16 to 24 | 18.803 | 18.803 | 18.803 | 18.803 | MHz | tt cload=5e-14 | +17.5 | met |
+| Frequency over process, resistor and capacitor corners, -40 to 125 C, 1.62 to 1.98 V | freq_corners | 10 to 36 | 14.469 | 18.803 | 24.274 | 14.469 | MHz | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +32.6 | met |
+| EN rising to the third full-swing output edge | start | at most 300 | 61.47 | 78.734 | 103.49 | 103.49 | ns | ss_rhigh_chigh cload=5e-14 temp=-40 vdd=1.62 | +65.5 | met |
+| Active supply current, output buffer included | idd_active | at most 150 | 40.379 | 59.698 | 90.127 | 90.127 | µA | ff_rlow_clow cload=5e-14 temp=125 vdd=1.98 | +39.9 | met |
 | Supply current with EN low, typical corner, 27 C | idd_disabled | at most 50 | 1.3437 | 1.3437 | 1.3437 | 1.3437 | nA | tt cload=5e-14 | +97.3 | met |
-| Layout area | area | at most 10000 | 1663.8 |  | 1663.8 | 1663.8 | µm² | the bounding box of bobtau_ring | +83.4 | met |
-| Buffered output duty cycle | duty | 45 to 55 | 48.512 | 56.257 | 62.114 | 62.114 | % | ss_rhigh_clow cload=5e-14 temp=-40 vdd=1.98 | -12.9 | missed (stretch) |
-| Frequency sigma/mean over 30 mismatch samples, typical corner | freq_mismatch | at most 0.03 | 0.0076744 |  | 0.0076744 | 0.0076744 |  | tt cload=5e-14, sigma/mean of 30 samples | +74.4 | met (stretch) |
+| Layout area | area | at most 10000 | 1843.3 |  | 1843.3 | 1843.3 | µm² | the bounding box of bobtau_ring | +81.6 | met |
+| Buffered output duty cycle | duty | 45 to 55 | 39.563 | 51.541 | 58.314 | 39.563 | % | ss_rlow_chigh cload=5e-14 temp=125 vdd=1.62 | -12.1 | missed (stretch) |
+| Frequency sigma/mean over 30 mismatch samples, typical corner | freq_mismatch | at most 0.03 | 0.010498 |  | 0.010498 | 0.010498 |  | tt cload=5e-14, sigma/mean of 30 samples | +65.0 | met (stretch) |
 | RMS period jitter, noise sources sized against .noise, typical corner | jitter | none |  |  |  |  | ps |  |  | not measured (stretch) |
-| bobtau's predicted frequency against the extracted transient | prediction | at most 15 |  |  |  |  | % |  |  | not measured (stretch) |
+| bobtau's predicted frequency against the extracted transient | prediction | at most 15 | 0.29776 | 0.40484 | 0.49217 | 0.49217 | % | fs | +96.7 | met (stretch) |
 | Single stage: exact-model p1 against the p1 fitted to ngspice's AC sweep | stage_p1 | at most 10 | 0.080846 | 0.080846 | 0.080846 | 0.080846 | % | tt | +99.2 | met (stretch) |
-| Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.022 | 24.022 | 24.022 | 24.022 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 79.907 | 79.907 | 79.907 | 79.907 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Ring, active supply current, typical corner | tran_idd_tt | none | 44.316 | 44.316 | 44.316 | 44.316 | µA | tt cload=5e-14 |  | measured (stretch) |
+| Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.596 | 24.596 | 24.596 | 24.596 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 78.734 | 78.734 | 78.734 | 78.734 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Ring, active supply current, typical corner | tran_idd_tt | none | 59.698 | 59.698 | 59.698 | 59.698 | µA | tt cload=5e-14 |  | measured (stretch) |
 | Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 |  | measured (stretch) |
 | Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.023 | 24.023 | 24.023 | 24.023 | ns | tt cload=5e-14 |  | measured (stretch) |
 | Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 79.908 | 79.908 | 79.908 | 79.908 | ns | tt cload=5e-14 |  | measured (stretch) |
@@ -69,7 +69,7 @@ The plots are drawn from the values of the run in build/signoff/ring.
 
 ## Area and layout
 
-The layout of bobtau_ring (build/gds/bobtau_ring.gds) covers 1663.8 µm² (its bounding box) in the run in build/signoff/ring.
+The layout of bobtau_ring (build/gds/bobtau_ring.gds) covers 1843.3 µm² (its bounding box) in the run in build/signoff/ring.
 
 ![layout of bobtau_ring](datasheet/layout.png)
 
@@ -83,15 +83,15 @@ The tran bench's figures at the points that the model is fitted to.
 
 | Temperature (°C) | Supply (V) | Frequency (MHz) | First edge (ns) | Start (ns) | Current (µA) | Duty (%) |
 |---|---|---|---|---|---|---|
-| -40 | 1.62 | 16.505 | 27.702 | 89.513 | 33.662 | 56.592 |
-| -40 | 1.8 | 17.913 | 24.099 | 81.069 | 39.506 | 58.51 |
-| -40 | 1.98 | 19.219 | 21.613 | 74.695 | 45.809 | 60.317 |
-| 27 | 1.62 | 16.954 | 27.437 | 87.469 | 37.509 | 53.66 |
-| 27 | 1.8 | 18.207 | 24.022 | 79.907 | 44.316 | 56.257 |
-| 27 | 1.98 | 19.372 | 21.576 | 74.062 | 51.562 | 58.767 |
-| 125 | 1.62 | 18.172 | 26.52 | 82.624 | 44.014 | 50.751 |
-| 125 | 1.8 | 19.2 | 23.395 | 76.409 | 52.251 | 54.184 |
-| 125 | 1.98 | 20.158 | 21.127 | 71.555 | 60.847 | 57.3 |
+| -40 | 1.62 | 16.949 | 28.435 | 88.584 | 46.291 | 51.965 |
+| -40 | 1.8 | 18.37 | 24.464 | 79.942 | 54.401 | 54.406 |
+| -40 | 1.98 | 19.699 | 21.79 | 73.508 | 62.846 | 56.401 |
+| 27 | 1.62 | 17.559 | 28.449 | 86.477 | 50.5 | 48.265 |
+| 27 | 1.8 | 18.803 | 24.596 | 78.734 | 59.698 | 51.541 |
+| 27 | 1.98 | 19.962 | 21.931 | 72.872 | 69.247 | 54.267 |
+| 125 | 1.62 | 19.345 | 27.919 | 81.146 | 56.851 | 43.236 |
+| 125 | 1.8 | 20.288 | 24.28 | 74.789 | 67.763 | 47.951 |
+| 125 | 1.98 | 21.186 | 21.757 | 69.985 | 78.969 | 51.573 |
 
 ### Parameters
 
@@ -99,15 +99,15 @@ Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with 
 
 | Figure | Parameter X | Unit | X_0 | X_v | X_t | X_vv | X_vt | X_tt | Greatest residual (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| frequency | freq | MHz | 18.2069 | 6.71799 | 0.00678862 | -1.34568 | -0.0122428 | 3.47302e-05 | -0.029 |
-| first-edge delay | first | ns | 24.0181 | -16.1813 | -0.00387363 | 15.1337 | 0.0118241 | -2.96353e-05 | +0.188 |
-| third-edge time (start) | start | ns | 79.9074 | -37.0386 | -0.0263275 | 26.4841 | 0.0633527 | -0.000107925 | -0.155 |
-| active current | idd | µA | 44.3228 | 39.0296 | 0.0753475 | 6.46142 | 0.0788785 | 5.45893e-05 | -0.039 |
-| duty | duty | % | 56.2854 | 13.7557 | -0.0288054 | -2.6466 | 0.0470712 | 7.0068e-05 | -0.156 |
+| frequency | freq | MHz | 18.7989 | 6.63425 | 0.0100674 | -1.13272 | -0.0153576 | 5.32967e-05 | +0.051 |
+| first-edge delay | first | ns | 24.5919 | -17.9787 | -0.000561072 | 18.5149 | 0.00827341 | -2.96559e-05 | -0.136 |
+| third-edge time (start) | start | ns | 78.7335 | -37.5734 | -0.0284752 | 29.0355 | 0.0661485 | -0.000131567 | -0.146 |
+| active current | idd | µA | 59.706 | 52.1974 | 0.0803391 | 5.04372 | 0.0938043 | 1.7982e-05 | -0.052 |
+| duty | duty | % | 51.5894 | 16.7044 | -0.0413342 | -10.7361 | 0.0657156 | 2.9118e-05 | -0.276 |
 
 | Parameter | Value | Meaning |
 |---|---|---|
-| idd_off | 1.34365 nA | supply current with EN low |
+| idd_off | 1.34367 nA | supply current with EN low |
 | cload_fit | 50 fF | the load on OUT in the fitted runs |
 | rout | 100 Ω | OUT's drive resistance |
 | edge_time | 0.7 ns | OUT's 10 to 90 % edge before rout |
@@ -119,6 +119,6 @@ Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with 
 | Command | `signoff run signoff/ring.toml` |
 | Run folder | build/signoff/ring |
 | signoff version | 1.6c |
-| Verdict | OPEN |
-| Commit | a9808d4 |
+| Verdict | FAIL |
+| Commit | 935a81c |
 | Date | 2026-12-26 |
