@@ -311,8 +311,11 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        8624d1f), so ``designs/ring.yaml`` was sized again with the measured figures and drawn
        again. On that extracted ring freq_tt and freq_corners pass at the 99 points, from 14.47 to
        22.50 MHz with 18.21 MHz at tt, and the sizing predicted 15.07, 23.37 and 18.94 MHz, 3.9 to
-       4.1 % fast (signoff run at 5725bf0, ``doc/ring.md``). That is over the 3 % aimed at
-       (``bobtau:prediction:extracted``).
+       4.1 % fast (signoff run at 5725bf0). The estimate now takes the couplings between ring
+       nodes and the headers, start and buffer devices, and the ring sized again with it runs
+       18.80 MHz at tt against the sizing's 18.85 MHz, from 14.47 to 24.27 MHz over the 99 points,
+       and the predict bench holds the estimate of the ring as drawn within 0.30 to 0.49 % at the
+       11 corners (signoff run at 935a81c, ``doc/ring.md``).
    * - U2
      - Sizing had no transient in its loop. The describing function reads 15.6 MHz at the first
        sizing against a steady 19.8 MHz, so C sized on it for 20 MHz runs about 24.8 MHz, and the
@@ -433,8 +436,8 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        drc, lvs and pex and every binding row on its extraction at the 99 points, in 1710 µm²
        (signoff run in CI at 8624d1f). Step 9c is built: the measured wiring, the design sized
        again with it (1664 µm²), the MiM ×4 trade study and freq_mismatch on the extracted ring
-       (signoff run at 5725bf0). Its prediction misses the 3 % aim
-       (``bobtau:prediction:extracted``).
+       (signoff run at 5725bf0). The prediction against the extracted ring is the predict bench's
+       row, within 0.49 % at every corner in the signoff run at 935a81c.
    * - W1
      - Three recorded attempts don't let an uncaught MiM ×4 fault stand at a release. Both
        entries are uncaught (17.37 MHz at tt, 13.64 MHz at the slow point, signoff run at

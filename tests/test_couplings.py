@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 def ring_file(tmp_path, couplings):
     data = yaml.safe_load((ROOT / "designs/ring.yaml").read_text())
     data.pop("sizing")
+    data.pop("couplings_ff", None)
     if couplings is not None:
         data["couplings_ff"] = couplings
     path = tmp_path / "ring.yaml"

@@ -120,7 +120,7 @@ def test_writes_the_datasheet_and_its_plots(written):
         assert f"](datasheet/{name})" in text
     headings = [line for line in text.splitlines() if line.startswith("## ")]
     assert headings == ["## Pins", "## Specification", "## Plots", "## Area and layout", "## Verilog-A model", "## Run"]
-    assert "| 3 | 5 × 6 | 2 | 0.35 × 5.25 | 2 | 1.565 × 1.565 |" in text
+    assert "| 3 | 5 × 6 | 2 | 0.35 × 3.5 | 2 | 4.03 × 4.03 |" in text
     assert "| Commit | no git checkout |" in text and "| signoff version | 1.6c |" in text
 
 
@@ -128,12 +128,17 @@ def test_rows_from_the_fixture():
     run = datasheet.load(FIXTURE, ROOT)
     rows = {row.name: row for row in datasheet.rows(run)}
     corners = rows["freq_corners"]
-    assert (corners.least, corners.tt, corners.greatest) == (14.4736, 18.207, 22.5024)
-    # signoff's worst is the low end, but the high end has the smaller margin: (36 - 22.5024) / 36
-    assert corners.worst == 14.4736 and corners.margin == pytest.approx(37.493333)
-    assert rows["duty"].margin == pytest.approx((55 - 62.1145) / 55 * 100)
+    assert (corners.least, corners.tt, corners.greatest) == (14.4686, 18.8026, 24.2743)
+    # signoff's worst is the low end, but the high end has the smaller margin: (36 - 24.2743) / 36
+    assert corners.worst == 14.4686 and corners.margin == pytest.approx(32.571389)
+    # the duty misses at both ends, the low end the more: (39.5633 - 45) / 45
+    assert rows["duty"].margin == pytest.approx((39.5633 - 45) / 45 * 100)
     assert rows["area"].tt is None and rows["freq_mismatch"].tt is None and rows["stage_p1"].tt == 0.0808457
-    assert all(getattr(rows[name], key) is None for name in ("jitter", "prediction") for key in ("least", "tt", "worst", "margin"))
+    assert all(getattr(rows["jitter"], key) is None for key in ("least", "tt", "worst", "margin"))
+    # the predict bench's error at the 11 corners, against a lone max of 15 %
+    prediction = rows["prediction"]
+    assert (prediction.least, prediction.tt, prediction.greatest) == (0.297758, 0.404844, 0.49217)
+    assert prediction.margin == pytest.approx((15 - 0.49217) / 15 * 100)
 
 
 @pytest.mark.parametrize("numbers, minimum, maximum, margin", [
@@ -168,18 +173,18 @@ def test_a_figure_more_than_half_a_percent_off_fails(sheet, capsys, factor, code
         assert len(out) == 1 and out[0].startswith(f"bobtau datasheet: start {column}: ") and out[0].endswith(" in run")
 
 
-@pytest.mark.parametrize("margin, code", [("+66.6", 1), ("+65.4", 1), ("+66.4", 0), ("+65.6", 0)])
+@pytest.mark.parametrize("margin, code", [("+66.1", 1), ("+64.9", 1), ("+65.9", 0), ("+65.1", 0)])
 def test_a_margin_more_than_half_a_point_off_fails(sheet, capsys, margin, code):
-    # start's margin is (300 - 101.955) / 300 = 66.015 %
+    # start's margin is (300 - 103.492) / 300 = 65.503 %
     set_cell(sheet, "start", "Margin (%)", margin)
     assert cli.main(CHECK) == code
     if code:
-        assert capsys.readouterr().out == f"bobtau datasheet: start Margin (%): {margin} in doc/datasheet.md, +66.0 in run\n"
+        assert capsys.readouterr().out == f"bobtau datasheet: start Margin (%): {margin} in doc/datasheet.md, +65.5 in run\n"
 
 
 @pytest.mark.parametrize("name, column, text, says", [
     ("jitter", "Least", "3.2", "jitter Least: 3.2 in doc/datasheet.md, empty in run"),
-    ("freq_tt", "tt", "", "freq_tt tt: empty in doc/datasheet.md, 18.207 in run"),
+    ("freq_tt", "tt", "", "freq_tt tt: empty in doc/datasheet.md, 18.803 in run"),
 ])
 def test_a_figure_on_one_side_only_fails(sheet, capsys, name, column, text, says):
     set_cell(sheet, name, column, text)
@@ -196,7 +201,7 @@ def test_a_measured_row_missing_from_the_datasheet_fails(sheet, capsys):
 @pytest.mark.parametrize("change, says", [
     (lambda folder: edit(folder / "doc/datasheet.md", "| idd_active |", "| idd_sleep |"), "row idd_sleep is not in the run run"),
     (lambda folder: edit(folder / "doc/datasheet.md", "## Specification", "## Figures"), "no table under a heading '## Specification'"),
-    (lambda folder: edit(folder / "doc/datasheet.md", "| 18.207 |", "| 18.2x |"), "freq_tt Least '18.2x' is not a number"),
+    (lambda folder: edit(folder / "doc/datasheet.md", "| 18.803 |", "| 18.8x |"), "freq_tt Least '18.8x' is not a number"),
     (lambda folder: edit(folder / "run/spec/table.md", "| Layout area |", "| Area |"), "row 'Area' is not in signoff/ring.toml"),
     (lambda folder: edit(folder / "run/spec/table.md", "| at most 300 |", "| at most 250 |"), "start has the limit 'at most 250'"),
 ], ids=["row_the_run_lacks", "no_table", "garbled_figure", "row_the_limits_lack", "other_limit"])
@@ -210,8 +215,8 @@ def test_check_refuses_in_one_line(sheet, capsys, change, says):
     (lambda folder: (folder / "run/spec/values.csv").unlink(), "run/spec/values.csv: no such file"),
     (lambda folder: (folder / "run/report.json").unlink(), "run/report.json: no such file"),
     (lambda folder: shutil.rmtree(folder / "run"), "run: no such signoff run folder"),
-    (lambda folder: edit(folder / "run/spec/values.csv", "18.207,MHz,layout", "18.207,MHz"), "line 2: 4 fields, not 5"),
-    (lambda folder: edit(folder / "run/spec/values.csv", "18.207,MHz,layout", "18.2O7,MHz,layout"), "line 2: the value '18.2O7' is not a number"),
+    (lambda folder: edit(folder / "run/spec/values.csv", "18.8026,MHz,layout", "18.8026,MHz"), "line 2: 4 fields, not 5"),
+    (lambda folder: edit(folder / "run/spec/values.csv", "18.8026,MHz,layout", "18.8O26,MHz,layout"), "line 2: the value '18.8O26' is not a number"),
     (lambda folder: drop(folder / "run/spec/values.csv", "freq_corners,sf cload=5e-14 temp=27 vdd=1.98,"),
      "no freq_corners value at sf temp=27 vdd=1.98"),
     (lambda folder: edit(folder / "run/spec/tran/tt_cload_5e-14_sample_7/command.log", "freq_mhz", "freq"), "0 lines freq_mhz = number, not one"),
@@ -279,18 +284,18 @@ def test_the_model_section_holds_the_fit_points_and_the_parameters(written):
     text = (written / "doc/datasheet.md").read_text()
     points = datasheet.parse_fit_points(text, "doc/datasheet.md")
     assert [(point["temp"], point["vdd"]) for point in points] == [(t, v) for t in (-40, 27, 125) for v in (1.62, 1.8, 1.98)]
-    assert points[4] == {"temp": 27, "vdd": 1.8, "freq_mhz": 18.207, "first_edge_ns": 24.022, "start_ns": 79.907, "idd_ua": 44.316,
-                         "duty_pct": 56.257}
+    assert points[4] == {"temp": 27, "vdd": 1.8, "freq_mhz": 18.803, "first_edge_ns": 24.596, "start_ns": 78.734, "idd_ua": 59.698,
+                         "duty_pct": 51.541}
     assert "models/bobtau_ring.va is a behavioural model of bobtau_ring" in text
     for prefix in ("freq", "first", "start", "idd", "duty"):
         assert f" | {prefix} | " in text
-    assert "| idd_off | 1.34365 nA | supply current with EN low |" in text
+    assert "| idd_off | 1.34367 nA | supply current with EN low |" in text
 
 
 @pytest.mark.parametrize("factor, code", [(1.006, 1), (0.994, 1), (1.004, 0), (0.996, 0)])
 @pytest.mark.parametrize("column", ["First edge (ns)", "Current (µA)"])
 def test_a_fit_point_more_than_half_a_percent_off_fails(sheet, capsys, factor, code, column):
-    value = {"First edge (ns)": 27.437, "Current (µA)": 37.509}[column]
+    value = {"First edge (ns)": 28.449, "Current (µA)": 50.5}[column]
     set_fit(sheet, "27", "1.62", column, f"{value * factor:.6g}")
     assert cli.main(CHECK) == code
     out = capsys.readouterr().out.splitlines()

@@ -81,9 +81,9 @@ def test_the_fit_reproduces_the_run_within_its_printed_residuals(fresh, capsys):
             summed = c0 + cv * dv + ct * dt + cvv * dv * dv + cvt * dv * dt + ctt * dt * dt
             assert math.isclose((summed / point.figures[name] - 1) * 100, residual, abs_tol=1e-9)
             assert abs(residual) < 0.5, f"{name} at {point.temp:g} C, {point.vdd:g} V: residual {residual:+.3f} %"
-    assert math.isclose(found.off_na, 1.34365)
-    assert found.points[4].figures == {"freq_mhz": 18.207, "first_edge_ns": 24.0219, "start_ns": 79.9066, "idd_ua": 44.3161,
-                                       "duty_pct": 56.2572}
+    assert math.isclose(found.off_na, 1.34367)
+    assert found.points[4].figures == {"freq_mhz": 18.8026, "first_edge_ns": 24.5958, "start_ns": 78.7335, "idd_ua": 59.698,
+                                       "duty_pct": 51.5405}
 
 
 def test_a_quadratic_is_fitted_exactly():
@@ -134,11 +134,11 @@ def test_a_run_whose_values_lack_a_point_writes_nothing(fresh, capsys):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("first_edge_ns = 24.0219", "first_edge_ns = 24.02x9", "first_edge_ns = '24.02x9' is not a number"),
-    ("first_edge_ns = 24.0219", "first_edge_ns = nan", "first_edge_ns = 'nan' is not a number"),
-    ("first_edge_ns = 24.0219\n", "", "0 lines first_edge_ns = number, not one"),
-    ("duty_pct = 56.2572", "duty_pct = 56.2572\nduty_pct = 56.2572", "2 lines duty_pct = number, not one"),
-    ("freq_mhz = 18.207", "freq_mhz = 18.3", "freq_mhz = 18.3, but values.csv holds 18.207 for freq_corners there"),
+    ("first_edge_ns = 24.5958", "first_edge_ns = 24.59x8", "first_edge_ns = '24.59x8' is not a number"),
+    ("first_edge_ns = 24.5958", "first_edge_ns = nan", "first_edge_ns = 'nan' is not a number"),
+    ("first_edge_ns = 24.5958\n", "", "0 lines first_edge_ns = number, not one"),
+    ("duty_pct = 51.5405", "duty_pct = 51.5405\nduty_pct = 51.5405", "2 lines duty_pct = number, not one"),
+    ("freq_mhz = 18.8026", "freq_mhz = 18.9", "freq_mhz = 18.9, but values.csv holds 18.8026 for freq_corners there"),
 ], ids=["garbled", "not_a_number", "missing", "twice", "other_than_values"])
 def test_a_garbled_figure_writes_nothing(fresh, capsys, old, new, says):
     edit(fresh / tran_log("27", "1.8"), old, new)
@@ -180,7 +180,7 @@ def test_a_point_without_a_clock_writes_nothing(fresh, capsys):
 
 
 def test_a_garbled_off_figure_writes_nothing(fresh, capsys):
-    edit(fresh / "run/spec/off/tt_cload_5e-14/command.log", "idd_na = 1.34365", "idd_na = 1.3.4")
+    edit(fresh / "run/spec/off/tt_cload_5e-14/command.log", "idd_na = 1.34367", "idd_na = 1.3.4")
     assert cli.main(WRITE) == 2
     assert "idd_na = '1.3.4' is not a number" in one_error(capsys)
 

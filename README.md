@@ -107,14 +107,15 @@ runs 488 s, the faults 774 s), against a budget of 45 min.
 
 ## Default design
 
-`designs/ring.yaml` is the default ring, written by `bobtau ring --stages 3 --target 18.98MHz
---vdd 1.8 --wiring-ff 14,21.2,15.6 -o designs/ring.yaml`. 18.98 MHz is the tt frequency as built
-at which the worst of the window's and the tt row's margins was largest in a working sizing run
-for 20 MHz, before commit c083ccf; the file's own record now puts that frequency at 18.63 MHz
-(`centred_hz`, worst margin +16.2 %). The wiring figures are those that `bobtau wiring` measured
-on the ring's first drawing, one a stage (`doc/ring.md`). The sizing of 5725bf0 wrote the file:
-nfet 5/6 µm, two segments of 0.35 × 5.25 µm and two MiM units of 1.565 × 1.565 µm a stage.
-`bobtau layout` writes the ring's schematic and draws the ring and its two arrays from it.
+`designs/ring.yaml` is the default ring, written by `bobtau ring --stages 3 --target 18.86MHz
+--vdd 1.8 --wiring-ff 13.5,14.7,14 --couplings-ff n1-n2=4.27,n1-n3=1.75,n2-n3=4.67 -o
+designs/ring.yaml`: nfet 5/6 µm, two segments of 0.35 × 3.5 µm and two MiM units of 4.03 ×
+4.03 µm a stage. 18.86 MHz is the tt frequency as built at which the worst of the window's and
+the tt row's margins was largest in the first sizing with the estimate that takes the couplings
+and the periphery, and the file's own record now puts it at 18.69 MHz (`centred_hz`, worst
+margin +15.8 %). The wiring and coupling figures are those that `bobtau wiring` measured on a
+drawing of the ring sized one step before, with MiM units of 4 µm (`doc/ring.md`). `bobtau
+layout` writes the ring's schematic and draws the ring and its two arrays from it.
 
 ## State
 
@@ -127,12 +128,13 @@ stage of the three, wired by bobtau's met1/met2 router), and the ring's two comm
 arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/primitives.md`,
 `doc/stage.md` and `doc/arrays.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT; three stages
 with pfet headers, the defined start and a buffer gated by EN) is drawn whole from
-`designs/ring.yaml` in 1664 µm² and passes drc, lvs and pex, and every binding row passes on its
-extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 5725bf0). The
+`designs/ring.yaml` in 1843 µm² and passes drc, lvs and pex, and every binding row passes on its
+extraction at the specification's 99 points (`doc/ring.md`, the signoff run at 935a81c).
+bobtau's estimate of the ring as drawn lies within 0.5 % of the extracted transient at the 11
+corners (the predict bench). The
 ring and the stage have an xschem symbol and a LEF abstract. `doc/datasheet.md` gives the
-ring's figures, and `models/bobtau_ring.va` is its Verilog-A model, both written from the whole
-signoff run at a9808d4. The goals of every signoff run hold the compiled model to tran at tt, and
-in that run it lay within 0.015 % of tran (`doc/views.md`). What is still
-open, the wiring against the sizing's allowance among it, is on the pending list. The findings of the design reviews, with their severity and what covers
+ring's figures, and `models/bobtau_ring.va` is its Verilog-A model, written from whole signoff
+runs of the ring as it is drawn now. The goals of every signoff run hold the compiled model to
+tran at tt (`doc/views.md`). What is still open, the duty cycle among it, is on the pending list. The findings of the design reviews, with their severity and what covers
 each, are in `doc/design_review.rst`. Studies are in `doc/studies/`, each with its decks and
 the run that made its figures.

@@ -38,10 +38,10 @@ The figures are from the signoff run in build/signoff/ring (see Run). Least and 
 | Ring, EN rising to the first full-swing output edge, typical corner | tran_first_edge_tt | none | 24.596 | 24.596 | 24.596 | 24.596 | ns | tt cload=5e-14 |  | measured (stretch) |
 | Ring, EN rising to the third full-swing output edge, typical corner | tran_start_tt | none | 78.734 | 78.734 | 78.734 | 78.734 | ns | tt cload=5e-14 |  | measured (stretch) |
 | Ring, active supply current, typical corner | tran_idd_tt | none | 59.698 | 59.698 | 59.698 | 59.698 | µA | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.207 | 18.207 | 18.207 | 18.207 | MHz | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.023 | 24.023 | 24.023 | 24.023 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 79.908 | 79.908 | 79.908 | 79.908 | ns | tt cload=5e-14 |  | measured (stretch) |
-| Verilog-A model, active supply current, typical corner | model_idd_tt | none | 44.322 | 44.322 | 44.322 | 44.322 | µA | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, frequency, typical corner | model_freq_tt | none | 18.799 | 18.799 | 18.799 | 18.799 | MHz | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the first full-swing output edge, typical corner | model_first_edge_tt | none | 24.597 | 24.597 | 24.597 | 24.597 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, EN rising to the third full-swing output edge, typical corner | model_start_tt | none | 78.717 | 78.717 | 78.717 | 78.717 | ns | tt cload=5e-14 |  | measured (stretch) |
+| Verilog-A model, active supply current, typical corner | model_idd_tt | none | 59.706 | 59.706 | 59.706 | 59.706 | µA | tt cload=5e-14 |  | measured (stretch) |
 
 ## Plots
 
@@ -119,6 +119,6 @@ Each figure is X_0 + X_v dv + X_t dt + X_vv dv² + X_vt dv dt + X_tt dt², with 
 | Command | `signoff run signoff/ring.toml` |
 | Run folder | build/signoff/ring |
 | signoff version | 1.6c |
-| Verdict | FAIL |
-| Commit | 935a81c |
+| Verdict | OPEN |
+| Commit | 02ebbd5 |
 | Date | 2026-12-26 |

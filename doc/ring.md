@@ -204,6 +204,7 @@ ring design file (`ring.yaml`, or `-o FILE`) and prints the table of its choice.
 | `--vdd V` | supply of the tt point | |
 | `--idd-max I` | current budget at the greatest-current point, buffer allowance included | 150u |
 | `--wiring-ff C` | wiring allowance a node in fF, or one a stage with commas between them (as `bobtau wiring` prints it) | 6.7 |
+| `--couplings-ff P` | couplings between ring nodes in fF, as `n1-n2=3.96,n2-n3=4.69` (as `bobtau wiring` prints them); with them, `--wiring-ff` leaves them out | none |
 | `--segments S` | series segments of each stage's load | 2 |
 | `--units U` | parallel MiM units of each stage | 2 |
 | `-o FILE` | the design file to write | `ring.yaml` |
@@ -229,8 +230,11 @@ The sizing takes these steps:
    0.5 %, the MiM is corrected by a secant step (the first with the estimate's own slope), three
    transients at most.
 4. Window. The estimate is taken at the specification's 99 points (11 corners, -40, 27 and
-   125 °C, 1.62, 1.8 and 1.98 V) on the schematic (no wiring) and extracted (the wiring allowance
-   and Magic's MiM overlap of 0.0888 fF/µm², `bobtau:pex:mim_overlap`). It gives the four window
+   125 °C, 1.62, 1.8 and 1.98 V) on the schematic (no wiring and no couplings) and extracted (the
+   wiring allowance, the couplings and Magic's MiM overlap of 0.0888 fF/µm²,
+   `bobtau:pex:mim_overlap`). Note that wiring measured by `bobtau wiring` already holds that
+   overlap, so with measured figures the extracted window counts it twice (3 fF a node at MiM
+   units of 4 µm) and reads about 1 % slow; the as-built tt frequency does not. It gives the four window
    margins against 10 to 36 MHz, the tt frequencies against 16 to 24 MHz, the start-up margin
    at the point of least gain and the current at the point where it is greatest.
 5. Confirmation. Transients at the window's least (extracted) and greatest (schematic) points
@@ -244,8 +248,8 @@ every resistor tried, or more area than 0.01 mm²), an even or too small N and a
 stop with one line, exit 2 and write nothing. Where no pair starts at a point, the command says
 "does not start at POINT" and exits with 1.
 
-The written file holds the stages with the wiring allowance as `wiring_ff`, so `--check` on it
-gives the sizing's tt estimate, and the record of the sizing under `sizing`. Its first line
+The written file holds the stages with the wiring allowance as `wiring_ff` and the couplings as
+`couplings_ff`, so `--check` on it gives the sizing's tt estimate, and the record of the sizing under `sizing`. Its first line
 names the command that wrote it. The launches, and the drawings that bound each pair's area, run
 up to one a core; the estimate itself runs in one process, and ngspice runs one thread a launch.
 
@@ -254,8 +258,8 @@ up to one a core; the estimate itself runs in one process, and ngspice runs one 
 With `enable`, `start` and `buffer` in the file, `bobtau layout` writes the ring's schematic
 netlist (`cells/bobtau_ring.spice`, ports VDD VSS EN OUT) and draws the ring (below). Each stage's segments
 and units are instances of their own, and the resistor array's two dummies (XRD1, XRD2) have
-every terminal on VSS. The estimates
-of `--check` and the sizing take the core alone.
+every terminal on VSS. The estimates of `--check` and the sizing take the headers, the start
+devices and the buffer's first inverter from the file (above).
 
 | Part | Devices | Sizes in `designs/ring.yaml` (W/L µm) |
 |---|---|---|
@@ -364,56 +368,69 @@ of `tests/cases/layout_refused.yaml` runs as a subprocess in `tests/test_layout_
 
 ## Extracted results
 
-Figures of `signoff run signoff/ring.toml` at 5725bf0 (six cores), on the extracted ring at the
-specification's 99 points, beside the sizing's own prediction of the extracted ring (its record in
-`designs/ring.yaml`, written at 5725bf0):
+Figures of `signoff run signoff/ring.toml` at 935a81c (eight cores, a fresh clone), on the
+extracted ring at the specification's 99 points, beside the sizing's own estimate (its record
+in `designs/ring.yaml`) and the predict bench's estimate of the design as drawn in the same run:
 
-| Row | Limit | Extracted | Where | Predicted by the sizing | Prediction against extracted |
+| Row | Limit | Extracted | Where | Sizing | Predict bench |
 |---|---|---|---|---|---|
-| area | at most 10,000 µm² | 1663.8 µm² | the bounding box | | |
-| freq_tt | 16 to 24 MHz | 18.207 MHz | tt, 27 °C, 1.8 V | 18.938 MHz | +4.0 % |
-| freq_corners, least | at least 10 MHz | 14.474 MHz | ss, R and C high, -40 °C, 1.62 V | 15.073 MHz | +4.1 % |
-| freq_corners, greatest | at most 36 MHz | 22.502 MHz | ff, R and C low, 125 °C, 1.98 V | 23.373 MHz | +3.9 % |
-| start | at most 300 ns | at most 101.96 ns | ss, R and C high, -40 °C, 1.62 V | | |
-| idd_active | at most 150 µA | at most 70.15 µA | ff, R and C low, 125 °C, 1.98 V | 75.98 µA with the 15 µA allowance | |
+| area | at most 10,000 µm² | 1843.3 µm² | the bounding box | | |
+| freq_tt | 16 to 24 MHz | 18.803 MHz | tt, 27 °C, 1.8 V | 18.851 MHz as built (+0.26 %) | 18.879 MHz (+0.41 %) |
+| freq_corners, least | at least 10 MHz | 14.469 MHz | ss, R and C high, -40 °C, 1.62 V | 14.38 MHz, extracted variant | |
+| freq_corners, greatest | at most 36 MHz | 24.274 MHz | ff, R and C low, 125 °C, 1.98 V | 24.08 MHz, extracted variant | |
+| start | at most 300 ns | at most 103.49 ns | ss, R and C high, -40 °C, 1.62 V | | |
+| idd_active | at most 150 µA | at most 90.13 µA | ff, R and C low, 125 °C, 1.98 V | 95.79 µA with the 15 µA allowance | |
 | idd_disabled | at most 50 nA | 1.34 nA | tt, 27 °C | | |
-| freq_mismatch (stretch) | at most 0.03 | 0.0077 | tt, sigma over mean of 30 samples | | |
+| freq_mismatch (stretch) | at most 0.03 | 0.0105 | tt, sigma over mean of 30 samples | | |
+| prediction (stretch) | at most 15 % | 0.30 to 0.49 % | the 11 corners at 27 °C, 1.8 V | | |
 
-The least and greatest points are the same in both. The sizing predicts the extracted ring 3.9 to
-4.1 % fast, over the 3 % it aims at and within the stretch row's 15 %. The sizing counts every
-coupling of a ring node as a capacitor to ground, while the nodes at either end of a coupling
-between two ring nodes swing about 120° apart, so the coupling loads each node with about
-|1 - e^(j 2π/3)| = 1.7 times its value. The couplings between ring nodes are 3.9 to 7.5 fF a node
-(below), so the nodes carry about 4 fF more than the sizing counts, and at the review's 0.4 % of
-frequency per fF that makes about 1.6 of the 4 points. A second source, of the other sign and
-about 0.3 %, is that the measured wiring holds Magic's met4-over-met3 count over each capm, which
-the sizing's extracted variant adds again (`bobtau:pex:mim_overlap`). The rest of the difference
-is not explained yet; it is listed as `bobtau:prediction:extracted`.
+The predict bench (`doc/benches.md`) takes the design file with the netlist's own wiring and
+couplings, and lands within 0.5 % at every corner. Before the couplings and the periphery entered
+the estimate, the sizing predicted the extracted ring of 5725bf0 3.9 to 4.1 % fast at tt and at
+both window ends, and that estimate of the design as drawn was 4.7 to 5.2 % fast at the 11
+corners (`doc/study.md`). The ring was sized again with the new estimate (below), because the
+design of 5725bf0 could no longer reach its target with a MiM above capm.1's 1 µm floor.
+
+Against the ring of 5725bf0, the ring as sized again is centred higher in the tt row and lower
+in the window: freq_tt's worst margin grows from +13.8 % to +17.5 %, freq_corners' falls from
++37.5 % to +32.6 % (its fast end, 24.27 MHz against 36), and the sizing's start-up margin is 1.38.
+It draws 90.13 against 70.15 µA at the greatest-current point, takes 1843 against 1664 µm², and
+its frequency spreads 0.0105 against 0.0077 of the mean over 30 mismatch samples. Its MiM is about
+a quarter of each node, so the MiM ×4 fault now pulls tt to 15.61 MHz, where freq_tt catches it
+(the same run).
 
 ## Wiring
 
 `bobtau wiring NETLIST DESIGN` reads the ring's extracted netlist and prints each ring node's
-capacitance beyond its devices, every coupling counted on both of its nodes, beside its stage's
-`wiring_ff` in the design file. It exits with 1 where a node differs from its allowance by more
-than 20 %, and prints the `--wiring-ff` list to size again with.
+capacitance beyond its devices beside its stage's `wiring_ff`, and each coupling between two ring
+nodes beside the file's `couplings_ff`. Where the file holds couplings, each node is compared
+without its couplings to the other ring nodes; where it holds none, every coupling counts on both
+of its nodes, as before. The command exits with 1 where a node or a coupling differs from the file
+by more than 20 %, and prints the `--wiring-ff` and `--couplings-ff` lists to size again with.
 
     bobtau wiring build/signoff/ring/netlists/bobtau_ring.spice designs/ring.yaml
 
 The first drawing of the ring (the CI run at 8624d1f, every allowance 6.7 fF) measured 14.03,
-21.19 and 15.64 fF on n1, n2 and n3, 109 to 216 % over. `designs/ring.yaml` was sized again with
-`--wiring-ff 14,21.2,15.6`, one figure a stage, which took the MiM units from 2.2 to 1.565 µm,
-and drawn again. Measured on that drawing (the signoff run at 5725bf0):
+21.19 and 15.64 fF on n1, n2 and n3. The ring of 5725bf0, sized again with those figures, measured
+13.96, 19.25 and 12.77 fF, of which 5.19, 7.47 and 3.89 fF were couplings to the other ring nodes.
+With the new estimate the ring was sized for 18.86 MHz (the tt frequency of largest worst margin
+in the first sizing with that estimate) with those figures, the couplings apart. The chosen loads
+changed from 10.5 to 7 µm and the MiM units from 1.565 to 4.22 µm, so the wiring was measured
+again on a drawing of that ring (`signoff run signoff/design.toml --only pex`) and the ring sized
+once more, with units of 4.03 µm. Measured on that drawing (the signoff run at 935a81c):
 
-| Node | Extracted wiring | Allowance | Difference | To VSS | To the other ring nodes | To EN and ENB |
-|---|---|---|---|---|---|---|
-| n1 | 13.96 fF | 14 fF | -0.3 % | 7.48 fF | 5.19 fF (n2 4.38, n3 0.81) | 1.21 fF |
-| n2 | 19.25 fF | 21.2 fF | -9.2 % | 7.24 fF | 7.47 fF (n1 4.38, n3 3.09) | 3.32 fF |
-| n3 | 12.77 fF | 15.6 fF | -18.1 % | 7.61 fF | 3.89 fF (n1 0.81, n2 3.09) | 0.79 fF |
+| Node or pair | Extracted | In the file | Difference |
+|---|---|---|---|
+| n1 | 13.08 fF | 13.5 fF | -3.2 % |
+| n2 | 14.64 fF | 14.7 fF | -0.4 % |
+| n3 | 13.95 fF | 14 fF | -0.4 % |
+| n1-n2 | 3.96 fF | 4.27 fF | -7.2 % |
+| n1-n3 | 1.73 fF | 1.75 fF | -1.0 % |
+| n2-n3 | 4.69 fF | 4.67 fF | +0.4 % |
 
-Every node now lies within 20 % of its allowance. n2 carries the most, because it also drives the
-buffer's first inverter and the start pull-up. The stretch row duty is missed at 68 of the 99
-points (48.51 to 62.11 %), because n2, which the buffer taps, is the slowest node
-(`bobtau:stretch:duty`).
+Each node holds about 10.8 fF to VSS, of which about 3 fF is Magic's count of the met4-over-met3
+overlap over the MiM units (`bobtau:pex:mim_overlap`). The stretch row duty is missed at 24 of the
+99 points (39.56 to 58.31 %, `bobtau:stretch:duty`, `doc/study.md`).
 
 One ngspice transient of the extracted ring at tt, 27 °C and 1.8 V (the tran bench's deck) took
 4.65 s on one core at 5725bf0, and `signoff sim` of that point 5.66 s in all; the schematic's took
