@@ -449,8 +449,10 @@ and passes in CI. What is open has its key in ``signoff/pending``, named in the 
        for a design that catches the fault on both rows with no binding margin worse, and such a
        design is adopted.
      - The attempts in ``doc/study.md`` (step 11b) and ``signoff run --release`` (step 12).
-     - Open. Both fault entries are listed misses in ``signoff/pending``, and no release has been
-       cut.
+     - Open. On the ring as sized again with the estimate that takes the couplings and the
+       periphery, freq_tt catches the fault at 15.61 MHz, and freq_corners does not (11.57 MHz at
+       the slow point, signoff run at 935a81c). That entry is a listed miss in
+       ``signoff/pending``, and no release has been cut.
    * - W2
      - The Verilog-A goals compared tt figures with worst-of-99 figures. ``spec.start`` is
        101.95 ns at the slow point and ``spec.idd_active`` 70.15 µA at the fast point, against

@@ -4,8 +4,8 @@ corners, before and after the couplings and the periphery entered the estimate.
     .venv/bin/python doc/studies/prediction/run.py RUN
 
 RUN is a run folder of the predict bench (signoff sim signoff/ring.toml predict --out RUN, or a
-whole signoff run): each corner's f_sim_mhz and netlist are read from it, so the transients are
-that run's. Writes prediction.json and prediction.md beside this file."""
+whole signoff run): each corner's f_sim_mhz and the extracted netlist are read from it, so the
+transients are that run's. Writes prediction.json and prediction.md beside this file."""
 import dataclasses
 import json
 import subprocess
@@ -54,7 +54,7 @@ def main():
     for row in rows:
         table.append((row["corner"], f"{row['f_sim_mhz']:.3f} MHz",
                       *(f"{row[f'{name}_mhz']:.3f} MHz ({row[f'{name}_pct']:+.2f} %)" for name in ("before", "couplings", "periphery", "after"))))
-    lines = [f"Written by run.py at {commit} from the predict runs in {run.relative_to(run.parents[2])} "
+    lines = [f"Written by run.py at {commit} from the predict runs of the signoff run in {sys.argv[1]} "
              "(27 C, 1.8 V, 50 fF on OUT): bobtau's large-signal estimate of designs/ring.yaml with the extracted netlist's "
              "wiring, beside the extracted transient. Before: the core alone, every coupling counted to ground. Couplings: the "
              "couplings between ring nodes as capacitors between them. Periphery: the headers in series with the loads and the "

@@ -199,3 +199,74 @@ design with the largest worst margin, so the fault stays a listed miss with its 
 (`ring:faults:mim_x4_freq_tt`, `ring:faults:mim_x4_freq_corners`). Two transients of the chosen
 design under the fault read 18.118 MHz at tt and 14.239 MHz at the slow point, 0.05 % above the
 estimates.
+
+The estimate that takes the couplings and the periphery moved the sizing to the second row's
+kind of design: nfet 5/6 µm, a 7 µm load and MiM units of 4.03 µm (`doc/ring.md`). On that ring
+the fault gives 15.61 MHz at tt, so freq_tt catches it, and 11.57 MHz at the slow point, inside
+freq_corners' 10 MHz (signoff run at 935a81c, `ring:faults:mim_x4_freq_corners`).
+
+## Prediction after extraction
+
+The sizing's estimate took the ring's core alone and counted every coupling of a ring node to
+ground. It predicted the extracted ring of 5725bf0 3.9 to 4.1 % fast. Two terms now enter it
+(`doc/ring.md`): each coupling between two ring nodes as a capacitor between them, and the
+periphery, that is each header's channel in series with its load and the start and buffer
+devices' capacitance on their nodes. `doc/studies/prediction/run.py` takes a run of the predict
+bench and estimates the design as drawn (the design file with the extracted netlist's wiring and
+couplings) four ways at the 11 corners at 27 °C and 1.8 V. It ran on the whole signoff run at
+02ebbd5 in a fresh clone, and wrote `prediction.md` and `prediction.json` beside the script:
+
+| Corner | Extracted | Before | Couplings only | Periphery only | Both (the predict bench) |
+|---|---|---|---|---|---|
+| tt | 18.803 MHz | +4.45 % | +3.41 % | +1.39 % | +0.40 % |
+| ss, R and C low | 21.242 MHz | +4.88 % | +3.80 % | +1.47 % | +0.45 % |
+| ss, R and C high | 16.313 MHz | +4.39 % | +3.39 % | +1.42 % | +0.47 % |
+| ss, R high, C low | 17.491 MHz | +4.61 % | +3.54 % | +1.50 % | +0.48 % |
+| ff, R and C low | 21.901 MHz | +4.50 % | +3.44 % | +1.33 % | +0.33 % |
+| ff, R and C high | 16.839 MHz | +4.08 % | +3.10 % | +1.28 % | +0.35 % |
+| sf | 19.169 MHz | +4.39 % | +3.37 % | +1.26 % | +0.30 % |
+| fs | 18.442 MHz | +4.52 % | +3.47 % | +1.49 % | +0.49 % |
+
+The other three corners lie within these (`prediction.md`). The periphery carries about three
+points of the error and the couplings about one; together they leave 0.30 to 0.49 %, all fast,
+within the 3 % aimed at. The same script on the ring of 5725bf0 (a `signoff sim` of the predict
+bench at 545a292 with the new estimate, the file at 935a81c) gave 4.7 to 5.2 % before and 0.45
+to 0.75 % after. `tests/test_sizing.py` holds the new terms to an ngspice transient of the
+default design's core with its coupling capacitors, headers, start devices and buffer, at tt:
+18.851 MHz against 18.871 MHz (-0.11 %).
+
+## Duty
+
+The buffer taps n2 through an inverter whose threshold sets the duty. A node rises through its
+resistor and falls through its nfet, and the two move apart over the corners, so the duty of
+OUT spreads wider than the row's 45 to 55 %. Three output designs were measured at the 99 points
+on the extracted ring of e81d36b (the ring as drawn before it was sized again) by
+`doc/studies/duty/run.py`, which wrote `duty.md` and `duty.json` beside itself. Each deck is the
+tran or off bench's own, on the extracted netlist with the design's devices edited in or added
+as schematic kit devices (not drawn):
+
+| Design | Devices added | Duty | Outside 45 to 55 % | freq_tt | freq_corners | Start | idd_active |
+|---|---|---|---|---|---|---|---|
+| the ring then: first inverter 0.42/4 and 1.26/1 µm on n2 | | 48.51 to 62.11 % | 68 | +13.8 % | +37.5 % | +66.0 % | +53.2 % |
+| (a) first inverter 0.42/0.5 and 4/0.5 µm moved to n3 | 0 | 45.03 to 54.92 % | 0 | +14.0 % | +37.4 % | +74.5 % | +54.7 % |
+| (b) comparator of n1 and n3, its pairs skewed six times | 14, 2 removed | 46.19 to 53.48 % | 0 | +11.7 % | +38.7 % | +73.3 % | +40.8 % |
+| (c) divide-by-two after a ring sized for 37.96 MHz | 22 | 49.68 to 49.93 % | 0 | +11.7 % | +36.5 % | +69.3 % | +51.8 % |
+
+The four right-hand columns are each binding row's worst margin. The divide-by-two gives 50 % by
+construction and lies within 0.32 points of it. It costs 2.1 points of
+freq_tt's margin, because the ring of twice the frequency (nfet 3/4 µm, loads of 2 × 5.25 µm,
+MiM units of 1.53 µm) was sized with the earlier estimate and ran 35.74 MHz at tt against its
+37.96 MHz target, and 1.0 point of freq_corners'. Its disabled current doubles, to 2.51 nA. The
+comparator draws 18.7 µA more at the greatest-current point, and its offset, set by
+skewed pairs, was not run against mismatch. The inverter on n3 holds the row by 0.03 points,
+and n3, like n1, is low while EN is low, so OUT rises with EN instead of after the ring's first
+transition (review row S2).
+
+The ring as sized again with the new estimate (signoff run at 935a81c) gives 39.56 to 58.31 %
+with today's buffer, 24 points outside. Its nodes rise more slowly against their fall, and
+`doc/studies/duty/screen.py` moved the first inverter to n2 or n3 at 16 pairs of sizes, at
+run.py's 13 screening points on that extracted ring (`screen.md`, from the whole signoff run at
+02ebbd5): the narrowest duty spread is 11.23 points (n3, 0.42/4 and 8/0.5 µm), so no first
+inverter holds the row there. The divide-by-two is the design to keep. It is not yet in the
+sizing and the layout (`bobtau:stretch:duty`): the sizing must take the divided window, and
+the layout must draw the flip-flop's 22 devices.
