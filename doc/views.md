@@ -60,9 +60,9 @@ frequency over the 5th to the 20th rising edge. In batch mode:
     cd ../build/tb && ngspice -b bobtau_ring_tb.spice
 
 ngspice runs the netlist as xschem writes it. Where HOME has no `.xschem` folder, xschem 3.4.7
-can exit without writing a netlist, so create it first. Netlisted and run by these commands at ecd3734, the testbench
-printed 19.739 MHz, 0.31 % under the 19.800 MHz that `signoff sim signoff/ring.toml tran --corner
-tt --schematic` gave at 9959dd1, whose ring is the same. `tests/test_xschem.py` holds the testbench to that figure
+can exit without writing a netlist, so create it first. Netlisted and run by `tests/test_xschem.py` on
+the ring as sized again (935a81c), the testbench printed 20.352 MHz, 0.31 % under the 20.416 MHz
+that `signoff sim signoff/ring.toml tran --corner tt --schematic` gave on the same ring. `tests/test_xschem.py` holds the testbench to that figure
 within 1 %. `xschem/bobtau_cs_stage_tb.sch` places the stage at its operating
 point with IN at 0.9 V; the tests netlist it but don't run it.
 
@@ -127,14 +127,14 @@ fit points and the parameters.
 
 | Figure | Greatest residual | At |
 |---|---|---|
-| frequency | -0.029 % | -40 °C, 1.8 V |
-| first-edge delay | +0.188 % | -40 °C, 1.8 V |
-| start | -0.155 % | 125 °C, 1.8 V |
-| active current | -0.039 % | 125 °C, 1.8 V |
-| duty | -0.156 % | 27 °C, 1.98 V |
+| frequency | +0.051 % | 27 °C, 1.62 V |
+| first-edge delay | -0.136 % | -40 °C, 1.98 V |
+| start | -0.146 % | 125 °C, 1.8 V |
+| active current | -0.052 % | 27 °C, 1.62 V |
+| duty | -0.276 % | 125 °C, 1.8 V |
 
 These residuals are those that `bobtau veriloga` printed for the committed model, written from the
-whole run at a9808d4.
+whole run at 935a81c in a fresh clone.
 
 Two internal nodes carry the timing, each driven through `ddt`: the time since EN rose, and the
 periods run since the start. The delays are straight functions of the first, so the first edge
@@ -181,18 +181,19 @@ goals.
 
 | Goal | Model | tran | Ratio |
 |---|---|---|---|
-| `model_freq_ratio` | 18.2069 MHz | 18.207 MHz | 0.99999 |
-| `model_first_edge_ratio` | 24.0229 ns | 24.0219 ns | 1.00004 |
-| `model_start_ratio` | 79.9079 ns | 79.9066 ns | 1.00002 |
-| `model_idd_ratio` | 44.3225 µA | 44.3161 µA | 1.00014 |
+| `model_freq_ratio` | 18.799 MHz | 18.8026 MHz | 0.99981 |
+| `model_first_edge_ratio` | 24.597 ns | 24.5958 ns | 1.00005 |
+| `model_start_ratio` | 78.7171 ns | 78.7335 ns | 0.99979 |
+| `model_idd_ratio` | 59.7057 µA | 59.698 µA | 1.00013 |
 
-The figures are from the whole run at a9808d4.
+The figures are from the whole run at 02ebbd5, the first after the model was written.
 
 `make test` also runs both benches at tt, 60 °C and 1.7 V, a point outside the fit, on the
 extracted ring, and `bobtau veriloga build/signoff/model_check --compare` fails where the model's
 frequency, first edge, start or current differs from tran's by more than 3 %. Run so after the
-whole run at a9808d4, in its fresh clone, the model gave 17.824 MHz, 25.594 ns, 82.693 ns and
-42.770 µA, and the extracted ring 17.817 MHz, 25.532 ns, 82.629 ns and 42.799 µA.
+whole run at 02ebbd5, in its fresh clone, the model gave 18.565 MHz, 26.502 ns, 81.492 ns and
+56.897 µA, and the extracted ring 18.553 MHz, 26.419 ns, 81.374 ns and 56.960 µA (+0.067,
++0.314, +0.146 and -0.110 %).
 
 `tests/test_veriloga_model.py` compiles the committed model into a temporary folder and runs it
 in one ngspice launch: at the 9 fit points against the datasheet's figures within 1 %, with EN
@@ -209,8 +210,8 @@ command. The datasheet holds the pin table, every row of the specification and o
 configuration's own stretch rows with its limit, its least, tt and greatest value, the point of
 its worst value and its margin, the plots in `doc/datasheet/`, the area and a picture of the
 layout, the Verilog-A model's fit points and parameters, and the run that made them. Its first
-line names the command. The committed datasheet was written from the whole signoff run at a9808d4
-in a fresh clone, whose figures are the same as those of the run at 5725bf0 that `doc/ring.md`
+line names the command. The committed datasheet was written from the whole signoff run at 02ebbd5
+in a fresh clone, whose figures are the same as those of the run at 935a81c that `doc/ring.md`
 reports.
 
 `bobtau datasheet RUN --check doc/datasheet.md` rebuilds the specification table and the fit
