@@ -2,23 +2,17 @@ import pathlib
 
 import numpy as np
 import pytest
-import yaml
 
 import test_large_signal
+import test_wiring
 from bobtau import cli, design, large_signal, launch, ring, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def ring_file(tmp_path, couplings):
-    data = yaml.safe_load((ROOT / "designs/ring.yaml").read_text())
-    data.pop("sizing")
-    data.pop("couplings_ff", None)
-    if couplings is not None:
-        data["couplings_ff"] = couplings
-    path = tmp_path / "ring.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    return path
+    """designs/ring.yaml with couplings_ff as given, or none."""
+    return test_wiring.ring_file(tmp_path, [stage.wiring_ff for stage in design.load(ROOT / "designs/ring.yaml").stages], couplings)
 
 
 def test_a_file_without_couplings_reads_as_before(tmp_path):

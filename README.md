@@ -102,8 +102,8 @@ and nothing gates on it. It is for comparing one change with the next on the sam
 it under `taskset -c N` for the one-core figures.
 
 One ngspice transient of the extracted ring at tt takes 4.65 s on one core (`doc/ring.md`).
-`bash .ci/run` on a fresh clone held to 2 cores took 23 min 46 s at 4ef56dd (pytest 132 s, the spec
-runs 488 s, the faults 774 s), against a budget of 45 min.
+`bash .ci/run` on a fresh clone held to 2 cores took 19 min 34 s at c65c32d (pytest 150 s, the spec
+runs 390 s, the faults 591 s), against a budget of 45 min.
 
 ## Default design
 
