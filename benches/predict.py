@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
+import dataclasses
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +11,7 @@ import bench  # noqa: E402
 from bench import BenchError  # noqa: E402
 import tran  # noqa: E402
 from bobtau import design, ring, sizing, wiring  # noqa: E402
+from bobtau.views import datasheet  # noqa: E402
 
 CELL = "bobtau_ring"
 # the load of the tran rows, so that the transient is theirs
@@ -35,31 +36,14 @@ def as_drawn(layout, netlist, source):
     found = wiring.node_wiring(netlist, CELL, nodes, source)
     pairs = wiring.couplings(found, nodes)
     grounded = wiring.apart(found, pairs)
-    stages = tuple(stage.__class__(stage.nfet, stage.res, stage.mim, grounded[node][0] * 1e15) for stage, node in zip(layout.stages, nodes))
-    return layout.__class__(layout.path, layout.cell, layout.vdd_v, stages, record=layout.record, periphery=layout.periphery,
-                            couplings_ff=tuple((pair, farads * 1e15) for pair, farads in sorted(pairs.items())))
+    stages = tuple(dataclasses.replace(stage, wiring_ff=grounded[node][0] * 1e15) for stage, node in zip(layout.stages, nodes))
+    return dataclasses.replace(layout, stages=stages, couplings_ff=tuple((pair, farads * 1e15) for pair, farads in sorted(pairs.items())))
 
 
 def error_pct(predicted, simulated):
     if not (math.isfinite(predicted) and predicted > 0 and math.isfinite(simulated) and simulated > 0):
         raise BenchError(f"no error of a prediction of {predicted!r} against {simulated!r}: both must be frequencies above zero")
     return abs(predicted - simulated) / simulated * 100
-
-
-def read_figures(log):
-    """{figure: number} of one run's command.log, each figure once."""
-    found = {}
-    for name in FIGURES:
-        given = re.findall(rf"^{name} = (\S+)$", log, re.M)
-        if len(given) != 1:
-            raise BenchError(f"{len(given)} lines {name} = number, not one")
-        try:
-            found[name] = float(given[0])
-        except ValueError:
-            raise BenchError(f"{name} = {given[0]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise BenchError(f"{name} = {given[0]!r} is not a number")
-    return found
 
 
 def worst(errors):
@@ -70,17 +54,14 @@ def worst(errors):
 
 
 def summary(folder):
-    """Each corner's figures from a run's spec/predict folder, and the greatest error."""
-    logs = sorted(Path(folder).glob("*/command.log"))
-    if not logs:
+    """Each corner's figures from a run's spec/predict folder, one folder a corner, and the greatest error."""
+    corners = sorted(path for path in Path(folder).iterdir() if path.is_dir()) if Path(folder).is_dir() else []
+    if not corners:
         raise BenchError(f"{folder}: no predict runs")
-    rows = {}
-    for log in logs:
-        corner = log.parent.name
-        try:
-            rows[corner] = read_figures(log.read_text())
-        except BenchError as error:
-            raise BenchError(f"{log}: {error}") from None
+    try:
+        rows = {corner.name: datasheet.figures(corner / "command.log", FIGURES) for corner in corners}
+    except datasheet.DatasheetError as error:
+        raise BenchError(str(error)) from None
     return rows, worst({corner: figures["err_pct"] for corner, figures in rows.items()})
 
 

@@ -131,9 +131,8 @@ def wiring(args):
     apart = bool(loaded.couplings_ff)
     grounded = extracted.apart(found, pairs) if apart else found
     rows = extracted.compare(grounded, [stage.wiring_ff for stage in loaded.stages])
-    held = dict(loaded.couplings_ff)
-    coupled = extracted.compare_couplings(pairs, held) if apart else []
-    beyond = [node for node, _, _, _, off in rows if off] + [name for name, _, _, _, off in coupled if off]
+    coupled = extracted.compare_couplings(pairs, dict(loaded.couplings_ff))
+    beyond = [node for node, _, _, _, off in rows if off] + ([name for name, _, _, _, off in coupled if off] if apart else [])
     keys = {pair: design.coupling_key(pair) for pair in pairs}
     if args.json:
         print(json.dumps({"netlist": args.netlist, "design": args.design, "tolerance": extracted.TOLERANCE, "couplings_apart": apart,
@@ -153,12 +152,11 @@ def wiring(args):
     lines += aligned(table)
     lines += ["", "couplings between ring nodes:"]
     table = [("pair", "extracted", "in the file", "difference")]
-    for pair, farads in pairs.items():
-        given = held.get(pair)
-        table.append((keys[pair], f"{farads * 1e15:.3f} fF", f"{given:g} fF" if given is not None else "none",
-                      f"{farads * 1e15 / given - 1:+.1%}" if given else ""))
+    for name, measured, given, difference, _ in coupled:
+        table.append((name, f"{measured:.3f} fF", f"{given:g} fF" if given is not None else "none",
+                      f"{difference:+.1%}" if given else ""))
     lines += aligned(table)
-    figures = ",".join(f"{measured:.3g}" for _, measured, _, _, _ in extracted.compare(extracted.apart(found, pairs), [0] * len(nodes)))
+    figures = ",".join(f"{extracted.apart(found, pairs)[node][0] * 1e15:.3g}" for node in nodes)
     again = f"--wiring-ff {figures} --couplings-ff {','.join(f'{keys[pair]}={farads * 1e15:.3g}' for pair, farads in pairs.items())}"
     if beyond:
         lines += ["", f"{', '.join(beyond)} differ from the file by more than {extracted.TOLERANCE:.0%}: size again with {again}"]

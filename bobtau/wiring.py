@@ -2,6 +2,8 @@ import math
 import re
 from pathlib import Path
 
+from .design import coupling_key
+
 
 # a node's extracted wiring may differ from the sizing's allowance by this much before the ring is sized again
 TOLERANCE = 0.20
@@ -81,12 +83,13 @@ def apart(wiring, pairs):
 
 
 def compare_couplings(pairs, held):
-    """[(pair name, extracted fF, file's fF, difference as a fraction, beyond TOLERANCE)] of each coupling that the file holds or the netlist has."""
+    """[(pair name, extracted fF, file's fF or None, difference as a fraction, beyond TOLERANCE)] of each
+    coupling that the file holds or the netlist has; a pair that the file lacks counts as zero there."""
     rows = []
     for pair in sorted(set(pairs) | set(held)):
-        measured, given = pairs.get(pair, 0.0) * 1e15, held.get(pair, 0.0)
-        difference = measured / given - 1 if given > 0 else (0.0 if measured == 0 else math.inf)
-        rows.append((f"n{pair[0] + 1}-n{pair[1] + 1}", measured, given, difference, abs(difference) > TOLERANCE))
+        measured, given = pairs.get(pair, 0.0) * 1e15, held.get(pair)
+        difference = measured / given - 1 if given else (0.0 if measured == 0 else math.inf)
+        rows.append((coupling_key(pair), measured, given, difference, abs(difference) > TOLERANCE))
     return rows
 
 

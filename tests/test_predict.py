@@ -38,8 +38,9 @@ def test_an_error_of_no_frequency_fails(predicted, simulated):
         predict.error_pct(predicted, simulated)
 
 
-def test_the_figures_are_read_from_a_run():
-    assert predict.read_figures(LOG) == {"f_pred_mhz": 18.32, "f_sim_mhz": 18.207, "err_pct": 0.61871}
+def test_the_figures_are_read_from_a_run(tmp_path):
+    rows, _ = predict.summary(runs(tmp_path, {"tt": LOG}))
+    assert rows == {"tt": {"f_pred_mhz": 18.32, "f_sim_mhz": 18.207, "err_pct": 0.61871}}
 
 
 @pytest.mark.parametrize("log, says", [
@@ -48,10 +49,12 @@ def test_the_figures_are_read_from_a_run():
     (LOG.replace("18.207", "18.2O7"), "f_sim_mhz = '18.2O7' is not a number"),
     (LOG.replace("0.61871", "nan"), "err_pct = 'nan' is not a number"),
     ("", "0 lines f_pred_mhz = number, not one"),
-], ids=["missing", "doubled", "garbled", "nan", "empty"])
-def test_a_missing_or_garbled_figure_fails(log, says):
-    with pytest.raises(predict.BenchError, match=says):
-        predict.read_figures(log)
+    (None, "command.log: no such file"),
+], ids=["missing", "doubled", "garbled", "nan", "empty", "no_log"])
+def test_a_missing_or_garbled_figure_fails(tmp_path, log, says):
+    with pytest.raises(predict.BenchError, match=says) as failure:
+        predict.summary(runs(tmp_path, {"tt": LOG, "fs": log}))
+    assert "fs/command.log" in str(failure.value)
 
 
 @pytest.mark.parametrize("errors", [{"tt": 0.6, "fs": 0.75}, {"fs": 0.75, "tt": 0.6}])
@@ -65,9 +68,11 @@ def test_no_error_is_no_pass():
 
 
 def runs(tmp_path, logs):
+    """A spec/predict folder of a corner folder each, with its command.log where the text is not None."""
     for corner, log in logs.items():
         (tmp_path / corner).mkdir()
-        (tmp_path / corner / "command.log").write_text(log)
+        if log is not None:
+            (tmp_path / corner / "command.log").write_text(log)
     return tmp_path
 
 
@@ -77,7 +82,8 @@ def test_the_summary_gives_each_corner_and_the_greatest(tmp_path):
     assert sorted(rows) == ["fs", "tt"] and worst == ("fs", 0.74557)
 
 
-@pytest.mark.parametrize("logs, says", [({}, "no predict runs"), ({"tt": LOG, "fs": LOG.replace("err_pct", "error")}, "fs/command.log: 0 lines err_pct")])
+@pytest.mark.parametrize("logs, says", [({}, "no predict runs"), ({"tt": LOG, "fs": LOG.replace("err_pct", "error")}, "fs/command.log: 0 lines err_pct")],
+                         ids=["none", "garbled"])
 def test_a_summary_of_a_missing_or_garbled_run_fails(tmp_path, logs, says):
     with pytest.raises(predict.BenchError, match=says):
         predict.summary(runs(tmp_path, logs))
@@ -97,3 +103,8 @@ def test_the_bench_refuses_a_run_without_its_design_file(capsys, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["predict.py"])
     assert predict.main() == 1
     assert capsys.readouterr().err == "predict: give the ring's design file, as designs/ring.yaml\n"
+
+
+def test_a_summary_of_no_folder_fails(tmp_path):
+    with pytest.raises(predict.BenchError, match="absent: no predict runs"):
+        predict.summary(tmp_path / "absent")

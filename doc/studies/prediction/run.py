@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import predict  # noqa: E402
 from bobtau import design, ring, sizing  # noqa: E402
+from bobtau.views import datasheet  # noqa: E402
 from bobtau.table import aligned  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -42,7 +43,7 @@ def main():
     model = sizing.Estimates(cache=ROOT / "build/prediction_study")
     rows = []
     for corner in corners:
-        figures = predict.read_figures((run / corner / "command.log").read_text())
+        figures = datasheet.figures(run / corner / "command.log", predict.FIGURES)
         point = ring.Point(corner, 27.0, 1.8)
         drawn = predict.as_drawn(loaded, text, corner)
         found = {name: model.steady(layout, point)["freq_hz"] / 1e6 for name, layout in variants(drawn).items()}

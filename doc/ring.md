@@ -234,7 +234,9 @@ The sizing takes these steps:
    wiring allowance, the couplings and Magic's MiM overlap of 0.0888 fF/µm²,
    `bobtau:pex:mim_overlap`). Note that wiring measured by `bobtau wiring` already holds that
    overlap, so with measured figures the extracted window counts it twice (3 fF a node at MiM
-   units of 4 µm) and reads about 1 % slow; the as-built tt frequency does not. It gives the four window
+   units of 4 µm) and reads about 1 % slow: the record of `designs/ring.yaml` puts tt at
+   18.68 MHz extracted and 18.85 MHz as built, and the ring ran 18.80 MHz (signoff run at
+   935a81c). The as-built tt frequency does not count it twice. It gives the four window
    margins against 10 to 36 MHz, the tt frequencies against 16 to 24 MHz, the start-up margin
    at the point of least gain and the current at the point where it is greatest.
 5. Confirmation. Transients at the window's least (extracted) and greatest (schematic) points
