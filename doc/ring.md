@@ -274,13 +274,14 @@ on is pulled low by its own nfet, and OUT is low, so no node floats, no gate sit
 and no DC path is left. A ring of five with the pull-up on n2 alone left n4 floating: ngspice
 stopped its extracted transient at tt with a time step too small before EN rose, and a `.op` of
 its schematic put n5 at 28 V. `tests/test_ring_circuit.py` holds every node of the five-stage
-schematic at its rail with EN low. With EN high the start
-devices turn off and n1 charges at once. The buffer taps n2, which starts high, so OUT's first
-edge follows the ring's first transition (21.05 ns after EN at tt, `signoff sim` at 216bc62). Its first inverter is long to keep the crowbar
-current of the slow RC edge small, and its threshold sits high on the node's swing because the
-node spends longer above mid-swing than below it. In working transients at 279ac65 this put the
-duty at 50.0 % at tt, and the headers and buffer slowed the ring by about 3 % against its core.
-The sizes are fixed in `bobtau/sizing.py` and written by `bobtau ring --target`.
+schematic at its rail with EN low. With EN high the start devices turn off and n1 charges at
+once. The buffer taps n2, which starts high, so OUT's first edge follows the ring's first
+transition (24.596 ns after EN at tt, tran_first_edge_tt in the whole run at 02ebbd5). Its first
+inverter is long to keep the crowbar current of the slow RC edge small, and its threshold sits
+high on the node's swing because the node spends longer above mid-swing than below it. In
+working transients at 279ac65 this put the duty at 50.0 % at tt, and the headers and buffer
+slowed the ring by about 3 % against its core. The sizes are fixed in `bobtau/sizing.py` and
+written by `bobtau ring --target`.
 
 ## Layout
 
@@ -307,10 +308,11 @@ same tests. The NAND's upper nfet has neither its source nor its drain on VSS; t
 the ring from it through the stack's series node x2, a net that only nfet sources and drains
 reach, and through no net that a gate or a label also reaches.
 
-![bobtau_ring as drawn at 5725bf0](ring_layout.png)
+![bobtau_ring as drawn at 935a81c](ring_layout.png)
 
 The picture was made by `python tools/render.py build/gds/bobtau_ring.gds doc/ring_layout.png 800`
-at 5725bf0, in the kit's KLayout layer colours. The ring takes 36.41 × 45.70 µm.
+from the drawing of 935a81c, in the kit's KLayout layer colours. The ring takes 36.41 × 50.63 µm
+(1843.3 µm²).
 
 ### Stage counts
 
@@ -325,13 +327,14 @@ ring stops with the strip walled in, which `tests/test_ring_layout.py` keeps as 
 
 | Design | Stages | Sizes a stage | Area | Result |
 |---|---|---|---|---|
-| `designs/ring.yaml` | 3 | nfet 5/6 µm, 2 × 0.35 × 5.25 µm, 2 × 1.565 µm MiM | 36.41 × 45.70 µm, 1663.8 µm² | signed off (above) |
+| `designs/ring.yaml` | 3 | nfet 5/6 µm, 2 × 0.35 × 3.5 µm, 2 × 4.03 µm MiM | 36.41 × 50.63 µm, 1843.3 µm² | every binding row met, SIGNOFF OPEN for the pending rows (the whole run at 02ebbd5) |
 | `tests/cases/ring_five.yaml` | 5 | nfet 4/5 µm, 2 × 0.35 × 3.5 µm, 2 × 2.05 µm MiM | 45.33 × 48.94 µm, 2218.2 µm² | SIGNOFF PASS with `signoff/design.toml` (below) |
 | `tests/cases/ring_seven.yaml` | 7 | nfet 2/3 µm, 2 × 0.35 × 7.5 µm, 2 × 1.775 µm MiM | 45.43 × 49.83 µm, 2263.5 µm² | drawn in pytest, not signed off |
 
 The five- and seven-stage files were written by `bobtau ring --stages 5 --target 19.1MHz --vdd
 1.8` and `--stages 7` with the same target; the sizing predicts each window met (its record in the
-file). The areas are the drawings' bounding boxes at e672bd3. `tests/test_ring_layout.py` draws
+file). The areas are the drawings' bounding boxes, of the five- and seven-stage rings at e672bd3
+and of the default at 935a81c. `tests/test_ring_layout.py` draws
 both rings, holds their devices to the schematic and runs the guard-ring check, and lays the
 five-stage ring out alone into `build/test_ring_five`, where `signoff/design.toml` must pass drc,
 lvs and pex on the ring and its two arrays.

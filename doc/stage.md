@@ -1,10 +1,10 @@
 # The common-source stage cell
 
-`bobtau_cs_stage` is one stage of the ring as a cell of its own, and the device under test of
-the single-stage AC bench. It holds an nfet_01v8 in a p-tap guard ring, a res_xhigh_po load in
-a p-tap guard ring and a cap_mim_m3_1 from OUT to VSS. Its design file is
-`designs/cs_stage.yaml`, and `bobtau layout` writes its schematic netlist
-`cells/bobtau_cs_stage.spice` from it.
+`bobtau_cs_stage` is a common-source stage of the ring's topology at sizes of its own, which are
+not the ring's, and the device under test of the single-stage AC bench. It holds an nfet_01v8 of
+1/0.5 µm in a p-tap guard ring, a res_xhigh_po load of 0.35 × 10.5 µm in a p-tap guard ring and
+a cap_mim_m3_1 of 11 × 11 µm from OUT to VSS. Its design file is `designs/cs_stage.yaml`, and
+`bobtau layout` writes its schematic netlist `cells/bobtau_cs_stage.spice` from it.
 
 | Port | Net |
 |---|---|

@@ -74,11 +74,12 @@ pin shape as its `PORT`. VDD is `USE POWER` and VSS `USE GROUND`, both `DIRECTIO
 IN are `INPUT` and OUT is `OUTPUT`. Every other shape of li1, met1, met2, met3 and met4 is merged
 under `OBS`, without the pin shapes themselves, and the MiM top plates (capm) count as met4.
 
-As drawn at ecd3734, whose abstracts are the committed ones:
+The committed abstracts were written by `bobtau layout`, the ring's at 935a81c and the stage's at
+ecd3734:
 
 | Cell | Size | Pins |
 |---|---|---|
-| bobtau_ring | 36.410 × 45.695 µm | VDD and VSS on met1, the whole top and bottom edge (0.6 µm rails); EN and OUT on met2, 0.23 × 0.41 µm at the west and east edge, halfway up |
+| bobtau_ring | 36.410 × 50.625 µm | VDD and VSS on met1, the whole top and bottom edge (0.6 µm rails); EN and OUT on met2, 0.23 × 0.41 µm at the west and east edge, halfway up |
 | bobtau_cs_stage | 22.610 × 16.865 µm | IN, OUT, VDD and VSS on met1, on the device terminals |
 
 ### Placing the ring in an OpenROAD floorplan
