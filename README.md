@@ -124,9 +124,9 @@ The cells that pass drc, lvs and pex so far are `bobtau_nfet_gr` (an nfet_01v8 o
 1 / 0.5 µm in a p-tap guard ring), `bobtau_pfet_nw` (a pfet_01v8 of the same size in its n-well
 with an n-tap), `bobtau_res_xhp` (a res_xhigh_po of 0.35 × 10.5 µm in a
 p-tap guard ring), `bobtau_mim` (an 11 × 11 µm cap_mim_m3_1), `bobtau_cs_stage` (a
-common-source stage of the ring's topology at sizes of its own, which are not the ring's: nfet
-1/0.5 µm, one 0.35 × 10.5 µm load and one 11 × 11 µm MiM in `designs/cs_stage.yaml`, wired by
-bobtau's met1/met2 router), and the ring's two common-centroid
+common-source stage of the ring's topology, wired by bobtau's met1/met2 router, at sizes of its
+own from `designs/cs_stage.yaml` that are not the ring's: nfet 1/0.5 µm, one 0.35 × 10.5 µm load
+and one 11 × 11 µm MiM), and the ring's two common-centroid
 arrays, `bobtau_res_array` and `bobtau_mim_array`. Their figures are in `doc/primitives.md`,
 `doc/stage.md` and `doc/arrays.md`. The ring `bobtau_ring` (ports VDD VSS EN OUT; three stages
 with pfet headers, the defined start and a buffer gated by EN) is drawn whole from

@@ -311,8 +311,8 @@ reach, and through no net that a gate or a label also reaches.
 ![bobtau_ring as drawn at 935a81c](ring_layout.png)
 
 The picture was made by `python tools/render.py build/gds/bobtau_ring.gds doc/ring_layout.png 800`
-from the drawing of 935a81c, in the kit's KLayout layer colours. The ring takes 36.41 × 50.63 µm
-(1843.3 µm²).
+at fa34105, where the ring is drawn as at 935a81c, in the kit's KLayout layer colours. The ring
+takes 36.41 × 50.63 µm (1843.3 µm²).
 
 ### Stage counts
 
